@@ -1,0 +1,80 @@
+Main figures: replica gm times RS and output currents
+.include ../cells/bias_top.spice
+.include replica_pair.spice
+
+* SUPPLY
+* 10 ohm source impedance for the pad, bond wire and supply rail
+VSUP vsrc 0 {vdd}
+RSUP vsrc VDD 10
+
+* GENERATOR
+* VSINK closes the loop at SINK and reads the current in RS
+XDUT VDD 0 IOUT1 IOUT2 IOUT3 IOUT4 VBP SINK bias_open
+VSINK VBP SINK 0
+
+* REPLICA LOADS
+* each replica behind a 0 V probe, with a 1 kHz test current into its top node
+VR1 IOUT1 T1 0
+VR2 IOUT2 T2 0
+VR3 IOUT3 T3 0
+VR4 IOUT4 T4 0
+XR1 T1 X1 0 replica_pair
+XR2 T2 X2 0 replica_pair
+XR3 T3 X3 0 replica_pair
+XR4 T4 X4 0 replica_pair
+IAC1 0 IOUT1 dc 0 ac 1u
+IAC2 0 IOUT2 dc 0 ac 1u
+IAC3 0 IOUT3 dc 0 ac 1u
+IAC4 0 IOUT4 dc 0 ac 1u
+
+.control
+* typical gm times RS, from signoff sim signoff/bias.toml main --corner tt
+let gmr_typ = 7.4223
+
+op
+let rs = v(xdut.xcore.nrs) / i(vsink)
+let iout = vector(4)
+let iout[0] = i(vr1)
+let iout[1] = i(vr2)
+let iout[2] = i(vr3)
+let iout[3] = i(vr4)
+let err = 100 * abs(iout / 20e-6 - 1)
+let iout_error_pct = vecmax(err)
+let top = vector(4)
+let top[0] = v(t1)
+let top[1] = v(t2)
+let top[2] = v(t3)
+let top[3] = v(t4)
+let replica_top_v = vecmax(top)
+let rs_ohm = rs
+
+ac lin 1 1k 1k
+let gm1 = real(i(vr1) / v(x1)) + real(i(vr1) / (v(t1) - v(x1)))
+let gm2 = real(i(vr2) / v(x2)) + real(i(vr2) / (v(t2) - v(x2)))
+let gm3 = real(i(vr3) / v(x3)) + real(i(vr3) / (v(t3) - v(x3)))
+let gm4 = real(i(vr4) / v(x4)) + real(i(vr4) / (v(t4) - v(x4)))
+let gmr1 = gm1 * op1.rs_ohm
+let gmr2 = gm2 * op1.rs_ohm
+let gmr3 = gm3 * op1.rs_ohm
+let gmr4 = gm4 * op1.rs_ohm
+echo "gmr = $&gmr1"
+echo "gmr = $&gmr2"
+echo "gmr = $&gmr3"
+echo "gmr = $&gmr4"
+let dev1 = 100 * (gmr1 / op1.gmr_typ - 1)
+let dev2 = 100 * (gmr2 / op1.gmr_typ - 1)
+let dev3 = 100 * (gmr3 / op1.gmr_typ - 1)
+let dev4 = 100 * (gmr4 / op1.gmr_typ - 1)
+echo "gmr_dev_pct = $&dev1"
+echo "gmr_dev_pct = $&dev2"
+echo "gmr_dev_pct = $&dev3"
+echo "gmr_dev_pct = $&dev4"
+let iout_error_pct = op1.iout_error_pct
+let replica_top_v = op1.replica_top_v
+let rs_ohm = op1.rs_ohm
+let iout1 = op1.iout[0]
+echo "iout1_ua = $&iout1"
+echo "iout_error_pct = $&iout_error_pct"
+echo "replica_top_v = $&replica_top_v"
+echo "rs_ohm = $&rs_ohm"
+.endc

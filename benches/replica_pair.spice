@@ -1,0 +1,13 @@
+* Channel input pair as the bias sees it: the output current enters the PMOS source (S), the
+* diode-connected NMOS sits below (X). In the channel a follower copies S to the pair's supply
+.subckt replica_pair S X VSS
+
+* PMOS
+* pfet_01v8_lvt W=64 L=0.35 at 20 uA (gm/ID about 15), n-well on its source for the lowest VSG at ss, -20 C
+XP S X X S sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+
+* NMOS
+* nfet_01v8_lvt L=4, four times M1 (W=320 at 20 uA), so gm_n tracks 1/RS
+XN X X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=320 l=4 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
+
+.ends replica_pair
