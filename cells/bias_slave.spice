@@ -1,14 +1,16 @@
 .subckt bias_slave VDD VGF VCP IOUT
 
 * UNITS
-* W=80 L=4 each, 1280 um2 an output for a 0.35% sigma of I1 - I2 at gm/ID about 15
-XU1 ns VGF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XU2 ns VGF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XU3 ns VGF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XU4 ns VGF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* four pfet_01v8 W=80 L=4, 1280 um2 an output for a 0.35% sigma of I1 - I2
+* [gmid pfet_01v8 tt L=4, 62.5 nA/um: gm/ID 15, VDSAT 0.09 V; ss -20 C: gm/ID 17.5]
+XU1 ns VGF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XU2 ns VGF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XU3 ns VGF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XU4 ns VGF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * CASCODE
-* W=40 L=0.5 at 20 uA, VDSAT about 0.1 V, which leaves room above the replica at ss, -20 C
-XC IOUT VCP ns VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* low VDSAT leaves room above the replica, under 1 V at ss, -20 C
+* [gmid pfet_01v8_lvt tt L=0.5, 500 nA/um: gm/ID 13, VDSAT 0.09 V]
+XC IOUT VCP ns VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 .ends bias_slave

@@ -1,0 +1,40 @@
+Design failures
+===============
+
+Short notes on what failed while the first cut was brought up, why, and what was changed.
+
+Master sink low against M1
+--------------------------
+
+- **Seen:** outputs were 4% low at tt and 6% low at ss, -20 C against four times the core current
+  (``.op`` of the whole generator with replica loads, schematic).
+- **Cause:** M1 is a diode, so its drain sat at VGS (0.42 V) while the cascoded master sink sat near
+  0.15 V. nfet_01v8_lvt at L = 4 um still has enough DIBL to make 4 to 6% of that difference.
+- **Fix:** M1C, a copy of M2C, now holds M1's drain at the same VDS as M2 and the master sink.
+  The master sink now matches M1 within 0.1%.
+
+Injector on at ss, -20 C and 1.98 V
+-----------------------------------
+
+- **Seen:** the output changed 5.3% between 1.62 V and 1.98 V at ss, -20 C (main bench, schematic),
+  against the specification's 1.5%.
+- **Cause:** the start-up pull-up is a long pfet_01v8 in square law, so its current nearly tripled
+  from 1.62 V to 1.98 V. The sense NMOS (W = 10 um) saturated at 0.76 uA, nsn rose to 0.59 V and the
+  injector pulled 0.11 uA out of VBP, which unbalanced the core mirror.
+- **Fix:** four series pull-up devices (0.15 to 0.4 uA) and a sense NMOS four times wider. nsn now
+  stays under 5 mV and the core current moves 0.5% over the supply range at that corner.
+
+No ss model for a 20 um long pfet_01v8
+---------------------------------------
+
+- **Seen:** ngspice stopped with ``Fatal: Pclm = -0.001 is not positive`` at the ss corner.
+- **Cause:** the kit's binned model of pfet_01v8 at W = 0.42 um, L = 20 um has a negative PCLM at ss.
+- **Fix:** the weak pull-up is a series stack of L = 10 um devices, which load at every corner.
+
+``mult`` on a kit device does not multiply
+------------------------------------------
+
+- **Seen:** a scratch core with ``mult=4`` on its units ran at a quarter of the expected current.
+- **Cause:** in the kit's combined models ``mult`` only scales the mismatch term. The device count
+  comes from ``m``, and copies made with ``m`` share one mismatch draw.
+- **Fix:** every matched device is written as repeated instances, with neither ``m`` nor ``mult``.
