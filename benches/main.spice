@@ -7,6 +7,13 @@ Main figures: replica gm times RS and output currents
 VSUP vsrc 0 {vdd}
 RSUP vsrc VDD 10
 
+* FILTER NODES
+* In ngspice's HSPICE mode the first operating point can land on a false solution with VGF below
+* ground and VGM above VDD, held by the kit's res_xhigh_po body expression (seen at ff, 85 C).
+* A nodeset near the real value keeps the op on the physical solution; the guard below still
+* refuses any point where VGF and VGM differ, since no dc current flows in RF
+.nodeset v(xdut.vgm)={vdd-1.1} v(xdut.vgf)={vdd-1.1}
+
 * GENERATOR
 * VSINK closes the loop at SINK and reads the current in RS
 XDUT VDD 0 IOUT1 IOUT2 IOUT3 IOUT4 VBP SINK bias_open
@@ -32,6 +39,7 @@ IAC4 0 IOUT4 dc 0 ac 1u
 let gmr_typ = 7.4223
 
 op
+let filter_gap = abs(v(xdut.vgf) - v(xdut.vgm))
 let rs = v(xdut.xcore.nrs) / i(vsink)
 let iout = vector(4)
 let iout[0] = i(vr1)
@@ -47,6 +55,11 @@ let top[2] = v(t3)
 let top[3] = v(t4)
 let replica_top_v = vecmax(top)
 let rs_ohm = rs
+
+if filter_gap > 1e-3
+  echo "no main figures: a false operating point, VGF - VGM = $&filter_gap V"
+  quit 1
+end
 
 ac lin 1 1k 1k
 let gm1 = real(i(vr1) / v(x1)) + real(i(vr1) / (v(t1) - v(x1)))
@@ -72,7 +85,7 @@ echo "gmr_dev_pct = $&dev4"
 let iout_error_pct = op1.iout_error_pct
 let replica_top_v = op1.replica_top_v
 let rs_ohm = op1.rs_ohm
-let iout1 = op1.iout[0]
+let iout1 = 1e6 * op1.iout[0]
 echo "iout1_ua = $&iout1"
 echo "iout_error_pct = $&iout_error_pct"
 echo "replica_top_v = $&replica_top_v"

@@ -83,3 +83,29 @@ which found a gap in the gm times R budget.
      - see the budget below. The mismatch bench also prints ``gmr_dev_pct``, and a row of this
        project holds its three sigma
      - ``gmr_mismatch`` row (samples = 30)
+
+Mismatch in the gm times R budget (C1)
+--------------------------------------
+
+V(RS) is only about 50 mV, so an offset between M1 and M2 or a ratio error in M3 and M4 moves the
+core current, and gm times R, nearly one to one. The areas were set from this budget, by hand from
+the kit's Pelgrom figures before simulation:
+
+=========================  ==================  =====================
+Pair                       Area (gate)         Share of gm R, sigma
+=========================  ==================  =====================
+M3 / M4 (pfet_01v8_lvt)    4 x 80 um2 a side   about 1.3%
+M1 / master sink           8 x 40 um2 a side   about 0.95%
+M1 / M2 (offset on RS)     320 / 1280 um2      about 0.75%
+master unit / slave unit   320 um2 a side      about 0.55%
+all, root sum of squares                       about 1.9%
+=========================  ==================  =====================
+
+Run: ``signoff sim signoff/bias.toml mismatch --corner tt`` (schematic, 30 fixed-seed samples):
+``gmr_dev_pct`` of output 1 has a sigma of 1.58% and a mean of +0.23%, so mean plus and minus
+three sigma spans -4.53% to +4.98%. The worst corner in ``signoff sim signoff/bias.toml main``
+(schematic) is +2.81% at ff, 85 C, 1.98 V. Corner plus three sigma is 7.8%, inside the 12% of
+``gmr_spread``. The project's ``gmr_mismatch`` row holds mean plus and minus three sigma to 6%, and
+``gmr_spread_stretch`` holds the corners to 6%, so the two together keep 12%. The same run gives
+a sigma of 0.43% for (I1 - I2) over their mean, against the 0.5% of the ``mismatch`` row.
+These figures are from the schematic; the drawn and extracted core has not been simulated.

@@ -38,3 +38,26 @@ No ss model for a 20 um long pfet_01v8
 - **Cause:** in the kit's combined models ``mult`` only scales the mismatch term. The device count
   comes from ``m``, and copies made with ``m`` share one mismatch draw.
 - **Fix:** every matched device is written as repeated instances, with neither ``m`` nor ``mult``.
+
+False operating point through RF at ff, 85 C
+---------------------------------------------
+
+- **Seen:** the ``signoff run`` of the first cut read gm times R 501% high and the outputs at
+  341 uA at ff, 85 C, 1.98 V (main bench, schematic), while the same deck run by hand read +2.8%.
+- **Cause:** in ngspice's HSPICE mode, which signoff sets, the .op found a false solution with VGF
+  at -0.91 V and VGM at 2.98 V, 3.9 V across RF, whose res_xhigh_po body is a voltage-dependent
+  expression. No dc current flows in RF in the real circuit, so the two nodes must be equal.
+- **Fix:** every bench with an .op sets a nodeset of VDD - 1.1 V on VGF and VGM and refuses to print
+  figures when the two differ (by 1 mV at an .op). The circuit is unchanged.
+
+Supply sweep from the zero state lands on false points
+------------------------------------------------------
+
+- **Seen:** the zero-state bench's dc sweep of the supply from 0 V stopped with ``out of range for
+  ^`` at tt, -20 C, 1.62 V and landed on a false point 3.5 V across RF at 1.98 V (schematic).
+- **Cause:** in HSPICE mode every point of a dc sweep restarts from gmin stepping, and from the
+  zero-state nodesets the RF body expression overflows or settles on a false solution.
+- **Fix:** the zero-state bench now starts a 400 us transient from the zero state (every mirror gate
+  at its off rail, supply up) and reads the outputs at its end, next to an .op from zero-state
+  nodesets. The .op alone could not see the planted injector fault at -20 C, which the transient
+  catches.

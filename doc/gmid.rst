@@ -98,75 +98,64 @@ printed.
 Replica pair headroom (review finding R2)
 -----------------------------------------
 
-The replica pair is a diode-connected sky130_fd_pr__pfet_01v8_lvt (W = 16 um,
-L = 0.35 um, n-well tied to its source) stacked on a diode-connected
-sky130_fd_pr__nfet_01v8_lvt (W = 80 um, L = 2 um, body at ground), both in one
-finger. An ideal 20 uA source feeds the PMOS source. This deck is a sizing probe,
-not a product testbench. The operating points below were run with:
+The replica pair (``benches/replica_pair.spice``) is a diode-connected
+sky130_fd_pr__pfet_01v8_lvt (W = 64 um, L = 0.35 um, eight fingers, n-well tied to
+its source) stacked on a diode-connected sky130_fd_pr__nfet_01v8_lvt (W = 320 um,
+L = 4 um, 32 fingers, body at ground). The NMOS has the core pair's type and
+length. The probe below feeds the PMOS source from an ideal 20 uA source; it is a
+sizing probe, not a product testbench, and its devices are single-finger. The
+narrower pair (W = 16 um and 80 um at the same lengths) is kept in the table for reference.
+Run with:
 
 .. code-block:: sh
 
-    python3 tools/gmid.py replica --pmos-w 16 24 32 --nmos-w 80 120
+    python3 tools/gmid.py replica --pmos-w 16 64 --nmos-w 80 320 --pmos-l 0.35 --nmos-l 4
 
-======  ===========  ============  ===============  =======
-Corner  Temperature  Top node (V)  Middle node (V)  VSG (V)
-======  ===========  ============  ===============  =======
-ss      -20 C        1.127         0.528            0.598
-tt      27 C         0.907         0.480            0.428
-ff      85 C         0.677         0.427            0.250
-======  ===========  ============  ===============  =======
+======  ===========  ========  ========  ============  ===============  =======
+Corner  Temperature  Wp (um)   Wn (um)   Top node (V)  Middle node (V)  VSG (V)
+======  ===========  ========  ========  ============  ===============  =======
+ss      -20 C        16        80        1.143         0.545            0.598
+ss      -20 C        64        320       0.992         0.481            0.511
+tt      27 C         64        320       0.760         0.429            0.331
+ff      85 C         64        320       0.518         0.371            0.147
+======  ===========  ========  ========  ============  ===============  =======
 
-At ss, -20 C the top node is 1.127 V, below the 1.2 V limit, so the baseline
-sizes hold. Wider devices were run as well for reference.
-
-=============  =============  ==============================
-PMOS W (um)    NMOS W (um)    Top node at ss, -20 C (V)
-=============  =============  ==============================
-16             80             1.127
-16             120            1.109
-24             80             1.098
-24             120            1.081
-32             80             1.080
-32             120            1.062
-=============  =============  ==============================
+With the frozen sizes the top node is 0.99 V at ss, -20 C from the tables, and the
+main bench (whole generator, fingered devices) prints ``replica_top_v`` = 0.97 V at
+ss, -20 C, 1.62 V (``signoff sim signoff/bias.toml main --corner ss``, schematic).
 
 Slave stack
 ~~~~~~~~~~~
 
-Each output is four sky130_fd_pr__pfet_01v8 units in parallel at 5 uA each, under
-a sky130_fd_pr__pfet_01v8_lvt cascode carrying the full 20 uA. Both are sized for
-gm/ID = 15 at tt, 27 C, and W is then held fixed across corners. The values are
-table points at \|VDS\| = 0.9 V with the body tied to the source.
+Each output is four sky130_fd_pr__pfet_01v8 units (W = 80 um, L = 4 um, eight
+fingers) at 5 uA each, under one sky130_fd_pr__pfet_01v8_lvt cascode (W = 40 um,
+L = 0.5 um, four fingers) carrying the full 20 uA. The values are table points at
+\|VDS\| = 0.9 V with the body tied to the source, from
+``python3 tools/gmid.py lookup DEVICE CORNER L --id-per-w X --current I``.
 
 ==============  ==========  =====  ======  =========  =======  ==========  ======
 Device          W / L (um)  ID     Corner  ID/W       \|VSG\|  VDSAT       gm/ID
                             (uA)           (nA/um)    (V)      (mV)        (1/V)
 ==============  ==========  =====  ======  =========  =======  ==========  ======
-pfet_01v8       70.5 / 4    5      ss      70.9       1.184    85          17.1
-pfet_01v8       70.5 / 4    5      tt      70.9       1.098    95          15.0
-pfet_01v8       70.5 / 4    5      ff      70.9       0.993    105         13.1
-pfet_01v8       34.9 / 2    5      ss      143.3      1.177    87          17.1
-pfet_01v8       34.9 / 2    5      tt      143.3      1.091    96          15.0
-pfet_01v8       34.9 / 2    5      ff      143.3      0.986    107         13.2
-pfet_01v8_lvt   80.6 / 0.5  20     ss      248.1      0.591    57          16.7
-pfet_01v8_lvt   80.6 / 0.5  20     tt      248.1      0.405    71          15.0
-pfet_01v8_lvt   80.6 / 0.5  20     ff      248.1      0.202    89          13.5
+pfet_01v8       80 / 4      5      ss      62.5       1.177    81          17.5
+pfet_01v8       80 / 4      5      tt      62.5       1.090    90          15.3
+pfet_01v8       80 / 4      5      ff      62.5       0.984    101         13.4
+pfet_01v8_lvt   40 / 0.5    20     ss      500        0.635    74          15.1
+pfet_01v8_lvt   40 / 0.5    20     tt      500        0.454    92          13.3
+pfet_01v8_lvt   40 / 0.5    20     ff      500        0.257    116         11.8
 ==============  ==========  =====  ======  =========  =======  ==========  ======
 
-The headroom left at ss, -20 C is 1.62 V less the replica top node and the VDSAT
-of the unit and of the cascode:
+The headroom left at ss, -20 C, 1.62 V is 1.62 V less the replica top node and the
+VDSAT of the unit and of the cascode: 1.62 - 0.992 - 0.081 - 0.074 = 0.473 V from
+the tables. BSIM4 VDSAT in moderate inversion is below the roughly 4 UT (87 mV at
+-20 C) that a device needs to be well saturated; with 87 mV for each of the two the
+headroom is 0.45 V. The saturation bench reads the smallest VDS - VDSAT over every
+bias device of the whole generator as 57 mV at ss, -20 C, 1.62 V
+(``signoff sim signoff/bias.toml saturation --corner ss``, schematic).
 
-- with the L = 4 um unit, 1.62 - 1.127 - 0.085 - 0.057 = 0.351 V
-- with the L = 2 um unit, 1.62 - 1.127 - 0.087 - 0.057 = 0.349 V
-
-BSIM4 VDSAT in moderate inversion is below the roughly 4 UT (87 mV at -20 C) that
-a device needs to be well saturated. With 87 mV taken for each of the two devices
-the headroom is 0.32 V.
-
-The cascode VSG moves from 0.59 V at ss to 0.20 V at ff with the lvt threshold
-spread, so a fixed cascode gate voltage cannot suit every corner. If the cascode
-n-well is tied to the supply rather than to its source, body effect raises VSG
-above these values.
+The cascode VSG moves from 0.64 V at ss to 0.26 V at ff with the lvt threshold
+spread, so a fixed cascode gate voltage cannot suit every corner: VCP comes from a
+diode branch of its own in the core, which tracks it.
 
 Core sizing densities
 ---------------------

@@ -1,0 +1,70 @@
+Supply current less the four outputs, from a settled transient
+.include ../cells/bias_top.spice
+.include replica_pair.spice
+
+* go straight to gmin stepping from filter nodes near their value, as in the start-up benches.
+* The transient runs with uic from zero, so the nodeset acts on the .op only
+.option noopiter
+.nodeset v(xdut.vgm)={vdd-1.1} v(xdut.vgf)={vdd-1.1}
+
+.param tramp=1u
+.csparam tramp={tramp}
+
+* SUPPLY
+* VSUP reads the whole supply current; the ramp starts the transient from zero
+VSUP vsrc 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+RSUP vsrc VDD 10
+
+* GENERATOR
+XDUT VDD 0 IOUT1 IOUT2 IOUT3 IOUT4 VBP SINK bias_open
+VSINK VBP SINK 0
+
+* REPLICA LOADS
+VR1 IOUT1 T1 0
+VR2 IOUT2 T2 0
+VR3 IOUT3 T3 0
+VR4 IOUT4 T4 0
+XR1 T1 X1 0 replica_pair
+XR2 T2 X2 0 replica_pair
+XR3 T3 X3 0 replica_pair
+XR4 T4 X4 0 replica_pair
+
+.save i(vsup) i(vr1) i(vr2) i(vr3) i(vr4) v(xdut.vgf) v(xdut.vgm)
+
+.control
+* OPERATING POINT
+* for comparison only: the figure comes from the transient, which reaches the state that a real
+* power-up leaves the start-up in (injectors off, boost off, bypass released)
+op
+let filter_gap = abs(v(xdut.vgf) - v(xdut.vgm))
+if filter_gap > 1e-3
+  echo "no supply-current figures: a false operating point, VGF - VGM = $&filter_gap V"
+  quit 1
+end
+* VSUP's current flows into its + node, so the supply current is minus i(vsup)
+let idd_op = -i(vsup) - (i(vr1) + i(vr2) + i(vr3) + i(vr4))
+let iout_op = i(vr1) + i(vr2) + i(vr3) + i(vr4)
+
+* SETTLED TRANSIENT
+* 600 us from zero, near seven times RF times CF (80 to 85 us at tt in the start-up bench), then
+* the mean over the last 100 us
+tran 0.2u 600u 0 0.5u uic
+meas tran isup_avg avg i(vsup) from=500u to=600u
+let iout_sum = i(vr1) + i(vr2) + i(vr3) + i(vr4)
+meas tran iout_avg avg iout_sum from=500u to=600u
+let idd = -isup_avg - iout_avg
+
+* a run whose outputs are not where the .op puts them has not settled, and prints no figure
+let settle_error = abs(iout_avg / op1.iout_op - 1)
+if settle_error > 0.01
+  echo "no supply-current figure: the outputs are $&settle_error from the .op value at 500 us"
+  quit 1
+end
+
+let idd_ua = 1e6 * idd
+let idd_op_ua = 1e6 * op1.idd_op
+let iout_total_ua = 1e6 * iout_avg
+echo "idd_ua = $&idd_ua"
+echo "idd_op_ua = $&idd_op_ua"
+echo "iout_total_ua = $&iout_total_ua"
+.endc

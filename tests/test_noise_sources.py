@@ -1,0 +1,86 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "benches" / "noise_sources.py"
+
+# one slave unit of 3 nA and the RF body and heads of 4 nA in all, so the total is 5 nA rms
+SLAVE = "onoise_total.m.xdut.xs1.xu1.msky130_fd_pr__pfet_01v8"
+BODY = "onoise_total_r.xdut.xfilter.xrf1.rbody"
+HEAD = "onoise_total_r.xdut.xfilter.xrf1.rend1"
+LINES = {
+    "onoise_total": 5e-9,
+    SLAVE: 3e-9,
+    SLAVE + ".id": 2.4e-9,
+    SLAVE + ".1overf": 1.8e-9,
+    BODY: 3.2e-9,
+    BODY + "_thermal": 3.2e-9,
+    HEAD: 2.4e-9,
+    HEAD + "_thermal": 2.4e-9,
+}
+
+
+def write_outputs(folder, lines=LINES, outputs=4):
+    text = "\n".join(f"{name} = {value:.10e}" for name, value in lines.items()) + "\n"
+    for output in range(1, outputs + 1):
+        (folder / f"noise_iout{output}.txt").write_text(text)
+
+
+def run(folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run([sys.executable, str(SCRIPT)], env=env, capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures.setdefault(name, []).append(float(value))
+    return result, figures
+
+
+# KNOWN ANSWER
+def test_breakdown_by_block(tmp_path):
+    write_outputs(tmp_path)
+    result, figures = run(tmp_path)
+    assert result.returncode == 0
+    assert figures["noise_slaves_na"] == [pytest.approx(3.0)] * 4
+    assert figures["noise_rf_na"] == [pytest.approx(4.0)] * 4
+    assert figures["noise_core_na"] == [pytest.approx(0.0)] * 4
+
+
+# MISSING AND GARBLED INPUT
+def test_missing_output_file_fails(tmp_path):
+    write_outputs(tmp_path, outputs=3)
+    result, _ = run(tmp_path)
+    assert result.returncode != 0
+
+
+def test_garbled_value_fails(tmp_path):
+    write_outputs(tmp_path)
+    path = tmp_path / "noise_iout2.txt"
+    path.write_text(path.read_text().replace("3.0000000000e-09", "3.0e-0x"))
+    result, _ = run(tmp_path)
+    assert result.returncode != 0
+
+
+def test_missing_total_fails(tmp_path):
+    write_outputs(tmp_path, {name: value for name, value in LINES.items() if name != "onoise_total"})
+    result, _ = run(tmp_path)
+    assert result.returncode != 0
+
+
+def test_silent_rf_body_fails(tmp_path):
+    # without enable_noisy_r ngspice lists no body noise, and the breakdown would read RF low
+    lines = {name: value for name, value in LINES.items() if "rbody" not in name}
+    lines["onoise_total"] = (3e-9**2 + 2.4e-9**2) ** 0.5
+    write_outputs(tmp_path, lines)
+    result, _ = run(tmp_path)
+    assert result.returncode != 0
+
+
+def test_devices_not_adding_up_fails(tmp_path):
+    write_outputs(tmp_path, dict(LINES, onoise_total=10e-9))
+    result, _ = run(tmp_path)
+    assert result.returncode != 0

@@ -1,0 +1,177 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "benches" / "settle.py"
+
+FINAL = 20e-6
+T0 = 1e-6
+TIME = np.arange(0.0, 60e-6, 5e-9)
+
+
+def first_order(tau, start=T0, begin=0.0, final=FINAL):
+    """Step from begin to final at start with time constant tau."""
+    elapsed = np.clip(TIME - start, 0.0, None)
+    return final + (begin - final) * np.exp(-elapsed / tau)
+
+
+def write_run(folder, waves, finals, t0=T0):
+    lines = [f"final_a = {value:.6e}" for value in finals] + [f"t0_s = {t0:.6e}"]
+    (folder / "finals.txt").write_text("\n".join(lines) + "\n")
+    names = " ".join(f"i(vr{k + 1})" for k in range(len(waves)))
+    data = np.column_stack([TIME] + list(waves))
+    np.savetxt(folder / "startup.dat", data, fmt="%.10e", header=f"time {names}", comments=" ")
+
+
+def run(folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run([sys.executable, str(SCRIPT)], env=env, capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            figures[name] = float(value)
+    return result, figures
+
+
+# KNOWN ANSWERS
+def test_first_order_rise_settles_at_tau_ln10(tmp_path):
+    tau = 2e-6
+    write_run(tmp_path, [first_order(tau)] * 4, [FINAL] * 4)
+    result, figures = run(tmp_path)
+    assert result.returncode == 0
+    assert figures["t0_us"] == pytest.approx(1.0)
+    assert figures["settle_us"] == pytest.approx(tau * math.log(10) * 1e6, abs=0.01)
+    assert figures["overshoot_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_fall_from_above_settles_and_reads_overshoot(tmp_path):
+    # a step from 1.5 times final, starting at t0, peaks at 50% above final
+    tau = 3e-6
+    wave = first_order(tau, begin=1.5 * FINAL)
+    write_run(tmp_path, [wave] * 4, [FINAL] * 4)
+    result, figures = run(tmp_path)
+    assert figures["settle_us"] == pytest.approx(tau * math.log(5) * 1e6, abs=0.01)
+    assert figures["overshoot_pct"] == pytest.approx(50.0, abs=0.01)
+
+
+def test_start_delayed_after_t0(tmp_path):
+    tau = 1e-6
+    write_run(tmp_path, [first_order(tau, start=6e-6)] * 4, [FINAL] * 4)
+    result, figures = run(tmp_path)
+    assert figures["settle_us"] == pytest.approx(5.0 + tau * math.log(10) * 1e6, abs=0.01)
+
+
+def test_settled_before_t0_reads_zero(tmp_path):
+    wave = first_order(1e-6, start=0.0)
+    write_run(tmp_path, [wave] * 4, [FINAL] * 4, t0=20e-6)
+    result, figures = run(tmp_path)
+    assert figures["settle_us"] == 0.0
+
+
+def test_overshoot_counts_only_after_t0(tmp_path):
+    wave = first_order(1e-6)
+    wave[TIME < T0] = 2 * FINAL
+    bump = (TIME > 30e-6) & (TIME < 31e-6)
+    wave[bump] = 1.04 * FINAL
+    write_run(tmp_path, [wave] * 4, [FINAL] * 4)
+    result, figures = run(tmp_path)
+    assert figures["overshoot_pct"] == pytest.approx(4.0, abs=1e-6)
+
+
+# WORST OUTPUT
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_slowest_output_sets_the_settling_time(tmp_path, order):
+    taus = [1e-6, 4e-6]
+    fast, slow = (first_order(taus[k]) for k in order)
+    write_run(tmp_path, [fast, slow, fast, fast], [FINAL] * 4)
+    result, figures = run(tmp_path)
+    assert figures["settle_us"] == pytest.approx(4.0 * math.log(10), abs=0.01)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_largest_overshoot_wins(tmp_path, order):
+    finals = [18e-6, 22e-6]
+    peaks = [1.02, 1.07]
+    waves = [first_order(1e-6, begin=peaks[k] * finals[k], final=finals[k]) for k in order]
+    write_run(tmp_path, waves + waves, [finals[k] for k in order] * 2)
+    result, figures = run(tmp_path)
+    assert figures["overshoot_pct"] == pytest.approx(7.0, abs=0.01)
+
+
+# NO FIGURE
+def test_dead_circuit_gives_no_settling_time(tmp_path):
+    wave = first_order(1e-6, final=5e-6)
+    write_run(tmp_path, [wave, first_order(1e-6)] * 2, [5e-6, FINAL] * 2)
+    result, figures = run(tmp_path)
+    assert result.returncode == 0
+    assert "settle_us" not in figures
+    assert "overshoot_pct" not in figures
+    assert "under 10 uA" in result.stdout
+
+
+def test_unsettled_run_gives_no_settling_time(tmp_path):
+    # one output levels out 2% under its .op value, inside the 10% band
+    short = first_order(1e-6, final=0.98 * FINAL)
+    write_run(tmp_path, [first_order(1e-6)] * 3 + [short], [FINAL] * 4)
+    result, figures = run(tmp_path)
+    assert result.returncode == 0
+    assert "settle_us" not in figures
+    assert "from the .op value" in result.stdout
+
+
+# BAD INPUT
+def test_missing_waves_fail(tmp_path):
+    write_run(tmp_path, [first_order(1e-6)] * 4, [FINAL] * 4)
+    (tmp_path / "startup.dat").unlink()
+    result, figures = run(tmp_path)
+    assert result.returncode != 0
+    assert "startup.dat" in result.stderr
+    assert not figures
+
+
+def test_missing_finals_fail(tmp_path):
+    write_run(tmp_path, [first_order(1e-6)] * 4, [FINAL] * 4)
+    (tmp_path / "finals.txt").unlink()
+    result, figures = run(tmp_path)
+    assert result.returncode != 0
+    assert not figures
+
+
+@pytest.mark.parametrize(
+    "damage",
+    [
+        lambda text: text.replace("e-05", "e-0x", 3),
+        lambda text: "\n".join(line.rsplit(" ", 1)[0] for line in text.splitlines()),
+        lambda text: text.splitlines()[0] + "\n",
+        lambda text: text + "nan nan nan nan nan\n",
+    ],
+    ids=["bad_number", "short_rows", "header_only", "nan_row"],
+)
+def test_garbled_waves_fail(tmp_path, damage):
+    write_run(tmp_path, [first_order(1e-6)] * 4, [FINAL] * 4)
+    path = tmp_path / "startup.dat"
+    path.write_text(damage(path.read_text()))
+    result, figures = run(tmp_path)
+    assert result.returncode != 0
+    assert "settle_us" not in figures
+
+
+def test_garbled_finals_fail(tmp_path):
+    write_run(tmp_path, [first_order(1e-6)] * 4, [FINAL] * 4)
+    (tmp_path / "finals.txt").write_text("final_a = \nt0_s = 1e-6\n")
+    result, figures = run(tmp_path)
+    assert result.returncode != 0
+    assert not figures
+
+
+def test_run_ending_before_t0_fails(tmp_path):
+    write_run(tmp_path, [first_order(1e-6)] * 4, [FINAL] * 4, t0=100e-6)
+    result, figures = run(tmp_path)
+    assert result.returncode != 0
