@@ -1,11 +1,11 @@
-Output currents across the supply range
+Output currents across the supply range, one .op a supply step
 .include ../cells/bias_top.spice
 .include replica_pair.spice
 
-* In ngspice's HSPICE mode every point of a supply sweep starts again from gmin stepping. From a
-* poor start that step overflows the RF body expression, or lands on a false solution with the RF
-* nodes hundreds of volts apart, where the kit's expression turns negative. A nodeset on the filter
-* nodes keeps each point near the real one
+* A dc sweep of the supply proved fragile in ngspice's HSPICE mode: every point restarts from
+* gmin stepping, and from there the RF body expression overflowed or landed on a false solution
+* with the RF nodes volts apart, at one corner or another. The supply is stepped instead by one
+* .op a point, each from a nodeset on the filter nodes near the real value, as in the main bench
 .nodeset v(xdut.vgm)={vdd-1.1} v(xdut.vgf)={vdd-1.1}
 
 * SUPPLY
@@ -27,27 +27,44 @@ XR3 T3 X3 0 replica_pair
 XR4 T4 X4 0 replica_pair
 
 .control
-* SUPPLY SWEEP
-* spread of each output over the sweep, in % of its mean over the sweep
-dc vsup 1.62 1.98 0.01
+* SUPPLY STEPS
+* 1.62 V to 1.98 V in 20 mV steps, one .op each; the plots are op1 to op19
+let npoints = 19
+foreach vs 1.62 1.64 1.66 1.68 1.70 1.72 1.74 1.76 1.78 1.80 1.82 1.84 1.86 1.88 1.90 1.92 1.94 1.96 1.98
+  alter vsup dc = $vs
+  op
+end
 
-* a sweep with a false point, VGF and VGM volts apart, prints no figures; only junction leakage
-* flows in RF, which keeps them within a few mV
-let filter_gap = vecmax(abs(v(xdut.vgf) - v(xdut.vgm)))
+* SPREAD
+* of each output over the steps, in % of its mean over the steps. Only junction leakage flows in
+* RF, so a step with VGF and VGM more than 0.1 V apart is a false solution, and then the bench
+* prints no figures
+let filter_gap = 0
+foreach out 1 2 3 4
+  let sum = 0
+  let high = op1.i(vr{$out})
+  let low = op1.i(vr{$out})
+  foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
+    let x = op{$n}.i(vr{$out})
+    let sum = sum + x
+    let high = high + (x - high) * (x gt high)
+    let low = low + (x - low) * (x lt low)
+    let gap = abs(op{$n}.v(xdut.vgf) - op{$n}.v(xdut.vgm))
+    let filter_gap = filter_gap + (gap - filter_gap) * (gap gt filter_gap)
+  end
+  let change{$out} = 100 * (high - low) / (sum / npoints)
+end
+
 if filter_gap < 0.1
-  let change1 = 100 * (vecmax(i(vr1)) - vecmin(i(vr1))) / mean(i(vr1))
-  let change2 = 100 * (vecmax(i(vr2)) - vecmin(i(vr2))) / mean(i(vr2))
-  let change3 = 100 * (vecmax(i(vr3)) - vecmin(i(vr3))) / mean(i(vr3))
-  let change4 = 100 * (vecmax(i(vr4)) - vecmin(i(vr4))) / mean(i(vr4))
   echo "iout_change_pct = $&change1"
   echo "iout_change_pct = $&change2"
   echo "iout_change_pct = $&change3"
   echo "iout_change_pct = $&change4"
-  let low_ua = 1e6 * i(vr1)[0]
-  let high_ua = 1e6 * i(vr1)[length(i(vr1)) - 1]
+  let low_ua = 1e6 * op1.i(vr1)
+  let high_ua = 1e6 * op19.i(vr1)
   echo "iout1_at_1v62_ua = $&low_ua"
   echo "iout1_at_1v98_ua = $&high_ua"
 else
-  echo "no supply figures: a sweep point is a false solution, VGF - VGM up to $&filter_gap V"
+  echo "no supply figures: a false solution, VGF - VGM up to $&filter_gap V"
 end
 .endc

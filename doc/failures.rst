@@ -61,3 +61,16 @@ Supply sweep from the zero state lands on false points
   at its off rail, supply up) and reads the outputs at its end, next to an .op from zero-state
   nodesets. The .op alone could not see the planted injector fault at -20 C, which the transient
   catches.
+
+Supply bench's dc sweep broke on an unrelated change
+----------------------------------------------------
+
+- **Seen:** after the replica PMOS was rewritten with its drain on the lower node (same device,
+  same junctions, same figures in the main bench), the supply bench's dc sweep stopped with ``out
+  of range for ^`` at tt, -20 C; with ``noopiter`` added it printed no figures at ss and ff, -20 C,
+  on false points (schematic).
+- **Cause:** as in the zero-state bench, every point of a dc sweep in HSPICE mode restarts from
+  gmin stepping, which the RF body expression does not survive from every start.
+- **Fix:** the supply is stepped from 1.62 V to 1.98 V in 20 mV by one .op a step from the filter
+  nodesets, as the main bench converges; the figures equal the dc sweep's where both ran (0.687% at
+  tt, -20 C).
