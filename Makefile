@@ -20,8 +20,11 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, the limits files aside
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff:
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS); done
 
 # every bench at the three corners, without the faults
 corners:

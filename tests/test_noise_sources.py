@@ -1,12 +1,6 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "benches" / "noise_sources.py"
+from benchpost import run_post
 
 # one slave unit of 3 nA and the RF body and heads of 4 nA in all, so the total is 5 nA rms
 SLAVE = "onoise_total.m.xdut.xs1.xu1.msky130_fd_pr__pfet_01v8"
@@ -31,13 +25,7 @@ def write_outputs(folder, lines=LINES, outputs=4):
 
 
 def run(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, str(SCRIPT)], env=env, capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures.setdefault(name, []).append(float(value))
-    return result, figures
+    return run_post("noise_sources.py", folder)
 
 
 # KNOWN ANSWER

@@ -1,14 +1,9 @@
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "benches" / "settle.py"
+from benchpost import run_post
 
 FINAL = 20e-6
 T0 = 1e-6
@@ -30,14 +25,8 @@ def write_run(folder, waves, finals, t0=T0):
 
 
 def run(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, str(SCRIPT)], env=env, capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        if value:
-            figures[name] = float(value)
-    return result, figures
+    result, figures = run_post("settle.py", folder)
+    return result, {name: values[-1] for name, values in figures.items()}
 
 
 # KNOWN ANSWERS

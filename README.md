@@ -70,12 +70,12 @@ From a fresh clone, with ngspice, the kit under `$PDK_ROOT` and `signoff` on PAT
 
 ```sh
 make          # the main bench at typical: gm times R and the four output currents, printed
-make test     # pytest on the project's measurement code, then signoff run signoff/bias.toml
+make test     # pytest on the measurement code, then signoff run on each configuration in signoff/
 ```
 
 `make gmid` sweeps the gm/ID tables into `build/gmid/` (`doc/gmid.rst`); `make corners` runs
-only the specification rows. `.ci/run` installs what it needs, runs `make gmid` and `make test`,
-and prints `signoff/pending`.
+only the specification rows. `.ci/run` installs what it needs, prints `signoff/pending`, runs `make gmid`, then the steps of
+`make test` one by one, so that the sign-off verdict is its last line.
 
 ## Sign-off
 
