@@ -37,7 +37,7 @@ benches that read or open the loop).
 
 ## Results
 
-From `signoff run signoff/bias.toml`, the run that `make test` makes in `.ci/run`, on the
+From `signoff run signoff/bias.toml` as `.ci/run` makes it (the second step of `make test`), on the
 schematic (no layout is extracted yet), 2026-12-22. Worst value over the corners tt (1.8 V,
 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C) and each row's
 temperatures and supplies.
@@ -74,8 +74,9 @@ make test     # pytest on the measurement code, then signoff run on each configu
 ```
 
 `make gmid` sweeps the gm/ID tables into `build/gmid/` (`doc/gmid.rst`); `make corners` runs
-only the specification rows. `.ci/run` installs what it needs, prints `signoff/pending`, runs `make gmid`, then the steps of
-`make test` one by one, so that the sign-off verdict is its last line.
+only the specification rows. `.ci/run` installs what it needs, prints `signoff/pending`, runs
+`make gmid`, then the steps of `make test` one by one, so that the sign-off verdict is its last
+line.
 
 ## Sign-off
 
