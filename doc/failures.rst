@@ -47,8 +47,10 @@ False operating point through RF at ff, 85 C
 - **Cause:** in ngspice's HSPICE mode, which signoff sets, the .op found a false solution with VGF
   at -0.91 V and VGM at 2.98 V, 3.9 V across RF, whose res_xhigh_po body is a voltage-dependent
   expression. No dc current flows in RF in the real circuit, so the two nodes must be equal.
-- **Fix:** every bench with an .op sets a nodeset of VDD - 1.1 V on VGF and VGM and refuses to print
-  figures when the two differ (by 1 mV at an .op). The circuit is unchanged.
+- **Fix:** every bench with an .op sets a nodeset on VGF and VGM (VDD - 1.1 V, or the zero-state
+  values) and prints no figures when the two differ: by 1 mV in the benches with one .op, by 0.1 V
+  in the zero-state and supply benches, whose points carry a few mV of junction leakage. The
+  circuit is unchanged.
 
 Supply sweep from the zero state lands on false points
 ------------------------------------------------------
