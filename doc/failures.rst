@@ -49,7 +49,8 @@ False operating point through RF at ff, 85 C
   expression. No dc current flows in RF in the real circuit, so the two nodes must be equal.
 - **Fix:** every bench with an .op sets a nodeset on VGF and VGM (VDD - 1.1 V, or the zero-state
   values) and prints no figures when the two differ: by 1 mV in the benches with one .op, by 0.1 V
-  in the zero-state and supply benches, whose points carry a few mV of junction leakage. The
+  in the zero-state and supply benches (1.1 mV of junction leakage across RF was seen in the
+  zero-state bench's earlier dc sweep at tt, 85 C; a false solution is volts apart). The
   circuit is unchanged.
 
 Supply sweep from the zero state lands on false points
