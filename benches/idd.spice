@@ -1,6 +1,4 @@
 Supply current less the four outputs, from a settled transient
-.include ../cells/bias_top.spice
-.include replica_pair.spice
 
 * go straight to gmin stepping from filter nodes near their value, as in the start-up benches.
 * The transient runs with uic from zero, so the nodeset acts on the .op only
@@ -15,19 +13,8 @@ Supply current less the four outputs, from a settled transient
 VSUP vsrc 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 RSUP vsrc VDD 10
 
-* GENERATOR
-XDUT VDD 0 IOUT1 IOUT2 IOUT3 IOUT4 VBP SINK bias_open
-VSINK VBP SINK 0
-
-* REPLICA LOADS
-VR1 IOUT1 T1 0
-VR2 IOUT2 T2 0
-VR3 IOUT3 T3 0
-VR4 IOUT4 T4 0
-XR1 T1 X1 0 replica_pair
-XR2 T2 X2 0 replica_pair
-XR3 T3 X3 0 replica_pair
-XR4 T4 X4 0 replica_pair
+* GENERATOR AND REPLICA LOADS
+.include loaded_generator.inc
 
 .save i(vsup) i(vr1) i(vr2) i(vr3) i(vr4) v(xdut.vgf) v(xdut.vgm)
 

@@ -1,6 +1,4 @@
 Beta-multiplier loop gain at the operating point
-.include ../cells/bias_top.spice
-.include replica_pair.spice
 
 * start the filter nodes near their operating point, because a Newton pass from zero overflows
 * the RF body expression at some corners and ngspice reports an error
@@ -10,24 +8,13 @@ Beta-multiplier loop gain at the operating point
 VSUP vsrc 0 {vdd}
 RSUP vsrc VDD 10
 
-* GENERATOR
-* VSINK reads i_s, the part of the test current that comes back around the loop into SINK
-XDUT VDD 0 IOUT1 IOUT2 IOUT3 IOUT4 VBP SINK bias_open
-VSINK VBP SINK 0
+* GENERATOR AND REPLICA LOADS
+.include loaded_generator.inc
 
 * TEST CURRENT
+* VSINK reads i_s, the part of the test current that comes back around the loop into SINK; i_x is
 * drawn out of VBP. Injected into VBP instead, the same formula reads far above 1 for a stable loop
 IX VBP 0 dc 0 ac 1
-
-* REPLICA LOADS
-VR1 IOUT1 T1 0
-VR2 IOUT2 T2 0
-VR3 IOUT3 T3 0
-VR4 IOUT4 T4 0
-XR1 T1 X1 0 replica_pair
-XR2 T2 X2 0 replica_pair
-XR3 T3 X3 0 replica_pair
-XR4 T4 X4 0 replica_pair
 
 .control
 * OPERATING POINT

@@ -1,6 +1,4 @@
 Mismatch: output-to-output difference and replica gm times RS, one sample a run
-.include ../cells/bias_top.spice
-.include replica_pair.spice
 
 * MISMATCH
 * the kit's per-device mismatch; signoff gives each sample its own fixed seed
@@ -18,21 +16,11 @@ RSUP vsrc VDD 10
 * refuses any point where VGF and VGM differ, since no dc current flows in RF
 .nodeset v(xdut.vgm)={vdd-1.1} v(xdut.vgf)={vdd-1.1}
 
-* GENERATOR
-* VSINK closes the loop at SINK and reads the current in RS
-XDUT VDD 0 IOUT1 IOUT2 IOUT3 IOUT4 VBP SINK bias_open
-VSINK VBP SINK 0
+* GENERATOR AND REPLICA LOADS
+.include loaded_generator.inc
 
-* REPLICA LOADS
-* each replica behind a 0 V probe, with a 1 kHz test current into its top node
-VR1 IOUT1 T1 0
-VR2 IOUT2 T2 0
-VR3 IOUT3 T3 0
-VR4 IOUT4 T4 0
-XR1 T1 X1 0 replica_pair
-XR2 T2 X2 0 replica_pair
-XR3 T3 X3 0 replica_pair
-XR4 T4 X4 0 replica_pair
+* TEST CURRENTS
+* 1 uA at 1 kHz into each replica's top node, for gm_n + gm_p
 IAC1 0 IOUT1 dc 0 ac 1u
 IAC2 0 IOUT2 dc 0 ac 1u
 IAC3 0 IOUT3 dc 0 ac 1u

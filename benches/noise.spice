@@ -1,6 +1,4 @@
 Output current noise of the four outputs, 1 kHz to 10 MHz
-.include ../cells/bias_top.spice
-.include replica_pair.spice
 
 * go straight to gmin stepping from filter nodes near their operating point, because a Newton
 * pass from a poor start overflows the square root in the RF body noise source, and ngspice
@@ -12,19 +10,8 @@ Output current noise of the four outputs, 1 kHz to 10 MHz
 VSUP vsrc 0 dc {vdd} ac 1
 RSUP vsrc VDD 10
 
-* GENERATOR
-XDUT VDD 0 IOUT1 IOUT2 IOUT3 IOUT4 VBP SINK bias_open
-VSINK VBP SINK 0
-
-* REPLICA LOADS
-VR1 IOUT1 T1 0
-VR2 IOUT2 T2 0
-VR3 IOUT3 T3 0
-VR4 IOUT4 T4 0
-XR1 T1 X1 0 replica_pair
-XR2 T2 X2 0 replica_pair
-XR3 T3 X3 0 replica_pair
-XR4 T4 X4 0 replica_pair
+* GENERATOR AND REPLICA LOADS
+.include loaded_generator.inc
 
 * CURRENT SENSE
 * 1 V/A on each probe, so an output noise voltage reads in A/sqrt(Hz)

@@ -1,6 +1,4 @@
 Saturation margin of every bias device
-.include ../cells/bias_top.spice
-.include replica_pair.spice
 
 * start the filter nodes near their operating point, because a Newton pass from zero overflows
 * the RF body expression at some corners and ngspice reports an error
@@ -10,19 +8,8 @@ Saturation margin of every bias device
 VSUP vsrc 0 {vdd}
 RSUP vsrc VDD 10
 
-* GENERATOR
-XDUT VDD 0 IOUT1 IOUT2 IOUT3 IOUT4 VBP SINK bias_open
-VSINK VBP SINK 0
-
-* REPLICA LOADS
-VR1 IOUT1 T1 0
-VR2 IOUT2 T2 0
-VR3 IOUT3 T3 0
-VR4 IOUT4 T4 0
-XR1 T1 X1 0 replica_pair
-XR2 T2 X2 0 replica_pair
-XR3 T3 X3 0 replica_pair
-XR4 T4 X4 0 replica_pair
+* GENERATOR AND REPLICA LOADS
+.include loaded_generator.inc
 
 * Left out, since they sit in triode or off by design and carry no bias current that a channel sees:
 *   xstart.xpu1 to xpu4  weak pull-up stack, triode

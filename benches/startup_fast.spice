@@ -1,75 +1,4 @@
 Start-up from zero on a 1 us supply ramp
-.include ../cells/bias_top.spice
-.include replica_pair.spice
-
-* go straight to gmin stepping for every operating point, from filter nodes near their value,
-* because at tt, -20 C the first Newton pass from zero overflows the RF body expression and
-* ngspice reports an error, and at ff, 85 C the op can land on a false solution with VGF below
-* ground. The transient runs with uic, so the nodeset does not touch it
-.option noopiter
-.nodeset v(xdut.vgm)={vdd-1.1} v(xdut.vgf)={vdd-1.1}
 
 .param tramp=1u
-.csparam tramp={tramp}
-.csparam vdd={vdd}
-
-* SUPPLY
-* the dc value sets the .op that gives the final values, the ramp starts the transient from zero
-VSUP vsrc 0 dc {vdd} pwl(0 0 {tramp} {vdd})
-RSUP vsrc VDD 10
-
-* GENERATOR
-XDUT VDD 0 IOUT1 IOUT2 IOUT3 IOUT4 VBP SINK bias_open
-VSINK VBP SINK 0
-
-* FILTER TEST CURRENT
-* no dc value, so it acts only in the ac run that measures the RF times C time constant
-ITF 0 xdut.vgf dc 0 ac 1
-
-* REPLICA LOADS
-VR1 IOUT1 T1 0
-VR2 IOUT2 T2 0
-VR3 IOUT3 T3 0
-VR4 IOUT4 T4 0
-XR1 T1 X1 0 replica_pair
-XR2 T2 X2 0 replica_pair
-XR3 T3 X3 0 replica_pair
-XR4 T4 X4 0 replica_pair
-
-.save i(vr1) i(vr2) i(vr3) i(vr4) v(xdut.vgf) v(xdut.vgm)
-
-.control
-set wr_singlescale
-set wr_vecnames
-
-* FINAL VALUES
-op
-let filter_gap = abs(v(xdut.vgf) - v(xdut.vgm))
-if filter_gap > 1e-3
-  echo "no start-up figures: a false operating point, VGF - VGM = $&filter_gap V"
-  quit 1
-end
-let final1 = i(vr1)
-let final2 = i(vr2)
-let final3 = i(vr3)
-let final4 = i(vr4)
-echo "final_a = $&final1" > finals.txt
-echo "final_a = $&final2" >> finals.txt
-echo "final_a = $&final3" >> finals.txt
-echo "final_a = $&final4" >> finals.txt
-
-* FILTER TIME CONSTANT
-ac dec 50 10 100meg
-let zf = mag(v(xdut.vgf))
-meas ac f_filter when zf=zf[0]/sqrt(2) fall=1
-let rf_c_us = 1e6 / (2 * pi * f_filter)
-echo "rf_c_us = $&rf_c_us"
-
-* TRANSIENT FROM ZERO
-* t0 is taken from the source ramp, because the pin behind RSUP never reaches 1.62 V at ss
-let t0 = tramp * 1.62 / vdd
-let tstop = t0 + 5e-6 * rf_c_us
-echo "t0_s = $&t0" >> finals.txt
-tran 0.1u $&tstop 0 0.1u uic
-wrdata startup.dat i(vr1) i(vr2) i(vr3) i(vr4)
-.endc
+.include startup.inc

@@ -1,6 +1,4 @@
 Output currents across the supply range, one .op a supply step
-.include ../cells/bias_top.spice
-.include replica_pair.spice
 
 * A dc sweep of the supply proved fragile in ngspice's HSPICE mode: every point restarts from
 * gmin stepping, and from there the RF body expression overflowed or landed on a false solution
@@ -12,19 +10,8 @@ Output currents across the supply range, one .op a supply step
 VSUP vsrc 0 {vdd}
 RSUP vsrc VDD 10
 
-* GENERATOR
-XDUT VDD 0 IOUT1 IOUT2 IOUT3 IOUT4 VBP SINK bias_open
-VSINK VBP SINK 0
-
-* REPLICA LOADS
-VR1 IOUT1 T1 0
-VR2 IOUT2 T2 0
-VR3 IOUT3 T3 0
-VR4 IOUT4 T4 0
-XR1 T1 X1 0 replica_pair
-XR2 T2 X2 0 replica_pair
-XR3 T3 X3 0 replica_pair
-XR4 T4 X4 0 replica_pair
+* GENERATOR AND REPLICA LOADS
+.include loaded_generator.inc
 
 .control
 * SUPPLY STEPS

@@ -1,6 +1,4 @@
 Start-up from the zero-current state, by .op and by a transient at full supply
-.include ../cells/bias_top.spice
-.include replica_pair.spice
 
 * No noopiter here: with it, gmin stepping from the normal nodesets landed on a false solution
 * 3.9 V across RF at ff, 85 C, 1.98 V
@@ -22,19 +20,8 @@ Start-up from the zero-current state, by .op and by a transient at full supply
 VSUP vsrc 0 {vdd}
 RSUP vsrc VDD 10
 
-* GENERATOR
-XDUT VDD 0 IOUT1 IOUT2 IOUT3 IOUT4 VBP SINK bias_open
-VSINK VBP SINK 0
-
-* REPLICA LOADS
-VR1 IOUT1 T1 0
-VR2 IOUT2 T2 0
-VR3 IOUT3 T3 0
-VR4 IOUT4 T4 0
-XR1 T1 X1 0 replica_pair
-XR2 T2 X2 0 replica_pair
-XR3 T3 X3 0 replica_pair
-XR4 T4 X4 0 replica_pair
+* GENERATOR AND REPLICA LOADS
+.include loaded_generator.inc
 
 .control
 * FROM THE ZERO STATE BY .OP

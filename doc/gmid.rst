@@ -29,9 +29,9 @@ ff      ff      85 C
 Device                       Lengths (um)
 ===========================  ========================
 sky130_fd_pr__nfet_01v8_lvt  0.5, 1, 2, 4
-sky130_fd_pr__pfet_01v8_lvt  0.35, 0.5, 1, 2
-sky130_fd_pr__pfet_01v8      0.5, 1, 2, 4
-sky130_fd_pr__nfet_01v8      0.5, 1, 2
+sky130_fd_pr__pfet_01v8_lvt  0.35, 0.5, 1, 2, 4, 8
+sky130_fd_pr__pfet_01v8      0.15, 0.5, 1, 2, 4, 10
+sky130_fd_pr__nfet_01v8      0.15, 0.5, 1, 2
 ===========================  ========================
 
 The files are named ``DEVICE_CORNER_L<length>.csv``, for example
@@ -76,9 +76,11 @@ nearest strong inversion. IC for this device should be read as indicative.
 Finger width
 ~~~~~~~~~~~~
 
-The tables describe a 10 um finger, and the models are binned in width. At tt a
-single 70.5 um sky130_fd_pr__pfet_01v8 finger (L = 4 um) carries 7 % less current
-at the same VSG than the table predicts, while seven fingers of about 10 um match
+The tables describe a 10 um finger, and the models are binned in width. In a
+one-off ngspice comparison against the table at tt (a scratch deck, not kept in the
+project and not repeated by ``make gmid``), a single 70.5 um
+sky130_fd_pr__pfet_01v8 finger (L = 4 um) carried 7 % less current at the same VSG
+than the table predicts, while seven fingers of about 10 um match
 it within 0.2 %. The lvt devices stayed within about 1 % at 80 um in one finger.
 Wide devices should therefore be laid out with fingers near 10 um.
 
