@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/bias.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all main gmid test pytest signoff corners clean
+.PHONY: all main gmid layout plots test pytest signoff corners crossings mismatch-wide clean
 
 all: main
 
@@ -13,6 +13,15 @@ main:
 
 gmid:
 	$(PYTHON) tools/gmid.py sweep
+
+# LAYOUT
+DRAWN := bias_core bias_startup bias_master bias_filter
+
+layout:
+	$(PYTHON) layout/draw.py $(DRAWN)
+
+plots: layout
+	$(PYTHON) layout/plot.py $(DRAWN)
 
 # TESTS
 test: pytest signoff
@@ -29,6 +38,24 @@ signoff:
 # every bench at the three corners, without the faults
 corners:
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS) --only spec
+
+# RECORDS OUTSIDE CI
+# each block's shortest bench at the crossed corners, recorded in doc/crossings.rst
+CROSSINGS := ss_cold_rclow ff_hot_lv_rchigh sf_cold_rchigh sf_cold_rclow sf_hot_rchigh sf_hot_rclow \
+	fs_cold_rchigh fs_cold_rclow fs_hot_rchigh fs_hot_rclow
+CROSSING_BENCHES := main zero_state startup_fast saturation loop
+
+crossings:
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		$(SIGNOFF) sim sweeps/crossings.toml $$bench --corner $$corner; \
+	done; done 2>&1 | tee build/crossings/crossings.log
+
+# 300 fixed-seed mismatch samples, recorded in doc/mismatch.rst
+mismatch-wide:
+	mkdir -p build/mismatch
+	$(SIGNOFF) sim $(CONFIG) mismatch --corner tt --samples 300 2>&1 | tee build/mismatch/mismatch.log
+	$(PYTHON) tools/mismatch_stats.py build/signoff/bias.sim.mismatch/spec/mismatch | tee -a build/mismatch/mismatch.log
 
 clean:
 	rm -rf build

@@ -1,10 +1,5 @@
 Supply current less the four outputs, from a settled transient
 
-* go straight to gmin stepping from filter nodes near their value, as in the start-up benches.
-* The transient runs with uic from zero, so the nodeset acts on the .op only
-.option noopiter
-.nodeset v(xdut.vgm)={vdd-1.1} v(xdut.vgf)={vdd-1.1}
-
 .param tramp=1u
 .csparam tramp={tramp}
 
@@ -15,6 +10,7 @@ RSUP vsrc VDD 10
 
 * GENERATOR AND REPLICA LOADS
 .include loaded_generator.inc
+.include op_start.inc
 
 .save i(vsup) i(vr1) i(vr2) i(vr3) i(vr4) v(xdut.vgf) v(xdut.vgm)
 

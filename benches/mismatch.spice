@@ -9,15 +9,10 @@ Mismatch: output-to-output difference and replica gm times RS, one sample a run
 VSUP vsrc 0 {vdd}
 RSUP vsrc VDD 10
 
-* FILTER NODES
-* In ngspice's HSPICE mode the first operating point can land on a false solution with VGF below
-* ground and VGM above VDD, held by the kit's res_xhigh_po body expression (seen at ff, 85 C).
-* A nodeset near the real value keeps the op on the physical solution; the guard below still
-* refuses any point where VGF and VGM differ, since no dc current flows in RF
-.nodeset v(xdut.vgm)={vdd-1.1} v(xdut.vgf)={vdd-1.1}
-
 * GENERATOR AND REPLICA LOADS
 .include loaded_generator.inc
+.include op_start.inc
+.include typical.inc
 
 * TEST CURRENTS
 * 1 uA at 1 kHz into each replica's top node, for gm_n + gm_p
@@ -27,9 +22,6 @@ IAC3 0 IOUT3 dc 0 ac 1u
 IAC4 0 IOUT4 dc 0 ac 1u
 
 .control
-* typical gm times RS without mismatch, from signoff sim signoff/bias.toml main --corner tt
-let gmr_typ = 7.4223
-
 op
 let filter_gap = abs(v(xdut.vgf) - v(xdut.vgm))
 if filter_gap > 1e-3
@@ -55,7 +47,7 @@ let iout1_ua = 1e6 * i1
 ac lin 1 1k 1k
 let gm1 = real(i(vr1) / v(x1)) + real(i(vr1) / (v(t1) - v(x1)))
 let gmr1 = gm1 * op1.rs
-let gmr_dev_pct = 100 * (gmr1 / op1.gmr_typ - 1)
+let gmr_dev_pct = 100 * (gmr1 / gmr_typ - 1)
 
 let delta_pct = op1.delta_pct
 let delta34_pct = op1.delta34_pct

@@ -11,12 +11,13 @@ RSS_TOLERANCE = 0.01
 GROUPS = [
     ("slaves", ("xdut.xs1.", "xdut.xs2.", "xdut.xs3.", "xdut.xs4.")),
     ("master", ("xdut.xmaster.",)),
-    ("rf", ("xdut.xfilter.xrf",)),
+    ("rf", ("rnz",)),
+    ("filter", ("xdut.xfilter.",)),
     ("core", ("xdut.xcore.",)),
     ("startup", ("xdut.xstart.",)),
     ("replica", ("xr1.", "xr2.", "xr3.", "xr4.")),
 ]
-OTHER = "other"  # supply resistor and bypass switches
+OTHER = "other"  # supply resistor
 
 
 class BenchDataError(Exception):
@@ -60,7 +61,8 @@ def device_totals(totals):
 
 # BREAKDOWN
 def group_of(device):
-    # onoise_total.m.xdut.xcore.xm1_1.msky130_fd_pr__nfet_01v8_lvt or onoise_total_r.xdut.xfilter.xrf1.rend1
+    # onoise_total.m.xdut.xcore.xm1_1.msky130_fd_pr__nfet_01v8_lvt, onoise_total_r.xdut.xfilter.xrf.rend1
+    # or onoise_total_rnz, the bench's source of RF's body noise
     path = device[len(TOTAL) + 1:].split(".", 1)[-1]
     for group, prefixes in GROUPS:
         if path.startswith(prefixes):
@@ -78,9 +80,9 @@ def breakdown(devices):
 
 
 def check(totals, devices):
-    # the RF body only shows once ngspice makes behavioral resistors noisy
-    if not any("xdut.xfilter.xrf" in name and "rbody" in name for name in devices):
-        raise BenchDataError("RF has no body noise in the list, so enable_noisy_r did not take")
+    # RF's body is silent in .noise, so the bench adds its thermal noise through RNZ
+    if not any(group_of(name) == "rf" and rms > 0 for name, rms in devices.items()):
+        raise BenchDataError("RF's body noise source RNZ is missing or silent")
     rss = math.sqrt(sum(rms**2 for rms in devices.values()))
     if abs(rss / totals[TOTAL] - 1.0) > RSS_TOLERANCE:
         raise BenchDataError(f"devices add up to {rss:.4g} A rms against a total of {totals[TOTAL]:.4g} A rms")

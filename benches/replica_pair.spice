@@ -4,7 +4,7 @@
 
 * PMOS
 * pfet_01v8_lvt W=64 L=0.35 at 20 uA (gm/ID about 15), n-well on its source for the lowest VSG at ss, -20 C
-XP X X S S sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=11.6 as=9.28 pd=82.9 ps=66.32
+XP X X S S sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
 
 * NMOS
 * nfet_01v8_lvt L=4, four times M1 (W=320 at 20 uA), so gm_n tracks 1/RS

@@ -1,13 +1,6 @@
 * Start-up from zero, shared by the startup_fast and startup_slow decks, which set tramp, the
 * supply ramp time, before they include it
 
-* go straight to gmin stepping for every operating point, from filter nodes near their value,
-* because at tt, -20 C the first Newton pass from zero overflows the RF body expression and
-* ngspice reports an error, and at ff, 85 C the op can land on a false solution with VGF below
-* ground. The transient runs with uic, so the nodeset does not touch it
-.option noopiter
-.nodeset v(xdut.vgm)={vdd-1.1} v(xdut.vgf)={vdd-1.1}
-
 .csparam tramp={tramp}
 .csparam vdd={vdd}
 
@@ -18,6 +11,7 @@ RSUP vsrc VDD 10
 
 * GENERATOR AND REPLICA LOADS
 .include loaded_generator.inc
+.include op_start.inc
 
 * FILTER TEST CURRENT
 * no dc value, so it acts only in the ac run that measures the RF times C time constant

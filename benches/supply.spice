@@ -1,17 +1,12 @@
 Output currents across the supply range, one .op a supply step
 
-* A dc sweep of the supply proved fragile in ngspice's HSPICE mode: every point restarts from
-* gmin stepping, and from there the RF body expression overflowed or landed on a false solution
-* with the RF nodes volts apart, at one corner or another. The supply is stepped instead by one
-* .op a point, each from a nodeset on the filter nodes near the real value, as in the main bench
-.nodeset v(xdut.vgm)={vdd-1.1} v(xdut.vgf)={vdd-1.1}
-
 * SUPPLY
 VSUP vsrc 0 {vdd}
 RSUP vsrc VDD 10
 
 * GENERATOR AND REPLICA LOADS
 .include loaded_generator.inc
+.include op_start.inc
 
 .control
 * SUPPLY STEPS

@@ -7,13 +7,13 @@ Start-up from the zero-current state, by .op and by a transient at full supply
 * normal=0 starts from the zero-current state, normal=1 from the normal operating point, with the
 * PMOS-side nodes held at their tt, 1.8 V distance below VDD
 .param normal=0
-.nodeset v(xdut.vbn)={normal*0.431} v(xdut.vnc)={normal*0.656}
+.nodeset v(xdut.vbn)={normal*0.431} v(xdut.xcore.vnc)={normal*0.656}
 + v(vbp)={vdd-normal*0.683} v(xdut.vcp)={vdd-normal*0.786}
 + v(xdut.vgm)={vdd-normal*1.096} v(xdut.vgf)={vdd-normal*1.096}
 
 * ZERO STATE
 * the transient starts here with uic: supply up, every mirror gate at its off rail
-.ic v(VDD)={vdd} v(xdut.vbn)=0 v(xdut.vnc)=0 v(vbp)={vdd} v(xdut.vcp)={vdd}
+.ic v(VDD)={vdd} v(xdut.vbn)=0 v(xdut.xcore.vnc)=0 v(vbp)={vdd} v(xdut.vcp)={vdd}
 + v(xdut.vgm)={vdd} v(xdut.vgf)={vdd}
 
 * SUPPLY

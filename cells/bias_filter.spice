@@ -1,11 +1,10 @@
 .subckt bias_filter VDD VSS VGM VGF BYP BYPB
 
 * RF
-* about 2 MOhm in four segments of 0.35 um poly
-XRF1 VGM f1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=73
-XRF2 f1 f2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=73
-XRF3 f2 f3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=73
-XRF4 f3 VGF VSS sky130_fd_pr__res_xhigh_po w=0.35 l=73
+* about 2 MOhm of 0.35 um poly in one straight strip. The inner nodes of a string float at dc in
+* ngspice's .op and let it reach false solutions of the body expression (1 to 4 of 300 mismatch
+* samples with two or four segments, none with one)
+XRF VGM VGF VSS sky130_fd_pr__res_xhigh_po w=0.35 l=292
 
 * CF
 * eight 30 x 30 um MIM units, 14.4 pF. Bottom plate (c1, metal3) on VDD to keep its substrate load off VGF

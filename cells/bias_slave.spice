@@ -3,10 +3,10 @@
 * UNITS
 * four pfet_01v8 W=80 L=4, 1280 um2 an output for a 0.35% sigma of I1 - I2
 * [gmid pfet_01v8 tt L=4, 62.5 nA/um: gm/ID 15, VDSAT 0.09 V; ss -20 C: gm/ID 17.5]
-XU1 ns VGF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-XU2 ns VGF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-XU3 ns VGF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-XU4 ns VGF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XU1 ns VGF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=6 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XU2 ns VGF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=6 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XU3 ns VGF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=6 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XU4 ns VGF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=6 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * CASCODE
 * low VDSAT leaves room above the replica, under 1 V at ss, -20 C

@@ -1,16 +1,10 @@
-.include bias_core.spice
-.include bias_startup.spice
-.include bias_master.spice
-.include bias_filter.spice
-.include bias_slave.spice
-
 * OPEN LOOP
 * the whole generator with the core's SINK brought out, so a testbench can read the current in RS
 * through a 0 V source or open the loop there
 .subckt bias_open VDD VSS IOUT1 IOUT2 IOUT3 IOUT4 VBP SINK
-XCORE VDD VSS VBN VBP VCP VNC SINK bias_core
+XCORE VDD VSS VBN VBP VCP VGM SINK bias_core
 XSTART VDD VSS VBN VBP VCP VGF BYP BYPB bias_startup
-XMASTER VDD VSS VBN VNC VCP VGM bias_master
+XMASTER VDD VCP VGM bias_master
 XFILTER VDD VSS VGM VGF BYP BYPB bias_filter
 XS1 VDD VGF VCP IOUT1 bias_slave
 XS2 VDD VGF VCP IOUT2 bias_slave
@@ -23,7 +17,6 @@ CWGF VGF VSS 200f
 CWCP VCP VSS 200f
 CWBN VBN VSS 20f
 CWBP VBP VSS 20f
-CWNC VNC VSS 20f
 CWGM VGM VSS 20f
 .ends bias_open
 

@@ -2,10 +2,11 @@ import pytest
 
 from benchpost import run_post
 
-# one slave unit of 3 nA and the RF body and heads of 4 nA in all, so the total is 5 nA rms
+# one slave unit of 3 nA, RF's body noise (RNZ) of 3.2 nA and one RF head of 2.4 nA, so the total
+# is 5 nA rms
 SLAVE = "onoise_total.m.xdut.xs1.xu1.msky130_fd_pr__pfet_01v8"
-BODY = "onoise_total_r.xdut.xfilter.xrf1.rbody"
-HEAD = "onoise_total_r.xdut.xfilter.xrf1.rend1"
+BODY = "onoise_total_rnz"
+HEAD = "onoise_total_r.xdut.xfilter.xrf.rend1"
 LINES = {
     "onoise_total": 5e-9,
     SLAVE: 3e-9,
@@ -34,7 +35,8 @@ def test_breakdown_by_block(tmp_path):
     result, figures = run(tmp_path)
     assert result.returncode == 0
     assert figures["noise_slaves_na"] == [pytest.approx(3.0)] * 4
-    assert figures["noise_rf_na"] == [pytest.approx(4.0)] * 4
+    assert figures["noise_rf_na"] == [pytest.approx(3.2)] * 4
+    assert figures["noise_filter_na"] == [pytest.approx(2.4)] * 4
     assert figures["noise_core_na"] == [pytest.approx(0.0)] * 4
 
 
@@ -59,9 +61,9 @@ def test_missing_total_fails(tmp_path):
     assert result.returncode != 0
 
 
-def test_silent_rf_body_fails(tmp_path):
-    # without enable_noisy_r ngspice lists no body noise, and the breakdown would read RF low
-    lines = {name: value for name, value in LINES.items() if "rbody" not in name}
+def test_missing_rf_body_fails(tmp_path):
+    # without RNZ the breakdown would read RF low
+    lines = {name: value for name, value in LINES.items() if "rnz" not in name}
     lines["onoise_total"] = (3e-9**2 + 2.4e-9**2) ** 0.5
     write_outputs(tmp_path, lines)
     result, _ = run(tmp_path)

@@ -1,0 +1,18 @@
+* Saturation margin of every bias device: the circuit that saturation.py simulates, after the
+* sign-off header and netlist, with a control section of its own
+
+* SUPPLY
+VSUP vsrc 0 {vdd}
+RSUP vsrc VDD 10
+
+* GENERATOR AND REPLICA LOADS
+.include loaded_generator.inc
+.include op_start.inc
+
+* Every device of bias_core, bias_master and bias_slave is judged. Left out, since they sit in
+* triode or off by design and carry no bias current that a channel sees:
+*   bias_startup   pull-up stack and sense (triode), injectors (off), ready detector (xrd in triode
+*                  against the xrs sink), boost switch and sink (off, zero VDS), hold pair and sink,
+*                  bypass drive inverters (rail to rail)
+*   bias_filter    bypass transmission gate, off
+* The replica devices are bench loads, printed apart as replica_margin_mv.

@@ -1,0 +1,154 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BODY = ROOT / "benches" / "saturation.inc"
+TOP = ROOT / "cells" / "bias_top.spice"
+OPEN = "bias_open"
+JUDGED = ("bias_core", "bias_master", "bias_slave")
+MOS = re.compile(r"sky130_fd_pr__[np]fet_01v8(_lvt)?", re.I)
+REPLICAS = [(f"xr{n}.xp", "sky130_fd_pr__pfet_01v8_lvt") for n in range(1, 5)] + \
+           [(f"xr{n}.xn", "sky130_fd_pr__nfet_01v8_lvt") for n in range(1, 5)]
+BOLTZMANN_OVER_Q = 8.617333e-5  # V/K
+WEAK = 4  # a device in weak inversion needs VDS of 4 kT/q
+
+
+class BenchDataError(Exception):
+    pass
+
+
+# NETLIST
+def subcircuits(text):
+    """{name: [instance lines]} of every .subckt in a SPICE text, continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found, name = {}, None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            name = words[1].lower()
+            found[name] = []
+        elif words[0].lower() == ".ends":
+            name = None
+        elif name is not None:
+            found[name].append(words)
+    return found
+
+
+def devices(netlist, top):
+    """[(path, model, nets)] of every MOS in the judged blocks, as bias_open instantiates them."""
+    blocks = subcircuits(netlist)
+    opened = subcircuits(top).get(OPEN)
+    if opened is None:
+        raise BenchDataError(f"no subcircuit {OPEN} in the top cell file")
+    found = []
+    for words in opened:
+        instance, block = words[0].lower(), words[-1].lower()
+        if block not in JUDGED:
+            continue
+        if block not in blocks:
+            raise BenchDataError(f"the netlist has no subcircuit {block}")
+        for device in blocks[block]:
+            model = next((word for word in device[1:] if "=" not in word and MOS.fullmatch(word)), None)
+            if device[0][0].lower() == "x" and model:
+                nets = device[1:device.index(model)]
+                found.append((f"{instance}.{device[0].lower()}", model.lower(), nets))
+    judged = {words[-1].lower() for words in opened} & set(JUDGED)
+    if judged != set(JUDGED):
+        raise BenchDataError(f"{OPEN} instantiates {sorted(judged)}, not every one of {list(JUDGED)}")
+    if not found:
+        raise BenchDataError("no MOS device in the judged blocks")
+    return found
+
+
+# DECK AND OUTPUT
+def probe(path, model, quantity, top="xdut."):
+    return f"@m.{top}{path}.m{model}[{quantity}]"
+
+
+def deck(header, netlist, judged):
+    lines = ["Saturation margin of every bias device", f".include {header}", f".include {netlist}",
+             f".include {BODY}", ".control", "op",
+             "let filter_gap = abs(v(xdut.vgf) - v(xdut.vgm))",
+             "if filter_gap > 1e-3",
+             '  echo "no saturation figures: a false operating point, VGF - VGM = $&filter_gap V"',
+             "  quit 1", "end"]
+    for path, model, _ in judged:
+        lines += [f"let vds = {probe(path, model, 'vds')}", f"let vdsat = {probe(path, model, 'vdsat')}",
+                  f'echo "sat {path} $&vds $&vdsat"']
+    for path, model in REPLICAS:
+        lines += [f"let vds = {probe(path, model, 'vds', '')}", f"let vdsat = {probe(path, model, 'vdsat', '')}",
+                  f'echo "sat {path} $&vds $&vdsat"']
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def read_output(text, paths):
+    """{path: (vds, vdsat)} in volts from the sat lines of the ngspice log, one for each path."""
+    values = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] != ["sat"]:
+            continue
+        try:
+            values[words[1]] = (float(words[2]), float(words[3]))
+        except (IndexError, ValueError):
+            raise BenchDataError(f"bad line {line!r}")
+    missing = [path for path in paths if path not in values]
+    if missing:
+        raise BenchDataError(f"no figures for {len(missing)} devices, first {missing[0]}")
+    return values
+
+
+# MARGINS
+def margin_mv(vds, vdsat, temp_c):
+    """VDS less the larger of VDSAT and 4 kT/q, in mV. BSIM4 gives both in the device's own polarity."""
+    floor = WEAK * BOLTZMANN_OVER_Q * (temp_c + 273.15)
+    return 1000 * (vds - max(vdsat, floor))
+
+
+def worst(margins):
+    """(path, margin) of the smallest margin."""
+    return min(margins.items(), key=lambda item: item[1])
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    temp_c = float(os.environ["SIGNOFF_TEMP"])
+    try:
+        judged = devices(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), TOP.read_text())
+        path = folder / "saturation.sp"
+        path.write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], judged))
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+        (folder / "saturation.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0 or re.search(r"(?m)^\s*(Error|Fatal)\b", done.stdout + done.stderr):
+            raise BenchDataError(f"ngspice failed, see {folder / 'saturation.log'}")
+        values = read_output(done.stdout, [item[0] for item in judged] + [item[0] for item in REPLICAS])
+    except (OSError, BenchDataError) as err:
+        print(f"saturation.py: {err}", file=sys.stderr)
+        return 1
+
+    margins = {}
+    for path, model, nets in judged:
+        margins[path] = margin_mv(*values[path], temp_c)
+        vds, vdsat = values[path]
+        print(f"device {path} {model} {' '.join(nets)}: vds {1000 * vds:.1f} mV, vdsat {1000 * vdsat:.1f} mV")
+        print(f"margin_mv = {margins[path]:.6g}")
+    for path, _ in REPLICAS:
+        print(f"replica_margin_mv = {margin_mv(*values[path], temp_c):.6g}")
+    name, least = worst(margins)
+    print(f"least margin {least:.1f} mV at {name}, {len(margins)} devices judged")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
