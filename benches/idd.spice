@@ -29,8 +29,9 @@ let idd_op = -i(vsup) - (i(vr1) + i(vr2) + i(vr3) + i(vr4))
 let iout_op = i(vr1) + i(vr2) + i(vr3) + i(vr4)
 
 * SETTLED TRANSIENT
-* 600 us from zero, near seven times RF times CF (80 to 85 us at tt in the start-up bench), then
-* the mean over the last 100 us
+* 600 us from zero, then the mean over the last 100 us. RF times CF is 114 us at tt (start-up
+* bench), but the bypass holds VGF to VGM until the slaves are near their current, so the outputs
+* settle within about 10 us and the check below confirms it
 tran 0.2u 600u 0 0.5u uic
 meas tran isup_avg avg i(vsup) from=500u to=600u
 let iout_sum = i(vr1) + i(vr2) + i(vr3) + i(vr4)

@@ -46,7 +46,7 @@ def subcircuits(text):
 
 
 def devices(netlist, top):
-    """[(path, model, nets)] of every MOS in the judged blocks, as bias_open instantiates them."""
+    """[(path, model, nets)] of every MOS in the judged blocks that can carry current, as bias_open instantiates them."""
     blocks = subcircuits(netlist)
     opened = subcircuits(top).get(OPEN)
     if opened is None:
@@ -62,7 +62,8 @@ def devices(netlist, top):
             model = next((word for word in device[1:] if "=" not in word and MOS.fullmatch(word)), None)
             if device[0][0].lower() == "x" and model:
                 nets = device[1:device.index(model)]
-                found.append((f"{instance}.{device[0].lower()}", model.lower(), nets))
+                if nets[0] != nets[2]:  # drain and source on one net: a dummy, which carries no current
+                    found.append((f"{instance}.{device[0].lower()}", model.lower(), nets))
     judged = {words[-1].lower() for words in opened} & set(JUDGED)
     if judged != set(JUDGED):
         raise BenchDataError(f"{OPEN} instantiates {sorted(judged)}, not every one of {list(JUDGED)}")
@@ -111,9 +112,12 @@ def read_output(text, paths):
 
 # MARGINS
 def margin_mv(vds, vdsat, temp_c):
-    """VDS less the larger of VDSAT and 4 kT/q, in mV. BSIM4 gives both in the device's own polarity."""
+    """|VDS| less the larger of VDSAT and 4 kT/q, in mV.
+
+    BSIM4 gives both in the device's own polarity, and an extracted device may have its drain and
+    source swapped, which makes VDS negative for the same bias."""
     floor = WEAK * BOLTZMANN_OVER_Q * (temp_c + 273.15)
-    return 1000 * (vds - max(vdsat, floor))
+    return 1000 * (abs(vds) - max(abs(vdsat), floor))
 
 
 def worst(margins):

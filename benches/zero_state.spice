@@ -33,7 +33,8 @@ let iout[2] = i(vr3)
 let iout[3] = i(vr4)
 
 * FROM THE ZERO STATE BY A TRANSIENT
-* 400 us, near five times RF times CF; the output is the mean over the last 20 us. A supply
+* 400 us, about three times RF times CF, while the bypass settles the outputs within about 10 us;
+* the output is the mean over the last 20 us. A supply
 * sweep by dc was tried first: in HSPICE mode each of its points restarts from gmin stepping and
 * lands on false solutions of the RF body expression at tt, -20 C
 tran 0.2u 400u 0 0.5u uic

@@ -2,7 +2,7 @@
 
 * MASTER UNITS
 * two slave units at 5 uA each carry the 10 uA of the master sink
-* [gmid pfet_01v8 tt L=4, 62.5 nA/um: gm/ID 15, VDSAT 0.09 V, VSG 1.09 V; ss -20 C: VSG 1.18 V]
+* [gmid pfet_01v8 tt L=6, 62.5 nA/um: gm/ID 14.1, VDSAT 0.10 V, VSG 1.12 V; ss -20 C: VSG 1.20 V]
 XMU1 nmu VGM VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=6 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 XMU2 nmu VGM VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=6 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 

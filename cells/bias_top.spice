@@ -12,12 +12,10 @@ XS3 VDD VGF VCP IOUT3 bias_slave
 XS4 VDD VGF VCP IOUT4 bias_slave
 
 * WIRE LOADS
-* estimates: VGF and VCP run about 1 mm to the four channels (0.2 fF/um), the others stay inside the block
+* VGF and VCP run about 1 mm to the four channels (0.2 fF/um) at the level above, which is not
+* drawn, so these estimates stay. The drawn blocks' own wiring comes from their extraction
 CWGF VGF VSS 200f
 CWCP VCP VSS 200f
-CWBN VBN VSS 20f
-CWBP VBP VSS 20f
-CWGM VGM VSS 20f
 .ends bias_open
 
 * TOP

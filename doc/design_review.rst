@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn. Each finding below names the case that broke
 the plan, how bad it was, what the design now does about it, and the run that keeps it covered in
 this project. R1 to R9 come from the first review. C1 comes from a second reading of the plan,
-which found a gap in the gm times R budget.
+which found a gap in the gm times R budget. D1 to D9 come from a review of the first cut (the
+whole generator on the schematic), which ran its benches at crossed corners and 300 mismatch
+samples.
 
 .. list-table::
    :header-rows: 1
@@ -84,28 +86,132 @@ which found a gap in the gm times R budget.
        project holds its three sigma
      - ``gmr_mismatch`` row (samples = 30)
 
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - only gm_n is servoed. gm_p RS of the 0.35 um replica PMOS moved +18.7% at fs, 85 C, res
+       and cap high, and gm times R read +8.7% there, while the three corners showed +2.8%
+     - serious
+     - fixed. The replica PMOS is now pfet_01v8_lvt W = 160 um, L = 1 um (16 fingers), which the
+       channel must use (README). L = 1 um at W = 320 um held +2.6%, and W = 160 um held the
+       corners and fs within -0.5 to +2.1% on the first-cut core. fs, 1.62 V, -20 C, res and cap
+       high is the fourth corner of ``signoff/bias.toml``. The main bench prints ``gmn_r`` and
+       ``gmp_r`` apart
+     - ``gmr_spread`` at four corners (extracted, +2.14% worst); ``doc/crossings.rst``
+   * - D2
+     - gm R mismatch sigma 1.60%, mostly common to the four outputs (M3/M4 and M1 against the
+       master sink)
+     - serious
+     - fixed. The core runs at twice the current with twice the units at the same density: M3 and
+       M4 eight units a side, M1 and MS 16 units each, M2 64, RS halved, the master two units.
+       Sigma is 1.14% (schematic) and 1.28% (extracted) over 300 samples. The supply current rose
+       from 18 to 33 uA, inside the 35 uA budget
+     - ``gmr_mismatch``; ``make mismatch-wide`` (``doc/mismatch.rst``)
+   * - D3
+     - output-to-output sigma 0.43% (30 samples) and 0.38% (298), above the 0.35% design point
+     - moderate
+     - fixed. Master and slave units are L = 6 um instead of 4 um, at the same width. Sigma is
+       0.26% (schematic) and 0.30% (extracted) over 300 samples, 0.256% in CI's 30. The units keep
+       at least 105 mV of VDS margin at ss, -20 C
+     - ``mismatch`` row; ``make mismatch-wide``
+   * - D4
+     - 2 of 300 mismatch samples landed on a false RF operating point despite nodesets on VGF and
+       VGM, so a wide run gave no figure
+     - serious
+     - fixed. RF is one straight strip, so the string has no inner nodes that float at dc, and
+       every bench starts its .op from nodesets on every mirror gate and both ends of RF
+       (``benches/op_start.inc``). All 300 samples gave a value, schematic and extracted. Trials
+       on the way are in ``doc/failures.rst``
+     - ``make mismatch-wide``; every bench's false-point guard
+   * - D5
+     - M2 at 93 mV VDS at ss, -20 C was judged against a 36 mV strong-inversion vdsat
+     - moderate
+     - fixed. The saturation bench judges every device against the larger of VDSAT and 4 kT/q.
+       MND is narrower (W = 0.75 um), which raises VNC: M2 has 176 mV at ss, -20 C and the least
+       margin there is 34.9 mV (extracted). The crossings then set MND's width
+       (``doc/crossings.rst``). The bench is now a script that finds every MOS of the core, master
+       and slaves in the netlist it is given, because extraction renumbers devices
+     - ``saturation`` row; ``tests/test_saturation.py``
+   * - D6
+     - stability was shown at 10 Hz and 100 kHz only
+     - moderate
+     - fixed. The loop bench sweeps 10 Hz to 1 GHz and prints the peak of the return ratio's
+       magnitude as ``gain``. The peak equals the 10 Hz value (0.46 to 0.47) at every corner
+     - ``loop_gain`` row
+   * - D7
+     - the noise bench set enable_noisy_r by re-reading itself under the file name that signoff
+       gives each deck
+     - minor
+     - fixed differently. Through ``[spice] init`` the setting reaches every bench, and there it
+       made the .op of the main bench fail at ss and fs, -20 C (a square root of a negative body
+       resistance during the Newton passes). The noise bench instead measures RF at 1 Hz and adds
+       its thermal noise as a current across it (RNZ and GRF). At tt, -20 C this gave 1.8961 nA
+       against 1.8960 nA from enable_noisy_r on the same circuit
+     - ``noise`` and ``filter_noise`` rows; ``noise_rf_na`` above zero, checked by
+       ``benches/noise_sources.py``
+   * - D8
+     - the typical gm R was typed into two benches
+     - minor
+     - fixed. ``benches/typical.inc`` holds it once, from the tt run of the main bench
+       (schematic)
+     - ``gmr_typical``
+   * - D9
+     - M1 and the master sink were split over two cells, so no common-centroid array could hold
+       them
+     - serious for the layout
+     - fixed. MS moved into bias_core, and M1, M2 and MS share one common-centroid array with
+       dummies. bias_master is now the master units and their cascode
+     - ``core_gmr_spread`` and ``gmr_spread`` on the extracted core; ``gmr_mismatch``
+
+Die budget for gm times R
+-------------------------
+
+The gm times R row covers the corners without mismatch, and the mismatch row covers I1 - I2,
+which does not see the part that is common to the four outputs. A die sees both, so we add the
+worst corner to the mismatch spread of gm times R at typical:
+
+============================================  ==============  ==========================
+Term                                          Figure          Run
+============================================  ==============  ==========================
+worst corner, high side                       +2.14%          ``signoff run signoff/bias.toml``, ss, 85 C, 1.98 V (extracted)
+worst corner, low side                        -0.88%          same run, ff
+worst crossing                                +2.37%          ``make crossings``, sf, res and cap high (schematic)
+mismatch, mean plus 3 sigma                   +3.68%          ``make mismatch-wide``, 300 samples (extracted)
+mismatch, mean less 3 sigma                   -4.00%          same run
+============================================  ==============  ==========================
+
+The worst die reads +2.37 + 3.68 = +6.1% on the high side and -0.88 - 4.00 = -4.9% on the low
+side, so the margin to the 12% of ``gmr_spread`` is 5.9 points. The project's ``gmr_mismatch``
+row holds mean plus and minus three sigma to 6%, which with the corners inside 6% keeps a die
+inside 12%. In CI's 30 samples it reads -3.55 to +3.72%.
+
 Mismatch in the gm times R budget (C1)
 --------------------------------------
 
 V(RS) is only about 50 mV, so an offset between M1 and M2 or a ratio error in M3 and M4 moves the
-core current, and gm times R, nearly one to one. The areas were set from this budget, by hand from
-the kit's Pelgrom figures before simulation:
+core current, and gm times R, nearly one to one. The first cut set its areas by hand from the
+kit's Pelgrom figures and read a sigma of 1.58% (30 samples, schematic). After D2 and D3 the areas
+and estimates are:
 
-=========================  ==================  =====================
-Pair                       Area (gate)         Share of gm R, sigma
-=========================  ==================  =====================
-M3 / M4 (pfet_01v8_lvt)    4 x 80 um2 a side   about 1.3%
-M1 / master sink           8 x 40 um2 a side   about 0.95%
-M1 / M2 (offset on RS)     320 / 1280 um2      about 0.75%
-master unit / slave unit   320 um2 a side      about 0.55%
-all, root sum of squares                       about 1.9%
-=========================  ==================  =====================
+=========================  =====================  =====================
+Pair                       Area (gate)            Share of gm R, sigma
+=========================  =====================  =====================
+M3 / M4 (pfet_01v8_lvt)    8 x 80 um2 a side      about 0.9%
+M1 / MS                    16 x 40 um2 a side     about 0.7%
+M1 / M2 (offset on RS)     640 / 2560 um2         about 0.5%
+master unit / slave unit   960 / 1920 um2         about 0.4%
+all, root sum of squares                          about 1.3%
+=========================  =====================  =====================
 
-Run: ``signoff sim signoff/bias.toml mismatch --corner tt`` (schematic, 30 fixed-seed samples):
-``gmr_dev_pct`` of output 1 has a sigma of 1.58% and a mean of +0.23%, so mean plus and minus
-three sigma spans -4.53% to +4.98%. The worst corner in ``signoff sim signoff/bias.toml main``
-(schematic) is +2.81% at ff, 85 C, 1.98 V. Corner plus three sigma is 7.8%, inside the 12% of
-``gmr_spread``. The project's ``gmr_mismatch`` row holds mean plus and minus three sigma to 6%, and
-``gmr_spread_stretch`` holds the corners to 6%, so the two together keep 12%. The same run gives
-a sigma of 0.43% for (I1 - I2) over their mean, against the 0.5% of the ``mismatch`` row.
-These figures are from the schematic; the drawn and extracted core has not been simulated.
+The 300-sample run reads 1.14% on the schematic and 1.28% with the four blocks extracted
+(``doc/mismatch.rst``). The die budget above adds it to the corners.

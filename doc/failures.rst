@@ -77,3 +77,75 @@ Supply bench's dc sweep broke on an unrelated change
 - **Fix:** the supply is stepped from 1.62 V to 1.98 V in 20 mV by one .op a step from the filter
   nodesets, as the main bench converges; the figures equal the dc sweep's where both ran (0.687% at
   tt, -20 C).
+
+gm_p R left behind at fs, 85 C
+------------------------------
+
+- **Seen:** gm times R read +8.7% at fs, 85 C, 1.98 V with res and cap high, while tt, ss and ff
+  stayed within +2.8% (main bench, schematic). gm_n RS held within 1% and gm_p RS moved +18.7%.
+- **Cause:** the core servoes gm_n only. The replica PMOS was a short (0.35 um) lvt device, whose
+  gm at fixed current moves with short-channel effects across process. Four times wider made it
+  worse, since it then nearly conducts at zero VSG when hot.
+- **Fix:** the replica PMOS is pfet_01v8_lvt W = 160 um, L = 1 um. gm_p RS now moves under 2% and
+  gm times R stays within -0.9 to +2.1% at the four corners (extracted). The channel must use
+  this pair.
+
+False RF operating points at a few mismatch samples
+---------------------------------------------------
+
+- **Seen:** 2 to 4 of 300 fixed-seed mismatch samples stopped at the false-point guard (VGF - VGM
+  up to 3.8 V), or with ``out of range`` errors from the RF body expression, whatever nodesets and
+  .op strategy the benches used. One failing sample had the inner nodes of the RF string at 452 V,
+  904 V and -459 V.
+- **Cause:** RF was four res_xhigh_po segments in series. Their inner nodes see only the
+  voltage-dependent bodies at dc, so gmin stepping can carry them to where a body's resistance
+  falls to zero or below, which the kit's expression allows at hundreds of volts.
+- **Fix:** RF is one straight 292 um strip (two segments still failed one sample in 300, one strip
+  none), and every bench starts its .op from nodesets on VBN, VNC, VBP, VCP, VGM and VGF, from which
+  the first Newton pass converges. All 300 samples now give a value, on the schematic and
+  extracted.
+
+enable_noisy_r breaks the .op of other benches
+----------------------------------------------
+
+- **Seen:** with ``set enable_noisy_r`` in the configuration's ``[spice] init``, which reaches
+  every bench, the main bench stopped with ``out of range for sqrt`` at ss and fs, -20 C, and the
+  mismatch bench at 18 of 300 samples (schematic).
+- **Cause:** the setting turns RF's body into a noise source whose strength is the square root of
+  the body resistance. A Newton pass that carries the body past about 2,300 V makes that resistance
+  negative, and ngspice stops where before it went on and recovered.
+- **Fix:** the setting is not used. The noise bench measures RF at 1 Hz and adds its thermal noise
+  through RNZ and GRF, which carry no dc current. At tt, -20 C this gave 1.8961 nA of output noise
+  from RF, against 1.8960 nA from enable_noisy_r on the same circuit.
+
+An analysis after the guarded .op may solve its own
+---------------------------------------------------
+
+- **Seen:** while trying source stepping for the .op, three of 300 mismatch samples printed gm
+  times R 100% low or 530% high although the bench's guard found VGF and VGM equal (schematic).
+- **Cause:** ``ac`` and ``noise`` compute their operating point again. The guard read the first
+  .op, and the second one landed elsewhere, here on a state with nearly no current.
+- **Fix:** source stepping was dropped. Every analysis starts from the same nodesets with a Newton
+  pass, which lands where the guarded .op did. The 300-sample records show no such outlier.
+
+M1C out of saturation at hot crossings
+--------------------------------------
+
+- **Seen:** after MND was narrowed to raise VNC for M2 at ss, -20 C, M1C had 81 mV of VDS at sf,
+  85 C, res and cap low, 42 mV short of 4 kT/q (``make crossings``, schematic).
+- **Cause:** M1C sits on the diode M1, so its VDS is VBN less M1's VDS. VBN is lowest when hot,
+  and VNC, from a single diode in stronger inversion, falls more slowly with temperature than VBN.
+- **Fix:** MND is W = 0.75 um, which leaves at least 24 mV at every crossing and 35 mV at ss. Two
+  stacked weak-inversion diodes were tried first. Their VNC falls too fast with temperature, and
+  no width met both ends (-4 mV at ss, -20 C at the best one).
+
+Saturation bench could not read extracted blocks
+------------------------------------------------
+
+- **Seen:** with the blocks extracted, the saturation bench's probes by schematic name found no
+  device. After the bench was rewritten to take every MOS from the netlist, it read -1,059 mV at ss.
+- **Cause:** extraction renumbers devices, keeps shorted dummies, and may swap a device's drain and
+  source, so VDS reads negative for a device that is saturated.
+- **Fix:** ``benches/saturation.py`` takes every MOS of the core, master and slaves from the netlist
+  that signoff gives it, leaves out devices whose drain and source are one net (dummies), and judges
+  the magnitude of VDS.

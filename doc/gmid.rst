@@ -30,7 +30,7 @@ Device                       Lengths (um)
 ===========================  ========================
 sky130_fd_pr__nfet_01v8_lvt  0.5, 1, 2, 4
 sky130_fd_pr__pfet_01v8_lvt  0.35, 0.5, 1, 2, 4, 8
-sky130_fd_pr__pfet_01v8      0.15, 0.5, 1, 2, 4, 10
+sky130_fd_pr__pfet_01v8      0.15, 0.5, 1, 2, 4, 6, 10
 sky130_fd_pr__nfet_01v8      0.15, 0.5, 1, 2
 ===========================  ========================
 
@@ -101,59 +101,61 @@ Replica pair headroom (review finding R2)
 -----------------------------------------
 
 The replica pair (``benches/replica_pair.spice``) is a diode-connected
-sky130_fd_pr__pfet_01v8_lvt (W = 64 um, L = 0.35 um, eight fingers, n-well tied to
+sky130_fd_pr__pfet_01v8_lvt (W = 160 um, L = 1 um, 16 fingers, n-well tied to
 its source) stacked on a diode-connected sky130_fd_pr__nfet_01v8_lvt (W = 320 um,
-L = 4 um, 32 fingers, body at ground). The NMOS has the core pair's type and
-length. The probe below feeds the PMOS source from an ideal 20 uA source; it is a
-sizing probe, not a product testbench, and its devices are single-finger. The
-narrower pair (W = 16 um and 80 um at the same lengths) is kept in the table for reference.
-Run with:
+L = 4 um, 32 fingers, body at ground). The NMOS has the core pair's type, length and
+density. The PMOS was 64 um by 0.35 um in the first cut, and its length moved to
+1 um so that gm_p tracks RS across process (finding D1 in ``doc/design_review.rst``).
+The probe below feeds the PMOS source from an ideal 20 uA source; it is a sizing
+probe, not a product testbench, and its devices are single-finger. Run with:
 
 .. code-block:: sh
 
-    python3 tools/gmid.py replica --pmos-w 16 64 --nmos-w 80 320 --pmos-l 0.35 --nmos-l 4
+    python3 tools/gmid.py replica --pmos-w 160 --nmos-w 320 --pmos-l 1 --nmos-l 4
 
 ======  ===========  ========  ========  ============  ===============  =======
 Corner  Temperature  Wp (um)   Wn (um)   Top node (V)  Middle node (V)  VSG (V)
 ======  ===========  ========  ========  ============  ===============  =======
-ss      -20 C        16        80        1.143         0.545            0.598
-ss      -20 C        64        320       0.992         0.481            0.511
-tt      27 C         64        320       0.760         0.429            0.331
-ff      85 C         64        320       0.518         0.371            0.147
+ss      -20 C        160       320       1.133         0.481            0.652
+tt      27 C         160       320       0.911         0.429            0.482
+ff      85 C         160       320       0.669         0.371            0.298
 ======  ===========  ========  ========  ============  ===============  =======
 
-With the frozen sizes the top node is 0.99 V at ss, -20 C from the tables, and the
-main bench (whole generator, fingered devices) prints ``replica_top_v`` = 0.97 V at
-ss, -20 C, 1.62 V (``signoff sim signoff/bias.toml main --corner ss``, schematic).
+The top node is 1.13 V at ss, -20 C from the tables, and the main bench (whole
+generator, fingered devices) prints ``replica_top_v`` = 1.12 V at ss, -20 C, 1.62 V
+(``signoff sim signoff/bias.toml main --corner ss``, four blocks extracted), under
+the 1.2 V that the slave stack allows.
 
 Slave stack
 ~~~~~~~~~~~
 
-Each output is four sky130_fd_pr__pfet_01v8 units (W = 80 um, L = 4 um, eight
+Each output is four sky130_fd_pr__pfet_01v8 units (W = 80 um, L = 6 um, eight
 fingers) at 5 uA each, under one sky130_fd_pr__pfet_01v8_lvt cascode (W = 40 um,
-L = 0.5 um, four fingers) carrying the full 20 uA. The values are table points at
-\|VDS\| = 0.9 V with the body tied to the source, from
+L = 0.5 um, four fingers) carrying the full 20 uA. The units were L = 4 um in the
+first cut and moved to 6 um for matching (finding D3). The values are table points
+at \|VDS\| = 0.9 V with the body tied to the source, from
 ``python3 tools/gmid.py lookup DEVICE CORNER L --id-per-w X --current I``.
 
 ==============  ==========  =====  ======  =========  =======  ==========  ======
 Device          W / L (um)  ID     Corner  ID/W       \|VSG\|  VDSAT       gm/ID
                             (uA)           (nA/um)    (V)      (mV)        (1/V)
 ==============  ==========  =====  ======  =========  =======  ==========  ======
-pfet_01v8       80 / 4      5      ss      62.5       1.177    81          17.5
-pfet_01v8       80 / 4      5      tt      62.5       1.090    90          15.3
-pfet_01v8       80 / 4      5      ff      62.5       0.984    101         13.4
+pfet_01v8       80 / 6      5      ss      62.5       1.202    94          16.0
+pfet_01v8       80 / 6      5      tt      62.5       1.120    104         14.1
+pfet_01v8       80 / 6      5      ff      62.5       1.021    115         12.4
 pfet_01v8_lvt   40 / 0.5    20     ss      500        0.635    74          15.1
 pfet_01v8_lvt   40 / 0.5    20     tt      500        0.454    92          13.3
 pfet_01v8_lvt   40 / 0.5    20     ff      500        0.257    116         11.8
 ==============  ==========  =====  ======  =========  =======  ==========  ======
 
 The headroom left at ss, -20 C, 1.62 V is 1.62 V less the replica top node and the
-VDSAT of the unit and of the cascode: 1.62 - 0.992 - 0.081 - 0.074 = 0.473 V from
+VDSAT of the unit and of the cascode: 1.62 - 1.133 - 0.094 - 0.074 = 0.319 V from
 the tables. BSIM4 VDSAT in moderate inversion is below the roughly 4 UT (87 mV at
--20 C) that a device needs to be well saturated; with 87 mV for each of the two the
-headroom is 0.45 V. The saturation bench reads the smallest VDS - VDSAT over every
-bias device of the whole generator as 57 mV at ss, -20 C, 1.62 V
-(``signoff sim signoff/bias.toml saturation --corner ss``, schematic).
+-20 C) that a device needs to be well saturated, so the saturation bench judges
+each device against the larger of the two. It reads the smallest margin over
+every bias device of the whole generator as 34.9 mV at ss, -20 C, 1.62 V, at the
+core's M2, and 106 mV at the slave units
+(``signoff sim signoff/bias.toml saturation --corner ss``, four blocks extracted).
 
 The cascode VSG moves from 0.64 V at ss to 0.26 V at ff with the lvt threshold
 spread, so a fixed cascode gate voltage cannot suit every corner: VCP comes from a

@@ -45,8 +45,12 @@ def test_margin_against_four_kt_over_q_in_weak_inversion():
     assert saturation.margin_mv(0.200, 0.040, -20.0) == pytest.approx(112.74, abs=0.05)
 
 
-def test_negative_vds_reads_negative():
-    assert saturation.margin_mv(-0.05, 0.04, 27.0) < -150
+def test_swapped_drain_and_source_read_alike():
+    assert saturation.margin_mv(-0.300, 0.150, 27.0) == pytest.approx(150.0)
+
+
+def test_triode_reads_negative():
+    assert saturation.margin_mv(0.020, 0.150, 27.0) == pytest.approx(-130.0)
 
 
 def test_worst_in_both_orders():

@@ -1,0 +1,34 @@
+Mismatch record
+===============
+
+The ``mismatch`` bench draws the kit's device mismatch once a run, with a fixed seed for each
+sample. CI runs 30 samples. ``make mismatch-wide`` runs 300 and summarises them with
+``tools/mismatch_stats.py``. ``delta_pct`` is (I1 - I2) over their mean, and ``gmr_dev_pct`` is
+output 1's replica gm times RS against typical. Sigma is taken over the samples.
+
+Run: ``make mismatch-wide`` on 2026-12-22, at tt, 1.8 V, 27 C. Every one of the 300 samples gave
+a value. The bench refuses a sample whose operating point is false, and none was refused.
+
+=========================  =======  ======  =======  =========  =========
+Netlist                    Figure   Mean %  Sigma %  Mean-3s %  Mean+3s %
+=========================  =======  ======  =======  =========  =========
+four blocks extracted      delta    0.013   0.304    -0.900     0.926
+four blocks extracted      gm R     -0.161  1.280    -4.002     3.680
+all schematic              delta    0.009   0.263    -0.780     0.799
+all schematic              gm R     -0.247  1.137    -3.658     3.164
+=========================  =======  ======  =======  =========  =========
+
+In the first runs the core, start-up, master and filter are extracted from their layouts and the
+slaves are schematics, as in ``signoff/bias.toml``. The second pair ran before the layout keys
+were added, on the same sizes.
+
+The two runs draw the same distributions, but in a different order, because the extracted
+netlists hold one device a finger and so take the random draws in another sequence. The
+difference between them (0.263% and 0.304% for delta) is larger than the 4% spread that 300
+samples give a sigma, and we have not found its cause. The slaves, which set delta, are schematic
+in both runs. Both figures are under the 0.35% design point and the 0.5% limit.
+
+The 30-sample run that CI makes reads 0.256% for delta and -3.55 to +3.72% for gm R (extracted).
+
+Before the resizing of D2 and D3 (``doc/design_review.rst``) the same bench read 1.58% (30 samples) and 1.60% (298 samples) for gm
+R, and 0.43% and 0.38% for delta (first cut, schematic).

@@ -6,9 +6,11 @@ channels from a beta-multiplier (constant-gm) core, so that (gm_n1 + gm_p1) time
 res_high_po resistor holds within 12% of typical over process, supply (1.62 to 1.98 V) and
 temperature (-20 to 85 C). It delivers four cascoded 20 uA PMOS outputs.
 
-This is the first cut: every block is transistors, written by hand in ngspice SPICE and sized from
-gm/ID tables swept from the kit. Nothing is drawn yet, and the Verilog-A model is not written;
-`signoff/pending` lists every part not built.
+Every block is transistors, written by hand in ngspice SPICE and sized from gm/ID tables swept from
+the kit. The core, the start-up, the filter and the master are drawn by a gdstk script and signed
+off on their extracted layouts. The four slaves stay schematics, since their layout belongs with
+the channels at the level above. The Verilog-A model is not written yet, and `signoff/pending`
+lists every part not built.
 
 ## Block diagram
 
@@ -17,77 +19,124 @@ gm/ID tables swept from the kit. Nothing is drawn yet, and the Verilog-A model i
                     |                   |                |                         |
             +-------+-------+   +-------+------+   +-----+------+      +-----------+-----------+
             |  bias_core    |   | bias_startup |   | bias_master|      | bias_slave  x4        |
-            |  beta-mult.   |   | sense, VBP + |   | 8 M1 units |      | 4 pfet_01v8 units     |
-            |  M1:M2 = 1:4  |<--| VCP injector,|   | -> pfet    |      | + lvt cascode (VCP)   |
-            |  lvt mirror + |   | ready, hold, |   | unit (VGM) |      |                       |
-            |  cascode, RS  |   | boost, BYP   |   +-----+------+      +--+----+----+----+-----+
-            |  (res_high_po)|   +------+-------+         | VGM           |    |    |    |
-            +--+----+----+--+          | BYP/BYPB  +-----+--------+      IOUT1..IOUT4 (20 uA)
-               |    |    |             +---------->| bias_filter  |  to the channels' input
-              VBN  VCP  VNC                        | RF xhigh_po  |  pairs (replica loads in
-               |    |    +--> master cascode       | CF MIM 14 pF |  every bench)
+            |  beta-mult.   |   | sense, VBP + |   | 2 slave    |      | 4 pfet_01v8 units     |
+            |  M1:M2 = 1:4  |<--| VCP injector,|   | units, lvt |      | + lvt cascode (VCP)   |
+            |  lvt mirror + |   | ready, hold, |   | cascode,   |      |                       |
+            |  cascodes, RS |   | boost, BYP   |   | diode (VGM)|      +--+----+----+----+-----+
+            |  master sink  |   +------+-------+   +-----+------+         |    |    |    |
+            |  MS in the M1 |          |                 | VGM           IOUT1..IOUT4 (20 uA)
+            |  array        |          | BYP/BYPB  +-----+--------+      to the channels' input
+            +--+----+----+--+          +---------->| bias_filter  |      pairs (replica loads in
+               |    |    |                         | RF xhigh_po  |      every bench)
+              VBN  VCP  VGM (master sink current)  | CF MIM 14 pF |
                |    +-------> all PMOS cascodes    | bypass gate  |
-               +------------> master sink          +-----+--------+
+               +------------> start-up sense       +-----+--------+
                                                          | VGF --> slave gates
 ```
 
 Cells (`cells/`, one subcircuit a file): `bias_core`, `bias_startup`, `bias_filter`,
 `bias_master`, `bias_slave`, and `bias_top` above them (`bias_open` brings the core's SINK out for
-benches that read or open the loop).
+benches that read or open the loop). The master sink MS sits in the core, so that M1, M2 and MS
+share one common-centroid array. The master block is the diode-connected pair of slave units and
+its cascode, which sinks into MS through VGM.
+
+## Channel input pair
+
+The figures assume that each channel's input pair is the replica in `benches/replica_pair.spice`,
+and the channel must use exactly this pair:
+
+| Device | Type | W / L (um) | Fingers | Bulk |
+|---|---|---|---|---|
+| PMOS, diode, output current into its source | sky130_fd_pr__pfet_01v8_lvt | 160 / 1 | 16 | its source |
+| NMOS, diode, below the PMOS | sky130_fd_pr__nfet_01v8_lvt | 320 / 4 | 32 | VSS |
+
+The core servoes gm_n only. gm_p tracks RS because the PMOS is long enough (1 um) that
+short-channel effects do not move it across process. A 0.35 um PMOS moved gm times R by +8.7% at
+fs, 85 C (`doc/design_review.rst`, D1).
 
 ## Results
 
-From `signoff run signoff/bias.toml` as `.ci/run` makes it (the second step of `make test`), on the
-schematic (no layout is extracted yet), 2026-12-22. Worst value over the corners tt (1.8 V,
-27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C) and each row's
-temperatures and supplies.
+From `signoff run signoff/bias.toml` on 2026-12-22, with bias_core, bias_startup, bias_master and
+bias_filter extracted from their layouts and the slaves as schematics. signoff labels these rows
+"met on the schematic" because the slaves have no layout. Worst value over the corners tt (1.8 V,
+27 C), ss (1.62 V, -20 C, high R and C), ff (1.98 V, 85 C, low R and C) and fs (1.62 V, -20 C,
+high R and C), each at the row's temperatures and supplies.
 
-| Row | Limit | Worst (schematic) | Where |
-|---|---|---|---|
-| gm times R, deviation at typical | within 1% | +0.002% | tt |
-| gm times R over process, supply, temperature | within 12% (stretch 6%) | +2.81% | ff, 85 C, 1.98 V |
-| gm times R, mean plus and minus 3 sigma, 30 mismatch samples (own row) | within 6% | -4.53 to +4.98% | tt |
-| output error from 20 uA at typical | 5% | 0.006% | tt |
-| output noise, 1 kHz to 10 MHz (estimate from .noise) | 20 nA rms (stretch 10) | 8.1 nA | ff, 85 C |
-| settling, 1 us ramp | 20 us | 8.4 us | ss, -20 C |
-| settling, 1 ms ramp | 20 us | 0 us (within 10% when the supply reaches 1.62 V) | all |
-| output from the zero-current state | at least 90% | 100% | all |
-| overshoot after start-up | 5% | 0.15% | ss, -20 C |
-| loop gain at the operating point | below 1 | 0.469 | ff, -20 C |
-| output change over 1.62 to 1.98 V | 1.5% | 0.78% | ss, -20 C |
-| supply current less the outputs (settled transient) | 70 uA (budget 35) | 18.0 uA | tt |
-| saturation margin VDS - VDSAT | at least 0 | 57 mV (core M2, 93 mV VDS in weak inversion) | ss |
-| output-to-output mismatch sigma | 0.5% | 0.43% | tt, 30 samples |
-| model against transistors | 2% | not measured: no model yet | |
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| gm times R, deviation at typical | within 1% | -0.18% | tt | extracted |
+| gm times R over process, supply, temperature | within 12% (stretch 6%) | +2.14% (range -0.88 to +2.14%) | ss, 85 C, 1.98 V | extracted |
+| gm times R, mean plus and minus 3 sigma, 30 mismatch samples (own row) | within 6% | -3.55 to +3.72% | tt | extracted |
+| output error from 20 uA at typical | 5% | 0.22% | tt | extracted |
+| output noise, 1 kHz to 10 MHz (estimate from .noise) | 20 nA rms (stretch 10) | 7.57 nA | ff, 85 C | extracted |
+| settling, 1 us ramp | 20 us | 10.5 us | ss, -20 C | extracted |
+| settling, 1 ms ramp | 20 us | 0 us (within 10% when the supply reaches 1.62 V) | all | extracted |
+| output from the zero-current state | at least 90% | 99.999% | ss, 85 C, 1.62 V | extracted |
+| overshoot after start-up | 5% | 0.06% | tt, -20 C | extracted |
+| loop gain, peak of the return ratio from 10 Hz to 1 GHz | below 1 | 0.467 | ff, -20 C | extracted |
+| output change over 1.62 to 1.98 V | 1.5% | 0.75% | ss, -20 C | extracted |
+| supply current less the outputs (settled transient) | 70 uA (budget 35) | 33.0 uA | tt | extracted |
+| saturation margin, VDS less the larger of VDSAT and 4 kT/q | at least 0 | 34.9 mV (core M2) | ss | extracted |
+| output-to-output mismatch sigma | 0.5% | 0.256% | tt, 30 samples | extracted |
+| model against transistors | 2% | not measured: no model yet | | |
 
-Every row at tt alone (`signoff sim signoff/bias.toml BENCH --corner tt`) meets its limit. The
-mismatch sigma of 0.43% has little margin to its 0.5%. The core M2 units sit at 93 mV VDS at ss,
--20 C, just above the 4 UT (87 mV) that a weak-inversion device needs.
+Each drawn block also has a configuration of its own, which passes Magic and KLayout DRC, netgen
+LVS and extraction, and meets its one row with that block alone extracted (`signoff run` on
+2026-12-22):
+
+| Block | Row | Limit | Worst | Area (um2) | Size (um) |
+|---|---|---|---|---|---|
+| bias_core | core_gmr_spread | within 12% | +1.94% at ss, 85 C, 1.98 V | 19,222 | 95.0 x 202.4 |
+| bias_startup | startup_zero_state | at least 90% | 99.999% at ss, 85 C, 1.62 V | 4,003 | 94.0 x 42.6 |
+| bias_filter | filter_noise | 20 nA | 7.59 nA at ff, 85 C | 11,785 | 39.3 x 300.3 |
+| bias_master | master_supply | 1.5% | 0.75% at ss, -20 C | 3,326 | 117.5 x 28.3 |
+
+Longer records, outside CI:
+- `make mismatch-wide`: 300 fixed-seed samples, `doc/mismatch.rst`.
+- `make crossings`: each block's shortest bench at ten crossed corners, `doc/crossings.rst`.
+
+## Layout
+
+`make layout` runs `layout/draw.py`, which writes `build/gds/CELL.gds` for the four drawn blocks
+from one gdstk module a block and the shared device helpers in `layout/parts.py`. `make plots`
+redraws the pictures below from those files (`layout/plot.py`, with KLayout's Python module).
+
+| Block | Layout |
+|---|---|
+| bias_core: M1, M2 and MS in one common-centroid array with dummies (left), M3 and M4 in one array with dummies (right), cascodes and RS between | ![bias_core](doc/layout_bias_core.png) |
+| bias_startup | ![bias_startup](doc/layout_bias_startup.png) |
+| bias_filter: RF strip with dummies beside the eight MIM units of CF, bypass gate at the end | ![bias_filter](doc/layout_bias_filter.png) |
+| bias_master: two units interdigitated with end dummies, cascode above | ![bias_master](doc/layout_bias_master.png) |
 
 ## Commands
 
-From a fresh clone, with ngspice, the kit under `$PDK_ROOT` and `signoff` on PATH:
+From a fresh clone, with ngspice, Magic, netgen, KLayout, the kit under `$PDK_ROOT`, gdstk and
+`signoff` on PATH:
 
 ```sh
 make          # the main bench at typical: gm times R and the four output currents, printed
+make layout   # the four drawn blocks into build/gds/
 make test     # pytest on the measurement code, then signoff run on each configuration in signoff/
 ```
 
 `make gmid` sweeps the gm/ID tables into `build/gmid/` (`doc/gmid.rst`); `make corners` runs
 only the specification rows. `.ci/run` installs what it needs, prints `signoff/pending`, runs
-`make gmid`, then the steps of `make test` one by one, so that the sign-off verdict is its last
-line.
+`make gmid` and `make layout`, then the steps of `make test` one by one, so that the sign-off
+verdict is its last line.
 
 ## Sign-off
 
 The project needs `signoff`, its sign-off command (`signoff help`), which runs the benches at the
-specification's corners and holds each figure to `signoff/bias.limits.toml`. Its last line is the
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in
-`signoff/pending`, which is the state of this first cut.
+specification's corners and holds each figure to the locked limits files in `signoff/`. Its last
+line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is in `signoff/pending`. The four drawn-block configurations end SIGNOFF PASS. The whole
+generator (`signoff/bias.toml`) ends SIGNOFF OPEN, with only the model's row open.
 
 ## Documents
 
-- `doc/design_review.rst`: findings on the plan, their fixes and the runs that cover them, with
-  the gm times R mismatch budget.
+- `doc/design_review.rst`: findings on the plan and on the first cut, their fixes and the runs
+  that cover them, with the gm times R die budget.
+- `doc/crossings.rst`: the crossed-corner record.
+- `doc/mismatch.rst`: the 300-sample mismatch record.
 - `doc/gmid.rst`: gm/ID tables, replica headroom and the slave stack at ss, -20 C.
 - `doc/failures.rst`: design failures met on the way, their causes and fixes.
