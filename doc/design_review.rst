@@ -28,8 +28,9 @@ samples.
      - ss, -20 C: the replica rises about 0.25 V from tt, and a replica above 1.2 V leaves the slave
        and cascode out of saturation
      - serious
-     - replica PMOS is a wide, short lvt device (W = 64 um, L = 0.35 um). Its top node reads 0.99 V at
-       ss, -20 C from the tables and 0.97 V in the main bench. The slave cascode has a low VDSAT
+     - replica PMOS is a wide lvt device, now W = 160 um, L = 1 um after D1. Its top node reads
+       1.13 V at ss, -20 C from the tables and 1.12 V in the main bench. The slave cascode has a low
+       VDSAT
      - ``saturation`` and ``supply`` rows at ss; ``replica_top_v`` printed by the main bench;
        ``doc/gmid.rst``
    * - R3
@@ -64,14 +65,15 @@ samples.
      - ff, 85 C: core and master flicker noise below the filter corner was left out of the budget,
        and RF is silent in .noise as simulated
      - serious
-     - core and replica NMOS are L = 4 um. The noise bench shows RF's noise and prints a breakdown by
-       source
+     - core and replica NMOS are L = 4 um. The noise bench adds RF's thermal noise explicitly (D7)
+       and prints a breakdown by source
      - ``noise`` row at both temperatures
    * - R8
      - a saturation bench that leaves out only the switches reads a negative margin on a healthy
        circuit, from the sense device and the detector
      - moderate
-     - the bench names each device it judges and each one it leaves out, with the reason
+     - the bench judges every MOS of the core, master and slaves, and names the start-up and filter
+       devices it leaves out, with the reason
      - ``saturation`` row
    * - R9
      - a test current injected into VBP instead of drawn out gives T = 3.0 for a true 0.6
