@@ -23,10 +23,11 @@ slaves are schematics, as in ``signoff/bias.toml``. The second pair ran before t
 were added, on the same sizes.
 
 The two runs draw the same distributions, but in a different order, because the extracted
-netlists hold one device a finger and so take the random draws in another sequence. The
-difference between them (0.263% and 0.304% for delta) is larger than the 4% spread that 300
-samples give a sigma, and we have not found its cause. The slaves, which set delta, are schematic
-in both runs. Both figures are under the 0.35% design point and the 0.5% limit.
+netlists hold one device a finger and so take the random draws in another sequence. The slaves,
+which set delta, are schematic in both runs. Their delta differs (0.263% and 0.304%) by more than
+the 4% spread that 300 samples give a sigma, while I3 - I4, which the bench also prints, reads
+0.269% in both. We take the difference as the sampling of two draw sequences, but we have not
+proved it. Both figures are under the 0.35% design point and the 0.5% limit.
 
 The 30-sample run that CI makes reads 0.256% for delta and -3.55 to +3.72% for gm R (extracted).
 

@@ -108,6 +108,10 @@ redraws the pictures below from those files (`layout/plot.py`, with KLayout's Py
 | bias_filter: RF strip with dummies beside the eight MIM units of CF, bypass gate at the end | ![bias_filter](doc/layout_bias_filter.png) |
 | bias_master: two units interdigitated with end dummies, cascode above | ![bias_master](doc/layout_bias_master.png) |
 
+bias_master holds PMOS only, in one n-well inside its VDD ring. It has no substrate tap of its
+own and takes the substrate from the blocks round it, so its extracted netlist shows the substrate
+as a separate, untied net.
+
 ## Commands
 
 From a fresh clone, with ngspice, Magic, netgen, KLayout, the kit under `$PDK_ROOT`, gdstk and
