@@ -106,7 +106,7 @@ Review of the first cut
      - serious
      - fixed. The replica PMOS is now pfet_01v8_lvt W = 160 um, L = 1 um (16 fingers), which the
        channel must use (README). L = 1 um at W = 320 um held +2.6%, and W = 160 um held the
-       corners and fs within -0.5 to +2.1% on the first-cut core. fs, 1.62 V, -20 C, res and cap
+       corners and fs within -0.5 to +2.1% on the first-cut core (main bench, schematic). fs, 1.62 V, -20 C, res and cap
        high is the fourth corner of ``signoff/bias.toml``. The main bench prints ``gmn_r`` and
        ``gmp_r`` apart
      - ``gmr_spread`` at four corners (extracted, +2.14% worst); ``doc/crossings.rst``
@@ -116,7 +116,7 @@ Review of the first cut
      - serious
      - fixed. The core runs at twice the current with twice the units at the same density: M3 and
        M4 eight units a side, M1 and MS 16 units each, M2 64, RS halved, the master two units.
-       Sigma is 1.14% (schematic) and 1.28% (extracted) over 300 samples. The supply current rose
+       Sigma is 1.14% (schematic) and 1.28% (extracted) over 300 samples (``make mismatch-wide``). The supply current rose
        from 18 to 33 uA, inside the 35 uA budget
      - ``gmr_mismatch``; ``make mismatch-wide`` (``doc/mismatch.rst``)
    * - D3
@@ -139,8 +139,8 @@ Review of the first cut
      - M2 at 93 mV VDS at ss, -20 C was judged against a 36 mV strong-inversion vdsat
      - moderate
      - fixed. The saturation bench judges every device against the larger of VDSAT and 4 kT/q.
-       MND is narrower (W = 0.75 um), which raises VNC: M2 has 176 mV at ss, -20 C and the least
-       margin there is 34.9 mV (extracted). The crossings then set MND's width
+       MND is narrower (W = 0.75 um), which raises VNC: M2 has 122 mV at ss, -20 C (93 mV before) and the least
+       margin there is 34.9 mV (saturation bench at ss, extracted). The crossings then set MND's width
        (``doc/crossings.rst``). The bench is now a script that finds every MOS of the core, master
        and slaves in the netlist it is given, because extraction renumbers devices
      - ``saturation`` row; ``tests/test_saturation.py``
@@ -149,6 +149,7 @@ Review of the first cut
      - moderate
      - fixed. The loop bench sweeps 10 Hz to 1 GHz and prints the peak of the return ratio's
        magnitude as ``gain``. The peak equals the 10 Hz value (0.46 to 0.47) at every corner
+       (``signoff run signoff/bias.toml``, extracted)
      - ``loop_gain`` row
    * - D7
      - the noise bench set enable_noisy_r by re-reading itself under the file name that signoff
@@ -158,7 +159,7 @@ Review of the first cut
        made the .op of the main bench fail at ss and fs, -20 C (a square root of a negative body
        resistance during the Newton passes). The noise bench instead measures RF at 1 Hz and adds
        its thermal noise as a current across it (RNZ and GRF). At tt, -20 C this gave 1.8961 nA
-       against 1.8960 nA from enable_noisy_r on the same circuit
+       against 1.8960 nA from enable_noisy_r on the same circuit (noise bench, schematic)
      - ``noise`` and ``filter_noise`` rows; ``noise_rf_na`` above zero, checked by
        ``benches/noise_sources.py``
    * - D8

@@ -93,8 +93,8 @@ gm_p R left behind at fs, 85 C
 False RF operating points at a few mismatch samples
 ---------------------------------------------------
 
-- **Seen:** 2 to 4 of 300 fixed-seed mismatch samples stopped at the false-point guard (VGF - VGM
-  up to 3.8 V), or with ``out of range`` errors from the RF body expression, whatever nodesets and
+- **Seen:** 2 to 4 of 300 fixed-seed mismatch samples (``signoff sim signoff/bias.toml mismatch
+  --corner tt --samples 300``, schematic) stopped at the false-point guard (VGF - VGM up to 3.8 V), or with ``out of range`` errors from the RF body expression, whatever nodesets and
   .op strategy the benches used. One failing sample had the inner nodes of the RF string at 452 V,
   904 V and -459 V.
 - **Cause:** RF was four res_xhigh_po segments in series. Their inner nodes see only the
@@ -143,9 +143,22 @@ Saturation bench could not read extracted blocks
 ------------------------------------------------
 
 - **Seen:** with the blocks extracted, the saturation bench's probes by schematic name found no
-  device. After the bench was rewritten to take every MOS from the netlist, it read -1,059 mV at ss.
+  device. After the bench was rewritten to take every MOS from the netlist, it read -1,059 mV at ss
+  (``signoff run signoff/bias.toml``, four blocks extracted).
 - **Cause:** extraction renumbers devices, keeps shorted dummies, and may swap a device's drain and
   source, so VDS reads negative for a device that is saturated.
 - **Fix:** ``benches/saturation.py`` takes every MOS of the core, master and slaves from the netlist
   that signoff gives it, leaves out devices whose drain and source are one net (dummies), and judges
   the magnitude of VDS.
+
+Drawn-block configurations lost the other blocks
+------------------------------------------------
+
+- **Seen:** once ``cells/bias_top.spice`` stopped including the leaf cells, the benches of the
+  drawn-block configurations stopped with ``unknown subckt`` (``signoff run
+  signoff/bias_startup.toml``, start-up extracted).
+- **Cause:** the includes had to go, because the saturation script and the extracted runs must take
+  every leaf cell from signoff's netlist and not twice. A drawn-block configuration lists only its
+  own block, so signoff supplies only that one.
+- **Fix:** each drawn-block configuration includes the other four blocks' schematics through
+  ``[spice] include``.
