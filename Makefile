@@ -3,7 +3,8 @@ SIGNOFF ?= signoff
 CONFIG := signoff/bias.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all main gmid layout plots test pytest signoff corners crossings mismatch-wide clean
+.PHONY: all main gmid model layout plots test pytest signoff corners crossings mismatch-wide temp-sweep \
+	model-runs model-mc fault-model budget comparison datasheet-runs datasheet-plots clean
 
 all: main
 
@@ -13,6 +14,15 @@ main:
 
 gmid:
 	$(PYTHON) tools/gmid.py sweep
+
+# VERILOG-A MODEL
+OSDI := build/model/bias_gen.osdi
+
+model: $(OSDI)
+
+$(OSDI): model/bias_gen.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # LAYOUT
 DRAWN := bias_core bias_startup bias_master bias_filter
@@ -56,6 +66,76 @@ mismatch-wide:
 	mkdir -p build/mismatch
 	$(SIGNOFF) sim $(CONFIG) mismatch --corner tt --samples 300 2>&1 | tee build/mismatch/mismatch.log
 	$(PYTHON) tools/mismatch_stats.py build/signoff/bias.sim.mismatch/spec/mismatch | tee -a build/mismatch/mismatch.log
+
+# the model fitted at every corner, then swept from -20 C to 85 C in 1 C steps, recorded in
+# doc/model.rst
+RECORDS := build/records
+
+model-runs: $(OSDI) layout
+	$(SIGNOFF) sim $(CONFIG) model -j $(JOBS) --out $(RECORDS)/model
+
+temp-sweep: model-runs
+	$(PYTHON) model/temp_sweep.py $(RECORDS)/model/spec/model $(RECORDS)/temp_sweep doc
+
+# the model's parameter spread from 300 fixed-seed block mismatch samples at tt, then thousands of
+# fixed-seed draws of the model at every corner
+model-mc: model-runs
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 300 -j $(JOBS) --out $(RECORDS)/model_mismatch
+	$(PYTHON) model/model_mc.py $(RECORDS)/model/spec/model $(RECORDS)/model_mismatch/spec/model \
+		$(RECORDS)/model_mc doc
+
+# error budget against 6.1 ENOB, recorded in doc/error_budget.rst
+BUDGET_RUN := build/budget/run
+
+budget: $(OSDI) layout
+	mkdir -p build/budget
+	$(SIGNOFF) sim $(CONFIG) main noise mismatch --samples 30 -j $(JOBS) --out $(BUDGET_RUN)
+	$(PYTHON) tools/error_budget.py $(BUDGET_RUN) > build/budget/budget.txt
+	cat build/budget/budget.txt
+
+# resistor-set mirror beside the generator, recorded in doc/comparison.rst. The swept run exits 1
+# because the rows held at typical alone are printed away from 27 C and 1.8 V, so its status is
+# ignored and comparison.py fails on any missing figure instead
+comparison: $(OSDI) layout
+	mkdir -p build/comparison
+	$(SIGNOFF) sim sweeps/comparison.toml main resistor_mirror --corner tt --at temp=27 --at vdd=1.8 \
+		-j $(JOBS) --out build/comparison/typical
+	-$(SIGNOFF) sim sweeps/comparison.toml main resistor_mirror --at temp=-20,85 --at vdd=1.62,1.98 \
+		-j $(JOBS) --out build/comparison/grid
+	$(PYTHON) tools/comparison.py build/comparison/typical/spec build/comparison/grid/spec \
+		> build/comparison/comparison.txt
+	cat build/comparison/comparison.txt
+
+# DATASHEET
+# curves in doc/ds_*.png, recorded in doc/datasheet_runs.rst, and every bench at tt, 27 C, 1.8 V for
+# the datasheet's typical column. The temperature run exits 1 because output_typical holds at 27 C
+# alone and is printed for tt at the other temperatures, so its status is ignored and
+# datasheet_plots.py fails on any missing point instead
+DATASHEET := build/datasheet
+BENCHES := main noise startup_fast startup_slow zero_state loop supply idd saturation mismatch model
+
+datasheet-runs: $(OSDI) layout
+	mkdir -p $(DATASHEET)
+	-$(SIGNOFF) sim $(CONFIG) main --at temp=-20,0,27,60,85 -j $(JOBS) --out $(DATASHEET)/main_temp
+	$(SIGNOFF) sim $(CONFIG) main --corner tt --at temp=27 --at vdd=1.62,1.71,1.8,1.89,1.98 \
+		-j $(JOBS) --out $(DATASHEET)/main_vdd
+	$(SIGNOFF) sim $(CONFIG) noise startup_fast startup_slow --corner tt --at temp=27 \
+		-j $(JOBS) --out $(DATASHEET)/typical
+	$(SIGNOFF) sim $(CONFIG) mismatch --corner tt --samples 300 -j $(JOBS) --out $(DATASHEET)/mismatch
+	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt --at temp=27 --at vdd=1.8 -j $(JOBS) \
+		--out $(DATASHEET)/every_bench
+
+datasheet-plots:
+	$(PYTHON) tools/datasheet_plots.py $(CONFIG) $(DATASHEET) doc
+
+# the model fitted on a copy with the slave unit fault applied, to show the parameter it moves
+FAULT_COPY := build/fault_model
+
+fault-model:
+	rm -rf $(FAULT_COPY) && mkdir -p $(FAULT_COPY)
+	tar -c --exclude=./build --exclude=./.git . | tar -x -C $(FAULT_COPY)
+	cd $(FAULT_COPY) && patch -p1 < tests/faults/slave_unit_missing.patch && $(MAKE) model && \
+		$(SIGNOFF) sim signoff/bias.toml model --corner tt --schematic
 
 clean:
 	rm -rf build

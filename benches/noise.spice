@@ -53,5 +53,10 @@ foreach out 1 2 3 4
   let iout_rms_na = 1e9 * onoise_total
   echo "iout_rms_na = $&iout_rms_na"
   print all > noise_iout{$out}.txt
+
+  * density in A/sqrt(Hz), for the error budget
+  let spectrum_index = 2 * $out - 1
+  setplot noise$&spectrum_index
+  wrdata noise_spectrum{$out}.txt onoise_spectrum
 end
 .endc

@@ -162,3 +162,14 @@ Drawn-block configurations lost the other blocks
   own block, so signoff supplies only that one.
 - **Fix:** each drawn-block configuration includes the other four blocks' schematics through
   ``[spice] include``.
+
+Model fit fed the master from the wrong side
+--------------------------------------------
+
+- **Seen:** the first mirror run of the model bench stopped on a false operating point, with VGF
+  9.6 mV from VGM and VGM at 2.53 V, above the supply (``signoff sim signoff/bias.toml model
+  --corner tt``).
+- **Cause:** the core run reads the master sink current as positive into the core, and the fit
+  negated it before passing it to the master's test source, which then pushed 10 uA into VGM.
+- **Fix:** ``model/fit.py`` passes the current as read and refuses a core current that is not
+  positive. The bench's filter-gap check, which every mirror and comparison run keeps, caught it.

@@ -1,0 +1,3 @@
+* bias_core, extracted by Magic
+.subckt bias_core VDD VSS
+.ends

@@ -1,0 +1,3 @@
+* bias_slave
+.subckt bias_slave VDD IOUT
+.ends

@@ -1,0 +1,116 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import fit  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# TEMPERATURE FIT
+def test_quadratic_recovered():
+    temps = (-20.0, 32.5, 85.0)
+    currents = [10e-6 * (1 + 1.6e-3 * (t - 32.5) + 2e-6 * (t - 32.5) ** 2) for t in temps]
+    middle, tc1, tc2 = fit.fit_temperature(temps, currents, 32.5)
+    assert middle == pytest.approx(10e-6, rel=1e-9)
+    assert tc1 == pytest.approx(1.6e-3, rel=1e-6)
+    assert tc2 == pytest.approx(2e-6, rel=1e-6)
+
+
+def test_falling_current_gives_negative_tc1():
+    middle, tc1, _ = fit.fit_temperature((-20.0, 32.5, 85.0), [12e-6, 10e-6, 8e-6], 32.5)
+    assert middle == pytest.approx(10e-6)
+    assert tc1 == pytest.approx(-4e-6 / 105 / 10e-6, rel=1e-6)
+
+
+def test_fit_refuses_dead_core_and_repeated_temperature():
+    with pytest.raises(fit.BenchDataError):
+        fit.fit_temperature((-20.0, 32.5, 85.0), [10e-6, 0.0, 11e-6], 32.5)
+    with pytest.raises(fit.BenchDataError):
+        fit.fit_temperature((-20.0, -20.0, 85.0), [10e-6, 10e-6, 11e-6], 32.5)
+
+
+# SUPPLY COEFFICIENT
+def test_supply_coefficient_known_and_either_order():
+    # 1% over 0.36 V at 10 uA
+    forward = fit.supply_coefficient(1.62, 10e-6, 1.98, 10.1e-6, 10e-6)
+    backward = fit.supply_coefficient(1.98, 10.1e-6, 1.62, 10e-6, 10e-6)
+    assert forward == pytest.approx(0.01 / 0.36, rel=1e-9)
+    assert backward == pytest.approx(forward, rel=1e-12)
+    assert fit.supply_coefficient(1.62, 10.1e-6, 1.98, 10e-6, 10e-6) < 0
+    with pytest.raises(fit.BenchDataError):
+        fit.supply_coefficient(1.8, 10e-6, 1.8, 10e-6, 10e-6)
+
+
+# WHOLE FIT FROM RECORDS
+def core_rows(vdd=1.8):
+    return [[-20.0, vdd, 9e-6, 0.97], [32.5, vdd, 10e-6, 1.02], [85.0, vdd, 11e-6, 1.07],
+            [32.5, 1.62, 9.9e-6, 0.84], [32.5, 1.98, 10.1e-6, 1.2]]
+
+
+def mirror_rows():
+    rows = []
+    for out, ratio in zip(range(1, 5), (2.0, 1.99, 2.01, 2.0)):
+        base = ratio * 10e-6
+        rows.append([0.0, out, base, 1.8, 0.9])
+        rows.append([fit.OUTPUT_STEP, out, base - 5e-9, 1.8, 1.0])
+    return rows
+
+
+def test_fit_from_records():
+    params = fit.fit(core_rows(), mirror_rows(), 1.8)
+    assert params["imaster"] == pytest.approx(10e-6)
+    assert params["tc1"] == pytest.approx(2e-6 / 105 / 10e-6, rel=1e-6)
+    assert params["kvdd"] == pytest.approx(0.2e-6 / 0.36 / 10e-6, rel=1e-6)
+    assert [params[f"ratio{out}"] for out in range(1, 5)] == pytest.approx([2.0, 1.99, 2.01, 2.0])
+    assert params["gout"] == pytest.approx(50e-9, rel=1e-6)
+    assert params["vsdfit"] == pytest.approx(0.9)
+
+
+def test_fit_refuses_missing_records():
+    with pytest.raises(fit.BenchDataError):
+        fit.fit(core_rows()[1:], mirror_rows(), 1.8)
+    with pytest.raises(fit.BenchDataError):
+        fit.fit(core_rows(), mirror_rows()[:-1], 1.8)
+    with pytest.raises(fit.BenchDataError):
+        fit.fit(core_rows()[:3], mirror_rows(), 1.8)
+
+
+# AGREEMENT
+def test_worst_error_either_order():
+    small = [27.0, 1.8, 1, 20e-6, 20.02e-6]  # 0.1%
+    large = [85.0, 1.62, 3, 22e-6, 21.56e-6]  # 2%, model low
+    for rows in ([small, large], [large, small]):
+        error, where = fit.worst_error(rows)
+        assert error == pytest.approx(2.0, rel=1e-9)
+        assert where is large
+
+
+def test_worst_error_refuses_dead_output():
+    with pytest.raises(fit.BenchDataError):
+        fit.worst_error([[27.0, 1.8, 1, 0.0, 20e-6]])
+
+
+# LOG RECORDS
+def test_records_read_from_log():
+    text = (CASES / "model_fit_core.txt").read_text()
+    rows = fit.records(text, "core", 2, 2)
+    assert rows[0] == [-20.0, 1.8, pytest.approx(9.2741e-06), pytest.approx(0.970809)]
+    assert len(rows) == 5
+
+
+def test_records_refuse_garbled_and_missing():
+    text = (CASES / "model_fit_core_garbled.txt").read_text()
+    with pytest.raises(fit.BenchDataError):
+        fit.records(text, "core", 2, 2)
+    with pytest.raises(fit.BenchDataError):
+        fit.records("Circuit: nothing here\n", "core", 2, 2)
+
+
+# MODEL CARD
+def test_model_card_names_every_parameter():
+    card = fit.model_card({"imaster": 1e-5, "ratio1": 2.0})
+    assert card.startswith(".model fitted bias_gen ")
+    assert "imaster=1.000000000e-05" in card and "ratio1=2.000000000e+00" in card

@@ -1,0 +1,373 @@
+import argparse
+import csv
+import math
+import re
+import sys
+from datetime import datetime
+from pathlib import Path
+
+import numpy as np
+from scipy import integrate
+
+# CHANNEL
+# "MexSIC, a Data Acquisition Channel for SiPMs": the high-gain path's transresistance comes from
+# section III-A (transimpedance amplifier), and the modulator's largest stable peak, -6 dB of
+# VDD/2, from section IV-A
+HIGH_GAIN_OHM = 13.3e3
+REFERENCE_V = 0.9
+STABLE_FRACTION = 10 ** (-6 / 20)
+TARGET_ENOB = 6.1
+
+# MODULATOR
+CLOCK_HZ = 10e6
+OSR = 50
+BAND_HZ = CLOCK_HZ / (2 * OSR)
+BENCH_LOW_HZ = 1e3  # lowest point of the noise bench
+
+# RUN FOLDER
+OUTPUTS = 4
+SPREAD_ROW = "gmr_spread"
+NOISE_ROW = "noise"
+MISMATCH_FIGURE = "gmr_dev_pct"
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+SAMPLE_FOLDER = re.compile(r"^tt_sample_(\d+)$")
+EDGE_TOLERANCE = 1e-6
+
+
+class BudgetError(Exception):
+    pass
+
+
+# INPUTS
+def read_values(run):
+    """{row: [(where, value)]} from the run's spec/values.csv."""
+    path = run / "spec" / "values.csv"
+    try:
+        text = path.read_text()
+    except OSError as err:
+        raise BudgetError(f"cannot read {path}: {err.strerror}")
+    rows = list(csv.reader(text.splitlines()))
+    if not rows or rows[0] != VALUES_HEADER:
+        raise BudgetError(f"{path}: header is not {','.join(VALUES_HEADER)}")
+    values = {}
+    for number, fields in enumerate(rows[1:], start=2):
+        if len(fields) != len(VALUES_HEADER):
+            raise BudgetError(f"{path}:{number}: {len(fields)} fields in {','.join(fields)!r}")
+        try:
+            value = float(fields[2])
+        except ValueError:
+            raise BudgetError(f"{path}:{number}: bad value {fields[2]!r}")
+        if not math.isfinite(value):
+            raise BudgetError(f"{path}:{number}: value {fields[2]!r}")
+        values.setdefault(fields[0], []).append((fields[1], value))
+    return values
+
+
+def row_values(values, row, path):
+    if row not in values:
+        raise BudgetError(f"{path}: no row {row}")
+    return values[row]
+
+
+def where_folder(where):
+    # "ss temp=85 vdd=1.98" runs in ss_temp_85_vdd_1.98
+    return where.replace("=", "_").replace(" ", "_")
+
+
+def read_spectrum(path):
+    """Frequency (Hz) and output noise density (A/sqrt(Hz)) written by the noise bench."""
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as err:
+        raise BudgetError(f"cannot read {path}: {err.strerror}")
+    points = []
+    for number, line in enumerate(lines, start=1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        try:
+            if len(fields) != 2:
+                raise ValueError
+            points.append((float(fields[0]), float(fields[1])))
+        except ValueError:
+            raise BudgetError(f"{path}:{number}: bad line {line.strip()!r}")
+    if len(points) < 2:
+        raise BudgetError(f"{path}: fewer than two points")
+    frequency, density = np.array(points).T
+    if not np.all(np.isfinite(points)) or np.any(density <= 0) or np.any(np.diff(frequency) <= 0):
+        raise BudgetError(f"{path}: frequencies must rise and densities be positive")
+    if frequency[0] > BENCH_LOW_HZ * (1 + EDGE_TOLERANCE) or frequency[-1] < CLOCK_HZ * (1 - EDGE_TOLERANCE):
+        raise BudgetError(f"{path}: spans {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, not 1 kHz to 10 MHz")
+    return frequency, density
+
+
+def read_spectra(run, values):
+    """[(label, frequency, density)] for every output at every corner and temperature of the noise row."""
+    spectra = []
+    for where, _ in row_values(values, NOISE_ROW, run / "spec" / "values.csv"):
+        folder = run / "spec" / "noise" / where_folder(where)
+        for output in range(1, OUTPUTS + 1):
+            frequency, density = read_spectrum(folder / f"noise_spectrum{output}.txt")
+            spectra.append((f"{where}, output {output}", frequency, density))
+    return spectra
+
+
+def read_samples(run):
+    """gm R deviation (%) of every mismatch sample, in sample order."""
+    folder = run / "spec" / "mismatch"
+    samples = []
+    for path in folder.glob("tt_sample_*"):
+        match = SAMPLE_FOLDER.match(path.name)
+        if match:
+            samples.append((int(match[1]), path / "run.log"))
+    if not samples:
+        raise BudgetError(f"no mismatch samples under {folder}")
+    deviations = []
+    for _, log in sorted(samples):
+        try:
+            lines = log.read_text().splitlines()
+        except OSError as err:
+            raise BudgetError(f"cannot read {log}: {err.strerror}")
+        found = []
+        for line in lines:
+            match = FIGURE_LINE.match(line.strip())
+            if match and match[1] == MISMATCH_FIGURE:
+                try:
+                    found.append(float(match[2]))
+                except ValueError:
+                    raise BudgetError(f"{log}: bad value in {line.strip()!r}")
+        if len(found) != 1:
+            raise BudgetError(f"{log}: {len(found)} values of {MISMATCH_FIGURE}, not one")
+        deviations.append(found[0])
+    return np.array(deviations)
+
+
+def netlist_sources(run):
+    """{cell: 'extracted' or 'schematic'} from the netlists that the run simulated."""
+    paths = sorted((run / "netlists").glob("*.spice"))
+    if not paths:
+        raise BudgetError(f"no netlists under {run / 'netlists'}")
+    sources = {}
+    for path in paths:
+        first = path.read_text().split("\n", 1)[0]
+        sources[path.name.split(".")[0]] = "extracted" if "extracted" in first else "schematic"
+    return sources
+
+
+def run_date(run):
+    path = run / "spec" / "values.csv"
+    return datetime.fromtimestamp(path.stat().st_mtime).strftime("%Y-%m-%d")
+
+
+# TRANSIMPEDANCE
+def extremes(pairs):
+    """(lowest, highest) of (where, value) pairs."""
+    if not pairs:
+        raise BudgetError("no values")
+    return min(pairs, key=lambda pair: pair[1]), max(pairs, key=lambda pair: pair[1])
+
+
+def mismatch_spread(deviations):
+    """Mean less and plus three sigma (%), with the sample sigma that signoff's 3sigma row takes."""
+    if len(deviations) < 2:
+        raise BudgetError("fewer than two mismatch samples")
+    mean = float(np.mean(deviations))
+    sigma = float(np.std(deviations, ddof=1))
+    return mean - 3 * sigma, mean + 3 * sigma
+
+
+def transimpedance_error(deviation):
+    """Fractional change of 1/(gm R) for a fractional gm R deviation."""
+    return 1 / (1 + deviation) - 1
+
+
+def range_loss_bits(low, high):
+    """Bits lost when the largest transimpedance (gm R low) must fit the modulator's range."""
+    if low > high:
+        raise BudgetError(f"gm R low {low} above high {high}")
+    return math.log2((1 + high) / (1 + low))
+
+
+# NOISE
+def band_power(frequency, density, low, high):
+    """Integral of density squared from low to high, power law between points (log-log)."""
+    if not frequency[0] * (1 - EDGE_TOLERANCE) <= low < high <= frequency[-1] * (1 + EDGE_TOLERANCE):
+        raise BudgetError(f"band {low:.4g} to {high:.4g} Hz lies outside the spectrum")
+    inner = frequency[(frequency > low) & (frequency < high)]
+    edges = np.concatenate(([low], inner, [high]))
+    log_power = np.interp(np.log(edges), np.log(frequency), 2 * np.log(density))
+    start, ratio = edges[:-1], edges[1:] / edges[:-1]
+    slope = np.diff(log_power) / np.log(ratio)
+    exponent = slope + 1
+    flat = np.abs(exponent) < 1e-9
+    growth = np.where(flat, np.log(ratio), (ratio ** exponent - 1) / np.where(flat, 1, exponent))
+    return float(np.sum(np.exp(log_power[:-1]) * start * growth))
+
+
+def inband_noise(frequency, density):
+    """(direct, folded) noise power in the band: 1 kHz to the band edge, and the band below the clock."""
+    direct = band_power(frequency, density, BENCH_LOW_HZ, BAND_HZ)
+    folded = band_power(frequency, density, CLOCK_HZ - BAND_HZ, CLOCK_HZ)
+    return direct, folded
+
+
+def worst_noise(spectra):
+    """(label, direct, folded) of the spectrum with the most in-band power."""
+    if not spectra:
+        raise BudgetError("no noise spectra")
+    parts = [(label, *inband_noise(frequency, density)) for label, frequency, density in spectra]
+    return max(parts, key=lambda part: part[1] + part[2])
+
+
+# MODULATOR
+def ntf_gain(x):
+    """|1 - z^-1|^4 at frequency x, a fraction of the clock."""
+    return (2 * math.sin(math.pi * x)) ** 4
+
+
+def quantisation_power(step, osr):
+    """In-band quantisation noise of an ideal (1 - z^-1)^2 modulator with quantiser step.
+
+    The step's white noise, step^2 / 12 over half the clock, is shaped by the NTF and integrated
+    over the band. The usual pi^4 / (5 osr^5) takes sin(x) as x and reads 0.05% high at 50."""
+    shaped, _ = integrate.quad(ntf_gain, 0, 1 / (2 * osr), epsabs=0, epsrel=1e-10)
+    return step ** 2 / 12 * 2 * shaped
+
+
+def enob(sndr_db):
+    return (sndr_db - 1.76) / 6.02
+
+
+def budget(full_scale_peak, direct, folded, range_loss):
+    """Figures of the budget at the channel's input, currents in A and powers in A^2.
+
+    full_scale_peak is the sine peak at the modulator's largest stable input. The 1-bit quantiser's
+    levels sit at the reference, full_scale_peak / STABLE_FRACTION, so its step is twice that."""
+    signal = full_scale_peak ** 2 / 2
+    quantisation = quantisation_power(2 * full_scale_peak / STABLE_FRACTION, OSR)
+    bias = direct + folded
+    total = quantisation + bias
+    snr_db = 10 * math.log10(signal / total)
+    net_enob = enob(snr_db) - range_loss
+
+    # modulator held at the target, bias noise and range loss added
+    target_sndr_db = 6.02 * TARGET_ENOB + 1.76
+    modulator = signal / 10 ** (target_sndr_db / 10)
+    with_bias_db = 10 * math.log10(signal / (modulator + bias))
+    noise_cost = TARGET_ENOB - enob(with_bias_db)
+
+    return {
+        "signal": math.sqrt(signal),
+        "quantisation": math.sqrt(quantisation),
+        "direct": math.sqrt(direct),
+        "folded": math.sqrt(folded),
+        "bias": math.sqrt(bias),
+        "total": math.sqrt(total),
+        "snr_db": snr_db,
+        "enob": enob(snr_db),
+        "range_loss": range_loss,
+        "net_enob": net_enob,
+        "margin": net_enob - TARGET_ENOB,
+        "modulator": math.sqrt(modulator),
+        "noise_cost": noise_cost,
+        "bias_cost": noise_cost + range_loss,
+    }
+
+
+# REPORT
+def row(term, value, unit="", where=""):
+    return f"{term:<40} {value:>12} {unit:<8} {where}".rstrip()
+
+
+def report(run, full_scale_peak):
+    values = read_values(run)
+    csv_path = run / "spec" / "values.csv"
+    corner_low, corner_high = extremes(row_values(values, SPREAD_ROW, csv_path))
+    deviations = read_samples(run)
+    mismatch_low, mismatch_high = mismatch_spread(deviations)
+    die_low = (corner_low[1] + mismatch_low) / 100
+    die_high = (corner_high[1] + mismatch_high) / 100
+    loss = range_loss_bits(die_low, die_high)
+
+    spectra = read_spectra(run, values)
+    worst, direct, folded = worst_noise(spectra)
+    figures = budget(full_scale_peak, direct, folded, loss)
+    sources = netlist_sources(run)
+    samples = f"tt, {len(deviations)} samples"
+
+    lines = [
+        "INPUTS",
+        f"run folder  {run}, run of {run_date(run)}",
+        "netlists    " + ", ".join(f"{cell} {source}" for cell, source in sources.items()),
+        f"main        {len(values[SPREAD_ROW])} values of {SPREAD_ROW}",
+        f"noise       {len(spectra) // OUTPUTS} corners and temperatures, {OUTPUTS} outputs each, 1 kHz to 10 MHz",
+        f"mismatch    {len(deviations)} samples of {MISMATCH_FIGURE}",
+        "",
+        "TRANSIMPEDANCE",
+        row("term", "gm R", "", "where"),
+        row("worst corner, high", f"{corner_high[1]:+.3f}", "%", corner_high[0]),
+        row("worst corner, low", f"{corner_low[1]:+.3f}", "%", corner_low[0]),
+        row("mismatch, mean plus 3 sigma", f"{mismatch_high:+.3f}", "%", samples),
+        row("mismatch, mean less 3 sigma", f"{mismatch_low:+.3f}", "%", samples),
+        row("die, high", f"{100 * die_high:+.3f}", "%"),
+        row("die, low", f"{100 * die_low:+.3f}", "%"),
+        row("transimpedance error at die high", f"{100 * transimpedance_error(die_high):+.3f}", "%"),
+        row("transimpedance error at die low", f"{100 * transimpedance_error(die_low):+.3f}", "%"),
+        row("range loss, log2(Zmax/Zmin)", f"{loss:.4f}", "bits"),
+        "",
+        f"BUDGET AT THE INPUT, {BAND_HZ / 1e3:g} kHz BAND",
+        row("signal, sine at the largest stable input", f"{1e6 * figures['signal']:.3f}", "uA rms", f"peak {1e6 * full_scale_peak:.3f} uA"),
+        row("quantisation noise", f"{1e9 * figures['quantisation']:.3f}", "nA rms"),
+        row("bias noise, 1 kHz to 100 kHz", f"{1e9 * figures['direct']:.3f}", "nA rms", worst),
+        row("bias noise, folded from 9.9 to 10 MHz", f"{1e9 * figures['folded']:.3f}", "nA rms", worst),
+        row("total noise", f"{1e9 * figures['total']:.3f}", "nA rms"),
+        row("SNR", f"{figures['snr_db']:.2f}", "dB"),
+        row("ENOB", f"{figures['enob']:.3f}", "bits"),
+        row("range loss", f"{figures['range_loss']:.3f}", "bits"),
+        row("ENOB less range loss", f"{figures['net_enob']:.3f}", "bits"),
+        row(f"margin to {TARGET_ENOB} ENOB", f"{figures['margin']:+.3f}", "bits"),
+        "",
+        f"MODULATOR AT {TARGET_ENOB} ENOB",
+        row("modulator noise", f"{1e9 * figures['modulator']:.1f}", "nA rms"),
+        row("ENOB lost to bias noise", f"{figures['noise_cost']:.2e}", "bits"),
+        row("ENOB lost to range loss", f"{figures['range_loss']:.4f}", "bits"),
+        row("ENOB lost to the bias", f"{figures['bias_cost']:.4f}", "bits"),
+        "",
+        f"gmr_die_high_pct = {100 * die_high:.5g}",
+        f"gmr_die_low_pct = {100 * die_low:.5g}",
+        f"range_loss_bits = {loss:.5g}",
+        f"quantisation_noise_na = {1e9 * figures['quantisation']:.5g}",
+        f"bias_noise_direct_na = {1e9 * figures['direct']:.5g}",
+        f"bias_noise_folded_na = {1e9 * figures['folded']:.5g}",
+        f"bias_noise_inband_na = {1e9 * figures['bias']:.5g}",
+        f"snr_db = {figures['snr_db']:.5g}",
+        f"enob_bits = {figures['net_enob']:.5g}",
+        f"enob_margin_bits = {figures['margin']:.5g}",
+        f"bias_enob_cost_bits = {figures['bias_cost']:.5g}",
+    ]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="error budget of the channel from one signoff sim run folder")
+    parser.add_argument("run", type=Path, help="--out folder of signoff sim signoff/bias.toml main noise mismatch")
+    parser.add_argument(
+        "--full-scale-ua",
+        type=float,
+        default=1e6 * STABLE_FRACTION * REFERENCE_V / HIGH_GAIN_OHM,
+        help="input sine peak at the modulator's largest stable input (default: high-gain path)",
+    )
+    args = parser.parse_args(argv)
+    try:
+        if not args.full_scale_ua > 0:
+            raise BudgetError(f"full scale {args.full_scale_ua} uA")
+        print(report(args.run, 1e-6 * args.full_scale_ua))
+    except (BudgetError, OSError) as err:
+        print(f"error_budget.py: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -9,8 +9,13 @@ temperature (-20 to 85 C). It delivers four cascoded 20 uA PMOS outputs.
 Every block is transistors, written by hand in ngspice SPICE and sized from gm/ID tables swept from
 the kit. The core, the start-up, the filter and the master are drawn by a gdstk script and signed
 off on their extracted layouts. The four slaves stay schematics, since their layout belongs with
-the channels at the level above. The Verilog-A model is not written yet, and `signoff/pending`
-lists every part not built.
+the channels at the level above. A Verilog-A model, fitted at each corner from runs of the
+blocks, agrees with the whole transistor generator within 0.2%. `doc/datasheet.md` is the
+datasheet. `signoff/pending` is empty.
+
+The specification has no logic, so the project has no OpenROAD flow, no logic bench and no logic
+fault. The trimmed absolute current and each channel's threshold DAC, which are later work, will
+bring the first logic.
 
 ## Block diagram
 
@@ -78,7 +83,7 @@ high R and C), each at the row's temperatures and supplies.
 | supply current less the outputs (settled transient) | 70 uA (budget 35) | 33.0 uA | tt | extracted |
 | saturation margin, VDS less the larger of VDSAT and 4 kT/q | at least 0 | 34.9 mV (core M2) | ss | extracted |
 | output-to-output mismatch sigma | 0.5% | 0.256% | tt, 30 samples | extracted |
-| model against transistors | 2% | not measured: no model yet | | |
+| Verilog-A model against transistors, output current, -20 to 85 C | 2% | 0.196% | fs, -20 C, 1.62 V | model against extracted |
 
 Each drawn block also has a configuration of its own, which passes Magic and KLayout DRC, netgen
 LVS and extraction, and meets its one row with that block alone extracted (`signoff run` on
@@ -91,9 +96,18 @@ LVS and extraction, and meets its one row with that block alone extracted (`sign
 | bias_filter | filter_noise | 20 nA | 7.59 nA at ff, 85 C | 11,785 | 39.3 x 300.3 |
 | bias_master | master_supply | 1.5% | 0.75% at ss, -20 C | 3,326 | 117.5 x 28.3 |
 
+The whole-generator figures are from `signoff run signoff/bias.toml -j 6` on 2026-12-22, which
+ended SIGNOFF PASS.
+
 Longer records, outside CI:
 - `make mismatch-wide`: 300 fixed-seed samples, `doc/mismatch.rst`.
 - `make crossings`: each block's shortest bench at ten crossed corners, `doc/crossings.rst`.
+- `make temp-sweep` and `make model-mc`: the model's 1 C temperature sweep at each corner and
+  5000 fixed-seed draws a corner from the block mismatch spread, `doc/model.rst`.
+- `make fault-model`: the model fitted on a copy with the slave unit fault, `doc/model.rst`.
+- `make budget`: the error budget against 6.1 ENOB, `doc/error_budget.rst`.
+- `make comparison`: the resistor-set mirror beside the generator, `doc/comparison.rst`.
+- `make datasheet-runs datasheet-plots`: the datasheet's runs and curves, `doc/datasheet_runs.rst`.
 
 ## Layout
 
@@ -114,27 +128,47 @@ as a separate, untied net.
 
 ## Commands
 
-From a fresh clone, with ngspice, Magic, netgen, KLayout, the kit under `$PDK_ROOT`, gdstk and
-`signoff` on PATH:
+From a fresh clone, with ngspice, OpenVAF, Magic, netgen, KLayout, the kit under `$PDK_ROOT`,
+`signoff` on PATH, and numpy, scipy, matplotlib, pytest and gdstk for Python:
 
 ```sh
 make          # the main bench at typical: gm times R and the four output currents, printed
+make model    # the Verilog-A model, compiled by OpenVAF into build/model/bias_gen.osdi
 make layout   # the four drawn blocks into build/gds/
 make test     # pytest on the measurement code, then signoff run on each configuration in signoff/
 ```
 
-`make gmid` sweeps the gm/ID tables into `build/gmid/` (`doc/gmid.rst`); `make corners` runs
-only the specification rows. `.ci/run` installs what it needs, prints `signoff/pending`, runs
-`make gmid` and `make layout`, then the steps of `make test` one by one, so that the sign-off
-verdict is its last line.
+`make test` needs the model and the layouts built first. `make gmid` sweeps the gm/ID tables into
+`build/gmid/` (`doc/gmid.rst`), and `make corners` runs only the specification rows. `.ci/run`
+installs what it needs, prints `signoff/pending`, runs `make gmid`, `make model` and `make
+layout`, then the steps of `make test` one by one, so that the sign-off verdict is its last line.
 
 ## Sign-off
 
 The project needs `signoff`, its sign-off command (`signoff help`), which runs the benches at the
 specification's corners and holds each figure to the locked limits files in `signoff/`. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is in `signoff/pending`. The four drawn-block configurations end SIGNOFF PASS. The whole
-generator (`signoff/bias.toml`) ends SIGNOFF OPEN, with only the model's row open.
+failed is in `signoff/pending`. Every configuration, the whole generator (`signoff/bias.toml`) and
+the four drawn blocks, ends SIGNOFF PASS, and `signoff/pending` is empty.
+
+Planted faults, each a patch that signoff applies to a copy:
+
+| Fault | Configuration | Caught by |
+|---|---|---|
+| the start-up's injector reaches VBP only, in its schematic and layout | bias | zero_state |
+| one unit of four left out of every slave, which moves the model's fitted ratio from 2 to 1.5 | bias | output_typical |
+| the master's VGM via dropped in its layout | bias_master | LVS |
+
+`signoff run --release` was run once on each configuration on 2026-12-22, with the model built
+and the layouts drawn:
+
+| Configuration | Verdict |
+|---|---|
+| signoff/bias.toml | SIGNOFF PASS (lock, spec and faults passed) |
+| signoff/bias_core.toml | SIGNOFF PASS |
+| signoff/bias_startup.toml | SIGNOFF PASS |
+| signoff/bias_master.toml | SIGNOFF PASS (its layout fault caught) |
+| signoff/bias_filter.toml | SIGNOFF PASS |
 
 ## Documents
 
@@ -144,3 +178,9 @@ generator (`signoff/bias.toml`) ends SIGNOFF OPEN, with only the model's row ope
 - `doc/mismatch.rst`: the 300-sample mismatch record.
 - `doc/gmid.rst`: gm/ID tables, replica headroom and the slave stack at ss, -20 C.
 - `doc/failures.rst`: design failures met on the way, their causes and fixes.
+- `doc/datasheet.md`: the datasheet, with its curves and the runs behind them
+  (`doc/datasheet_runs.rst`).
+- `doc/model.rst`: the Verilog-A model, its fit, agreement, temperature sweep, Monte Carlo and
+  fault.
+- `doc/error_budget.rst`: gm R spread and bias noise against the channel's 6.1 ENOB.
+- `doc/comparison.rst`: the generator against the resistor-set mirror that the channel uses today.

@@ -1,0 +1,230 @@
+# addax-bias: constant-gm bias generator, SKY130
+
+addax-bias feeds the input pairs of a multichannel SiPM readout chip. Each channel's input stage is
+a self-biased NMOS/PMOS pair that presents 1/(gm_n1 + gm_p1) to the SiPM current, so its bias sets
+the channel's transimpedance. A beta-multiplier core on res_high_po holds gm times its resistor
+RS constant, and a master mirror copies the core current to four cascoded 20 uA PMOS outputs.
+With the channel pair given below, (gm_n1 + gm_p1) times RS stays within 2.2% of typical at the
+four corners over supply and temperature, where the specification allows 12%.
+
+The generator is a single 1.8 V block with no logic, no trim and no enable. It starts by itself
+on supply ramps of 1 us and of 1 ms from zero.
+
+## Pins
+
+| Pin | Type | Description |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | ground | ground and substrate |
+| IOUT1 to IOUT4 | analog output | 20 uA sourced into the PMOS source of a channel's input pair |
+
+The top cell is `bias_top` in `cells/bias_top.spice`. Benches use `bias_open`, which also brings
+out the core's VBP and SINK nodes.
+
+## Block diagram
+
+```
+ +--------------+  VBN VBP VCP  +--------------+
+ | bias_core    |<------------->| bias_startup |
+ | beta mult.,  |               +------+-------+
+ | RS, sink MS  |                      | BYP, BYPB (bypass on during start-up)
+ +--+--------+--+                      v
+    |        |  VGM   +--------------+     +--------------+  VGF  +---------------+
+    |        +------->| bias_master  |---->| bias_filter  |------>| bias_slave x4 |---> IOUT1..4
+    |                 | diode on VGM | VGM | RF, CF       |       | 20 uA each    |
+    |                 +------^-------+     +--------------+       +-------^-------+
+    |  VCP, cascode gates    |                                            |
+    +------------------------+--------------------------------------------+
+
+ VDD feeds every block.
+```
+
+| Block | Function | Drawn |
+|---|---|---|
+| bias_core | beta multiplier, M1:M2 = 1:4 lvt NMOS at L = 4 um, lvt PMOS mirror with cascodes, RS two res_high_po in series, master sink MS in the M1 array, 10 uA a branch | yes |
+| bias_startup | senses a dead core, injects into VBP and VCP, holds the filter bypass on until the core runs | yes |
+| bias_master | two slave units and their cascode, diode-connected on VGM | yes |
+| bias_filter | RF res_xhigh_po and CF cap_mim_m3_1 on the slave gates, with a bypass gate for start-up | yes |
+| bias_slave | four pfet_01v8 W = 80 um L = 6 um units and an lvt cascode | no, placed with the channels |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -20 | 27 | 85 | C |
+| Supply ramp | 1 us | | 1 ms | from 0 V |
+| Output node voltage, into the channel pair | 0.65 | | 1.12 | V |
+| Supply source impedance in every bench | | 10 | | Ohm |
+
+Each output must drive a channel input pair made exactly of these devices, since the core servoes
+gm_n only and gm_p tracks RS only at this PMOS length:
+
+| Device | Type | W / L (um) | Fingers | Bulk |
+|---|---|---|---|---|
+| PMOS, diode, output current into its source | sky130_fd_pr__pfet_01v8_lvt | 160 / 1 | 16 | its source |
+| NMOS, diode, below the PMOS | sky130_fd_pr__nfet_01v8_lvt | 320 / 4 | 32 | VSS |
+
+The output node range is that of this pair over the corners, from 0.65 V (fs, 85 C) to 1.12 V
+(ss, -20 C).
+
+## Electrical characteristics
+
+Worst values come from `signoff run signoff/bias.toml -j 6` on 2026-12-22 (run W). It judges
+every row at the corners tt (1.8 V, 27 C), ss (1.62 V, -20 C, R and C high), ff (1.98 V, 85 C,
+R and C low) and fs (1.62 V, -20 C, R and C high), each at the row's own temperatures and
+supplies. Typical values come from every bench at tt, 27 C, 1.8 V (`make datasheet-runs`,
+folder `every_bench`, 2026-12-22, run T). In both runs bias_core, bias_startup, bias_master and
+bias_filter are extracted from their layouts and the slaves are schematics. The source column
+reads "extracted" for that netlist.
+
+| Row | Limit | Typical | Worst | Where | Source |
+|---|---|---|---|---|---|
+| gm times R, deviation at typical | within 1% | -0.18% | -0.18% | tt | extracted |
+| gm times R over process, supply and temperature | within 12% | -0.18% | +2.14% (range -0.88 to +2.14%) | ss, 85 C, 1.98 V | extracted |
+| gm times R, stretch | within 6% | | +2.14% | ss, 85 C, 1.98 V | extracted |
+| gm times R, mean ± 3 sigma, 30 mismatch samples | within 6% | | -3.55 to +3.72% | tt | extracted |
+| output current error from 20 uA at typical | 5% | 0.22% | 0.22% | tt | extracted |
+| output noise, 1 kHz to 10 MHz, each output (estimate from .noise) | 20 nA rms | 6.55 nA | 7.57 nA | ff, 85 C | extracted |
+| output noise, stretch | 10 nA rms | | 7.57 nA | ff, 85 C | extracted |
+| settling to 10%, 1 us ramp | 20 us | 8.99 us | 10.5 us | ss, -20 C | extracted |
+| settling to 10%, 1 ms ramp | 20 us | 0 us | 0 us | every corner | extracted |
+| output from the zero-current state | at least 90% | 100% | 99.999% | ss, 85 C, 1.62 V | extracted |
+| overshoot after start-up, filter in place | 5% | 0.058% | 0.062% | tt, -20 C | extracted |
+| loop gain, peak of the return ratio, 10 Hz to 1 GHz | below 1 | 0.465 | 0.467 | ff, -20 C | extracted |
+| output change, 1.62 to 1.98 V | 1.5% | 0.51% | 0.75% | ss, -20 C | extracted |
+| supply current less the four outputs | 70 uA | 33.0 uA | 33.0 uA | tt | extracted |
+| supply current, budget (stretch) | 35 uA | 33.0 uA | 33.0 uA | tt | extracted |
+| saturation margin, VDS less the larger of VDSAT and 4 kT/q | at least 0 | 42.1 mV | 34.9 mV (core M2) | ss | extracted |
+| output-to-output mismatch sigma, 30 fixed-seed samples | 0.5% | 0.256% | 0.256% | tt | extracted |
+| Verilog-A model against transistors, output current, -20 to 85 C | 2% | 0.142% | 0.196% | fs, -20 C, 1.62 V | model against extracted |
+
+The typical rows restricted to tt read the same in both runs. The saturation row is judged at ss
+only, and its typical figure is the least margin at tt. Each drawn block also passes its own
+configuration, with that block alone extracted, in `signoff run` on 2026-12-22:
+
+| Block | Row | Limit | Worst |
+|---|---|---|---|
+| bias_core | gm times R over process, supply and temperature | within 12% | +1.94% at ss, 85 C, 1.98 V |
+| bias_startup | output from the zero-current state | at least 90% | 99.999% at ss, 85 C, 1.62 V |
+| bias_filter | output noise | 20 nA | 7.59 nA at ff, 85 C |
+| bias_master | output change over supply | 1.5% | 0.75% at ss, -20 C |
+
+Records outside CI, each in its own note:
+
+| Record | Result | Source | Note |
+|---|---|---|---|
+| 300 fixed-seed mismatch samples | gm R sigma 1.28%, I1 - I2 sigma 0.304% | extracted | `doc/mismatch.rst` |
+| crossed corners, each block's shortest bench | every applicable row met at ten crossings | schematic | `doc/crossings.rst` |
+| temperature sweep, 1 C steps, four corners | 15.90 to 25.93 uA | model | `doc/model.rst` |
+| 5000 model draws a corner | 14.85 to 27.24 uA, pooled pair sigma 0.260% | model | `doc/model.rst` |
+
+## Curves
+
+gm times RS of output 1 against temperature, each corner at its own supply (`make
+datasheet-runs`, 2026-12-22, extracted). The spread over the range is under 3.3 points.
+
+![gm times R against temperature](ds_gmr_temperature.png)
+
+Output current against temperature at each corner and against supply at tt (extracted). The
+outputs are untrimmed and follow 1/(mobility RS^2), about +1600 ppm/K.
+
+![output current against temperature](ds_iout_temperature.png)
+![output current against supply](ds_iout_supply.png)
+
+The same against temperature in 1 C steps, from the Verilog-A model fitted at each corner (`make
+temp-sweep`, 2026-12-22, model).
+
+![model temperature sweep](model_temp_sweep.png)
+
+Output current noise density of output 1 at tt, 27 C, with the filter pole marked (extracted,
+estimate from .noise). The pole sits at 1.42 kHz, from the 112 us time constant that the start-up
+bench measures. Above 100 kHz the slaves' own noise sets the floor near 2 pA/sqrt(Hz).
+
+![output noise density](ds_noise.png)
+
+Start-up from zero on the 1 us and the 1 ms supply ramps at tt, 27 C (extracted).
+
+![start-up on both ramps](ds_startup.png)
+
+gm times RS and output-to-output mismatch over 300 fixed-seed samples at tt (extracted), and the
+output spread of 5000 draws of the model at each corner (model).
+
+![mismatch histogram](ds_mismatch.png)
+![model Monte Carlo](model_mc.png)
+
+## Against the resistor-set mirror
+
+The channel is biased today by a resistor-set mirror. We ran one beside the generator on the same
+replica, figure and corners (`benches/resistor_mirror.spice`, `make comparison`, 2026-12-22,
+`doc/comparison.rst`). Its master and outputs repeat the generator's, so only the reference
+differs. It is a testbench, not a product cell.
+
+| Figure, every corner at -20 and 85 C and 1.62 and 1.98 V | Generator (extracted) | Resistor-set mirror (schematic) |
+|---|---|---|
+| gm times R, deviation from its own typical | -0.88 to +2.14% | -18.6 to +22.1% |
+| points outside 12%, of 16 | 0 | 8 |
+| output current | 15.9 to 26.0 uA | 14.5 to 26.8 uA |
+
+The mirror's current follows VDD less one VGS across its resistor, so supply moves its gm R by
+21 to 30 points. The generator's current moves as much, but with process and temperature, so as
+to hold gm R.
+
+## Area and power
+
+| Block | Area (um2) | Size (um) |
+|---|---|---|
+| bias_core | 19,222 | 95.0 x 202.4 |
+| bias_startup | 4,003 | 94.0 x 42.6 |
+| bias_filter | 11,785 | 39.3 x 300.3 |
+| bias_master | 3,326 | 117.5 x 28.3 |
+| drawn blocks in all | 38,336 | |
+
+The four slaves are not drawn. Their gate area is 7,680 um2 in all, and they are placed with the
+channels they feed. The generator draws 33.0 uA from VDD at typical besides the 80 uA that it
+delivers, 59 uW at 1.8 V.
+
+| Layout | |
+|---|---|
+| bias_core | ![bias_core](layout_bias_core.png) |
+| bias_startup | ![bias_startup](layout_bias_startup.png) |
+| bias_filter | ![bias_filter](layout_bias_filter.png) |
+| bias_master | ![bias_master](layout_bias_master.png) |
+
+## Error budget
+
+`tools/error_budget.py` (`make budget`, `doc/error_budget.rst`) refers the bias to the channel's
+input against the second-order 1-bit modulator at 10 MHz and an oversampling ratio of 50, on run
+inputs from 2026-12-22 (extracted). With a 33.9 uA peak full scale, the high-gain path of the
+channel that the specification was drawn from:
+
+| Term | Value |
+|---|---|
+| die gm R, worst corner plus mean ± 3 sigma of 30 samples | -4.43 to +5.86% |
+| transimpedance error | +4.64 to -5.54% |
+| range lost to that spread | 0.148 bits |
+| bias noise in band, direct and folded from 9.9 to 10 MHz | 2.77 nA rms (ff, 85 C) |
+| ideal quantisation noise in band | 9.75 nA rms |
+| ENOB with an ideal modulator, less the range loss | 10.77 bits, 4.67 bits above 6.1 |
+| ENOB that the bias takes from a modulator at 6.1 ENOB | 0.148 bits, almost all range loss |
+
+## Verilog-A model
+
+`model/bias_gen.va` gives each output as the core current, quadratic in temperature and linear in
+supply, times its mirror ratio, plus an output conductance. Its parameters are fitted at each
+corner from runs of the core and of the master, filter and slaves, not of the whole generator.
+It then agrees with the whole transistor generator within 0.196% at every corner, from -20 to
+85 C and 1.62 to 1.98 V (`doc/model.rst`). It has no noise, no start-up and no supply current.
+
+## Not measured
+
+- No silicon. Every figure is a simulation in ngspice on the kit's models.
+- The slaves are not drawn, so every figure has their schematic, with estimated wire loads on VGF
+  and VCP.
+- Noise below 1 kHz and above 10 MHz. The noise and start-up curves are drawn at tt, 27 C only,
+  though the rows hold at every corner.
+- Supply rejection at frequency, substrate coupling from the channels, and output compliance
+  beyond the channel pair's own range.
+- Reliability: ageing, electromigration and ESD.
+- The resistor-set mirror's noise, start-up and mismatch.
+- Later work brings a trimmed absolute current and a threshold DAC for each channel's trigger unit.
