@@ -6,10 +6,13 @@ The datasheet's curves are drawn by ``tools/datasheet_plots.py`` from four ``sig
 ``doc/ds_*.png`` from them. Each picture names its netlist at its foot, taken from the netlists that
 the run kept.
 
-Run: the commands below on 2026-12-22, with ``-j 2``. In every run bias_core, bias_startup,
+Run: the commands below on 2026-12-22, with ``-j 2`` and their output folders under
+``build/work/plots/ds/`` in place of ``build/datasheet/``. In every run bias_core, bias_startup,
 bias_master and bias_filter are extracted from their layouts and the four bias_slave instances are
 schematics, as in ``signoff/bias.toml``. The four runs took 23 s, 8 s, 30 s and 2 min 13 s, 3 min
-15 s in all.
+15 s in all. ``make datasheet-runs`` also runs every bench at tt, 27 C, 1.8 V into
+``build/datasheet/every_bench`` for the datasheet's typical column, which was run on the same day
+with ``-j 2``.
 
 .. code-block:: sh
 
