@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from temp_sweep import OSDI, REPLICA, SPICEINIT, CORNERS, corner_inputs  # noqa: E402
+from temp_sweep import CORNERS, OSDI, REPLICA, SPICEINIT, RecordError, corner_inputs  # noqa: E402
+from runlog import read_once  # noqa: E402
 
 OUTPUTS = 4
 DRAWS = 5000
@@ -17,36 +18,13 @@ TEMPS = (-20.0, 27.0, 85.0)
 SPREAD = {"imaster": "fit_imaster_ua", "tc1": "fit_tc1_ppm", "ratio1": "fit_ratio1", "ratio2": "fit_ratio2",
           "ratio3": "fit_ratio3", "ratio4": "fit_ratio4"}
 SCALE = {"imaster": 1e-6, "tc1": 1e-6}
-VALUE = re.compile(r"^(\w+) = (\S+)$")
-
-
-class RecordError(Exception):
-    pass
 
 
 # INPUTS
 def read_sample(path):
     """{parameter: value} in the model's own units from one sample's model bench log."""
-    try:
-        text = path.read_text()
-    except OSError as err:
-        raise RecordError(f"cannot read {path}: {err}")
-    printed = {}
-    for line in text.splitlines():
-        match = VALUE.match(line.strip())
-        if match and match[1] in SPREAD.values():
-            if match[1] in printed:
-                raise RecordError(f"{path}: {match[1]} printed twice")
-            try:
-                printed[match[1]] = float(match[2])
-            except ValueError:
-                raise RecordError(f"{path}: bad value in {line!r}")
-    found = {}
-    for name, figure in SPREAD.items():
-        if figure not in printed:
-            raise RecordError(f"{path}: no {figure}")
-        found[name] = printed[figure] * SCALE.get(name, 1.0)
-    return found
+    printed = read_once(path, list(SPREAD.values()))
+    return {name: printed[figure] * SCALE.get(name, 1.0) for name, figure in SPREAD.items()}
 
 
 def read_samples(folder):

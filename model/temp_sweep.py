@@ -7,22 +7,14 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-OSDI = ROOT / "build" / "model" / "bias_gen.osdi"
-REPLICA = ROOT / "benches" / "replica_pair.spice"
+sys.path.insert(0, str(ROOT / "tools"))
+from fit import BENCHES, OSDI, SPICEINIT  # noqa: E402
+from runlog import RunLogError as RecordError  # noqa: E402
+
+REPLICA = BENCHES / "replica_pair.spice"
 CORNERS = ("tt", "ss", "ff", "fs")
 OUTPUTS = 4
 FIRST, LAST, STEP = -20, 85, 1  # C
-
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
-
-
-class RecordError(Exception):
-    pass
 
 
 # INPUTS

@@ -28,8 +28,11 @@ def figures(text):
 
 @pytest.fixture
 def run(tmp_path):
+    # the sample logs are kept as run.txt, and take signoff's name run.log in the copy
     folder = tmp_path / "run"
     shutil.copytree(CASE, folder)
+    for log in folder.glob("spec/mismatch/*/run.txt"):
+        log.rename(log.with_name("run.log"))
     return folder
 
 
@@ -168,7 +171,7 @@ def test_missing_spread_row_fails(run, capsys):
 def test_missing_sample_figure_fails(run, capsys):
     log = run / "spec" / "mismatch" / "tt_sample_2" / "run.log"
     log.write_text(log.read_text().replace("gmr_dev_pct", "gmr_other"))
-    fails(run, capsys, "0 values of gmr_dev_pct")
+    fails(run, capsys, "no gmr_dev_pct")
 
 
 def test_garbled_spectrum_line_fails(run, capsys):

@@ -1,6 +1,8 @@
-import re
 import sys
 from pathlib import Path
+
+import runlog
+from runlog import read_run_point
 
 BENCHES = ("main", "resistor_mirror")
 CORNERS = ("tt", "ss", "ff", "fs")
@@ -9,12 +11,7 @@ TYPICAL = ("tt", 27.0, 1.8)
 OUTPUTS = 4
 TARGET_UA = 20.0
 
-VALUE = re.compile(r"^(\w+) = (\S+)$")
-HEADER = re.compile(r"^\* run at (\w+), (\S+) V, (\S+) C\b")
-
-
-class RecordError(Exception):
-    pass
+RecordError = runlog.RunLogError
 
 
 def expected_points():
@@ -25,31 +22,14 @@ def expected_points():
 
 def read_point(run_sp):
     """(corner, temp, vdd) from the first line that signoff writes into each deck."""
-    first = run_sp.read_text().splitlines()[:1]
-    match = HEADER.match(first[0]) if first else None
-    if not match:
-        raise RecordError(f"{run_sp}: no '* run at' line")
-    try:
-        return match[1], float(match[3]), float(match[2])
-    except ValueError:
-        raise RecordError(f"{run_sp}: bad corner line {first[0]!r}")
+    corner, vdd, temp = read_run_point(run_sp)
+    return corner, temp, vdd
 
 
 def read_figures(run_log):
     """(worst gmr_dev_pct over the outputs, iout1_ua) from one ngspice log."""
-    gmr = []
-    iout1 = []
-    for line in run_log.read_text().splitlines():
-        match = VALUE.match(line.strip())
-        if not match or match[1] not in ("gmr_dev_pct", "iout1_ua"):
-            continue
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise RecordError(f"{run_log}: bad value in {line!r}")
-        if value != value:
-            raise RecordError(f"{run_log}: nan in {line!r}")
-        (gmr if match[1] == "gmr_dev_pct" else iout1).append(value)
+    found = runlog.read_figures(run_log, ("gmr_dev_pct", "iout1_ua"))
+    gmr, iout1 = found["gmr_dev_pct"], found["iout1_ua"]
     if len(gmr) != OUTPUTS:
         raise RecordError(f"{run_log}: {len(gmr)} gmr_dev_pct values, not {OUTPUTS}")
     if len(iout1) != 1:

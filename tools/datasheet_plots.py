@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import math
-import re
 import sys
 import tomllib
 from pathlib import Path
@@ -17,6 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tools"))
 import mismatch_stats  # noqa: E402
 import settle  # noqa: E402
+from runlog import RunLogError as PlotDataError, read_figures, read_run_point  # noqa: E402
 
 # RUN FOLDERS
 # one signoff sim --out folder each, under the folder given on the command line
@@ -33,55 +33,7 @@ FAST_WINDOW_US = 50.0  # the outputs are flat long before the 1 us ramp run ends
 HISTOGRAM_BINS = 30
 RMS_TOLERANCE = 0.02
 
-FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*(.*)$")
-RUN_TITLE = re.compile(r"^\* run at ([\w.-]+), (\S+) V, (\S+) C")
-
-
-class PlotDataError(Exception):
-    pass
-
-
 # INPUT FILES
-def read_figures(path, names):
-    """{name: [values in printed order]} of the 'name = number' lines of a log; every name at least once."""
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as err:
-        raise PlotDataError(f"cannot read {path}: {err}")
-    found = {name: [] for name in names}
-    for line in lines:
-        match = FIGURE_LINE.match(line.strip())
-        if not match or match[1] not in found:
-            continue
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise PlotDataError(f"{path}: bad value in {line!r}")
-        if not math.isfinite(value):
-            raise PlotDataError(f"{path}: value not finite in {line!r}")
-        found[match[1]].append(value)
-    missing = [name for name in names if not found[name]]
-    if missing:
-        raise PlotDataError(f"{path}: no {missing[0]}")
-    return found
-
-
-def read_run_point(path):
-    """(corner, vdd, temperature) from the title line of a run.sp that signoff sim wrote."""
-    try:
-        with path.open() as deck:
-            title = deck.readline()
-    except OSError as err:
-        raise PlotDataError(f"cannot read {path}: {err}")
-    match = RUN_TITLE.match(title)
-    if not match:
-        raise PlotDataError(f"{path}: no corner, supply and temperature in {title.strip()!r}")
-    try:
-        return match[1], round(float(match[2]), 3), round(float(match[3]), 2)
-    except ValueError:
-        raise PlotDataError(f"{path}: bad supply or temperature in {title.strip()!r}")
-
-
 def read_spectrum(path):
     """Frequency in Hz and density in A/sqrt(Hz) from a two-column wrdata file."""
     # no comment character: loadtxt would cut a line at a '#' and read what is left as a number

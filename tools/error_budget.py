@@ -9,6 +9,8 @@ from pathlib import Path
 import numpy as np
 from scipy import integrate
 
+from runlog import RunLogError as BudgetError, read_once
+
 # CHANNEL
 # "MexSIC, a Data Acquisition Channel for SiPMs": the high-gain path's transresistance comes from
 # section III-A (transimpedance amplifier), and the modulator's largest stable peak, -6 dB of
@@ -30,13 +32,8 @@ SPREAD_ROW = "gmr_spread"
 NOISE_ROW = "noise"
 MISMATCH_FIGURE = "gmr_dev_pct"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 SAMPLE_FOLDER = re.compile(r"^tt_sample_(\d+)$")
 EDGE_TOLERANCE = 1e-6
-
-
-class BudgetError(Exception):
-    pass
 
 
 # INPUTS
@@ -123,23 +120,7 @@ def read_samples(run):
             samples.append((int(match[1]), path / "run.log"))
     if not samples:
         raise BudgetError(f"no mismatch samples under {folder}")
-    deviations = []
-    for _, log in sorted(samples):
-        try:
-            lines = log.read_text().splitlines()
-        except OSError as err:
-            raise BudgetError(f"cannot read {log}: {err.strerror}")
-        found = []
-        for line in lines:
-            match = FIGURE_LINE.match(line.strip())
-            if match and match[1] == MISMATCH_FIGURE:
-                try:
-                    found.append(float(match[2]))
-                except ValueError:
-                    raise BudgetError(f"{log}: bad value in {line.strip()!r}")
-        if len(found) != 1:
-            raise BudgetError(f"{log}: {len(found)} values of {MISMATCH_FIGURE}, not one")
-        deviations.append(found[0])
+    deviations = [read_once(log, [MISMATCH_FIGURE])[MISMATCH_FIGURE] for _, log in sorted(samples)]
     return np.array(deviations)
 
 

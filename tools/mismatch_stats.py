@@ -1,33 +1,15 @@
 import math
-import re
 import sys
 from pathlib import Path
 
+from runlog import RunLogError as RecordError, read_once
+
 FIGURES = ("delta_pct", "gmr_dev_pct")
-VALUE = re.compile(r"^(\w+) = (\S+)$")
-
-
-class RecordError(Exception):
-    pass
 
 
 def read_sample(path):
     """{figure: value} of one sample's ngspice log; every figure must be there exactly once."""
-    found = {}
-    for line in path.read_text().splitlines():
-        match = VALUE.match(line.strip())
-        if not match or match[1] not in FIGURES:
-            continue
-        if match[1] in found:
-            raise RecordError(f"{path}: {match[1]} printed twice")
-        try:
-            found[match[1]] = float(match[2])
-        except ValueError:
-            raise RecordError(f"{path}: bad value in {line!r}")
-    missing = [name for name in FIGURES if name not in found]
-    if missing:
-        raise RecordError(f"{path}: no {missing[0]}")
-    return found
+    return read_once(path, FIGURES)
 
 
 def statistics(values):

@@ -10,7 +10,8 @@ Every block is transistors, written by hand in ngspice SPICE and sized from gm/I
 the kit. The core, the start-up, the filter and the master are drawn by a gdstk script and signed
 off on their extracted layouts. The four slaves stay schematics, since their layout belongs with
 the channels at the level above. A Verilog-A model, fitted at each corner from runs of the
-blocks, agrees with the whole transistor generator within 0.2%. `doc/datasheet.md` is the
+blocks, agrees with the whole transistor generator within 0.2% (model against the extracted
+blocks, `signoff run signoff/bias.toml` on 2026-12-22). `doc/datasheet.md` is the
 datasheet. `signoff/pending` is empty.
 
 The specification has no logic, so the project has no OpenROAD flow, no logic bench and no logic
