@@ -3,17 +3,26 @@ SIGNOFF ?= signoff
 CONFIG := signoff/bias.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all main gmid model layout plots test pytest signoff corners crossings mismatch-wide temp-sweep \
+.PHONY: all setup main gmid model layout plots test pytest signoff corners crossings mismatch-wide temp-sweep \
 	model-runs model-mc fault-model budget comparison datasheet-runs datasheet-plots clean
 
 all: main
 
+# SET-UP
+# what every bench and test needs from a fresh clone: the gm/ID tables, the model and the layouts
+setup: gmid model layout
+
 # MAIN FIGURES AT TYPICAL
-main:
+main: setup
 	$(SIGNOFF) sim $(CONFIG) main --corner tt
 
-gmid:
+GMID_DONE := build/gmid/.done
+
+gmid: $(GMID_DONE)
+
+$(GMID_DONE): tools/gmid.py
 	$(PYTHON) tools/gmid.py sweep
+	touch $@
 
 # VERILOG-A MODEL
 OSDI := build/model/bias_gen.osdi
@@ -27,8 +36,12 @@ $(OSDI): model/bias_gen.va
 # LAYOUT
 DRAWN := bias_core bias_startup bias_master bias_filter
 
-layout:
-	$(PYTHON) layout/draw.py $(DRAWN)
+GDS := $(patsubst %,build/gds/%.gds,$(DRAWN))
+
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py layout/parts.py
+	$(PYTHON) layout/draw.py $*
 
 plots: layout
 	$(PYTHON) layout/plot.py $(DRAWN)
@@ -36,17 +49,17 @@ plots: layout
 # TESTS
 test: pytest signoff
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, the limits files aside
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff:
+signoff: setup
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS); done
 
 # every bench at the three corners, without the faults
-corners:
+corners: setup
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS) --only spec
 
 # RECORDS OUTSIDE CI
@@ -55,16 +68,16 @@ CROSSINGS := ss_cold_rclow ff_hot_lv_rchigh sf_cold_rchigh sf_cold_rclow sf_hot_
 	fs_cold_rchigh fs_cold_rclow fs_hot_rchigh fs_hot_rclow
 CROSSING_BENCHES := main zero_state startup_fast saturation loop
 
-crossings:
+crossings: setup
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		$(SIGNOFF) sim sweeps/crossings.toml $$bench --corner $$corner; \
 	done; done 2>&1 | tee build/crossings/crossings.log
 
 # 300 fixed-seed mismatch samples, recorded in doc/mismatch.rst
-mismatch-wide:
+mismatch-wide: setup
 	mkdir -p build/mismatch
-	$(SIGNOFF) sim $(CONFIG) mismatch --corner tt --samples 300 2>&1 | tee build/mismatch/mismatch.log
+	$(SIGNOFF) sim $(CONFIG) mismatch --corner tt --samples 300 -j $(JOBS) 2>&1 | tee build/mismatch/mismatch.log
 	$(PYTHON) tools/mismatch_stats.py build/signoff/bias.sim.mismatch/spec/mismatch | tee -a build/mismatch/mismatch.log
 
 # the model fitted at every corner, then swept from -20 C to 85 C in 1 C steps, recorded in
