@@ -12,10 +12,12 @@ XS3 VDD VGF VCP IOUT3 bias_slave
 XS4 VDD VGF VCP IOUT4 bias_slave
 
 * WIRE LOADS
-* VGF and VCP run about 1 mm to the four channels (0.2 fF/um) at the level above, which is not
-* drawn, so these estimates stay. The drawn blocks' own wiring comes from their extraction
-CWGF VGF VSS 200f
-CWCP VCP VSS 200f
+* each output runs about 1 mm to its channel (0.2 fF/um) at the level above, which is not drawn, so
+* these estimates stay. The drawn blocks' own wiring comes from their extraction
+CWO1 IOUT1 VSS 200f
+CWO2 IOUT2 VSS 200f
+CWO3 IOUT3 VSS 200f
+CWO4 IOUT4 VSS 200f
 .ends bias_open
 
 * TOP
