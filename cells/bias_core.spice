@@ -159,6 +159,13 @@ XRS2 r1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=9.15
 XMCP VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCN VCP VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
+* VCP RETURN
+* two 30 x 30 um MIM units, 3.6 pF to VDD. MCP has only 4 to 15 uS, so above a few hundred kHz the
+* cascode gates' load to ground held VCP still and supply ripple reached the slave unit drains.
+* Bottom plate (metal3) on VDD to keep its substrate load off VCP
+XCP1 VCP VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCP2 VCP VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
 * VNC BRANCH
 * MNP is one M3 unit (1.25 uA) on VBP, so the injector that pulls VBP down starts this branch too.
 * MND's width sets VNC between two limits: M2 and the master sink need 4 kT/q of VDS at ss, -20 C

@@ -2,7 +2,7 @@ from fractions import Fraction
 
 import gdstk
 
-from parts import HEAD, guard_ring, label, licon_row, mos, rect, resistor_array, stack
+from parts import HEAD, grow, guard_ring, label, licon_row, mim, mos, rect, resistor_array, stack
 
 # SIZES
 MIRROR_N = ("nfet_01v8_lvt", 10.0, 4.0)     # M1, M2 and MS unit
@@ -38,6 +38,12 @@ RING_MARGIN = 1.2
 AREA_GAP = 1.5      # p ring to n ring
 TRACK = 0.5
 STRAP = 0.6
+
+# VCP RETURN CAPACITOR
+CAP_UNIT = 30.0
+CAP_UNITS = 2
+CAP_GAP = 1.5       # capm to capm, so that the bottom plates merge
+CAP_RISE = 3.0      # capm above the n ring
 
 # ARRAY STRAPS
 # m3 strap nets over the array columns from the centre outwards, mirrored about the centre
@@ -349,8 +355,26 @@ def build():
                 raise ValueError(f"straps {net} and {other_net} collide at x {x:.2f}")
         drawn.append((net, box))
 
-    # PORTS AND PROBED NETS
     boxes = {net: box for net, box in drawn}
+
+    # VCP RETURN CAPACITOR: top plates on m4 (VCP), one m3 bottom plate (VDD) above the n ring
+    span = CAP_UNITS * CAP_UNIT + (CAP_UNITS - 1) * CAP_GAP
+    bottom = ring_p_top + CAP_RISE
+    for index in range(CAP_UNITS):
+        mim(cell, CAP_UNIT, CAP_UNIT, -span / 2 + index * (CAP_UNIT + CAP_GAP), bottom)
+    array = (-span / 2, bottom, span / 2, bottom + CAP_UNIT)
+    plate = rect(cell, "m3", *grow(array, 1.0))
+    top_plate = rect(cell, "m4", *grow(array, -0.3))
+    ring_top = vdd_ring[1]
+    for x in (-span / 4, span / 4):
+        stack(cell, x - 1.0, ring_top[1], x + 1.0, ring_top[3] + 1.0, "m1", "m3")
+        rect(cell, "m3", x - 1.0, ring_top[1], x + 1.0, plate[1] + 0.5)
+    vcp = boxes["VCP"]
+    x = (vcp[0] + vcp[2]) / 2
+    stack(cell, vcp[0], vcp[3] - 1.0, vcp[2], vcp[3], "m3", "m4")
+    rect(cell, "m4", x - 0.5, vcp[3] - 1.0, x + 0.5, top_plate[1] + 1.0)
+
+    # PORTS AND PROBED NETS
     for net in ("VBN", "VBP", "VCP", "VNC", "nrs"):
         box = boxes[net]
         label(cell, "m3", net, (box[0] + box[2]) / 2, box[3] - 0.3)
