@@ -4,7 +4,7 @@ CONFIG := signoff/bias.toml
 JOBS ?= $(shell nproc)
 
 .PHONY: all main gmid model layout plots test pytest signoff corners crossings mismatch-wide temp-sweep \
-	model-runs model-mc fault-model budget comparison datasheet-runs datasheet-plots clean
+	model-runs model-mc fault-model budget comparison datasheet-runs datasheet-plots supply-rejection clean
 
 all: main
 
@@ -105,6 +105,16 @@ comparison: $(OSDI) layout
 	$(PYTHON) tools/comparison.py build/comparison/typical/spec build/comparison/grid/spec \
 		> build/comparison/comparison.txt
 	cat build/comparison/comparison.txt
+
+# SUPPLY REJECTION
+# the ripple bench at every corner and temperature, plotted in doc/supply_rejection.png and recorded
+# in doc/supply_rejection.rst. The run exits 1 while a row is missed, so its status is ignored and
+# the plot fails on any missing curve instead
+REJECTION := build/supply_rejection
+
+supply-rejection: layout
+	-$(SIGNOFF) sim $(CONFIG) supply_rejection supply_step -j $(JOBS) --out $(REJECTION)
+	$(PYTHON) tools/supply_rejection_plot.py $(REJECTION)/spec/supply_rejection doc/supply_rejection.png
 
 # DATASHEET
 # curves in doc/ds_*.png, recorded in doc/datasheet_runs.rst, and every bench at tt, 27 C, 1.8 V for

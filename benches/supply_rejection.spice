@@ -41,6 +41,16 @@ if length(freq) < 101 | off_grid > 0
   quit 1
 end
 
+* CURVE
+* for the plot made by tools/supply_rejection_plot.py
+set wr_singlescale
+set wr_vecnames
+let curve1 = 1e6 * mag(i(vr1))
+let curve2 = 1e6 * mag(i(vr2))
+let curve3 = 1e6 * mag(i(vr3))
+let curve4 = 1e6 * mag(i(vr4))
+wrdata supply_rejection.dat curve1 curve2 curve3 curve4
+
 * PER OUTPUT
 * uA per volt of the source; the band to 10 MHz is judged, the peak to 100 MHz is for reading
 let in_band = freq le 1.0001e7
