@@ -173,3 +173,21 @@ Model fit fed the master from the wrong side
   negated it before passing it to the master's test source, which then pushed 10 uA into VGM.
 - **Fix:** ``model/fit.py`` passes the current as read and refuses a core current that is not
   positive. The bench's filter-gap check, which every mirror and comparison run keeps, caught it.
+
+Supply ripple reached the outputs
+---------------------------------
+
+- **Seen:** 1 V of supply ripple behind the 10 ohm source moved each output by 2.1 to 4.7 uA at
+  10 MHz and up to 24.6 uA at 100 MHz, and a 1 us step from 1.62 V to 1.98 V overshot by 2.2 to
+  3.6% and took up to 145 us to come within 1% (``supply_rejection`` and ``supply_step`` benches,
+  core, start-up, master and filter extracted, slaves from their schematic).
+- **Cause:** two ground-referred loads kept the mirror gates from following the supply. The 200 fF
+  wire estimates on VGF and VCP held both back, and VGF then recovered at the RF times CF time
+  constant. With those loads moved to the output lines, VCP still lagged by 11% at 10 MHz, since
+  MCP has only 4 to 15 uS against VCP's load to ground. The cascode sources then moved against VDD
+  and drove the units' 350 fF of drain capacitance.
+- **Fix:** a 3.6 pF MIM from VCP to VDD in the core (XCP1, XCP2), with the wire loads on the
+  output lines. The figure at 10 MHz is now 1.07 to 2.36 uA/V and the step overshoots 0.26 to
+  0.78% without leaving the 1% band. The 2 uA/V row is still missed at ss and sf, -20 C, where the
+  cascode's own output conductance at 0.31 V of VSD sets a floor near 2.2 uA/V; the three attempts
+  are listed in ``doc/supply_rejection.rst``.
