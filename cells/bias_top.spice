@@ -6,10 +6,10 @@ XCORE VDD VSS VBN VBP VCP VGM SINK bias_core
 XSTART VDD VSS VBN VBP VCP VGF BYP BYPB bias_startup
 XMASTER VDD VCP VGM bias_master
 XFILTER VDD VSS VGM VGF BYP BYPB bias_filter
-XS1 VDD VGF VCP IOUT1 bias_slave
-XS2 VDD VGF VCP IOUT2 bias_slave
-XS3 VDD VGF VCP IOUT3 bias_slave
-XS4 VDD VGF VCP IOUT4 bias_slave
+XS1 VDD VSS VGF VCP IOUT1 bias_slave
+XS2 VDD VSS VGF VCP IOUT2 bias_slave
+XS3 VDD VSS VGF VCP IOUT3 bias_slave
+XS4 VDD VSS VGF VCP IOUT4 bias_slave
 
 * WIRE LOADS
 * each output runs about 1 mm to its channel (0.2 fF/um) at the level above, which is not drawn, so

@@ -73,7 +73,7 @@ def mirror_deck(header, netlist, imaster, vcp):
         "VBYPB BYPB VDD 0",
     ]
     for out in range(1, OUTPUTS + 1):
-        lines += [f"XS{out} VDD VGF VCP IOUT{out} bias_slave", f"VR{out} IOUT{out} T{out} 0",
+        lines += [f"XS{out} VDD 0 VGF VCP IOUT{out} bias_slave", f"VR{out} IOUT{out} T{out} 0",
                   f"XR{out} T{out} X{out} 0 replica_pair"]
     lines += [".nodeset v(vgm)={vdd-1.1} v(vgf)={vdd-1.1}", ".control", f"option temp={FIT_TEMPS[1]}"]
     for step in (0.0, OUTPUT_STEP):
