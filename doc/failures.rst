@@ -181,13 +181,13 @@ Supply ripple reached the outputs
   10 MHz and up to 24.6 uA at 100 MHz, and a 1 us step from 1.62 V to 1.98 V overshot by 2.2 to
   3.6% and took up to 145 us to come within 1% (``supply_rejection`` and ``supply_step`` benches,
   core, start-up, master and filter extracted, slaves from their schematic).
-- **Cause:** two ground-referred loads kept the mirror gates from following the supply. The 200 fF
-  wire estimates on VGF and VCP held both back, and VGF then recovered at the RF times CF time
-  constant. With those loads moved to the output lines, VCP still lagged by 11% at 10 MHz, since
-  MCP has only 4 to 15 uS against VCP's load to ground. The cascode sources then moved against VDD
-  and drove the units' 350 fF of drain capacitance.
-- **Fix:** a 3.6 pF MIM from VCP to VDD in the core (XCP1, XCP2), with the wire loads on the
-  output lines. The figure at 10 MHz is now 1.07 to 2.36 uA/V and the step overshoots 0.26 to
-  0.78% without leaving the 1% band. The 2 uA/V row is still missed at ss and sf, -20 C, where the
-  cascode's own output conductance at 0.31 V of VSD sets a floor near 2.2 uA/V; the three attempts
-  are listed in ``doc/supply_rejection.rst``.
+- **Cause:** the 200 fF wire estimates on VGF and VCP held both gates back from the supply, and
+  VGF then recovered at the RF times CF time constant. With those loads moved to the output lines,
+  VCP still lagged by 11% at 10 MHz, since MCP has only 4 to 15 uS against VCP's load to ground.
+  The cascode sources then moved against VDD and drove the units' 350 fF of drain capacitance. The
+  cascode's own gds, with the whole ripple across it, moved them by another 5%.
+- **Fix:** a 3.6 pF MIM from VCP to VDD in the core (XCP1, XCP2), and a 28 fF MIM from each slave's
+  cascode source to ground (XCR), which draws back the current that the cascode's gds lets through.
+  More VCP capacitance and longer cascodes were tried first and left 2.05 to 2.25 uA/V at sf,
+  -20 C. The figure is now 0.58 to 0.94 uA/V from 1 kHz to 10 MHz, and the step overshoots 0.25 to
+  0.77% without leaving the 1% band (``doc/supply_rejection.rst``).

@@ -20,16 +20,28 @@ the final value and the time until the output stays within 1% of it. No row judg
 The fix
 -------
 
-MCP has only 4 uS (ss, -20 C) to 15 uS of conductance. Above a few hundred kHz the load of VCP to
-ground (the cascode gate-drain overlap to the outputs, the VCP branch sink, the injector drain and
-the wiring) held VCP back, by 11% of the ripple at 10 MHz at sf, -20 C. The cascode sources then
-moved against VDD and the ripple reached the units' drain capacitance, about 350 fF an output.
+Two capacitors cut the two paths that carried most of the ripple at 10 MHz.
 
-``cells/bias_core.spice`` now has two 30 x 30 um MIM units (XCP1, XCP2, 3.6 pF) from VCP to VDD,
-bottom plate on VDD, drawn above the core's n-well ring (``layout/bias_core.py``). They hold VCP
-within 0.8% of the ripple at 10 MHz at sf, -20 C. The core is clean in DRC, matched in LVS and meets
-``core_gmr_spread`` (``signoff run signoff/bias_core.toml -j 2``). The core grows from 95 x 202 um
-to 95 x 236 um. The output stage is unchanged.
+- **XCP1, XCP2 in the core:** two 30 x 30 um MIM units (3.6 pF) from VCP to VDD, bottom plate on
+  VDD, drawn above the core's n-well ring (``layout/bias_core.py``). MCP has only 4 uS (ss, -20 C)
+  to 15 uS of conductance, so above a few hundred kHz VCP's load to ground (the cascode gate-drain
+  overlap to the outputs, the VCP branch sink, the injector drain and the wiring) held it back, by
+  11% of the ripple at 10 MHz at sf, -20 C. The cascode sources then moved against VDD and the
+  ripple reached the units' drain capacitance, about 350 fF an output. VCP now follows within
+  0.8%. The core is clean in DRC, matched in LVS and meets ``core_gmr_spread`` (``signoff run
+  signoff/bias_core.toml -j 2``), and grows from 95 x 202 um to 95 x 236 um.
+- **XCR in each slave:** one 3.6 x 3.6 um MIM (28 fF) from the cascode source ns to ground, top
+  plate on ns. The output sits on its replica, which is tied to ground, so the whole ripple appears
+  across the cascode. Its gds (17 uS against 266 uS of gm and 55 uS of gmbs at sf, -20 C, where
+  VSD is 0.31 V) lets ns move about 5% of the ripple against VDD, and the units' drain capacitance
+  turns that into output current, about 1.1 uA/V at 10 MHz. XCR draws the opposite current out of
+  ns, since ns carries about 95% of the ripple against ground. It also takes back the smaller
+  direct path of the cascode's drain junction and gate-drain overlap. The slave gains a VSS pin
+  for it.
+
+XCR is a cancellation, so its best value moves with the cascode's gds over gm: 22 fF at fs, 85 C
+and 40 fF at sf, -20 C (trial decks). 28 fF leaves both ends under 1 uA/V. Any capacitance of ns
+to ground in the drawn slave counts towards the 28 fF.
 
 Paths at 10 MHz
 ---------------
@@ -37,37 +49,33 @@ Paths at 10 MHz
 Each share was taken with a trial deck, the bench's own deck from the run named below with one
 change, run by ``ngspice -b``. The share is the base figure less the figure with the change. The
 shares are not additive, since the paths differ in phase. Figures are output 1 in uA/V at sf,
--20 C and 1.62 V (the worst case), with the core, start-up, master and filter extracted and the
-slaves from their schematic.
+-20 C and 1.62 V (the worst case before the fix), with the core, start-up, master and filter
+extracted and the slaves from their schematic.
 
 ==================================================  ======================  ======  =====
 Path                                                Trial change            Before  After
 ==================================================  ======================  ======  =====
-base figure                                         none                    4.66    2.36
-VCP load to ground                                  1 uF from VCP to VDD    2.48    0.18
-slave cascode drain junction to its n-well          ad and pd set to 0      0.22    0.22
-slave unit drain junctions                          ad and pd set to 0      0.25    0.10
-core, master and filter through VGF                 1 uF from VGF to VDD    -0.80   -0.38
+base figure                                         none                    4.66    0.86
+VCP load to ground                                  1 uF from VCP to VDD    2.48    0.13
+slave cascode drain junction to its n-well          ad and pd set to 0      0.22    0.06
+slave unit drain junctions                          ad and pd set to 0      0.25    0.04
+core, master and filter through VGF                 1 uF from VGF to VDD    -0.80   0.00
+XCR, against the cascode gds path                   XCR left out                    -1.49
 200 fF wire loads on VGF and VCP (first release)    loads put back          +8.69
 ==================================================  ======================  ======  =====
 
-"Before" is the core without XCP1 and XCP2 and with the wire loads on the four output lines (run
-``signoff sim signoff/bias.toml supply_rejection -j 2 --out build/work/psrr_all0``). "After" is
-``make supply-rejection``. The last row puts the first release's 200 fF loads from VGF and VCP to
-ground back in place of the output loads. At tt, -20 C the same trials read 3.11 and 1.52 for the
-base, 1.72 and 0.14 for VCP, 0.19 and 0.18 for the cascode drain junction, and -0.42 and -0.19 for
-VGF.
+"Before" is the core without XCP1 and XCP2, the slaves without XCR, and the wire loads on the four
+output lines (run ``signoff sim signoff/bias.toml supply_rejection -j 2 --out
+build/work/psrr_all0``). "After" is ``make supply-rejection``. Left out, XCR would raise the
+figure by 1.49 uA/V. The last row puts the first
+release's 200 fF loads from VGF and VCP to ground back in place of the output loads. With XCP
+alone the base figure was 2.36 uA/V. At tt, -20 C the same trials read 3.11 and 0.62 for the base
+and 1.72 and -0.01 for VCP.
 
-The VGF share is negative, because the small ripple left on VGF by its junction and body loads to
-ground is in part opposite in phase to the other paths. At 1 kHz the same VGF trial reads 0.17
-against 0.69 uA/V at sf, -20 C, so the core's own supply rejection through the master, VGM and RF
-sets the low-frequency figure.
-
-What is left at 10 MHz is mostly the cascode's output conductance. The outputs sit on the replica,
-which is tied to ground, so every cascode's VSD carries the whole ripple. With 17 uS of gds against
-266 uS of gm and 55 uS of gmbs (schematic ``.op`` at sf, -20 C, where VSD is 0.31 V), the cascode
-source moves about 5% of the ripple, and into the units' 350 fF that is about 1.1 uA/V at 10 MHz.
-The cascode's drain junction and gate-drain overlap add a direct path of similar phase.
+Before the fix the VGF share is negative, because the small ripple left on VGF by its junction and
+body loads to ground is in part opposite in phase to the other paths. At 1 kHz the same VGF trial
+reads 0.17 against 0.69 uA/V at sf, -20 C, so the core's own supply rejection through the master,
+VGM and RF sets the figure from 1 kHz to about 1 MHz, and now the peak at the cold corners.
 
 Figures
 -------
@@ -80,21 +88,22 @@ outputs read alike to five digits. Figures in uA/V.
 =======  ====  =====  =======  =====  ======  ================  ===============  ===============
 Corner   Temp  1 kHz  100 kHz  1 MHz  10 MHz  Peak to 10 MHz    Peak to 100 MHz  Before, 10 MHz
 =======  ====  =====  =======  =====  ======  ================  ===============  ===============
-tt       -20   0.45   0.61     0.60   1.52    1.52              9.43             3.11
-tt       85    0.32   0.42     0.42   1.23    1.23              7.83             2.44
-ss       -20   0.62   0.79     0.77   2.15    2.15              12.27            4.36
-ss       85    0.37   0.44     0.45   1.48    1.48              9.27             2.99
-ff       -20   0.37   0.56     0.54   1.22    1.22              7.66             2.43
-ff       85    0.28   0.43     0.43   1.07    1.07              6.76             2.08
-fs       -20   0.40   0.49     0.48   1.33    1.33              8.07             2.71
-fs       85    0.29   0.35     0.36   1.10    1.10              6.85             2.20
-sf       -20   0.69   0.87     0.85   2.36    2.36              13.08            4.66
-sf       85    0.39   0.47     0.48   1.57    1.57              9.80             3.12
+tt       -20   0.45   0.61     0.58   0.62    0.62              3.07             3.11
+tt       85    0.32   0.42     0.41   0.64    0.64              4.53             2.44
+ss       -20   0.62   0.79     0.74   0.73    0.80              3.51             4.36
+ss       85    0.37   0.44     0.43   0.63    0.63              4.66             2.99
+ff       -20   0.37   0.56     0.54   0.63    0.63              3.27             2.43
+ff       85    0.28   0.43     0.42   0.61    0.61              4.12             2.08
+fs       -20   0.40   0.49     0.47   0.80    0.80              5.34             2.71
+fs       85    0.29   0.35     0.35   0.94    0.94              6.80             2.20
+sf       -20   0.69   0.87     0.82   0.86    0.89              4.10             4.66
+sf       85    0.39   0.47     0.45   0.58    0.58              4.26             3.12
 =======  ====  =====  =======  =====  ======  ================  ===============  ===============
 
-Every peak up to 100 MHz lies at 100 MHz, where the curves still rise. The first release's
-arrangement (200 fF on VGF and VCP, no output loads, no XCP) read 5.58 to 13.34 uA/V at 10 MHz and
-43 to 85 uA/V at 100 MHz with this bench (trial decks as above).
+Both rows are met at every corner, the stretch row with 0.06 uA/V to spare at fs, 85 C. Every peak
+up to 100 MHz lies at 100 MHz, where the curves still rise. The first release's arrangement (200 fF
+on VGF and VCP, no output loads, no XCP or XCR) read 5.58 to 13.34 uA/V at 10 MHz and 43 to
+85 uA/V at 100 MHz with this bench (trial decks as above).
 
 .. image:: supply_rejection.png
 
@@ -107,18 +116,18 @@ Supply step
 
 The step runs at each corner's own temperature. "First release" and "before" are trial decks (the
 ``supply_step`` deck with the cells of the "before" run above, and with the first release's wire
-loads put back); "after" is ``make supply-rejection``. All are from extracted blocks and schematic
+loads put back). "After" is ``make supply-rejection``. All are from extracted blocks and schematic
 slaves.
 
 =======  ====  ==========================  ==========================  ==========================
 Corner   Temp  First release               Before                      After
                overshoot, within 1%        overshoot, within 1%        overshoot, within 1%
 =======  ====  ==========================  ==========================  ==========================
-tt       27    2.70%, 95.6 us              0.50%, never outside        0.40%, never outside
-ss       -20   3.50%, 141.4 us             0.88%, never outside        0.71%, never outside
-ff       85    2.17%, 61.3 us              0.31%, never outside        0.26%, never outside
+tt       27    2.70%, 95.6 us              0.50%, never outside        0.39%, never outside
+ss       -20   3.50%, 141.4 us             0.88%, never outside        0.70%, never outside
+ff       85    2.17%, 61.3 us              0.31%, never outside        0.25%, never outside
 fs       -20   3.11%, 131.3 us             0.59%, never outside        0.46%, never outside
-sf       -20   3.63%, 145.2 us             0.97%, never outside        0.78%, never outside
+sf       -20   3.63%, 145.2 us             0.97%, never outside        0.77%, never outside
 =======  ====  ==========================  ==========================  ==========================
 
 The long tail of the first release was the VGF wire load. 200 fF to ground against 14.4 pF to VDD
@@ -128,27 +137,26 @@ output's dc change over the step is 0.38 to 0.83%.
 Other rows after the change
 ---------------------------
 
-``signoff sim signoff/bias.toml main noise supply loop idd saturation -j 2`` and ``signoff sim
-signoff/bias.toml startup_fast -j 2`` at every corner (core, start-up, master and filter
+``signoff sim signoff/bias.toml supply_rejection supply_step main noise supply loop idd saturation
+startup_fast -j 2 --out build/work/reg2`` at every corner (core, start-up, master and filter
 extracted, slaves from their schematic) met every row: gm times R -0.88 to +3.11%, noise 5.6 to
 7.5 nA, supply change 0.36 to 0.81%, loop gain 0.46 to 0.47, supply current 33.0 uA at tt,
 saturation margin 34.9 mV at ss, start-up on the 1 us ramp 5.2 to 10.2 us with at most 0.07%
-overshoot. The slow ramp, zero-state and mismatch benches were not run after the change.
+overshoot. ``signoff sim signoff/bias.toml model --corner tt`` reads 0.14% against the model. The
+slow ramp, zero-state and mismatch benches were not run after the change.
 
-Open
-----
+Attempts
+--------
 
-``supply_rejection`` is still missed at ss, -20 C (2.15 uA/V) and sf, -20 C (2.36 uA/V), both at
-10 MHz and 1.62 V, and ``supply_rejection_stretch`` is missed at every corner. Three changes were
-tried against it (trial decks as above):
+Before XCR, three changes were tried against the 2 uA/V row, which XCP alone left at 2.15 uA/V
+(ss, -20 C) and 2.36 uA/V (sf, -20 C) (trial decks as above):
 
-1. The 3.6 pF MIM from VCP to VDD, which is kept. It halves the 10 MHz figure at every corner.
-2. More capacitance on VCP. 8 pF read 2.25 uA/V and an ideal 1 uF 2.22 uA/V at sf, -20 C on the
-   schematic (2.18 uA/V extracted), so VCP is no longer the limit.
-3. Longer PMOS cascodes. At L = 1 um in the slaves, the master and the core (same current
+1. More capacitance on VCP. 8 pF read 2.25 uA/V and an ideal 1 uF 2.22 uA/V at sf, -20 C on the
+   schematic (2.18 uA/V extracted), so VCP was no longer the limit.
+2. Longer PMOS cascodes. At L = 1 um in the slaves, the master and the core (same current
    density) with 4 pF on VCP, sf, -20 C read 2.05 uA/V at 10 MHz but 1.25 uA/V at 1 kHz, because
-   the longer cascodes take VSD from M3 and M4 at 1.62 V (schematic). The slave cascode alone at
-   L = 0.75 or 1 um, or at W = 20 um, read 2.47 to 2.87 uA/V with 2 pF (extracted), since its VSG
-   then differs from that of the master's cascode.
+   the longer cascodes take VSD from M3 and M4 at 1.62 V (schematic).
+3. The slave cascode alone at L = 0.75 or 1 um, or at W = 20 um, read 2.47 to 2.87 uA/V with 2 pF
+   on VCP (extracted), since its VSG then differs from that of the master's cascode.
 
-The remaining path is in the output stage, so it belongs to the drawn mirror.
+XCR, the fourth, met both rows.
