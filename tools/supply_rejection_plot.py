@@ -7,6 +7,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.ticker import FormatStrFormatter, NullFormatter  # noqa: E402
 import numpy as np  # noqa: E402
 
 CURVE = "supply_rejection.dat"
@@ -70,6 +71,11 @@ def plot(curves, output):
     axes.axvline(BAND_HZ, color="gray", linewidth=0.8, linestyle=":")
     axes.set_xlabel("ripple frequency (Hz)")
     axes.set_ylabel("output current per volt (uA/V)")
+    limits = axes.get_ylim()
+    axes.set_yticks([0.1, 0.2, 0.5, 1, 2, 5, 10, 20, 50, 100])
+    axes.set_ylim(limits)
+    axes.yaxis.set_major_formatter(FormatStrFormatter("%g"))
+    axes.yaxis.set_minor_formatter(NullFormatter())
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()
