@@ -142,8 +142,11 @@ startup_fast -j 2 --out build/work/reg2`` at every corner (core, start-up, maste
 extracted, slaves from their schematic) met every row: gm times R -0.88 to +3.11%, noise 5.6 to
 7.5 nA, supply change 0.36 to 0.81%, loop gain 0.46 to 0.47, supply current 33.0 uA at tt,
 saturation margin 34.9 mV at ss, start-up on the 1 us ramp 5.2 to 10.2 us with at most 0.07%
-overshoot. ``signoff sim signoff/bias.toml model --corner tt`` reads 0.14% against the model. The
-slow ramp, zero-state and mismatch benches were not run after the change.
+overshoot. ``signoff sim signoff/bias.toml model --corner tt`` reads 0.14% against the model, and
+``signoff sim signoff/bias.toml zero_state startup_slow --corner ss`` reads at least 99.999% from the
+zero state and 4.7 us on the 1 ms ramp. ``signoff run`` of the four drawn-block configurations
+passes. The mismatch bench, the other corners of the slow ramp and zero-state benches, and a full
+``signoff run signoff/bias.toml`` were not run after the change.
 
 Attempts
 --------
