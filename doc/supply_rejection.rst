@@ -66,11 +66,11 @@ XCR, against the cascode gds path                   XCR left out                
 
 "Before" is the core without XCP1 and XCP2, the slaves without XCR, and the wire loads on the four
 output lines (run ``signoff sim signoff/bias.toml supply_rejection -j 2 --out
-build/work/psrr_all0``). "After" is ``make supply-rejection``. Left out, XCR would raise the
-figure by 1.49 uA/V. The last row puts the first
-release's 200 fF loads from VGF and VCP to ground back in place of the output loads. With XCP
-alone the base figure was 2.36 uA/V. At tt, -20 C the same trials read 3.11 and 0.62 for the base
-and 1.72 and -0.01 for VCP.
+build/work/psrr_all0``, made before XCP and XCR were added). "After" is ``make
+supply-rejection``. Left out, XCR would raise the figure by 1.49 uA/V, and with XCP alone the base
+figure was 2.36 uA/V. The last row puts the first release's 200 fF loads from VGF and VCP to ground
+back in place of the output loads. At tt, -20 C the same trials read 3.11 and 0.62 for the base and
+1.72 and -0.01 for VCP.
 
 Before the fix the VGF share is negative, because the small ripple left on VGF by its junction and
 body loads to ground is in part opposite in phase to the other paths. At 1 kHz the same VGF trial
