@@ -9,6 +9,8 @@ FINALS = "finals.txt"
 BAND = 0.10
 END_TOLERANCE = 0.01
 LEAST_FINAL = 10e-6  # half of the 20 uA output
+ZERO_TOLERANCE = 1e-3  # V, first sample of every node in a start from zero
+ZERO_NODES = ("v(vdd)", "v(vbp)")  # each start from zero must write these
 
 
 class BenchDataError(Exception):
@@ -17,7 +19,8 @@ class BenchDataError(Exception):
 
 # INPUT FILES
 def read_finals(path):
-    t0 = None
+    """t0, the final output currents, whether the run claims a start from zero, and the check time."""
+    values = {"t0_s": None, "zero_start": None, "check_s": None}
     finals = []
     try:
         lines = path.read_text().splitlines()
@@ -27,40 +30,66 @@ def read_finals(path):
         if not line.strip():
             continue
         name, _, value = line.partition("=")
+        name = name.strip()
         try:
             number = float(value)
         except ValueError:
             raise BenchDataError(f"{path.name}: bad line {line!r}")
-        if name.strip() == "t0_s":
-            t0 = number
-        elif name.strip() == "final_a":
+        if name == "final_a":
             finals.append(number)
+        elif name in values:
+            if values[name] is not None:
+                raise BenchDataError(f"{path.name}: {name} given twice")
+            values[name] = number
         else:
             raise BenchDataError(f"{path.name}: unknown name in {line!r}")
-    if t0 is None or not finals:
-        raise BenchDataError(f"{path.name}: needs t0_s and at least one final_a")
-    return t0, np.array(finals)
+    if values["t0_s"] is None or values["zero_start"] is None or not finals:
+        raise BenchDataError(f"{path.name}: needs t0_s, zero_start and at least one final_a")
+    if values["check_s"] is not None and values["check_s"] <= 0:
+        raise BenchDataError(f"{path.name}: check_s must be positive")
+    return values["t0_s"], np.array(finals), values["zero_start"] != 0, values["check_s"]
 
 
 def read_waves(path, outputs):
+    """Time, the output currents (one column each) and {node: voltage} from a wrdata file with names."""
     try:
+        with open(path) as file:
+            names = file.readline().lower().split()
         data = np.loadtxt(path, skiprows=1, ndmin=2)
     except (OSError, ValueError) as err:
         raise BenchDataError(f"cannot read {path}: {err}")
-    if data.shape[1] != outputs + 1 or len(data) < 2:
-        raise BenchDataError(f"{path.name}: expected time and {outputs} currents in at least two rows")
+    currents = [f"i(vr{k + 1})" for k in range(outputs)]
+    if not names or names[0] != "time" or names[1:outputs + 1] != currents:
+        raise BenchDataError(f"{path.name}: header must start with time and {' '.join(currents)}")
+    if any(not name.startswith("v(") for name in names[outputs + 1:]):
+        raise BenchDataError(f"{path.name}: only node voltages may follow the currents")
+    if data.shape[1] != len(names) or len(data) < 2:
+        raise BenchDataError(f"{path.name}: expected {len(names)} columns in at least two rows")
     if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
         raise BenchDataError(f"{path.name}: values not finite or time not increasing")
-    return data[:, 0], data[:, 1:]
+    nodes = {name: data[:, k] for k, name in enumerate(names) if k > outputs}
+    return data[:, 0], data[:, 1:outputs + 1], nodes
 
 
 # FIGURES
+def check_zero_start(nodes):
+    """First sample of every node written, which must include the supply and VBP."""
+    missing = [name for name in ZERO_NODES if name not in nodes]
+    if missing:
+        raise BenchDataError(f"a start from zero must write {', '.join(missing)}")
+    for name, wave in nodes.items():
+        if abs(wave[0]) > ZERO_TOLERANCE:
+            raise BenchDataError(f"not a start from zero: {name} is {wave[0]:.4g} V at the first sample")
+
+
 def settle_time(time, current, final, t0):
     """Seconds from t0 until the current stays within the band around final."""
     outside = np.flatnonzero(np.abs(current - final) > BAND * final)
     if len(outside) == 0:
         return 0.0
     last = outside[-1]
+    if last == len(current) - 1:
+        raise BenchDataError("an output is outside the band at the last sample")
 
     # interpolate to the band edge between the last sample outside and the next
     edge = final + np.copysign(BAND * final, current[last] - final)
@@ -74,37 +103,48 @@ def overshoot_pct(time, current, final, t0):
     return max(0.0, peak - final) / final * 100.0
 
 
-def figures(time, waves, finals, t0):
-    """Settling time in us and overshoot in %, or None and the reason there is none."""
+def within_pct(time, waves, finals, moment):
+    """100 less the largest deviation of an output from its final value at one moment, in %."""
+    if not time[0] <= moment <= time[-1]:
+        raise BenchDataError(f"the check at {moment:g} s lies outside the run")
+    values = np.array([np.interp(moment, time, waves[:, k]) for k in range(len(finals))])
+    return 100.0 - 100.0 * np.max(np.abs(values / finals - 1.0))
+
+
+def figures(time, waves, finals, t0, check_s=None):
+    """{name: value} of the figures, and the reason for any left out."""
     if time[-1] <= t0:
         raise BenchDataError(f"run ends at {time[-1]:g} s, before t0 = {t0:g} s")
     if finals.min() < LEAST_FINAL:
-        return None, f"no settling time or overshoot: a final output of {finals.min() * 1e6:.3g} uA is under 10 uA"
+        return {}, f"no figures: a final output of {finals.min() * 1e6:.3g} uA is under 10 uA"
+    result = {}
+    if check_s is not None:
+        result["within_pct"] = within_pct(time, waves, finals, t0 + check_s)
     error = np.abs(waves[-1] / finals - 1.0)
     if error.max() > END_TOLERANCE:
-        return None, f"no settling time or overshoot: the last sample is {error.max() * 100:.3g}% from the .op value"
-    settle = max(settle_time(time, waves[:, k], finals[k], t0) for k in range(len(finals)))
-    overshoot = max(overshoot_pct(time, waves[:, k], finals[k], t0) for k in range(len(finals)))
-    return (settle * 1e6, overshoot), None
+        return result, f"no settling time or overshoot: the last sample is {error.max() * 100:.3g}% from the .op value"
+    result["settle_us"] = 1e6 * max(settle_time(time, waves[:, k], finals[k], t0) for k in range(len(finals)))
+    result["overshoot_pct"] = max(overshoot_pct(time, waves[:, k], finals[k], t0) for k in range(len(finals)))
+    return result, None
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        t0, finals = read_finals(folder / FINALS)
-        time, waves = read_waves(folder / WAVES, len(finals))
-        result, reason = figures(time, waves, finals, t0)
+        t0, finals, zero_start, check_s = read_finals(folder / FINALS)
+        time, waves, nodes = read_waves(folder / WAVES, len(finals))
+        if zero_start:
+            check_zero_start(nodes)
+        result, reason = figures(time, waves, finals, t0, check_s)
     except BenchDataError as err:
         print(f"settle.py: {err}", file=sys.stderr)
         return 1
 
     print(f"t0_us = {t0 * 1e6:.6g}")
-    if result is None:
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    if reason:
         print(reason)
-        return 0
-    settle, overshoot = result
-    print(f"settle_us = {settle:.6g}")
-    print(f"overshoot_pct = {overshoot:.6g}")
     return 0
 
 

@@ -1,4 +1,4 @@
 Start-up from zero on a 1 ms supply ramp
 
-.param tramp=1m
+.param tramp=1m silicon_rf=0
 .include startup.inc

@@ -1,4 +1,4 @@
-.subckt bias_startup VDD VSS VBN VBP VCP VGF BYP BYPB
+.subckt bias_startup VDD VSS VBN VBP VCP VGM VGF BYP BYPB
 
 * SENSE
 * weak pull-up of 0.1 to 0.4 uA over supply, four series devices, since one 20 um pfet_01v8 has no
@@ -14,23 +14,27 @@ XSN nsn VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=4
 XIB VBP nsn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIC VCP nsn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* READY DETECTOR
-* quarter of a slave unit against one M1 unit (0.625 uA), so ready means the slaves are past half current
-XRD nrdy VGF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-XRS nrdy VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* MASTER DETECTOR
+* a quarter of a master unit at its own length, so its current is a fixed share of the master's
+* whatever the corner. The sink is 1.6 M1 units (1.0 uA), so nrm rises once the master carries 80%
+* of the core current, which a master sink in triode cannot reach
+XRM nrm VGM VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=6 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XSM nrm VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
-* BOOST
-* about 10 uA more out of VGF until ready, to fill CF and the slave gates in time
-XNP nrb nrdy VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNN nrb nrdy VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBS VGF nrb nbs VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBC1 nbs VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XBC2 nbs VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* FILTER DETECTOR
+* the same quarter unit on VGF against 1.8 M1 units (1.125 uA), so nrf falls once VGF sits about
+* 8 mV above where the master puts VGM. Junction leakage through RF and the pair's offset stay
+* under half of that
+XRF nrf VGF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=6 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XSF nrf VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=18 l=4 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
 
 * HOLD
-* 0.2 pF discharged by about 60 nA from VBN, near 3 us, five times C over gm of the master
-XHP nhd nrdy VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XHN nhd nrdy nhs VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ready is nrm and nrf both high. Either one low pulls nhd up at once and closes the bypass; both
+* high discharge 0.2 pF by about 60 nA from VBN, near 3 us, five times C over gm of the master
+XHPM nhd nrm VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHPF nhd nrf VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHNM nhd nrm nhm VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHNF nhm nrf nhs VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XHS nhs VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCH nhd VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 

@@ -3,7 +3,7 @@
 * through a 0 V source or open the loop there
 .subckt bias_open VDD VSS IOUT1 IOUT2 IOUT3 IOUT4 VBP SINK
 XCORE VDD VSS VBN VBP VCP VGM SINK bias_core
-XSTART VDD VSS VBN VBP VCP VGF BYP BYPB bias_startup
+XSTART VDD VSS VBN VBP VCP VGM VGF BYP BYPB bias_startup
 XMASTER VDD VCP VGM bias_master
 XFILTER VDD VSS VGM VGF BYP BYPB bias_filter
 XS1 VDD VGF VCP IOUT1 bias_slave
