@@ -11,8 +11,8 @@ RSUP vsrc VDD 10
 
 * Every device of bias_core, bias_master and bias_slave is judged. Left out, since they sit in
 * triode or off by design and carry no bias current that a channel sees:
-*   bias_startup   pull-up stack and sense (triode), injectors (off), ready detector (xrd in triode
-*                  against the xrs sink), boost switch and sink (off, zero VDS), hold pair and sink,
-*                  bypass drive inverters (rail to rail)
+*   bias_startup   pull-up stack and sense (triode), injectors (off), master and filter detectors
+*                  (xrm and xrf in triode against the xsm and xsf sinks, which sit at the
+*                  opposite rail), hold gates and sink, bypass drive inverters (rail to rail)
 *   bias_filter    bypass transmission gate, off
 * The replica devices are bench loads, printed apart as replica_margin_mv.

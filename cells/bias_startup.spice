@@ -16,17 +16,18 @@ XIC VCP nsn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps
 
 * MASTER DETECTOR
 * a quarter of a master unit at its own length, so its current is a fixed share of the master's
-* whatever the corner. The sink is 1.6 M1 units (1.0 uA), so nrm rises once the master carries 80%
-* of the core current, which a master sink in triode cannot reach
+* whatever the corner. The sink is 1.4 M1 units (0.875 uA, 70%), and reads about 5% more than
+* that at its higher VDS, so nrm falls once the master carries under about 75% of the core
+* current, which a master sink in triode cannot reach
 XRM nrm VGM VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=6 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-XSM nrm VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XSM nrm VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=4 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 
 * FILTER DETECTOR
-* the same quarter unit on VGF against 1.8 M1 units (1.125 uA), so nrf falls once VGF sits about
-* 8 mV above where the master puts VGM. Junction leakage through RF and the pair's offset stay
-* under half of that
+* the same quarter unit on VGF against 1.6 M1 units (1.0 uA, 80%, about 85% as read), so nrf
+* falls once VGF sits about 10 mV above where the master puts VGM. Junction leakage through RF is
+* under 0.1 mV; the detector's own offset sets the spread of the window
 XRF nrf VGF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=6 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-XSF nrf VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=18 l=4 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
+XSF nrf VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * HOLD
 * ready is nrm and nrf both high. Either one low pulls nhd up at once and closes the bypass; both

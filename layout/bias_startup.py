@@ -8,19 +8,19 @@ NMOS = [
     ("XSN", "nfet_01v8_lvt", 40.0, 1.0, 4, "nsn", "VBN", "VSS"),
     ("XIB", "nfet_01v8", 2.0, 0.5, 1, "VBP", "nsn", "VSS"),
     ("XIC", "nfet_01v8", 2.0, 0.5, 1, "VCP", "nsn", "VSS"),
-    ("XRS", "nfet_01v8_lvt", 10.0, 4.0, 1, "nrdy", "VBN", "VSS"),
-    ("XNN", "nfet_01v8", 1.0, 0.5, 1, "nrb", "nrdy", "VSS"),
-    ("XBS", "nfet_01v8", 2.0, 0.5, 1, "VGF", "nrb", "nbs"),
-    ("XBC", "nfet_01v8_lvt", 20.0, 1.0, 2, "nbs", "VBN", "VSS"),  # XBC1 and XBC2 as two fingers
-    ("XHN", "nfet_01v8", 1.0, 0.5, 1, "nhd", "nrdy", "nhs"),
+    ("XSM", "nfet_01v8_lvt", 14.0, 4.0, 2, "nrm", "VBN", "VSS"),
+    ("XSF", "nfet_01v8_lvt", 16.0, 4.0, 2, "nrf", "VBN", "VSS"),
+    ("XHNM", "nfet_01v8", 1.0, 0.5, 1, "nhd", "nrm", "nhm"),
+    ("XHNF", "nfet_01v8", 1.0, 0.5, 1, "nhm", "nrf", "nhs"),
     ("XHS", "nfet_01v8_lvt", 1.0, 4.0, 1, "nhs", "VBN", "VSS"),
     ("XDN1", "nfet_01v8", 0.42, 2.0, 1, "BYPB", "nhd", "VSS"),
     ("XDN2", "nfet_01v8", 0.5, 0.15, 1, "BYP", "BYPB", "VSS"),
 ]
 PMOS = [
-    ("XRD", "pfet_01v8", 20.0, 4.0, 2, "nrdy", "VGF", "VDD"),
-    ("XNP", "pfet_01v8", 1.0, 0.5, 1, "nrb", "nrdy", "VDD"),
-    ("XHP", "pfet_01v8", 1.0, 0.5, 1, "nhd", "nrdy", "VDD"),
+    ("XRM", "pfet_01v8", 20.0, 6.0, 2, "nrm", "VGM", "VDD"),
+    ("XRF", "pfet_01v8", 20.0, 6.0, 2, "nrf", "VGF", "VDD"),
+    ("XHPM", "pfet_01v8", 1.0, 0.5, 1, "nhd", "nrm", "VDD"),
+    ("XHPF", "pfet_01v8", 1.0, 0.5, 1, "nhd", "nrf", "VDD"),
     ("XDP1", "pfet_01v8", 0.42, 2.0, 1, "BYPB", "nhd", "VDD"),
     ("XDP2", "pfet_01v8", 1.0, 0.15, 1, "BYP", "BYPB", "VDD"),
 ]
@@ -35,7 +35,7 @@ DEVICE_GAP = 3.0    # diffusion to diffusion along a row
 FIRST_X = 6.0       # first diffusion edge in each row
 TRACK_PITCH = 1.0
 TRACK_WIDTH = 0.4
-TRACKS = ["VSS", "nsn", "VBN", "VBP", "VCP", "nrdy", "VGF", "nrb", "nbs", "nhd", "nhs", "BYPB", "BYP"]
+TRACKS = ["VSS", "nsn", "VBN", "VBP", "VCP", "nrm", "nrf", "VGM", "VGF", "nhm", "nhd", "nhs", "BYPB", "BYP"]
 PAD = 0.4           # square via pads on risers and tracks
 DEEP_PAD = 0.5      # pads that pass through m3, which sets a 0.24 um2 area
 
@@ -169,6 +169,6 @@ def build():
     # PORTS
     label(cell, "m1", "VSS", *middle(vss_ring[0]))
     label(cell, "m1", "VDD", *middle(vdd_ring[0]))
-    for net in ("VBN", "VBP", "VCP", "VGF", "BYP", "BYPB"):
+    for net in ("VBN", "VBP", "VCP", "VGM", "VGF", "BYP", "BYPB"):
         label(cell, "m3", net, channel_right - 1.0, track_y[net])
     return cell

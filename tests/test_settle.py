@@ -16,11 +16,20 @@ def first_order(tau, start=T0, begin=0.0, final=FINAL):
     return final + (begin - final) * np.exp(-elapsed / tau)
 
 
-def write_run(folder, waves, finals, t0=T0):
-    lines = [f"final_a = {value:.6e}" for value in finals] + [f"t0_s = {t0:.6e}"]
+def ramp(start=0.0):
+    """A node that starts at start and follows a 1 us ramp to 1.8 V."""
+    return np.where(TIME < T0, start + (1.8 - start) * TIME / T0, 1.8)
+
+
+def write_run(folder, waves, finals, t0=T0, nodes=None, zero_start=1, check_s=None):
+    lines = [f"final_a = {value:.6e}" for value in finals] + [f"t0_s = {t0:.6e}", f"zero_start = {zero_start}"]
+    if check_s is not None:
+        lines.append(f"check_s = {check_s:.6e}")
     (folder / "finals.txt").write_text("\n".join(lines) + "\n")
-    names = " ".join(f"i(vr{k + 1})" for k in range(len(waves)))
-    data = np.column_stack([TIME] + list(waves))
+    if nodes is None:
+        nodes = {"v(VDD)": ramp(), "v(vbp)": ramp(), "v(xdut.vgf)": ramp()}
+    names = " ".join([f"i(vr{k + 1})" for k in range(len(waves))] + list(nodes))
+    data = np.column_stack([TIME] + list(waves) + list(nodes.values()))
     np.savetxt(folder / "startup.dat", data, fmt="%.10e", header=f"time {names}", comments=" ")
 
 
@@ -137,7 +146,7 @@ def test_missing_finals_fail(tmp_path):
     "damage",
     [
         lambda text: text.replace("e-05", "e-0x", 3),
-        lambda text: "\n".join(line.rsplit(" ", 1)[0] for line in text.splitlines()),
+        lambda text: "\n".join(text.splitlines()[:1] + [line.rsplit(" ", 1)[0] for line in text.splitlines()[1:]]),
         lambda text: text.splitlines()[0] + "\n",
         lambda text: text + "nan nan nan nan nan\n",
     ],
@@ -162,5 +171,126 @@ def test_garbled_finals_fail(tmp_path):
 
 def test_run_ending_before_t0_fails(tmp_path):
     write_run(tmp_path, [first_order(1e-6)] * 4, [FINAL] * 4, t0=100e-6)
+    result, figures = run(tmp_path)
+    assert result.returncode != 0
+
+
+# START FROM ZERO
+@pytest.mark.parametrize("node", ["v(VDD)", "v(vbp)", "v(xdut.vgf)"])
+def test_start_from_a_nodeset_fails(tmp_path, node):
+    nodes = {"v(VDD)": ramp(), "v(vbp)": ramp(), "v(xdut.vgf)": ramp()}
+    nodes[node] = ramp(start=0.9)
+    write_run(tmp_path, [first_order(1e-6)] * 4, [FINAL] * 4, nodes=nodes)
+    result, figures = run(tmp_path)
+    assert result.returncode != 0
+    assert "not a start from zero" in result.stderr
+    assert node.lower() in result.stderr
+    assert not figures
+
+
+def test_first_sample_under_a_millivolt_passes(tmp_path):
+    nodes = {"v(VDD)": ramp(start=0.9e-3), "v(vbp)": ramp(start=-0.9e-3)}
+    write_run(tmp_path, [first_order(1e-6)] * 4, [FINAL] * 4, nodes=nodes)
+    result, figures = run(tmp_path)
+    assert result.returncode == 0
+    assert "settle_us" in figures
+
+
+def test_first_sample_of_two_millivolts_fails(tmp_path):
+    nodes = {"v(VDD)": ramp(start=2e-3), "v(vbp)": ramp()}
+    write_run(tmp_path, [first_order(1e-6)] * 4, [FINAL] * 4, nodes=nodes)
+    result, figures = run(tmp_path)
+    assert result.returncode != 0
+
+
+@pytest.mark.parametrize("missing", ["v(VDD)", "v(vbp)"])
+def test_start_from_zero_needs_supply_and_vbp(tmp_path, missing):
+    nodes = {"v(VDD)": ramp(), "v(vbp)": ramp()}
+    del nodes[missing]
+    write_run(tmp_path, [first_order(1e-6)] * 4, [FINAL] * 4, nodes=nodes)
+    result, figures = run(tmp_path)
+    assert result.returncode != 0
+    assert missing.lower() in result.stderr
+
+
+def test_run_from_the_operating_point_skips_the_zero_check(tmp_path):
+    nodes = {"v(VDD)": ramp(start=1.8), "v(vbp)": ramp(start=1.1)}
+    write_run(tmp_path, [first_order(1e-6)] * 4, [FINAL] * 4, nodes=nodes, zero_start=0)
+    result, figures = run(tmp_path)
+    assert result.returncode == 0
+    assert "settle_us" in figures
+
+
+# SHARE OF FINAL AT THE CHECK TIME
+def test_within_at_check_time_known_answer(tmp_path):
+    # tau = 10 us, checked 10 us after t0: 1 - exp(-1) of the way, 36.8% short
+    write_run(tmp_path, [first_order(10e-6)] * 4, [FINAL] * 4, check_s=10e-6)
+    result, figures = run(tmp_path)
+    assert result.returncode == 0
+    assert figures["within_pct"] == pytest.approx(100 * (1 - math.exp(-1)), abs=0.05)
+
+
+def test_within_counts_an_output_above_final(tmp_path):
+    wave = first_order(10e-6, begin=1.5 * FINAL)
+    write_run(tmp_path, [wave] * 4, [FINAL] * 4, check_s=10e-6)
+    result, figures = run(tmp_path)
+    assert figures["within_pct"] == pytest.approx(100 - 50 * math.exp(-1), abs=0.05)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_within_takes_the_worst_output(tmp_path, order):
+    taus = [2e-6, 10e-6]
+    fast, slow = (first_order(taus[k]) for k in order)
+    write_run(tmp_path, [fast, slow, fast, fast], [FINAL] * 4, check_s=10e-6)
+    result, figures = run(tmp_path)
+    assert figures["within_pct"] == pytest.approx(100 * (1 - math.exp(-1)), abs=0.05)
+
+
+def test_within_printed_on_an_unsettled_run(tmp_path):
+    # the judged figure stands even when the run ends off its .op value
+    short = first_order(1e-6, final=0.95 * FINAL)
+    write_run(tmp_path, [short] * 4, [FINAL] * 4, check_s=20e-6)
+    result, figures = run(tmp_path)
+    assert result.returncode == 0
+    assert figures["within_pct"] == pytest.approx(95.0, abs=0.01)
+    assert "settle_us" not in figures
+
+
+def test_check_after_the_run_fails(tmp_path):
+    write_run(tmp_path, [first_order(1e-6)] * 4, [FINAL] * 4, check_s=100e-6)
+    result, figures = run(tmp_path)
+    assert result.returncode != 0
+    assert "within_pct" not in figures
+
+
+@pytest.mark.parametrize(
+    "damage",
+    [
+        lambda text: text.replace("zero_start = 1\n", ""),
+        lambda text: text + "t0_s = 2e-6\n",
+        lambda text: text + "check_s = -1e-6\n",
+    ],
+    ids=["no_zero_start", "t0_twice", "negative_check"],
+)
+def test_bad_finals_fail(tmp_path, damage):
+    write_run(tmp_path, [first_order(1e-6)] * 4, [FINAL] * 4)
+    path = tmp_path / "finals.txt"
+    path.write_text(damage(path.read_text()))
+    result, figures = run(tmp_path)
+    assert result.returncode != 0
+    assert not figures
+
+
+@pytest.mark.parametrize(
+    "header",
+    ["time i(vr2) i(vr1) i(vr3) i(vr4) v(vdd) v(vbp) v(xdut.vgf)",
+     "time i(vr1) i(vr2) i(vr3) i(vr4) v(vdd) i(vsup) v(xdut.vgf)"],
+    ids=["outputs_out_of_order", "current_among_nodes"],
+)
+def test_wrong_header_fails(tmp_path, header):
+    write_run(tmp_path, [first_order(1e-6)] * 4, [FINAL] * 4)
+    path = tmp_path / "startup.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([" " + header] + lines[1:]) + "\n")
     result, figures = run(tmp_path)
     assert result.returncode != 0
