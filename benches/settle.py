@@ -18,8 +18,8 @@ class BenchDataError(Exception):
 
 
 # INPUT FILES
-def read_finals(path):
-    """t0, the final output currents, whether the run claims a start from zero, and the check time."""
+def read_settings(path):
+    """{t0_s, zero_start, check_s} (None where absent) and the final output currents."""
     values = {"t0_s": None, "zero_start": None, "check_s": None}
     finals = []
     try:
@@ -43,14 +43,19 @@ def read_finals(path):
             values[name] = number
         else:
             raise BenchDataError(f"{path.name}: unknown name in {line!r}")
-    if values["t0_s"] is None or values["zero_start"] is None or not finals:
-        raise BenchDataError(f"{path.name}: needs t0_s, zero_start and at least one final_a")
+    if values["t0_s"] is None or not finals:
+        raise BenchDataError(f"{path.name}: needs t0_s and at least one final_a")
     if values["check_s"] is not None and values["check_s"] <= 0:
         raise BenchDataError(f"{path.name}: check_s must be positive")
-    return values["t0_s"], np.array(finals), values["zero_start"] != 0, values["check_s"]
+    return values, np.array(finals)
 
 
-def read_waves(path, outputs):
+def read_finals(path):
+    values, finals = read_settings(path)
+    return values["t0_s"], finals
+
+
+def read_columns(path, outputs):
     """Time, the output currents (one column each) and {node: voltage} from a wrdata file with names."""
     try:
         with open(path) as file:
@@ -65,10 +70,18 @@ def read_waves(path, outputs):
         raise BenchDataError(f"{path.name}: only node voltages may follow the currents")
     if data.shape[1] != len(names) or len(data) < 2:
         raise BenchDataError(f"{path.name}: expected {len(names)} columns in at least two rows")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise BenchDataError(f"{path.name}: values not finite or time not increasing")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise BenchDataError(f"{path.name}: values not finite or time going back")
+
+    # ngspice can write the last time point twice; the later sample is kept
+    data = data[np.append(np.diff(data[:, 0]) > 0, True)]
     nodes = {name: data[:, k] for k, name in enumerate(names) if k > outputs}
     return data[:, 0], data[:, 1:outputs + 1], nodes
+
+
+def read_waves(path, outputs):
+    time, waves, _ = read_columns(path, outputs)
+    return time, waves
 
 
 # FIGURES
@@ -131,11 +144,14 @@ def figures(time, waves, finals, t0, check_s=None):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        t0, finals, zero_start, check_s = read_finals(folder / FINALS)
-        time, waves, nodes = read_waves(folder / WAVES, len(finals))
-        if zero_start:
+        values, finals = read_settings(folder / FINALS)
+        if values["zero_start"] is None:
+            raise BenchDataError(f"{FINALS}: needs zero_start")
+        t0 = values["t0_s"]
+        time, waves, nodes = read_columns(folder / WAVES, len(finals))
+        if values["zero_start"]:
             check_zero_start(nodes)
-        result, reason = figures(time, waves, finals, t0, check_s)
+        result, reason = figures(time, waves, finals, t0, values["check_s"])
     except BenchDataError as err:
         print(f"settle.py: {err}", file=sys.stderr)
         return 1

@@ -294,3 +294,23 @@ def test_wrong_header_fails(tmp_path, header):
     path.write_text("\n".join([" " + header] + lines[1:]) + "\n")
     result, figures = run(tmp_path)
     assert result.returncode != 0
+
+
+def test_repeated_last_time_point_is_read_once(tmp_path):
+    write_run(tmp_path, [first_order(2e-6)] * 4, [FINAL] * 4)
+    path = tmp_path / "startup.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines + lines[-1:]) + "\n")
+    result, figures = run(tmp_path)
+    assert result.returncode == 0
+    assert figures["settle_us"] == pytest.approx(2.0 * math.log(10), abs=0.01)
+
+
+def test_time_going_back_fails(tmp_path):
+    write_run(tmp_path, [first_order(2e-6)] * 4, [FINAL] * 4)
+    path = tmp_path / "startup.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:1] + lines[1:3][::-1] + lines[3:]) + "\n")
+    result, figures = run(tmp_path)
+    assert result.returncode != 0
+    assert "settle_us" not in figures
