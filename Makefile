@@ -4,7 +4,8 @@ CONFIG := signoff/bias.toml
 JOBS ?= $(shell nproc)
 
 .PHONY: all main gmid model layout plots test pytest signoff corners crossings mismatch-wide temp-sweep \
-	model-runs model-mc fault-model budget comparison datasheet-runs datasheet-plots clean
+	model-runs model-mc fault-model budget comparison datasheet-runs datasheet-plots startup-plots \
+	ready-trip clean
 
 all: main
 
@@ -136,6 +137,23 @@ fault-model:
 	tar -c --exclude=./build --exclude=./.git . | tar -x -C $(FAULT_COPY)
 	cd $(FAULT_COPY) && patch -p1 < tests/faults/slave_unit_missing.patch && $(MAKE) model && \
 		$(SIGNOFF) sim signoff/bias.toml model --corner tt --schematic
+
+# START-UP RECORDS
+# the slowest start-up of the ramp rows and the 0.9 V dip, at sf, -20 C, drawn into doc/ by
+# tools/startup_plot.py, and the detectors' trip points over 30 fixed-seed mismatch samples at tt,
+# ss and ff, both recorded in doc/startup.rst
+STARTUP_RUNS := $(RECORDS)/startup
+
+startup-plots: layout
+	$(SIGNOFF) sim $(CONFIG) startup_ramp_10us supply_dip_0v9 --corner sf --at temp=-20 -j $(JOBS) \
+		--out $(STARTUP_RUNS)
+	$(PYTHON) tools/startup_plot.py $(STARTUP_RUNS)/spec/startup_ramp_10us/sf_temp_-20.0 \
+		doc/startup_ramp_10us.png "10 us ramp from zero, sf, -20 C, 1.62 V"
+	$(PYTHON) tools/startup_plot.py $(STARTUP_RUNS)/spec/supply_dip_0v9/sf_temp_-20.0 \
+		doc/startup_dip_0v9.png "supply dip to 0.9 V for 20 us, sf, -20 C, 1.62 V"
+
+ready-trip: layout
+	$(SIGNOFF) sim $(CONFIG) ready_trip --samples 30 -j $(JOBS) --out $(RECORDS)/ready_trip
 
 clean:
 	rm -rf build

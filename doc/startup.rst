@@ -1,0 +1,230 @@
+Start-up
+========
+
+The start-up block does two jobs. The injector pulls VBP and VCP down until the sense NMOS on VBN
+sees the core conduct, which leaves the zero-current state. The bypass across RF then holds VGF to
+VGM while the master fills CF and the output gates, and lets go only when the generator is ready.
+
+Ready means two things at once:
+
+- the master carries at least about 75% of the core current, so its sink has left triode and VGM
+  is near its final value;
+- VGF sits no more than about 10 mV above VGM, so the outputs are near their final value.
+
+Whenever either stops being true, the bypass closes again at once. It opens again about 3 us
+after both are true, which is five times C over gm of the master.
+
+Detectors
+---------
+
+Each condition is a current comparison against a sink mirrored from VBN, so both thresholds are
+shares of the core current and hold at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Detector
+     - PMOS
+     - Sink (nfet_01v8_lvt, L = 4 um)
+     - Trips at
+   * - master (XRM, XSM)
+     - pfet_01v8 W = 20, L = 6 on VGM, a quarter of a master unit
+     - W = 14, 1.4 M1 units (0.875 uA)
+     - about 73% of the core current in the master
+   * - filter (XRF, XSF)
+     - the same quarter unit on VGF
+     - W = 16, 1.6 M1 units (1.0 uA)
+     - VGF about 10 mV above VGM
+
+The detector PMOS is drawn at the master's own length, so its current is a geometric share of
+the master's. The sinks sit at the opposite rail from M1 once a detector settles, and read about
+5% above their width ratio at that VDS, which the sizes above include. Note that the comparison
+node must pull the NAND's PMOS fully off, so a detector trips well before its node reaches half
+the supply. The trip points were therefore taken where BYP starts to rise, not on the nodes.
+
+Before release the closed bypass ties VGF to VGM, so the filter detector then also reads the
+master, with the tighter threshold. After release the master detector is what sees a supply dip.
+VGM collapses in the dip while CF carries VGF down with the supply, so only a detector on VGM can
+tell.
+
+The two detector nodes drive a NAND whose pull-down is starved by about 60 nA from VBN into the
+0.2 pF hold capacitor. Either node low pulls the hold node up at once and closes the bypass. The
+first release's boost, a switched sink on VGF, is gone. No switch other than the bypass sits on
+VGF, and a boost on VGM would add to the current that the master detector reads. Without it the
+1 us ramp at ss, -20 C settles in 6.8 us from a true zero, against 5.8 us for the first release.
+
+Supply current at typical is 34.5 uA against the 35 uA budget (idd bench, start-up extracted),
+1.3 uA above the first release, since the two sinks draw 1.9 uA where the first release's
+detector drew 0.6 uA.
+
+Benches
+-------
+
+Every start-up transient starts from a true zero. Under ``uic`` ngspice starts from the
+``.nodeset`` values, so startup.inc sets an explicit ``.ic`` of 0 V on every node that has a
+nodeset (VBN, VNC, VBP, VCP, VGM, VGF, BYP, BYPB) and on the supply. ngspice stores no sample at
+t = 0 under ``uic``, so the source holds 0 V for the first 10 ns and the first stored sample
+shows where the run started. Each bench prints ``vdd_t0_v`` and ``vbp_t0_v``, and settle.py
+refuses a run (no figure, exit 1) whose first sample of any node it is given is more than 1 mV
+from 0 V. We put the check in settle.py rather than in a row, because then every start-up bench
+that uses it is covered, and a run that fails the check gives no settling time at all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Run
+     - Figure
+   * - startup_fast, startup_slow, startup_ramp_10us, startup_ramp_100us, startup_ramp_300us
+     - ramp from zero, to t0 plus five RF C
+     - settle_us, from t0 until every output stays within 10% of final
+   * - startup_slow_rf
+     - 1 ms ramp from zero, RF at its silicon value
+     - settle_us, rf_mohm
+   * - supply_dip_0v9, supply_dip_1v2
+     - from the operating point, 1 us fall, 20 us low, 1 us rise
+     - within_pct, 100% less the largest deviation of an output from final 20 us after the
+       supply is back
+   * - bypass_chatter
+     - from the operating point at 1.62 V, 20 mV of 10 MHz ripple throughout and a 1 us step
+       to 1.98 V
+     - byp_peak_pct, the highest BYP as a share of the supply
+   * - ready_trip
+     - one fixed-seed mismatch sample a run, a slow current into VGM, then into VGF
+     - master_trip_pct, window_mv
+
+We judge the dips by the share of final 20 us after the return rather than by a settling time,
+because the figure then still exists when an output settles late through RF C.
+
+RF at its silicon value
+~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice drops the temperature coefficient of the res_xhigh_po body, which is an expression of its
+own voltage. In silicon RF at -20 C is 12.3% above the simulated value at ss and fs (kit
+coefficients: tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom = 25 C, rs = 2300 ohm/sq at res high).
+The filter cell is extracted, so the bench changes the kit's sheet resistance instead. The kit
+defines it with a GAUSS term, and ngspice lets neither ``alterparam`` nor a later plain
+``.param`` replace such a parameter. A later ``.param`` with a GAUSS term of its own does replace
+it, but may not refer to the kit's value. startup_slow_rf.spice therefore writes the sheet
+resistance again from the kit's three resistor corners, times ``rf_scale``, and startup.inc sets
+``rf_scale`` from the temperature with ``alterparam``. The bench prints the scale and RF before
+and after: at ss, -20 C, RF goes from 2.510 MOhm to 2.819 MOhm (``rf_scale = 1.12337``).
+
+Results
+-------
+
+All figures come from::
+
+   signoff sim signoff/bias.toml startup_ramp_10us startup_ramp_100us startup_ramp_300us \
+       supply_dip_0v9 supply_dip_1v2 startup_slow_rf startup_fast startup_slow zero_state idd \
+       --out build/work/all1 -j 2
+
+with bias_core, bias_startup, bias_master and bias_filter extracted and the slaves as schematics.
+The worst value of each row over tt, ss, ff, fs and sf at -20 C and 85 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - startup_fast_ramp (1 us ramp, true zero)
+     - 20 us
+     - 6.97 us
+     - sf, -20 C
+   * - startup_slow_ramp (1 ms ramp, true zero)
+     - 20 us
+     - 0 us
+     - every corner
+   * - startup_ramp_10us
+     - 20 us
+     - 5.61 us
+     - sf, -20 C
+   * - startup_ramp_100us
+     - 20 us
+     - 0 us
+     - every corner
+   * - startup_ramp_300us
+     - 20 us
+     - 0 us
+     - every corner
+   * - startup_slow_silicon_rf (ss and fs, -20 C)
+     - 20 us
+     - 0 us
+     - ss and fs
+   * - supply_dip_0v9
+     - at least 90%
+     - 99.80%
+     - ff, -20 C
+   * - supply_dip_1v2
+     - at least 90%
+     - 99.31%
+     - fs, -20 C
+   * - zero_state
+     - at least 90%
+     - 100.0%
+     - every corner
+   * - supply_current (tt)
+     - 35 uA budget
+     - 34.48 uA
+     - tt
+
+A settling time of 0 us means every output is within 10% before the supply reaches 1.62 V. At
+ss, -20 C the 1 us ramp reads 6.79 us from a true zero, where the first release's bench read
+10.5 us from the nodesets. The 1 ms ramp reads 0 us at every corner.
+
+The bypass stays open under ripple and the supply step: BYP peaks at 0.004% of the supply at ss
+(``signoff sim signoff/bias.toml bypass_chatter --corner ss --out build/work/ch1 -j 2``,
+extracted start-up). The other corners of this row were not run by hand. They run in CI.
+
+``signoff run signoff/bias_startup.toml -j 2`` ends SIGNOFF PASS, with startup_zero_state at
+100.0% (Magic and KLayout DRC clean, LVS matched, 113.8 x 43.6 um, 4,964 um2).
+
+.. image:: startup_ramp_10us.png
+
+The slowest start-up of the ramp rows, 10 us ramp from zero at sf, -20 C (``make startup-plots``,
+start-up extracted). Before the core starts, the detector sinks are off and BYP falls from 4.0 us
+to 1.0 us before t0, with the supply near 1.2 V. VGF and VGM are then both near the supply and no
+output flows, so this does no harm. Once VBN rises, the bypass closes, the master fills CF and the
+gates, and the bypass opens 13.5 us after t0, with the outputs settled since 5.6 us.
+
+.. image:: startup_dip_0v9.png
+
+The 0.9 V dip at sf, -20 C (same run). VGM collapses in the dip while CF carries VGF below ground,
+and the master detector closes the bypass 10.6 us into the dip. On the return, VGF is already
+tied to VGM. The outputs are back within 10% 1.6 us after the supply, and the bypass opens again
+9.6 us after the return.
+
+Trip points over mismatch
+-------------------------
+
+``signoff sim signoff/bias.toml ready_trip --samples 30 --out build/work/trip30 -j 2`` (start-up
+extracted, 30 fixed-seed samples at each corner, also ``make ready-trip``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Master trip, mean, sigma
+     - Window, mean, sigma
+     - VGF - VGM at the operating point
+   * - tt
+     - 73.5%, 1.16%
+     - 10.8 mV, 1.24 mV
+     - 0.001 mV
+   * - ss
+     - 71.1%, 1.28%
+     - 10.8 mV, 1.19 mV
+     - 0.002 mV
+   * - ff
+     - 75.4%, 1.06%
+     - 11.5 mV, 1.35 mV
+     - -0.0003 mV
+
+The rows ready_master_trip and ready_filter_trip hold the mean plus and minus three sigma inside
+each window. The master window runs from 60%, above the 52% at which the plan review saw the
+300 us ramp fail at ss, 85 C, to 90%, below which a healthy master always stays. Its widest reach
+is 67.2% to 78.6%. The filter window runs from 3 mV, above junction leakage through RF (under
+0.01 mV here), to 16 mV. Its widest reach is 7.1 mV to 15.6 mV, at ff. The window is wider than
+the 10 mV aimed at, because the sink's own mismatch spreads it by 1.2 to 1.35 mV a sigma.
