@@ -173,3 +173,95 @@ Model fit fed the master from the wrong side
   negated it before passing it to the master's test source, which then pushed 10 uA into VGM.
 - **Fix:** ``model/fit.py`` passes the current as read and refuses a core current that is not
   positive. The bench's filter-gap check, which every mirror and comparison run keeps, caught it.
+
+Start-up benches started from the nodesets
+------------------------------------------
+
+- **Seen:** on the 1 us ramp at ss, -20 C the first release's bench read 10.5 us, while a run from
+  a true zero reads 5.8 us. VGF kicked to 2.1 V, above the supply (review of the first release,
+  four blocks extracted).
+- **Cause:** ``tran ... uic`` starts from the ``.nodeset`` values when a deck has nodesets (VGF
+  0.52 V and VBP 0.90 V at ss), not from 0 V.
+- **Fix:** startup.inc sets an explicit ``.ic`` of 0 V on the supply and on every node with a
+  nodeset. Each start-up bench prints ``vdd_t0_v`` and ``vbp_t0_v``, and settle.py refuses a run
+  whose first sample of any node it is given is more than 1 mV from zero.
+
+Ready detector released the bypass with the master in triode
+------------------------------------------------------------
+
+- **Seen:** on a 300 us ramp from zero at ss the outputs settled in 78.9 us at -20 C and 132 us at
+  85 C, and on the 1 ms ramp with RF at its silicon value in 25.6 us. On the 1 ms ramp at ss,
+  -20 C, BYP toggled four times (review of the first release, four blocks extracted).
+- **Cause:** the detector, a PMOS on VGF against one M1 unit, tripped at about a third of the
+  master current. While the bypass is closed VGF equals VGM, so it reported ready with the master
+  sink still in triode, and the RF C tail (138 us) then set the settling time.
+- **Fix:** two detectors, each a quarter master unit at the master's length against a sink from
+  VBN. One on VGM trips when the master carries under about 73% of the core current, one on VGF
+  when VGF sits about 10 mV above VGM. Either one closes the bypass at once. The 100 us, 300 us and
+  1 ms ramps now settle before the supply reaches 1.62 V at every corner (doc/startup.rst).
+
+Bypass never closed again after a supply dip
+--------------------------------------------
+
+- **Seen:** after a dip to 0.9 V for 20 us the outputs were at 66% (tt) and 58% (ss, -20 C) of
+  final 20 us after the return, and took 168 us and 237 us to come within 10% (review of the
+  first release).
+- **Cause:** CF carried VGF down with the supply, even below ground, while VGM collapsed. The
+  detector on VGF still read ready, so the bypass stayed open and VGF returned 35 mV above VGM.
+- **Fix:** the detector on VGM sees the master collapse and closes the bypass 10.6 us into the
+  dip. The outputs now read at least 99.8% (0.9 V) and 99.3% (1.2 V) of final 20 us after the
+  return at every corner.
+
+First detector sinks tripped too early
+--------------------------------------
+
+- **Seen:** with sinks of 1.6 and 1.8 M1 units (80% and 90% of a quarter master unit) the master
+  detector tripped at 86% and 92% of the core current and the filter detector at 2.1 mV and 0.7 mV
+  above VGM (``signoff sim signoff/bias.toml ready_trip --corner tt --samples 2 --schematic``).
+  The filter detector would then have closed the bypass on its own offset.
+- **Cause:** once a detector settles, its sink sits near the supply while M1 sits at the cascoded
+  VDS, and nfet_01v8_lvt at L = 4 um reads about 5% more there. The NAND also trips while the
+  detector node is still well above half the supply.
+- **Fix:** sinks of 1.4 and 1.6 M1 units. Over 30 samples at tt, ss and ff the trip points are
+  71 to 75% and 10.8 to 11.5 mV, with three sigma inside their windows.
+
+Trip measured on the detector nodes found nothing
+-------------------------------------------------
+
+- **Seen:** the first ready_trip bench found no point where the filter detector node fell through
+  half the supply, with VGF only 2.7 mV above VGM at the end of its ramp of current into VGF.
+- **Cause:** the NAND's PMOS turns on long before the node reaches half the supply, so the bypass
+  closed first and tied VGF back to VGM.
+- **Fix:** the bench takes the trip where BYP rises through half the supply, which is the
+  decision that matters.
+
+RF at its silicon value could not be set by alterparam
+------------------------------------------------------
+
+- **Seen:** ``alterparam sw_sky130_fd_pr__res_xhigh_po_rs = ...`` stopped with ``parameter ... not
+  found``, and a later plain ``.param`` of the same name left RF unchanged (startup_slow_rf, ss,
+  schematic, and small ngspice decks).
+- **Cause:** the kit defines the sheet resistance with a GAUSS term. ngspice keeps such a
+  parameter as text, finds it for neither ``alterparam`` nor a plain redefinition, and cannot let
+  a redefinition refer to the old value.
+- **Fix:** startup_slow_rf.spice writes the parameter again with a GAUSS term of its own, from the
+  kit's three resistor corners times ``rf_scale``, and startup.inc sets ``rf_scale`` by
+  ``alterparam``. RF moves from 2.510 to 2.819 MOhm at ss, -20 C.
+
+No sample at t = 0
+------------------
+
+- **Seen:** the first true-zero run failed settle.py's check with VDD at 1.6 mV in the first
+  sample, on the 1 us ramp (startup_fast, ss, schematic).
+- **Cause:** under ``uic`` ngspice stores its first sample after the first time step (1 ns here),
+  by which time the ramp has moved.
+- **Fix:** the source holds 0 V for the first 10 ns, and t0 moves with it.
+
+Repeated last time point
+------------------------
+
+- **Seen:** settle.py refused the 300 us ramp at ss, -20 C with ``time not increasing``
+  (``signoff sim signoff/bias.toml startup_ramp_300us``, start-up extracted).
+- **Cause:** ngspice wrote the last time point twice.
+- **Fix:** settle.py keeps the later of two samples at one time, and still refuses time that goes
+  back.
