@@ -12,6 +12,11 @@ RSUP vsrc VDD 10
 .include loaded_generator.inc
 .include op_start.inc
 
+* TRUE ZERO
+* under uic ngspice would start from the nodesets, so every node with one starts at 0 V
+.ic v(vsrc)=0 v(VDD)=0 v(xdut.vbn)=0 v(xdut.xcore.vnc)=0 v(vbp)=0 v(xdut.vcp)=0
++ v(xdut.vgm)=0 v(xdut.vgf)=0 v(xdut.byp)=0 v(xdut.bypb)=0
+
 .save i(vsup) i(vr1) i(vr2) i(vr3) i(vr4) v(xdut.vgf) v(xdut.vgm)
 
 .control
