@@ -174,9 +174,11 @@ A settling time of 0 us means every output is within 10% before the supply reach
 ss, -20 C the 1 us ramp reads 6.79 us from a true zero, where the first release's bench read
 10.5 us from the nodesets. The 1 ms ramp reads 0 us at every corner.
 
-The bypass stays open under ripple and the supply step: BYP peaks at 0.004% of the supply at ss
-(``signoff sim signoff/bias.toml bypass_chatter --corner ss --out build/work/ch1 -j 2``,
-extracted start-up). The other corners of this row were not run by hand. They run in CI.
+The bypass stays open under ripple and the supply step. BYP peaks at 0.0072% of the supply at
+worst over every corner and both temperatures, in the clean run that
+``signoff run signoff/bias.toml --only faults -j 2`` makes before it plants the faults (start-up
+extracted). That run met every row of signoff/bias.toml, the rows above included, and the planted
+injector fault (tests/faults/injector_vbp_only.patch, schematic and layout) failed zero_state.
 
 ``signoff run signoff/bias_startup.toml -j 2`` ends SIGNOFF PASS, with startup_zero_state at
 100.0% (Magic and KLayout DRC clean, LVS matched, 113.8 x 43.6 um, 4,964 um2).
