@@ -25,7 +25,7 @@ $(OSDI): model/bias_gen.va
 	openvaf $< -o $@
 
 # LAYOUT
-DRAWN := bias_core bias_startup bias_master bias_filter
+DRAWN := bias_core bias_startup bias_filter bias_mirror
 
 layout:
 	$(PYTHON) layout/draw.py $(DRAWN)

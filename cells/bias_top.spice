@@ -4,18 +4,16 @@
 .subckt bias_open VDD VSS IOUT1 IOUT2 IOUT3 IOUT4 VBP SINK
 XCORE VDD VSS VBN VBP VCP VGM SINK bias_core
 XSTART VDD VSS VBN VBP VCP VGF BYP BYPB bias_startup
-XMASTER VDD VCP VGM bias_master
 XFILTER VDD VSS VGM VGF BYP BYPB bias_filter
-XS1 VDD VGF VCP IOUT1 bias_slave
-XS2 VDD VGF VCP IOUT2 bias_slave
-XS3 VDD VGF VCP IOUT3 bias_slave
-XS4 VDD VGF VCP IOUT4 bias_slave
+XMIRROR VDD VCP VGM VGF IOUT1 IOUT2 IOUT3 IOUT4 bias_mirror
 
 * WIRE LOADS
-* VGF and VCP run about 1 mm to the four channels (0.2 fF/um) at the level above, which is not
+* IOUT1 to IOUT4 run about 1 mm to the four channels (0.2 fF/um) at the level above, which is not
 * drawn, so these estimates stay. The drawn blocks' own wiring comes from their extraction
-CWGF VGF VSS 200f
-CWCP VCP VSS 200f
+CWO1 IOUT1 VSS 200f
+CWO2 IOUT2 VSS 200f
+CWO3 IOUT3 VSS 200f
+CWO4 IOUT4 VSS 200f
 .ends bias_open
 
 * TOP

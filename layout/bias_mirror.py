@@ -1,0 +1,208 @@
+import gdstk
+
+from parts import SD, guard_ring, label, licon_column, licon_row, poly_contact, rect, stack
+
+# FINGERS
+# every unit is drawn as single fingers W=10, eight to a pfet_01v8 unit and one to each tenth of a cascode
+UNIT = ("pfet_01v8", 10.0, 6.0)
+CASCODE = ("pfet_01v8_lvt", 10.0, 0.5)
+FINGER_W = 10.0
+
+# PATTERN
+# Lower left quarter of the 8 x 18 unit-finger array, read from the array's left edge towards its
+# centre: M is the master, 1 to 4 the outputs. Each row holds one master finger and two of each
+# output, so every group has the same count in every row. The right half of a row mirrors its left
+# half, and the upper four rows mirror the lower four, so each group's centroid is the array's
+# centre in both directions. The master finger moves from row to row to spread it over the array.
+QUARTER = [
+    "1234M1234",
+    "M34123412",
+    "23412341M",
+    "41M234123",
+]
+CASCODE_ORDER = "12341234M"   # left half of the cascode row, mirrored on the right
+
+# ROW GEOMETRY
+ROW_PITCH = 12.3
+TAP_BELOW = -1.1     # tap row under a row, relative to its diffusion bottom
+TAP = 0.41
+GATE_Y = FINGER_W + 0.385       # VGF and VCP gate line
+HIGH_GATE_Y = FINGER_W + 0.82   # VGM gate line, reached by the master fingers' longer poly
+DUMMY_GATE_Y = -0.4             # dummy gate contact, on the source metal below the diffusion
+DIFF_GAP = 0.62
+RING_MARGIN = 1.2
+TRACK = 0.5
+STRAP = 0.6
+
+# NETS
+DRAINS = {"M": "nm", "1": "n1", "2": "n2", "3": "n3", "4": "n4"}
+OUTPUTS = {"M": "VGM", "1": "IOUT1", "2": "IOUT2", "3": "IOUT3", "4": "IOUT4"}
+ARRAY_TRACKS = ["nm", "n1", "n2", "n3", "n4"]
+CASCODE_TRACKS = ["nm", "n1", "n2", "n3", "n4", "VGM", "IOUT1", "IOUT2", "IOUT3", "IOUT4"]
+
+# STRAPS
+# m3, by array column; one strap a net carries no dc current worth a drop
+STRAPS = {"n1": 1, "n2": 4, "VGF": 7, "VGM": 8, "nm": 10, "n3": 13, "n4": 16}
+
+
+def middle(box):
+    return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+
+
+def finger(cell, device, x, y, contact):
+    """One gate finger with its diffusion corner at (x, y), its gate contacted on the gate line ("low"),
+    on the VGM line above it ("high") or below the diffusion ("dummy"); returns its two strips."""
+    _, width, length = device
+    left = x + SD
+    rect(cell, "diff", x, y, x + length + 2 * SD, y + width)
+    if contact == "dummy":
+        rect(cell, "poly", left, y + DUMMY_GATE_Y - 0.135, left + length, y + width + 0.13)
+        poly_contact(cell, left + length / 2, y + DUMMY_GATE_Y)
+    else:
+        line = y + (GATE_Y if contact == "low" else HIGH_GATE_Y)
+        rect(cell, "poly", left, y - 0.13, left + length, line + 0.135)
+        rect(cell, "npc", left - 0.02, line - 0.185, left + length + 0.02, line + 0.185)
+        licon_row(cell, left, left + length, line)
+    return [licon_column(cell, x + SD / 2 + side * (length + SD), y, y + width) for side in (0, 1)]
+
+
+def gate_stack(cell, x, y):
+    """Via stack from a gate line at (x, y) up to m3."""
+    rect(cell, "via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    rect(cell, "m2", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    rect(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rect(cell, "m3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def track_stack(cell, x, y):
+    return stack(cell, x - STRAP / 2, y - TRACK / 2, x + STRAP / 2, y + TRACK / 2, "m2", "m3")
+
+
+def tap_row(cell, x0, x1, y):
+    """N-well tap row across the guard ring from side to side, its li and m1 merged into the ring's."""
+    rect(cell, "tap", x0, y, x1, y + TAP)
+    rect(cell, "nsdm", x0, y - 0.125, x1, y + TAP + 0.125)
+    centre = y + TAP / 2
+    licon_row(cell, x0 + 0.6, x1 - 0.6, centre, end=0.12)
+    rect(cell, "li", x0 + 0.085, centre - 0.085, x1 - 0.085, centre + 0.085)
+    rect(cell, "m1", x0 + 0.075, centre - 0.13, x1 - 0.075, centre + 0.13)
+
+
+def draw_row(cell, device, names, base, tracks, gates):
+    """One row of fingers named by group ("x" for a dummy), centred on x = 0, with end dummies;
+    names map to (contact, source net, drain net). Returns the row's gate lines {net: y}."""
+    _, _, length = device
+    pitch = length + 2 * SD + DIFF_GAP
+    names = "x" + names + "x"
+    left = -(len(names) * pitch - DIFF_GAP) / 2
+    tap = base + TAP_BELOW + TAP / 2
+    lines = {}
+    for index, name in enumerate(names):
+        x = left + index * pitch
+        if name == "x":
+            strips = finger(cell, device, x, base, "dummy")
+            rect(cell, "m1", strips[0][0], tap, strips[1][2], base + DUMMY_GATE_Y + 0.13)
+            for strip in strips:
+                rect(cell, "m1", strip[0], tap, strip[2], strip[3])
+            continue
+        contact, gate, source, drain = gates[name]
+        lines[gate] = base + (GATE_Y if contact == "low" else HIGH_GATE_Y)
+        strips = finger(cell, device, x, base, contact)
+        for strip, net in zip(strips, (source, drain)):
+            if net == "VDD":
+                rect(cell, "m1", strip[0], tap, strip[2], strip[3])
+            else:
+                centre, y = (strip[0] + strip[2]) / 2, tracks[net]
+                rect(cell, "via", centre - 0.075, y - 0.075, centre + 0.075, y + 0.075)
+
+    # gate lines, implant and threshold layers across the row
+    right = left + len(names) * pitch - DIFF_GAP
+    for y in lines.values():
+        rect(cell, "m1", left + SD, y - 0.13, right - SD, y + 0.13)
+    rect(cell, "psdm", left - 0.125, base - 0.125, right + 0.125, base + FINGER_W + 0.125)
+    if device[0].endswith("lvt"):
+        rect(cell, "lvtn", left - 0.18, base - 0.18, right + 0.18, base + FINGER_W + 0.18)
+    return lines, (left, right)
+
+
+def array_rows():
+    quarter = [row + row[::-1] for row in QUARTER]
+    return quarter + quarter[::-1]
+
+
+def centroids(rows):
+    """Centroid of each group in (column, row) units from the array's centre."""
+    found = {}
+    for row, names in enumerate(rows):
+        for column, name in enumerate(names):
+            found.setdefault(name, []).append((column - (len(names) - 1) / 2, row - (len(rows) - 1) / 2))
+    return {name: (sum(x for x, _ in spots) / len(spots), sum(y for _, y in spots) / len(spots)) for name, spots in found.items()}
+
+
+def build():
+    cell = gdstk.Cell("bias_mirror")
+    rows = array_rows()
+    for name, (x, y) in centroids(rows).items():
+        if name != "x" and (abs(x) > 1e-9 or abs(y) > 1e-9):
+            raise ValueError(f"group {name} has its centroid at ({x}, {y}), off the array's centre")
+
+    # UNIT ARRAY
+    gates = {"M": ("high", "VGM", "VDD", "nm")}
+    gates.update({name: ("low", "VGF", "VDD", DRAINS[name]) for name in "1234"})
+    pitch = UNIT[2] + 2 * SD + DIFF_GAP
+    base = -TAP_BELOW
+    lines, tracks = [], []
+    for names in rows:
+        row_tracks = {net: base + 0.9 + index * 8.4 / (len(ARRAY_TRACKS) - 1) for index, net in enumerate(ARRAY_TRACKS)}
+        row_lines, span = draw_row(cell, UNIT, names, base, row_tracks, gates)
+        lines.append(row_lines)
+        tracks.append(row_tracks)
+        base += ROW_PITCH
+
+    # CASCODE ROW
+    cascode_gates = {name: ("low", "VCP", DRAINS[name], OUTPUTS[name]) for name in DRAINS}
+    cascode_tracks = {net: base + 0.9 + index * 8.4 / (len(CASCODE_TRACKS) - 1) for index, net in enumerate(CASCODE_TRACKS)}
+    cascode_lines, _ = draw_row(cell, CASCODE, CASCODE_ORDER + CASCODE_ORDER[::-1], base, cascode_tracks, cascode_gates)
+    top = base + ROW_PITCH + TAP_BELOW + TAP
+
+    # RING AND TAP ROWS
+    edge = span[1] + RING_MARGIN + TAP
+    ring = guard_ring(cell, "n", -edge, 0.0, edge, top)
+    for index in range(1, len(rows) + 1):
+        tap_row(cell, -edge, edge, -TAP_BELOW + index * ROW_PITCH + TAP_BELOW)
+
+    # TRACKS
+    for row_tracks in tracks + [cascode_tracks]:
+        for y in row_tracks.values():
+            rect(cell, "m2", -edge + 0.5, y - TRACK / 2, edge - 0.5, y + TRACK / 2)
+
+    # STRAPS
+    straps = {}
+    for net, column in STRAPS.items():
+        x = span[0] + (column + 1) * pitch + UNIT[2] / 2 + SD
+        points = []
+        for row_lines, row_tracks in zip(lines, tracks):
+            if net in row_lines:
+                gate_stack(cell, x, row_lines[net])
+                points.append(row_lines[net])
+            if net in row_tracks:
+                track_stack(cell, x, row_tracks[net])
+                points.append(row_tracks[net])
+        if net in cascode_tracks:
+            points.append(cascode_tracks[net])
+            if net != "VGM":
+                track_stack(cell, x, cascode_tracks[net])
+        straps[net] = rect(cell, "m3", x - STRAP / 2, min(points) - 0.3, x + STRAP / 2, max(points) + 0.3)
+
+    # master diode: the cascode drains' track joins the master gates' strap here, and only here
+    x = middle(straps["VGM"])[0]
+    track_stack(cell, x, cascode_tracks["VGM"])
+
+    # PORTS
+    label(cell, "m1", "VDD", *middle(ring[0]))
+    label(cell, "m1", "VCP", 0.0, cascode_lines["VCP"])
+    for net in ("VGM", "VGF"):
+        label(cell, "m3", net, middle(straps[net])[0], lines[-1][net])
+    for output in range(1, 5):
+        label(cell, "m2", f"IOUT{output}", edge - 1.0, cascode_tracks[f"IOUT{output}"])
+    return cell
