@@ -9,8 +9,7 @@ RSS_TOLERANCE = 0.01
 
 # block of each device, by instance path, first match wins
 GROUPS = [
-    ("slaves", ("xdut.xs1.", "xdut.xs2.", "xdut.xs3.", "xdut.xs4.")),
-    ("master", ("xdut.xmaster.",)),
+    ("mirror", ("xdut.xmirror.",)),
     ("rf", ("rnz",)),
     ("filter", ("xdut.xfilter.",)),
     ("core", ("xdut.xcore.",)),

@@ -9,7 +9,7 @@ RSUP vsrc VDD 10
 .include loaded_generator.inc
 .include op_start.inc
 
-* Every device of bias_core, bias_master and bias_slave is judged. Left out, since they sit in
+* Every device of bias_core and bias_mirror is judged. Left out, since they sit in
 * triode or off by design and carry no bias current that a channel sees:
 *   bias_startup   pull-up stack and sense (triode), injectors (off), ready detector (xrd in triode
 *                  against the xrs sink), boost switch and sink (off, zero VDS), hold pair and sink,

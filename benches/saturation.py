@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BODY = ROOT / "benches" / "saturation.inc"
 TOP = ROOT / "cells" / "bias_top.spice"
 OPEN = "bias_open"
-JUDGED = ("bias_core", "bias_master", "bias_slave")
+JUDGED = ("bias_core", "bias_mirror")
 MOS = re.compile(r"sky130_fd_pr__[np]fet_01v8(_lvt)?", re.I)
 REPLICAS = [(f"xr{n}.xp", "sky130_fd_pr__pfet_01v8_lvt") for n in range(1, 5)] + \
            [(f"xr{n}.xn", "sky130_fd_pr__nfet_01v8_lvt") for n in range(1, 5)]

@@ -32,17 +32,22 @@ class BenchDataError(Exception):
 
 # DECKS
 def core_deck(header, netlist, vdd):
-    """bias_core with the master as its load: master sink current and VCP at the fit temperatures,
-    then at the middle one at both supply ends."""
+    """bias_core loaded by the mirror, whose outputs feed channel replicas and whose output gates sit
+    on VGM: master sink current and VCP at the fit temperatures, then at the middle one at both
+    supply ends."""
     lines = [
         "Model fit: core block, master sink current",
         f".include {header}",
         f".include {netlist}",
+        f".include {BENCHES / 'replica_pair.spice'}",
         "VSUP vsrc 0 {vdd}",
         "RSUP vsrc VDD 10",
         "XCORE VDD 0 VBN VBP VCP VGMC VBP bias_core",
         "VPM VGM VGMC 0",
-        "XMASTER VDD VCP VGM bias_master",
+        "XMIRROR VDD VCP VGM VGM T1 T2 T3 T4 bias_mirror",
+    ]
+    lines += [f"XR{out} T{out} X{out} 0 replica_pair" for out in range(1, OUTPUTS + 1)]
+    lines += [
         ".nodeset v(vbn)=0.43 v(xcore.vnc)=0.66 v(vbp)={vdd-0.68} v(vcp)={vdd-0.79} v(vgm)={vdd-1.1}",
         ".control",
     ]
@@ -55,16 +60,16 @@ def core_deck(header, netlist, vdd):
 
 
 def mirror_deck(header, netlist, imaster, vcp):
-    """bias_master, bias_filter and the four slaves, fed the core's master sink current and VCP,
-    each output into a channel replica: output currents, then again with every output raised."""
+    """bias_mirror and bias_filter, fed the core's master sink current and VCP, each output into a
+    channel replica: output currents, then again with every output raised."""
     lines = [
-        "Model fit: master, filter and slaves, output ratio and conductance",
+        "Model fit: mirror and filter, output ratio and conductance",
         f".include {header}",
         f".include {netlist}",
         f".include {BENCHES / 'replica_pair.spice'}",
         "VSUP vsrc 0 {vdd}",
         "RSUP vsrc VDD 10",
-        "XMASTER VDD VCP VGM bias_master",
+        "XMIRROR VDD VCP VGM VGF IOUT1 IOUT2 IOUT3 IOUT4 bias_mirror",
         f"IIN VGM 0 {imaster:.9e}",
         f"VCPS vcps 0 {vcp:.9e}",
         "RCP vcps VCP 1k",
@@ -73,7 +78,7 @@ def mirror_deck(header, netlist, imaster, vcp):
         "VBYPB BYPB VDD 0",
     ]
     for out in range(1, OUTPUTS + 1):
-        lines += [f"XS{out} VDD VGF VCP IOUT{out} bias_slave", f"VR{out} IOUT{out} T{out} 0",
+        lines += [f"VR{out} IOUT{out} T{out} 0",
                   f"XR{out} T{out} X{out} 0 replica_pair"]
     lines += [".nodeset v(vgm)={vdd-1.1} v(vgf)={vdd-1.1}", ".control", f"option temp={FIT_TEMPS[1]}"]
     for step in (0.0, OUTPUT_STEP):

@@ -95,14 +95,14 @@ def test_missing_spectrum_fails(tmp_path):
 # NETLIST SOURCES
 def test_sources_extracted_and_schematic(tmp_path):
     (tmp_path / "netlists").mkdir()
-    for name in ("bias_core.spice", "bias_filter.spice", "bias_slave.schematic.spice"):
+    for name in ("bias_core.spice", "bias_filter.spice", "bias_mirror.schematic.spice"):
         (tmp_path / "netlists" / name).write_text("")
-    assert plots.read_sources(tmp_path) == "bias_core, bias_filter extracted; bias_slave schematic"
+    assert plots.read_sources(tmp_path) == "bias_core, bias_filter extracted; bias_mirror schematic"
 
 
 def test_sources_all_schematic(tmp_path):
     (tmp_path / "netlists").mkdir()
-    for name in ("bias_core.schematic.spice", "bias_slave.schematic.spice"):
+    for name in ("bias_core.schematic.spice", "bias_mirror.schematic.spice"):
         (tmp_path / "netlists" / name).write_text("")
     assert plots.read_sources(tmp_path) == "schematic"
 

@@ -137,7 +137,7 @@ def test_case_run_known_answers(run, capsys):
     assert found["enob_margin_bits"] == pytest.approx(10.2087 - 0.15806 - 6.1, abs=1e-3)
     assert found["bias_enob_cost_bits"] == pytest.approx(0.0015822 + 0.158065, rel=1e-4)
     assert "ff temp=85, output 3" in out
-    assert "bias_core extracted, bias_slave schematic" in out
+    assert "bias_core extracted, bias_mirror schematic" in out
 
 
 def test_full_scale_option_scales_the_signal(run, capsys):

@@ -2,9 +2,9 @@ import pytest
 
 from benchpost import run_post
 
-# one slave unit of 3 nA, RF's body noise (RNZ) of 3.2 nA and one RF head of 2.4 nA, so the total
+# one output unit of 3 nA, RF's body noise (RNZ) of 3.2 nA and one RF head of 2.4 nA, so the total
 # is 5 nA rms
-SLAVE = "onoise_total.m.xdut.xs1.xu1.msky130_fd_pr__pfet_01v8"
+SLAVE = "onoise_total.m.xdut.xmirror.xo1_1.msky130_fd_pr__pfet_01v8"
 BODY = "onoise_total_rnz"
 HEAD = "onoise_total_r.xdut.xfilter.xrf.rend1"
 LINES = {
@@ -34,10 +34,26 @@ def test_breakdown_by_block(tmp_path):
     write_outputs(tmp_path)
     result, figures = run(tmp_path)
     assert result.returncode == 0
-    assert figures["noise_slaves_na"] == [pytest.approx(3.0)] * 4
+    assert figures["noise_mirror_na"] == [pytest.approx(3.0)] * 4
     assert figures["noise_rf_na"] == [pytest.approx(3.2)] * 4
     assert figures["noise_filter_na"] == [pytest.approx(2.4)] * 4
     assert figures["noise_core_na"] == [pytest.approx(0.0)] * 4
+
+
+def test_core_and_mirror_apart(tmp_path):
+    # a core unit of 4 nA beside the output unit, and RF's body at 0.1 nA
+    lines = {
+        "onoise_total": (3e-9**2 + 4e-9**2 + 0.1e-9**2) ** 0.5,
+        SLAVE: 3e-9,
+        "onoise_total.m.xdut.xcore.x12.msky130_fd_pr__nfet_01v8_lvt": 4e-9,
+        BODY: 0.1e-9,
+    }
+    write_outputs(tmp_path, lines)
+    result, figures = run(tmp_path)
+    assert result.returncode == 0
+    assert figures["noise_mirror_na"] == [pytest.approx(3.0)] * 4
+    assert figures["noise_core_na"] == [pytest.approx(4.0)] * 4
+    assert figures["noise_rf_na"] == [pytest.approx(0.1)] * 4
 
 
 # MISSING AND GARBLED INPUT

@@ -14,14 +14,15 @@ TOP = (CASES / "saturation_top.spice").read_text()
 # NETLIST
 def test_finds_every_judged_mos_and_no_other():
     found = {path: (model, nets) for path, model, nets in saturation.devices(CELLS, TOP)}
-    assert sorted(found) == ["xcore.x0", "xcore.x1", "xmaster.xmu1", "xs1.xc", "xs1.xu1", "xs2.xc", "xs2.xu1"]
+    assert sorted(found) == ["xcore.x0", "xcore.x1", "xmirror.xc1", "xmirror.xc2", "xmirror.xm1", "xmirror.xo1_1",
+                           "xmirror.xo2_1"]
     assert found["xcore.x1"] == ("sky130_fd_pr__pfet_01v8_lvt", ["VBP", "VBP", "VDD", "VDD"])
 
 
 def test_missing_judged_block_fails():
-    without_master = CELLS.replace(".subckt bias_master", ".subckt bias_other")
+    without_mirror = CELLS.replace(".subckt bias_mirror", ".subckt bias_other")
     with pytest.raises(saturation.BenchDataError):
-        saturation.devices(without_master, TOP)
+        saturation.devices(without_mirror, TOP)
 
 
 def test_missing_top_cell_fails():

@@ -1,4 +1,4 @@
-* Three judged blocks and one left out, with a resistor and a MIM that are not MOS and a dummy
+* Two judged blocks and one left out, with a resistor and a MIM that are not MOS and a dummy
 * whose drain and source share a net
 .subckt bias_core VDD VSS VBN VBP
 X0 n1 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt ad=2.9 pd=20.58 as=2.9 ps=20.58 w=10 l=4
@@ -7,12 +7,12 @@ X1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt ad=2.9 pd=20.58
 X2 n1 VSS VSS sky130_fd_pr__res_high_po_1p41 l=9.15
 X3 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4
 .ends
-.subckt bias_master VDD VCP VGM
-XMU1 nmu VGM VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=6 nf=8
-.ends
-.subckt bias_slave VDD VGF VCP IOUT
-XU1 ns VGF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=6 nf=8
-XC IOUT VCP ns VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4
+.subckt bias_mirror VDD VCP VGM VGF IOUT1 IOUT2
+XM1 nm VGM VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=6 nf=8
+XO1_1 n1 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=6 nf=8
+XO2_1 n2 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=6 nf=8
+XC1 IOUT1 VCP n1 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4
+XC2 IOUT2 VCP n2 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4
 .ends
 .subckt bias_startup VDD VSS VBN
 XSN nsn VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4

@@ -1,0 +1,3 @@
+* bias_mirror
+.subckt bias_mirror VDD IOUT1
+.ends

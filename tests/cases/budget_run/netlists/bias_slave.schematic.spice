@@ -1,3 +1,0 @@
-* bias_slave
-.subckt bias_slave VDD IOUT
-.ends
