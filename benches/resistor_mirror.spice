@@ -34,14 +34,14 @@ XMNC VCP NREF 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps
 XMCP VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * MASTER
-* two slave units at 5 uA each and their cascode, as bias_master, so only the reference differs
+* two output units at 5 uA each and their cascode, as in bias_mirror, so only the reference differs
 XMU1 nmu VGM VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=6 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 XMU2 nmu VGM VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=6 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 XMUC1 VGM VCP nmu VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMUC2 VGM VCP nmu VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * OUTPUTS
-* four bias_slave units at 5 uA (pfet_01v8 W=80 L=6) and the slave cascode on each output, 20 uA
+* four units at 5 uA (pfet_01v8 W=80 L=6) and an output cascode each, as in bias_mirror, 20 uA
 XS1U1 ns1 VGM VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=6 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 XS1U2 ns1 VGM VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=6 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 XS1U3 ns1 VGM VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=6 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9

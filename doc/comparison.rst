@@ -28,9 +28,9 @@ Reference NMOS        diode nfet_01v8_lvt W = 160 um, L = 4 um, 16          as t
                       fingers, copied 1:1 into the master                   length, density)
 Cascode gate          nfet_01v8_lvt W = 10 um, L = 4 um into a              as the core's VCP branch
                       pfet_01v8_lvt diode W = 1 um, L = 4 um
-Master                two pfet_01v8 W = 80 um, L = 6 um units and their     as bias_master
+Master                two pfet_01v8 W = 80 um, L = 6 um units and their     as in bias_mirror
                       lvt cascode, 10 uA
-Outputs               four such units and a pfet_01v8_lvt W = 40 um,        as bias_slave
+Outputs               four such units and a pfet_01v8_lvt W = 40 um,        as in bias_mirror
                       L = 0.5 um cascode each, 20 uA
 ====================  ====================================================  ==============================
 

@@ -173,3 +173,24 @@ Model fit fed the master from the wrong side
   negated it before passing it to the master's test source, which then pushed 10 uA into VGM.
 - **Fix:** ``model/fit.py`` passes the current as read and refuses a core current that is not
   positive. The bench's filter-gap check, which every mirror and comparison run keeps, caught it.
+
+Dummy gate contact too close to the tap row
+-------------------------------------------
+
+- **Seen:** the first bias_mirror layout failed Magic's DRC with 18 counts of licon.14 (poly
+  contact to diffusion under 0.19 um), one at each end dummy (``signoff run
+  signoff/bias_mirror.toml --only drc``).
+- **Cause:** the dummies' gates are contacted below the diffusion, on the source metal, and the
+  contact 0.45 um under the diffusion sat 0.155 um from the n-tap row below.
+- **Fix:** the contact moved up to 0.4 um under the diffusion, 0.205 um from the tap row.
+
+Supply drop inside the mirror array
+-----------------------------------
+
+- **Seen:** with the sources fed through the m1 ring and tap rows alone, an rc extraction of
+  bias_mirror spread the four outputs over 0.026% and moved them 0.011% against the master, with
+  no mismatch (trial deck of the four output currents, tt, ``parasitics = "rc"``).
+- **Cause:** 90 uA of source current runs along 0.26 um wide m1 tap rows and ring sides, and the
+  common centroid cancels only the linear part of the drop.
+- **Fix:** an m4 plate over the cell, stacked to every tap row at every gap between fingers. The
+  same run then reads 0.001% and 0.002%.

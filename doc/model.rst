@@ -42,12 +42,12 @@ The ``model`` bench (``model/fit.py``) is one command that simulates blocks, not
 generator, at the corner that signoff sets, through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``.
 Where a block is drawn the netlist is its extraction.
 
-- Core run. bias_core loaded by bias_master, its next stage, with the sink current read in a 0 V
-  probe between them. The current is taken at -20, 32.5 and 85 C at the corner's supply, then at
+- Core run. bias_core loaded by bias_mirror, its next stage, with the sink current read in a 0 V
+  probe between them. The output gates sit on VGM and each output feeds a channel replica. The current is taken at -20, 32.5 and 85 C at the corner's supply, then at
   32.5 C at 1.62 and 1.98 V. numpy's polyfit of a quadratic in dT gives imaster, tc1 and tc2, and
   the two supplies give kvdd.
-- Mirror run. bias_master, bias_filter (bypass off) and the four slaves at 32.5 C, each output
-  into a channel replica. The master is fed the core run's sink current at 32.5 C from a current
+- Mirror run. bias_mirror and bias_filter (bypass off) at 32.5 C, each output into a channel
+  replica. The master is fed the core run's sink current at 32.5 C from a current
   source, and the cascode line is held at the core run's VCP through 1 kOhm. The four output
   currents over the master current are the ratios. Raising every output by 0.1 V through its
   probe gives gout.
@@ -144,9 +144,9 @@ absolute spread narrows with temperature because tc1's spread is absolute and co
 Model fault
 -----------
 
-``tests/faults/slave_unit_missing.patch`` leaves one of the four units out of bias_slave. Sign-off
-catches it on ``output_typical``, which reads about 25% with every output near 15 uA. ``make
-fault-model`` applies the patch to a copy and fits the model there (schematics, tt, 2026-12-22).
+``tests/faults/slave_unit_missing.patch`` leaves one of the four units out of every output of
+bias_mirror, in its schematic and its layout. Sign-off catches it on ``output_typical``, which
+reads about 25% with every output near 15 uA. ``make fault-model`` applies the patch to a copy and fits the model there (schematics, tt, 2026-12-22).
 The fitted ratio falls from 1.9989 to 1.5009 at every output, gout from 54.4 to 35.8 nS, and the
 model still agrees with that generator to 0.12%, since it was fitted from the same faulty blocks.
 

@@ -7,9 +7,8 @@ res_high_po resistor holds within 12% of typical over process, supply (1.62 to 1
 temperature (-20 to 85 C). It delivers four cascoded 20 uA PMOS outputs.
 
 Every block is transistors, written by hand in ngspice SPICE and sized from gm/ID tables swept from
-the kit. The core, the start-up, the filter and the master are drawn by a gdstk script and signed
-off on their extracted layouts. The four slaves stay schematics, since their layout belongs with
-the channels at the level above. A Verilog-A model, fitted at each corner from runs of the
+the kit. The core, the start-up, the filter and the mirror (master and outputs) are drawn by a
+gdstk script and signed off on their extracted layouts. A Verilog-A model, fitted at each corner from runs of the
 blocks, agrees with the whole transistor generator within 0.2% (model against the extracted
 blocks, `signoff run signoff/bias.toml` on 2026-12-22). `doc/datasheet.md` is the
 datasheet. `signoff/pending` is empty.
@@ -21,30 +20,34 @@ bring the first logic.
 ## Block diagram
 
 ```
-            VDD ----+-------------------+----------------+-------------------------+
-                    |                   |                |                         |
-            +-------+-------+   +-------+------+   +-----+------+      +-----------+-----------+
-            |  bias_core    |   | bias_startup |   | bias_master|      | bias_slave  x4        |
-            |  beta-mult.   |   | sense, VBP + |   | 2 slave    |      | 4 pfet_01v8 units     |
-            |  M1:M2 = 1:4  |<--| VCP injector,|   | units, lvt |      | + lvt cascode (VCP)   |
-            |  lvt mirror + |   | ready, hold, |   | cascode,   |      |                       |
-            |  cascodes, RS |   | boost, BYP   |   | diode (VGM)|      +--+----+----+----+-----+
-            |  master sink  |   +------+-------+   +-----+------+         |    |    |    |
-            |  MS in the M1 |          |                 | VGM           IOUT1..IOUT4 (20 uA)
-            |  array        |          | BYP/BYPB  +-----+--------+      to the channels' input
-            +--+----+----+--+          +---------->| bias_filter  |      pairs (replica loads in
-               |    |    |                         | RF xhigh_po  |      every bench)
-              VBN  VCP  VGM (master sink current)  | CF MIM 14 pF |
-               |    +-------> all PMOS cascodes    | bypass gate  |
-               +------------> start-up sense       +-----+--------+
-                                                         | VGF --> slave gates
+            VDD ----+-------------------+---------------------------+
+                    |                   |                           |
+            +-------+-------+   +-------+------+          +---------+-------------+
+            |  bias_core    |   | bias_startup |          | bias_mirror           |
+            |  beta-mult.   |   | sense, VBP + |          | one common-centroid   |
+            |  M1:M2 = 1:4  |<--| VCP injector,|          | array: the master (2  |
+            |  lvt mirror + |   | ready, hold, |          | units, lvt cascode,   |
+            |  cascodes, RS |   | boost, BYP   |          | diode on VGM) and the |
+            |  master sink  |   +------+-------+          | four outputs (4 units |
+            |  MS in the M1 |          | BYP/BYPB         | and an lvt cascode    |
+            |  array        |          v                  | each)                 |
+            +--+----+----+--+   +--------------+          +--+-----+---+---+---+--+
+               |    |    |      | bias_filter  |   VGF       |     |   |   |   |
+              VBN  VCP  VGM --->| RF xhigh_po  |-------------+     IOUT1..IOUT4 (20 uA)
+               |    |    |      | CF MIM 14 pF |             |     to the channels' input
+               |    |    |      | bypass gate  |             |     pairs (replica loads in
+               |    |    |      +--------------+             |     every bench)
+               |    |    +-------------- VGM (master sink) --+
+               |    +----------------------- VCP ------------+
+               +-----> start-up sense
 ```
 
 Cells (`cells/`, one subcircuit a file): `bias_core`, `bias_startup`, `bias_filter`,
-`bias_master`, `bias_slave`, and `bias_top` above them (`bias_open` brings the core's SINK out for
-benches that read or open the loop). The master sink MS sits in the core, so that M1, M2 and MS
-share one common-centroid array. The master block is the diode-connected pair of slave units and
-its cascode, which sinks into MS through VGM.
+`bias_mirror`, and `bias_top` above them (`bias_open` brings the core's SINK out for benches that
+read or open the loop). The master sink MS sits in the core, so that M1, M2 and MS share one
+common-centroid array. bias_mirror holds the diode-connected master, which sinks into MS through
+VGM, and the four outputs in one array, so only IOUT1 to IOUT4 leave the macro
+(`doc/mirror.rst`).
 
 ## Channel input pair
 
