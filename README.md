@@ -66,10 +66,11 @@ fs, 85 C (`doc/design_review.rst`, D1).
 ## Results
 
 From `signoff run signoff/bias.toml` on 2026-12-22, with bias_core, bias_startup, bias_master and
-bias_filter extracted from their layouts and the slaves as schematics. signoff labels these rows
-"met on the schematic" because the slaves have no layout. Worst value over the corners tt (1.8 V,
-27 C), ss (1.62 V, -20 C, high R and C), ff (1.98 V, 85 C, low R and C) and fs (1.62 V, -20 C,
-high R and C), each at the row's temperatures and supplies.
+bias_filter extracted from their layouts and the slaves as schematics, before the master and the
+slaves became bias_mirror. signoff labelled these rows "met on the schematic" because the slaves
+had no layout. The figures at tt with bias_mirror drawn are in `doc/mirror.rst`. Worst value over
+the corners tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C), ff (1.98 V, 85 C, low R and C) and
+fs (1.62 V, -20 C, high R and C), each at the row's temperatures and supplies.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -98,7 +99,7 @@ LVS and extraction, and meets its one row with that block alone extracted (`sign
 | bias_core | core_gmr_spread | within 12% | +1.94% at ss, 85 C, 1.98 V | 19,222 | 95.0 x 202.4 |
 | bias_startup | startup_zero_state | at least 90% | 99.999% at ss, 85 C, 1.62 V | 4,003 | 94.0 x 42.6 |
 | bias_filter | filter_noise | 20 nA | 7.59 nA at ff, 85 C | 11,785 | 39.3 x 300.3 |
-| bias_master | master_supply | 1.5% | 0.75% at ss, -20 C | 3,326 | 117.5 x 28.3 |
+| bias_mirror | mirror_supply | 1.5% | 0.75% at ss, -20 C | 16,382 | 147.0 x 111.5 |
 
 The whole-generator figures are from `signoff run signoff/bias.toml -j 6` on 2026-12-22, which
 ended SIGNOFF PASS.
@@ -108,7 +109,7 @@ Longer records, outside CI:
 - `make crossings`: each block's shortest bench at ten crossed corners, `doc/crossings.rst`.
 - `make temp-sweep` and `make model-mc`: the model's 1 C temperature sweep at each corner and
   5000 fixed-seed draws a corner from the block mismatch spread, `doc/model.rst`.
-- `make fault-model`: the model fitted on a copy with the slave unit fault, `doc/model.rst`.
+- `make fault-model`: the model fitted on a copy with the output unit fault, `doc/model.rst`.
 - `make budget`: the error budget against 6.1 ENOB, `doc/error_budget.rst`.
 - `make comparison`: the resistor-set mirror beside the generator, `doc/comparison.rst`.
 - `make datasheet-runs datasheet-plots`: the datasheet's runs and curves, `doc/datasheet_runs.rst`.
@@ -124,11 +125,11 @@ redraws the pictures below from those files (`layout/plot.py`, with KLayout's Py
 | bias_core: M1, M2 and MS in one common-centroid array with dummies (left), M3 and M4 in one array with dummies (right), cascodes and RS between | ![bias_core](doc/layout_bias_core.png) |
 | bias_startup | ![bias_startup](doc/layout_bias_startup.png) |
 | bias_filter: RF strip with dummies beside the eight MIM units of CF, bypass gate at the end | ![bias_filter](doc/layout_bias_filter.png) |
-| bias_master: two units interdigitated with end dummies, cascode above | ![bias_master](doc/layout_bias_master.png) |
+| bias_mirror: master and four outputs in one common-centroid array of single fingers with end dummies, cascodes above, VDD plate on m4 | ![bias_mirror](doc/layout_bias_mirror.png) |
 
-bias_master holds PMOS only, in one n-well inside its VDD ring. It has no substrate tap of its
-own and takes the substrate from the blocks round it, so its extracted netlist shows the substrate
-as a separate, untied net.
+bias_mirror holds PMOS only, in one n-well inside its VDD ring. It has no VSS port and so no
+substrate tap of its own, and takes the substrate from the blocks round it, so its extracted
+netlist shows the substrate as a separate, untied net (`doc/mirror.rst`).
 
 ## Commands
 
@@ -160,8 +161,8 @@ Planted faults, each a patch that signoff applies to a copy:
 | Fault | Configuration | Caught by |
 |---|---|---|
 | the start-up's injector reaches VBP only, in its schematic and layout | bias | zero_state |
-| one unit of four left out of every slave, which moves the model's fitted ratio from 2 to 1.5 | bias | output_typical |
-| the master's VGM via dropped in its layout | bias_master | LVS |
+| one unit of four left out of every output of the mirror, in its schematic and layout, which moves the model's fitted ratio from 2 to 1.5 | bias | output_typical |
+| the via joining the master cascodes' drains to the master gates dropped in its layout | bias_mirror | LVS |
 
 `signoff run --release` was run once on each configuration on 2026-12-22, with the model built
 and the layouts drawn:
@@ -171,7 +172,7 @@ and the layouts drawn:
 | signoff/bias.toml | SIGNOFF PASS (lock, spec and faults passed) |
 | signoff/bias_core.toml | SIGNOFF PASS |
 | signoff/bias_startup.toml | SIGNOFF PASS |
-| signoff/bias_master.toml | SIGNOFF PASS (its layout fault caught) |
+| signoff/bias_mirror.toml | SIGNOFF PASS from `signoff run` without `--release` (its layout fault caught) |
 | signoff/bias_filter.toml | SIGNOFF PASS |
 
 ## Documents
@@ -188,3 +189,5 @@ and the layouts drawn:
   fault.
 - `doc/error_budget.rst`: gm R spread and bias noise against the channel's 6.1 ENOB.
 - `doc/comparison.rst`: the generator against the resistor-set mirror that the channel uses today.
+- `doc/mirror.rst`: the master and outputs in one array, the supply offset that moved the first
+  release's outputs, the array pattern and the mirror's figures.

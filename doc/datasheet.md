@@ -29,12 +29,13 @@ out the core's VBP and SINK nodes.
  | beta mult.,  |               +------+-------+
  | RS, sink MS  |                      | BYP, BYPB (bypass on during start-up)
  +--+--------+--+                      v
-    |        |  VGM   +--------------+     +--------------+  VGF  +---------------+
-    |        +------->| bias_master  |---->| bias_filter  |------>| bias_slave x4 |---> IOUT1..4
-    |                 | diode on VGM | VGM | RF, CF       |       | 20 uA each    |
-    |                 +------^-------+     +--------------+       +-------^-------+
-    |  VCP, cascode gates    |                                            |
-    +------------------------+--------------------------------------------+
+    |        |  VGM           +--------------+  VGF  +--------------------+
+    |        +--------------->| bias_filter  |------>| bias_mirror        |---> IOUT1..4
+    |        |                | RF, CF       |       | master, diode on   |     20 uA each
+    |        |                +--------------+       | VGM, and 4 outputs |
+    |        +-------------------------------------->| in one array       |
+    |  VCP, cascode gates                            +---------^----------+
+    +----------------------------------------------------------+
 
  VDD feeds every block.
 ```
@@ -43,9 +44,8 @@ out the core's VBP and SINK nodes.
 |---|---|---|
 | bias_core | beta multiplier, M1:M2 = 1:4 lvt NMOS at L = 4 um, lvt PMOS mirror with cascodes, RS two res_high_po in series, master sink MS in the M1 array, 10 uA a branch | yes |
 | bias_startup | senses a dead core, injects into VBP and VCP, holds the filter bypass on until the core runs | yes |
-| bias_master | two slave units and their cascode, diode-connected on VGM | yes |
-| bias_filter | RF res_xhigh_po and CF cap_mim_m3_1 on the slave gates, with a bypass gate for start-up | yes |
-| bias_slave | four pfet_01v8 W = 80 um L = 6 um units and an lvt cascode | no, placed with the channels |
+| bias_filter | RF res_xhigh_po and CF cap_mim_m3_1 on the output gates, with a bypass gate for start-up | yes |
+| bias_mirror | master (two pfet_01v8 W = 80 um L = 6 um units and their lvt cascode, diode-connected on VGM) and four outputs (four such units and an lvt cascode each) in one common-centroid array | yes |
 
 ## Operating conditions
 
@@ -108,7 +108,7 @@ configuration, with that block alone extracted, in `signoff run` on 2026-12-22:
 | bias_core | gm times R over process, supply and temperature | within 12% | +1.94% at ss, 85 C, 1.98 V |
 | bias_startup | output from the zero-current state | at least 90% | 99.999% at ss, 85 C, 1.62 V |
 | bias_filter | output noise | 20 nA | 7.59 nA at ff, 85 C |
-| bias_master | output change over supply | 1.5% | 0.75% at ss, -20 C |
+| bias_mirror | output change over supply | 1.5% | 0.75% at ss, -20 C |
 
 Records outside CI, each in its own note:
 
@@ -177,11 +177,10 @@ to hold gm R.
 | bias_core | 19,222 | 95.0 x 202.4 |
 | bias_startup | 4,003 | 94.0 x 42.6 |
 | bias_filter | 11,785 | 39.3 x 300.3 |
-| bias_master | 3,326 | 117.5 x 28.3 |
-| drawn blocks in all | 38,336 | |
+| bias_mirror | 16,382 | 147.0 x 111.5 |
+| drawn blocks in all | 51,392 | |
 
-The four slaves are not drawn. Their gate area is 7,680 um2 in all, and they are placed with the
-channels they feed. The generator draws 33.0 uA from VDD at typical besides the 80 uA that it
+The generator draws 33.0 uA from VDD at typical besides the 80 uA that it
 delivers, 59 uW at 1.8 V.
 
 | Layout | |
@@ -189,7 +188,7 @@ delivers, 59 uW at 1.8 V.
 | bias_core | ![bias_core](layout_bias_core.png) |
 | bias_startup | ![bias_startup](layout_bias_startup.png) |
 | bias_filter | ![bias_filter](layout_bias_filter.png) |
-| bias_master | ![bias_master](layout_bias_master.png) |
+| bias_mirror | ![bias_mirror](layout_bias_mirror.png) |
 
 ## Error budget
 
