@@ -3,14 +3,15 @@ import gdstk
 from parts import SD, guard_ring, label, licon_column, licon_row, poly_contact, rect, stack
 
 # FINGERS
-# every unit is drawn as single fingers W=10, eight to a pfet_01v8 unit and one to each tenth of a cascode
+# every device is drawn as single fingers W=10: eight to a unit, four to an output cascode and one to
+# each master cascode
 UNIT = ("pfet_01v8", 10.0, 6.0)
 CASCODE = ("pfet_01v8_lvt", 10.0, 0.5)
 FINGER_W = 10.0
 
 # PATTERN
 # Lower left quarter of the 8 x 18 unit-finger array, read from the array's left edge towards its
-# centre: M is the master, 1 to 4 the outputs. Each row holds one master finger and two of each
+# centre: M is the master, 1 to 4 the outputs. Each half row holds one master finger and two of each
 # output, so every group has the same count in every row. The right half of a row mirrors its left
 # half, and the upper four rows mirror the lower four, so each group's centroid is the array's
 # centre in both directions. The master finger moves from row to row to spread it over the array.
@@ -41,7 +42,7 @@ ARRAY_TRACKS = ["nm", "n1", "n2", "n3", "n4"]
 CASCODE_TRACKS = ["nm", "n1", "n2", "n3", "n4", "VGM", "IOUT1", "IOUT2", "IOUT3", "IOUT4"]
 
 # STRAPS
-# m3, by array column; one strap a net carries no dc current worth a drop
+# one m3 strap a net, by array column. A drop on a drain strap is taken up by its cascode
 STRAPS = {"n1": 1, "n2": 4, "VGF": 7, "VGM": 8, "nm": 10, "n3": 13, "n4": 16}
 
 
@@ -215,7 +216,7 @@ def build():
     label(cell, "m4", "VDD", *middle(plate))
     label(cell, "m1", "VCP", 0.0, cascode_lines["VCP"])
     for net in ("VGM", "VGF"):
-        label(cell, "m3", net, middle(straps[net])[0], lines[-1][net])
+        label(cell, "m3", net, *middle(straps[net]))
     for output in range(1, 5):
         label(cell, "m2", f"IOUT{output}", edge - 1.0, cascode_tracks[f"IOUT{output}"])
     return cell
