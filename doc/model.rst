@@ -146,9 +146,11 @@ Model fault
 
 ``tests/faults/slave_unit_missing.patch`` leaves one of the four units out of every output of
 bias_mirror, in its schematic and its layout. Sign-off catches it on ``output_typical``, which
-reads about 25% with every output near 15 uA. ``make fault-model`` applies the patch to a copy and fits the model there (schematics, tt, 2026-12-22).
-The fitted ratio falls from 1.9989 to 1.5009 at every output, gout from 54.4 to 35.8 nS, and the
-model still agrees with that generator to 0.12%, since it was fitted from the same faulty blocks.
+reads about 25% with every output near 15 uA. ``make fault-model`` applies the patch to a copy
+and fits the model there (schematics, tt, 2026-12-22). Against ``signoff sim signoff/bias.toml
+model --corner tt --schematic`` on the unchanged tree, the fitted ratio falls from 1.999 to 1.5009
+at every output and gout from 54.2 to 35.6 nS, and the model still agrees with that generator to
+0.12%, since it was fitted from the same faulty blocks.
 
 Not covered
 -----------
