@@ -146,6 +146,7 @@ output change over the supply                   0.64% (-20 C)         1.5%
 output noise, 1 kHz to 10 MHz                   7.52 nA (85 C)        20 nA (stretch 10 nA)
 mirror's share of that noise                    6.43 nA               none
 least saturation margin                         42.1 mV (core M2)     at least 0
+least saturation margin in the mirror           157 mV                at least 0
 output-to-output mismatch sigma, 30 samples     0.267%                0.5%
 gm times R, mean plus and minus 3 sigma         -3.86 to +3.82%       within 6%
 model against transistors                       0.141%                2%
