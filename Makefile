@@ -35,7 +35,7 @@ $(OSDI): model/bias_gen.va
 	openvaf $< -o $@
 
 # LAYOUT
-DRAWN := bias_core bias_startup bias_master bias_filter
+DRAWN := bias_core bias_startup bias_filter bias_mirror
 
 GDS := $(patsubst %,build/gds/%.gds,$(DRAWN))
 
