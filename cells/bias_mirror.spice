@@ -1,4 +1,4 @@
-.subckt bias_mirror VDD VCP VGM VGF IOUT1 IOUT2 IOUT3 IOUT4
+.subckt bias_mirror VDD VSS VCP VGM VGF IOUT1 IOUT2 IOUT3 IOUT4
 
 * MASTER UNITS
 * two output units at 5 uA each carry the 10 uA of the master sink. They share one array and one
@@ -40,5 +40,18 @@ XC1 IOUT1 VCP n1 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 p
 XC2 IOUT2 VCP n2 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XC3 IOUT3 VCP n3 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XC4 IOUT4 VCP n4 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+
+* RIPPLE RETURN
+* The outputs sit on the channels' replicas, tied to ground, so supply ripple appears across each
+* output cascode, whose gds lets its source n1 to n4 move a few per cent of the ripple against VDD.
+* The units' drain junctions and gate overlaps and the array's wiring to VDD and VGF (about 600 fF a
+* node) turn that into output current. These caps draw the opposite current out of the node, which
+* carries nearly all the ripple against ground. Sized on the extracted array at the corners that
+* bound gds over gm (sf, -20 C and fs, 85 C), with the wiring of each node to VSS counted.
+* Top plate on the node
+XCR1 n1 VSS sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCR2 n2 VSS sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCR3 n3 VSS sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCR4 n4 VSS sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 
 .ends bias_mirror

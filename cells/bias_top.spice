@@ -5,7 +5,7 @@
 XCORE VDD VSS VBN VBP VCP VGM SINK bias_core
 XSTART VDD VSS VBN VBP VCP VGM VGF BYP BYPB bias_startup
 XFILTER VDD VSS VGM VGF BYP BYPB bias_filter
-XMIRROR VDD VCP VGM VGF IOUT1 IOUT2 IOUT3 IOUT4 bias_mirror
+XMIRROR VDD VSS VCP VGM VGF IOUT1 IOUT2 IOUT3 IOUT4 bias_mirror
 
 * WIRE LOADS
 * IOUT1 to IOUT4 run about 1 mm to the four channels (0.2 fF/um) at the level above, which is not

@@ -1,6 +1,6 @@
 import gdstk
 
-from parts import SD, guard_ring, label, licon_column, licon_row, poly_contact, rect, stack
+from parts import SD, guard_ring, label, licon_column, licon_row, mim, poly_contact, rect, stack
 
 # FINGERS
 # every device is drawn as single fingers W=10: eight to a unit, four to an output cascode and one to
@@ -39,11 +39,22 @@ STRAP = 0.6
 DRAINS = {"M": "nm", "1": "n1", "2": "n2", "3": "n3", "4": "n4"}
 OUTPUTS = {"M": "VGM", "1": "IOUT1", "2": "IOUT2", "3": "IOUT3", "4": "IOUT4"}
 ARRAY_TRACKS = ["nm", "n1", "n2", "n3", "n4"]
-CASCODE_TRACKS = ["nm", "n1", "n2", "n3", "n4", "VGM", "IOUT1", "IOUT2", "IOUT3", "IOUT4"]
+# the output tracks sit between two VSS shields, so each output sees ground or another output on
+# both sides: a track beside VGM or the VDD tap row would carry supply ripple straight into its output
+CASCODE_TRACKS = ["nm", "n1", "n2", "n3", "n4", "VGM", "VSS_LOW", "IOUT1", "IOUT2", "IOUT3", "IOUT4", "VSS_HIGH"]
+SHIELDS = ("VSS_LOW", "VSS_HIGH")
 
 # STRAPS
 # one m3 strap a net, by array column. A drop on a drain strap is taken up by its cascode
 STRAPS = {"n1": 1, "n2": 4, "VGF": 7, "VGM": 8, "nm": 10, "n3": 13, "n4": 16}
+
+# RIPPLE RETURN
+# one MIM from each output's cascode source to VSS, under the array, its top plate reached from the
+# net's strap through an m4 tab below the VDD plate
+CANCEL = 4.6          # side of each cap_mim_m3_1, as in the schematic
+TAB_TOP = -0.6        # m4 tab's top, clear of the VDD plate that starts at y = 0
+CAP_TOP = -3.0        # capm's top edge, so its m3 plate clears the strap's end
+RING_GAP = 1.0        # n-well edge to the substrate ring
 
 
 def middle(box):
@@ -187,8 +198,22 @@ def build():
 
     # TRACKS
     for row_tracks in tracks + [cascode_tracks]:
-        for y in row_tracks.values():
-            rect(cell, "m2", -edge + 0.5, y - TRACK / 2, edge - 0.5, y + TRACK / 2)
+        for net, y in row_tracks.items():
+            if net not in SHIELDS:
+                rect(cell, "m2", -edge + 0.5, y - TRACK / 2, edge - 0.5, y + TRACK / 2)
+
+    # SUBSTRATE RING AND RIPPLE RETURN CAPS
+    # the caps sit under the array, outside the n-well, inside a p+ ring on VSS
+    cap_bottom = CAP_TOP - CANCEL
+    outer = edge + 0.18 + RING_GAP + TAP
+    low = cap_bottom - 1.0 - RING_GAP - TAP
+    high = top + 0.18 + RING_GAP + TAP
+    vss_ring = guard_ring(cell, "p", -outer, low, outer, high)
+    for y in (cascode_tracks[net] for net in SHIELDS):
+        rect(cell, "m2", -outer, y - TRACK / 2, outer, y + TRACK / 2)
+        for side in (-1, 1):
+            x = side * (outer - TAP / 2)
+            stack(cell, x - 0.2, y - TRACK / 2, x + 0.2, y + TRACK / 2, "m1", "m2")
 
     # STRAPS
     straps = {}
@@ -206,6 +231,14 @@ def build():
             points.append(cascode_tracks[net])
             if net != "VGM":
                 track_stack(cell, x, cascode_tracks[net])
+        if net in ("n1", "n2", "n3", "n4"):
+            # down past the array to the m4 tab of its ripple return cap
+            points.append(TAB_TOP - 0.5)
+            stack(cell, x - 0.4, TAB_TOP - 1.0, x + 0.4, TAB_TOP, "m3", "m4")
+            top_plate, bottom_plate = mim(cell, CANCEL, CANCEL, x - CANCEL / 2, cap_bottom)
+            rect(cell, "m4", x - 0.4, top_plate[3] - 0.1, x + 0.4, TAB_TOP)
+            rect(cell, "m3", bottom_plate[0], low, bottom_plate[2], bottom_plate[1])
+            stack(cell, bottom_plate[0], low, bottom_plate[2], low + TAP, "m1", "m3")
         straps[net] = rect(cell, "m3", x - STRAP / 2, min(points) - 0.3, x + STRAP / 2, max(points) + 0.3)
 
     # master diode: the cascode drains' track joins the master gates' strap here, and only here
@@ -214,6 +247,7 @@ def build():
 
     # PORTS
     label(cell, "m4", "VDD", *middle(plate))
+    label(cell, "m1", "VSS", *middle(vss_ring[0]))
     label(cell, "m1", "VCP", 0.0, cascode_lines["VCP"])
     for net in ("VGM", "VGF"):
         label(cell, "m3", net, *middle(straps[net]))

@@ -44,7 +44,7 @@ def core_deck(header, netlist, vdd):
         "RSUP vsrc VDD 10",
         "XCORE VDD 0 VBN VBP VCP VGMC VBP bias_core",
         "VPM VGM VGMC 0",
-        "XMIRROR VDD VCP VGM VGM T1 T2 T3 T4 bias_mirror",
+        "XMIRROR VDD 0 VCP VGM VGM T1 T2 T3 T4 bias_mirror",
     ]
     lines += [f"XR{out} T{out} X{out} 0 replica_pair" for out in range(1, OUTPUTS + 1)]
     lines += [
@@ -69,7 +69,7 @@ def mirror_deck(header, netlist, imaster, vcp):
         f".include {BENCHES / 'replica_pair.spice'}",
         "VSUP vsrc 0 {vdd}",
         "RSUP vsrc VDD 10",
-        "XMIRROR VDD VCP VGM VGF IOUT1 IOUT2 IOUT3 IOUT4 bias_mirror",
+        "XMIRROR VDD 0 VCP VGM VGF IOUT1 IOUT2 IOUT3 IOUT4 bias_mirror",
         f"IIN VGM 0 {imaster:.9e}",
         f"VCPS vcps 0 {vcp:.9e}",
         "RCP vcps VCP 1k",

@@ -124,7 +124,7 @@ def instances(deck, cell):
 def test_core_deck_loads_the_core_with_the_whole_mirror():
     deck = fit.core_deck("header.spice", "netlist.spice", 1.8)
     (mirror,) = instances(deck, "bias_mirror")
-    assert mirror[1:-1] == ["VDD", "VCP", "VGM", "VGM", "T1", "T2", "T3", "T4"]
+    assert mirror[1:-1] == ["VDD", "0", "VCP", "VGM", "VGM", "T1", "T2", "T3", "T4"]
     assert len(instances(deck, "replica_pair")) == fit.OUTPUTS
     assert "VPM VGM VGMC 0" in deck
 
@@ -132,7 +132,7 @@ def test_core_deck_loads_the_core_with_the_whole_mirror():
 def test_mirror_deck_probes_every_output():
     deck = fit.mirror_deck("header.spice", "netlist.spice", 10e-6, 1.0)
     (mirror,) = instances(deck, "bias_mirror")
-    assert mirror[1:-1] == ["VDD", "VCP", "VGM", "VGF", "IOUT1", "IOUT2", "IOUT3", "IOUT4"]
+    assert mirror[1:-1] == ["VDD", "0", "VCP", "VGM", "VGF", "IOUT1", "IOUT2", "IOUT3", "IOUT4"]
     for out in range(1, fit.OUTPUTS + 1):
         assert f"VR{out} IOUT{out} T{out} 0" in deck
     assert "IIN VGM 0 1.000000000e-05" in deck
