@@ -6,7 +6,8 @@ the plan, how bad it was, what the design now does about it, and the run that ke
 this project. R1 to R9 come from the first review. C1 comes from a second reading of the plan,
 which found a gap in the gm times R budget. D1 to D9 come from a review of the first cut (the
 whole generator on the schematic), which ran its benches at crossed corners and 300 mismatch
-samples.
+samples. E1 to E10 come from a review of the first release (the whole generator with its four
+blocks extracted), and P1 to P5 from a review of the plan for the second release.
 
 .. list-table::
    :header-rows: 1
@@ -175,6 +176,120 @@ Review of the first cut
      - fixed. MS moved into bias_core, and M1, M2 and MS share one common-centroid array with
        dummies. bias_master is now the master units and their cascode
      - ``core_gmr_spread`` and ``gmr_spread`` on the extracted core; ``gmr_mismatch``
+
+Review of the first release
+---------------------------
+
+E1 to E7 and P1, P3 and P5 are fixed below. E8 (the error budget's noise band, folding and range
+loss), E9 (the model fit's clamp on a negative output conductance), E10 (mutants of the
+measurement code that its tests let through), P2 (leakage into the start-up's sense node in
+power-down) and P4 (the wake-up time) are not done yet: they belong with the power-down mode and
+the budget repair that come next, and stand in ``signoff/pending`` until then.
+
+Unless a row says otherwise, the figures come from ``signoff run signoff/bias.toml --only spec -j
+5`` on 2026-12-22, with bias_core, bias_startup, bias_filter and bias_mirror extracted, over tt,
+ss, ff, fs and sf, each at -20 C and 85 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - E1
+     - the ready detector watched VGF, which CF holds, and let the bypass go with the master in
+       triode: 78.9 us to settle on a 300 us ramp at ss, -20 C, and BYP toggling on the 1 ms ramp
+     - serious
+     - fixed. Ready now takes two detectors into a NAND: the master detector, a quarter of a
+       master unit on VGM against 1.4 M1 units from VBN (trips at about 73% of the core current in
+       the master), and the filter detector, the same PMOS on VGF (trips with VGF about 10 mV above
+       VGM). Either one failing closes the bypass at once. The boost is gone
+       (``doc/startup.rst``). Worst settling: 10 us ramp 5.79 us (sf, -20 C), 100 us, 300 us and
+       1 ms ramps 0 us (every output within 10% before the supply reaches 1.62 V)
+     - rows ``startup_ramp_10us``, ``startup_ramp_100us``, ``startup_ramp_300us``,
+       ``startup_slow_silicon_rf`` (1 ms ramp, RF at its silicon value, ss and fs, -20 C),
+       ``bypass_no_chatter`` (BYP at most 0.0072% of the supply under 10 MHz ripple and a 1 us
+       step)
+   * - E2
+     - after a dip to 0.9 V the bypass never closed again, and the outputs were at 58 to 66% of
+       final 20 us after the return
+     - serious
+     - fixed as E1: the master detector sees VGM collapse in the dip and closes the bypass. 20 us
+       after the return the outputs are within 99.81% (0.9 V dip, ff, -20 C) and 99.07% (1.2 V
+       dip, fs, -20 C) of final
+     - rows ``supply_dip_0v9`` and ``supply_dip_1v2``
+   * - E3
+     - the start-up benches began from the .nodeset values under ``uic``, not from zero
+     - serious (bench)
+     - fixed. ``benches/startup.inc`` sets .ic 0 V on every node with a nodeset and on the supply,
+       each bench prints the supply and VBP at the first sample, and ``benches/settle.py`` gives
+       no figure for a run whose first sample of any node is more than 1 mV from zero. From a true
+       zero the 1 us ramp settles in 7.16 us at worst (sf, -20 C)
+     - ``startup_fast_ramp`` and every ramp row; ``tests/test_settle.py``
+       (``test_start_from_a_nodeset_fails``, ``test_first_sample_of_two_millivolts_fails``,
+       ``test_start_from_zero_needs_supply_and_vbp``)
+   * - E4
+     - the outputs sat at the channels, and each mV of rail between master and output moved the
+       output by 1.40% (tt) to 1.67% (ss)
+     - serious
+     - fixed. bias_mirror holds the master's two units and the outputs' sixteen in one
+       common-centroid array under one n-well, tap grid and m4 supply plate, and only IOUT1 to
+       IOUT4 leave it (``doc/mirror.rst``, which also records the 1 mV trial on the old cells).
+       The output-to-output sigma on the drawn array is 0.265% (30 samples)
+     - ``mirror_supply`` (``signoff/bias_mirror.toml``, bias_mirror extracted); the ``mismatch``
+       row; the rc-extraction trial of the array's own supply drop in ``doc/mirror.rst``
+   * - E5
+     - the crossings ran on schematics, and the binding corner (sf, res and cap high) was not a
+       corner of the configuration
+     - moderate
+     - fixed. sf, 1.62 V, -20 C, res and cap high is the fifth corner of
+       ``signoff/bias.toml``, and there gm times R reads +2.33% at 85 C, 1.98 V, the worst of all
+       corners. ``sweeps/crossings.toml`` repeats the drawn blocks' layout keys, and
+       ``doc/crossings.rst`` is recorded from the extracted blocks
+     - ``gmr_spread`` at sf; ``make crossings``
+   * - E6
+     - on a fresh clone ``make`` and ``make test`` stopped for want of the layouts and the model
+     - moderate
+     - fixed. Both depend on ``setup`` (gm/ID tables, model, layouts), ``.ci/run`` calls ``make
+       test``, and ``make mismatch-wide`` passes ``-j``
+     - ``.ci/run`` on a fresh clone with an empty HOME (README)
+   * - E7
+     - supply ripple reached each output at 3.2 to 5.0 uA/V at 10 MHz
+     - moderate
+     - fixed. A 3.6 pF MIM from VCP to VDD in the core, and in bias_mirror a MIM from each
+       output's cascode source to VSS with the output tracks shielded by VSS
+       (``doc/supply_rejection.rst``). Worst 1.24 uA/V (sf, -20 C). The 1 uA/V stretch row is
+       missed at sf and ss, -20 C, where the core's own rejection through VGM already gives 1.0
+       uA/V at 100 kHz; it stands in ``signoff/pending``
+     - rows ``supply_rejection`` and ``supply_rejection_stretch``
+   * - P1
+     - the trial detector on VGM tripped at about 52% of the master current, not 80%, and the
+       working window was narrow
+     - serious
+     - fixed. The master detector's PMOS is drawn at the master's own length (L = 6 um, W = 20
+       um, a quarter unit), so its current is a geometric share of the master's, and its sink is
+       sized from that ratio (1.4 M1 units). Over 30 fixed-seed samples at tt, ss and ff the trip
+       point lies at 67.3% to 78.9% (mean plus and minus three sigma) inside its 60 to 90% window
+     - rows ``ready_master_trip`` and ``ready_filter_trip`` (``ready_trip`` bench, 30 samples at
+       tt, ss and ff)
+   * - P3
+     - a switch on VGF would leak through RF, and a re-arm window of a few mV would then close
+       the bypass in normal operation
+     - serious
+     - fixed for this release. VGF carries no switch but the bypass itself, and the filter
+       detector only reads it. Its window is 7.8 to 15.0 mV (three sigma over the samples), well
+       above VGF - VGM at the operating point (under 0.01 mV). The power-down devices that P3
+       warns of come with the power-down mode, which is not built yet
+     - ``ready_filter_trip``; ``main`` and ``noise`` at ff, 85 C
+   * - P5
+     - the drop between the master's and an output's source taps keeps a smaller form of E4 while
+       master and outputs are two blocks
+     - moderate
+     - fixed with E4: the master's units are in the outputs' array
+     - ``mirror_supply``; ``mismatch``
 
 Die budget for gm times R
 -------------------------

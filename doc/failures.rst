@@ -304,3 +304,24 @@ Supply drop inside the mirror array
   common centroid cancels only the linear part of the drop.
 - **Fix:** an m4 plate over the cell, stacked to every tap row at every gap between fingers. The
   same run then reads 0.001% and 0.002%.
+
+Supply ripple came back with the drawn mirror
+---------------------------------------------
+
+- **Seen:** once the master and outputs were drawn as bias_mirror, each output moved 4.0 to
+  4.8 uA per volt of supply ripple at 10 MHz at sf, -20 C, and 2.5 to 3.3 uA/V at fs, 85 C,
+  against 2 uA/V allowed (``signoff sim signoff/bias.toml supply_rejection --corner sf``, every
+  block extracted). Outputs 1 and 4 read 0.4 to 0.8 uA/V above outputs 2 and 3.
+- **Cause:** the slaves' ripple return caps (XCR) went with bias_slave, and bias_mirror had no
+  ground pin to put them on. The drawn array also adds wiring from each cascode source to VDD
+  (130 to 148 fF, mostly the m2 drain tracks under the m4 VDD plate) and to VGF (72 to 80 fF), on
+  top of the units' own 350 fF, so the current that the cascode's gds lets through grew. The IOUT1
+  track ran beside VGM (10 fF) and the IOUT4 track beside the VDD tap row (10 fF), which IOUT2 and
+  IOUT3 did not.
+- **Fix:** bias_mirror gains a VSS pin and a p+ substrate ring, a MIM from each cascode source to
+  VSS under the array (XCR1 to XCR4), and a VSS shield track on each side of the four output
+  tracks. Trials on the extracted array, with the caps' side changed in its netlist, put the best
+  size at about 5.2 um at sf, -20 C and 4.4 um at fs, 85 C; 5.6 um over-cancelled at fs, 85 C
+  (2.2 uA/V), 4.6 um is drawn. The worst output now reads 1.24 uA/V, at sf, -20 C, and the four
+  outputs lie within 0.22 uA/V of each other at every corner (``signoff sim signoff/bias.toml
+  supply_rejection``, every block extracted).

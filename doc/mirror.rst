@@ -12,6 +12,7 @@ estimated 200 fF of wire to its channel in ``bias_open``.
 Port     Direction  Function
 =======  =========  ===========================================================
 VDD      supply     sources of every unit, n-well and its ring
+VSS      ground     substrate ring, ripple return caps and the output tracks' shields
 VCP      input      gate of the five cascodes, from the core
 VGM      in/out     master gates and cascode drains, sunk by MS in the core
 VGF      input      output gates, VGM through the filter
@@ -101,14 +102,18 @@ other blocks as schematics and a deck that prints the four output currents of th
 generator without mismatch (``signoff sim build/trial/rc.toml outputs --corner tt``, and the same
 deck through ``build/trial/c.toml`` for the C-only reference). Both layouts met DRC and LVS.
 
-The cell is 146.96 x 111.47 um, 16,382 um2. The cascode row uses only the middle 33 um of its row,
+The cell is 150.03 x 122.96 um, 18,448 um2, with the substrate ring and the caps below the array
+(146.96 x 111.47 um before them). The cascode row uses only the middle 33 um of its row,
 which costs about 1,400 um2, and we kept it there for the short drain straps.
 
-The cell has no VSS port, so it carries no substrate tap. It is one n-well inside its own n-tap
-ring on VDD, and the substrate under and round it is held by the macro's ring and the taps of the
-neighbouring blocks. Its extraction therefore shows the substrate as a separate net
-(``untied_substrate``), which the sign-off ties to ground. Adding a VSS port only for a tap ring
-would add a pin and a net to the block for no current that it carries.
+The n-well and its n-tap ring sit inside a p+ substrate ring on VSS. Under the array, outside
+the n-well, four MIM caps of 4.6 x 4.6 um (XCR1 to XCR4, about 45 fF with their wiring) run from
+each output's cascode source n1 to n4 to VSS, top plate on the node, reached from the node's m3
+strap through an m4 tab below the VDD plate. They return the supply ripple that each cascode's gds
+lets onto its source (``doc/supply_rejection.rst``). In the cascode row the four output tracks
+lie between two VSS shield tracks, so that each output track has another output or ground on
+both sides, and none runs beside VGM or the VDD tap row. The first drawn array had no VSS pin and
+no substrate tap; its caps and shields are why the pin was added (``doc/failures.rst``).
 
 .. image:: layout_bias_mirror.png
 

@@ -30,18 +30,23 @@ Two capacitors cut the two paths that carried most of the ripple at 10 MHz.
   ripple reached the units' drain capacitance, about 350 fF an output. VCP now follows within
   0.8%. The core is clean in DRC, matched in LVS and meets ``core_gmr_spread`` (``signoff run
   signoff/bias_core.toml -j 2``), and grows from 95 x 202 um to 95 x 236 um.
-- **XCR in each slave:** one 3.6 x 3.6 um MIM (28 fF) from the cascode source ns to ground, top
-  plate on ns. The output sits on its replica, which is tied to ground, so the whole ripple appears
-  across the cascode. Its gds (17 uS against 266 uS of gm and 55 uS of gmbs at sf, -20 C, where
-  VSD is 0.31 V) lets ns move about 5% of the ripple against VDD, and the units' drain capacitance
-  turns that into output current, about 1.1 uA/V at 10 MHz. XCR draws the opposite current out of
-  ns, since ns carries about 95% of the ripple against ground. It also takes back the smaller
-  direct path of the cascode's drain junction and gate-drain overlap. The slave gains a VSS pin
-  for it.
+- **XCR1 to XCR4 in bias_mirror:** one MIM from each output's cascode source (n1 to n4) to
+  ground, top plate on the node, 4.6 x 4.6 um each. The output sits on its replica, which is tied
+  to ground, so the whole ripple appears across the cascode. Its gds (17 uS against 266 uS of gm
+  and 55 uS of gmbs at sf, -20 C, where VSD is 0.31 V) lets the source move about 5% of the ripple
+  against VDD, and the units' drain capacitance and the array's wiring to VDD and VGF (about
+  600 fF a node in the drawn array) turn that into output current. The cap draws the opposite
+  current out of the node, since the node carries about 95% of the ripple against ground. It also
+  takes back the smaller direct path of the cascode's drain junction and gate-drain overlap. The
+  mirror has a VSS pin and a substrate ring for these caps, and the four output tracks lie between
+  two VSS shields, so that no output track runs beside VGM or the VDD tap row.
 
-XCR is a cancellation, so its best value moves with the cascode's gds over gm: 22 fF at fs, 85 C
-and 40 fF at sf, -20 C (trial decks). 28 fF leaves both ends under 1 uA/V. Any capacitance of ns
-to ground in the drawn slave counts towards the 28 fF.
+XCR is a cancellation, so its best value moves with the cascode's gds over gm. On the extracted
+mirror the best side is about 4.4 um at fs, 85 C and 5.2 um at sf, -20 C (trial decks with the
+side changed in the extracted netlist). At 5.6 um fs, 85 C read 2.2 uA/V, and 4.6 um, as drawn,
+leaves both ends under 1.3 uA/V. The first form of this fix, while the outputs were still the
+schematic bias_slave cells, used 3.6 x 3.6 um (28 fF) a slave, and the drawn array needs more
+because its wiring adds about 200 fF from each node to VDD and VGF.
 
 Paths at 10 MHz
 ---------------
@@ -80,34 +85,38 @@ VGM and RF sets the figure from 1 kHz to about 1 MHz, and now the peak at the co
 Figures
 -------
 
-Run: ``make supply-rejection`` (``signoff sim signoff/bias.toml supply_rejection supply_step -j 2
---out build/supply_rejection``), core, start-up, master and filter extracted, slaves from their
-schematic. Every corner runs at its own supply (tt 1.8 V, ff 1.98 V, the others 1.62 V). The four
-outputs read alike to five digits. Figures in uA/V.
+Run: ``make supply-rejection`` on 2026-12-22 (``signoff sim signoff/bias.toml supply_rejection
+supply_step -j 2 --out build/supply_rejection``), with the core, start-up, filter and mirror
+extracted. Every corner runs at its own supply (tt 1.8 V, ff 1.98 V, the others 1.62 V). Each
+figure is the largest of the four outputs, which lie within 0.22 uA/V of each other. Figures in
+uA/V. "Slaves" is the same bench before the mirror was drawn, with XCR in schematic slaves.
 
-=======  ====  =====  =======  =====  ======  ================  ===============  ===============
-Corner   Temp  1 kHz  100 kHz  1 MHz  10 MHz  Peak to 10 MHz    Peak to 100 MHz  Before, 10 MHz
-=======  ====  =====  =======  =====  ======  ================  ===============  ===============
-tt       -20   0.45   0.61     0.58   0.62    0.62              3.07             3.11
-tt       85    0.32   0.42     0.41   0.64    0.64              4.53             2.44
-ss       -20   0.62   0.79     0.74   0.73    0.80              3.51             4.36
-ss       85    0.37   0.44     0.43   0.63    0.63              4.66             2.99
-ff       -20   0.37   0.56     0.54   0.63    0.63              3.27             2.43
-ff       85    0.28   0.43     0.42   0.61    0.61              4.12             2.08
-fs       -20   0.40   0.49     0.47   0.80    0.80              5.34             2.71
-fs       85    0.29   0.35     0.35   0.94    0.94              6.80             2.20
-sf       -20   0.69   0.87     0.82   0.86    0.89              4.10             4.66
-sf       85    0.39   0.47     0.45   0.58    0.58              4.26             3.12
-=======  ====  =====  =======  =====  ======  ================  ===============  ===============
+=======  ====  =====  =======  =====  ======  ==============  ===============  ===============
+Corner   Temp  1 kHz  100 kHz  1 MHz  10 MHz  Peak to 10 MHz  Peak to 100 MHz  Slaves, 10 MHz
+=======  ====  =====  =======  =====  ======  ==============  ===============  ===============
+tt       -20   0.54   0.78     0.81   0.63    0.81            11.68            0.62
+tt       85    0.38   0.55     0.57   0.43    0.58            11.60            0.64
+ss       -20   0.71   0.93     0.95   1.03    1.03            13.56            0.73
+ss       85    0.43   0.56     0.57   0.37    0.58            12.96            0.63
+ff       -20   0.47   0.77     0.79   0.61    0.79            10.04            0.63
+ff       85    0.35   0.59     0.60   0.48    0.62            10.23            0.61
+fs       -20   0.49   0.64     0.66   0.64    0.67            11.69            0.80
+fs       85    0.36   0.47     0.49   0.83    0.83            12.13            0.94
+sf       -20   0.77   1.01     1.03   1.24    1.24            14.11            0.86
+sf       85    0.45   0.59     0.59   0.37    0.61            13.16            0.58
+=======  ====  =====  =======  =====  ======  ==============  ===============  ===============
 
-Both rows are met at every corner, the stretch row with 0.06 uA/V to spare at fs, 85 C. Every peak
-up to 100 MHz lies at 100 MHz, where the curves still rise. The first release's arrangement (200 fF
-on VGF and VCP, no output loads, no XCP or XCR) read 5.58 to 13.34 uA/V at 10 MHz and 43 to
-85 uA/V at 100 MHz with this bench (trial decks as above).
+The 2 uA/V row is met at every corner, with 0.76 uA/V to spare at sf, -20 C. The 1 uA/V stretch
+row is missed at sf, -20 C (1.24 uA/V, at 10 MHz) and ss, -20 C (1.03 uA/V), and stands in
+``signoff/pending``. At both corners the core's own rejection through VGM already gives 1.0 uA/V
+from 100 kHz to 1 MHz, so the cancellation alone cannot bring them under 1 uA/V. Every peak up to
+100 MHz lies at 100 MHz, where the curves still rise. The first release's arrangement (200 fF on
+VGF and VCP, no output loads, no XCP or XCR) read 5.58 to 13.34 uA/V at 10 MHz and 43 to 85 uA/V
+at 100 MHz with this bench (trial decks as above).
 
 .. image:: supply_rejection.png
 
-The plot is the largest of the four outputs at each corner and temperature, from the same run
+The plot is the largest of the four outputs at each corner and temperature, from the drawn-mirror run
 (``tools/supply_rejection_plot.py``). The grey line is the 2 uA/V limit and the dotted line
 10 MHz.
 
@@ -116,26 +125,29 @@ Supply step
 
 The step runs at each corner's own temperature. "First release" and "before" are trial decks (the
 ``supply_step`` deck with the cells of the "before" run above, and with the first release's wire
-loads put back). "After" is ``make supply-rejection``. All are from extracted blocks and schematic
-slaves.
+loads put back), and "slaves" is the run with XCR in schematic slaves, all with the other blocks
+extracted. "Mirror" is ``make supply-rejection`` above, every block extracted. No row judges the
+step.
 
-=======  ====  ==========================  ==========================  ==========================
-Corner   Temp  First release               Before                      After
-               overshoot, within 1%        overshoot, within 1%        overshoot, within 1%
-=======  ====  ==========================  ==========================  ==========================
-tt       27    2.70%, 95.6 us              0.50%, never outside        0.39%, never outside
-ss       -20   3.50%, 141.4 us             0.88%, never outside        0.70%, never outside
-ff       85    2.17%, 61.3 us              0.31%, never outside        0.25%, never outside
-fs       -20   3.11%, 131.3 us             0.59%, never outside        0.46%, never outside
-sf       -20   3.63%, 145.2 us             0.97%, never outside        0.77%, never outside
-=======  ====  ==========================  ==========================  ==========================
+=======  ====  =================  =====================  =====================  =====================
+Corner   Temp  First release      Before                 Slaves                 Mirror
+               overshoot, 1%      overshoot, 1%          overshoot, 1%          overshoot, 1%
+=======  ====  =================  =====================  =====================  =====================
+tt       27    2.70%, 95.6 us     0.50%, never outside   0.39%, never outside   0.66%, never outside
+ss       -20   3.50%, 141.4 us    0.88%, never outside   0.70%, never outside   1.02%, 6.3 us
+ff       85    2.17%, 61.3 us     0.31%, never outside   0.25%, never outside   0.48%, never outside
+fs       -20   3.11%, 131.3 us    0.59%, never outside   0.46%, never outside   0.79%, never outside
+sf       -20   3.63%, 145.2 us    0.97%, never outside   0.77%, never outside   1.10%, 16.4 us
+=======  ====  =================  =====================  =====================  =====================
 
 The long tail of the first release was the VGF wire load. 200 fF to ground against 14.4 pF to VDD
 left VGF 1.4% of the step behind the supply, and RF times CF (90 to 140 us) then took it back. The
-output's dc change over the step is 0.38 to 0.83%.
+output's dc change over the step is 0.38 to 0.83%. On the drawn mirror the overshoot is about
+0.3 points higher than with the schematic slaves, and at ss and sf, -20 C it leaves the 1% band
+for 6.3 and 16.4 us. We have not traced which of the array's parasitics adds it.
 
-Other rows after the change
----------------------------
+Other rows after the change (slaves)
+------------------------------------
 
 ``signoff sim signoff/bias.toml supply_rejection supply_step main noise supply loop idd saturation
 startup_fast -j 2 --out build/work/reg2`` at every corner (core, start-up, master and filter
@@ -162,4 +174,7 @@ Before XCR, three changes were tried against the 2 uA/V row, which XCP alone lef
 3. The slave cascode alone at L = 0.75 or 1 um, or at W = 20 um, read 2.47 to 2.87 uA/V with 2 pF
    on VCP (extracted), since its VSG then differs from that of the master's cascode.
 
-XCR, the fourth, met both rows.
+XCR, the fourth, met both rows with schematic slaves. With the drawn mirror, XCR1 to XCR4 meet
+the 2 uA/V row but not the stretch row at sf and ss, -20 C (figures above). The whole
+generator with the drawn mirror met every row of ``signoff run signoff/bias.toml --only spec -j 5``
+on 2026-12-22.
