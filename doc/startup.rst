@@ -113,14 +113,9 @@ and after: at ss, -20 C, RF goes from 2.510 MOhm to 2.819 MOhm (``rf_scale = 1.1
 Results
 -------
 
-All figures come from::
-
-   signoff sim signoff/bias.toml startup_ramp_10us startup_ramp_100us startup_ramp_300us \
-       supply_dip_0v9 supply_dip_1v2 startup_slow_rf startup_fast startup_slow zero_state idd \
-       --out build/work/all1 -j 2
-
-with bias_core, bias_startup, bias_master and bias_filter extracted and the slaves as schematics.
-The worst value of each row over tt, ss, ff, fs and sf at -20 C and 85 C:
+All figures come from ``signoff run signoff/bias.toml --only spec -j 5`` on 2026-12-22, with
+bias_core, bias_startup, bias_filter and bias_mirror extracted. The worst value of each row over
+tt, ss, ff, fs and sf at -20 C and 85 C:
 
 .. list-table::
    :header-rows: 1
@@ -131,7 +126,7 @@ The worst value of each row over tt, ss, ff, fs and sf at -20 C and 85 C:
      - Where
    * - startup_fast_ramp (1 us ramp, true zero)
      - 20 us
-     - 6.97 us
+     - 7.16 us
      - sf, -20 C
    * - startup_slow_ramp (1 ms ramp, true zero)
      - 20 us
@@ -139,7 +134,7 @@ The worst value of each row over tt, ss, ff, fs and sf at -20 C and 85 C:
      - every corner
    * - startup_ramp_10us
      - 20 us
-     - 5.61 us
+     - 5.79 us
      - sf, -20 C
    * - startup_ramp_100us
      - 20 us
@@ -155,30 +150,33 @@ The worst value of each row over tt, ss, ff, fs and sf at -20 C and 85 C:
      - ss and fs
    * - supply_dip_0v9
      - at least 90%
-     - 99.80%
+     - 99.81%
      - ff, -20 C
    * - supply_dip_1v2
      - at least 90%
-     - 99.31%
+     - 99.07%
      - fs, -20 C
    * - zero_state
      - at least 90%
      - 100.0%
      - every corner
+   * - bypass_no_chatter
+     - at most 10%
+     - 0.0072%
+     - ff, 85 C
    * - supply_current (tt)
      - 35 uA budget
-     - 34.48 uA
+     - 34.49 uA
      - tt
 
-A settling time of 0 us means every output is within 10% before the supply reaches 1.62 V. At
-ss, -20 C the 1 us ramp reads 6.79 us from a true zero, where the first release's bench read
-10.5 us from the nodesets. The 1 ms ramp reads 0 us at every corner.
+A settling time of 0 us means every output is within 10% before the supply reaches 1.62 V. The
+1 us ramp reads at most 7.16 us from a true zero, where the first release's bench read 10.5 us at
+ss, -20 C from the nodesets. The 1 ms ramp reads 0 us at every corner.
 
 The bypass stays open under ripple and the supply step. BYP peaks at 0.0072% of the supply at
-worst over every corner and both temperatures, in the clean run that
-``signoff run signoff/bias.toml --only faults -j 2`` makes before it plants the faults (start-up
-extracted). That run met every row of signoff/bias.toml, the rows above included, and the planted
-injector fault (tests/faults/injector_vbp_only.patch, schematic and layout) failed zero_state.
+worst over every corner and both temperatures. The planted injector fault
+(tests/faults/injector_vbp_only.patch, schematic and layout) fails zero_state in the faults group
+of ``signoff run signoff/bias.toml``.
 
 ``signoff run signoff/bias_startup.toml -j 2`` ends SIGNOFF PASS, with startup_zero_state at
 100.0% (Magic and KLayout DRC clean, LVS matched, 113.8 x 43.6 um, 4,964 um2).
@@ -186,10 +184,10 @@ injector fault (tests/faults/injector_vbp_only.patch, schematic and layout) fail
 .. image:: startup_ramp_10us.png
 
 The slowest start-up of the ramp rows, 10 us ramp from zero at sf, -20 C (``make startup-plots``,
-start-up extracted). Before the core starts, the detector sinks are off and BYP falls from 4.0 us
+every block extracted). Before the core starts, the detector sinks are off and BYP falls from 4.0 us
 to 1.0 us before t0, with the supply near 1.2 V. VGF and VGM are then both near the supply and no
 output flows, so this does no harm. Once VBN rises, the bypass closes, the master fills CF and the
-gates, and the bypass opens 13.5 us after t0, with the outputs settled since 5.6 us.
+gates, and the bypass opens 13.6 us after t0, with the outputs settled since 5.8 us.
 
 .. image:: startup_dip_0v9.png
 
@@ -201,8 +199,8 @@ tied to VGM. The outputs are back within 10% 1.6 us after the supply, and the by
 Trip points over mismatch
 -------------------------
 
-``signoff sim signoff/bias.toml ready_trip --samples 30 --out build/work/trip30 -j 2`` (start-up
-extracted, 30 fixed-seed samples at each corner, also ``make ready-trip``):
+From the ``ready_trip`` bench in the same run (start-up and mirror extracted, 30 fixed-seed
+samples at each corner, also ``make ready-trip``):
 
 .. list-table::
    :header-rows: 1
@@ -212,21 +210,21 @@ extracted, 30 fixed-seed samples at each corner, also ``make ready-trip``):
      - Window, mean, sigma
      - VGF - VGM at the operating point
    * - tt
-     - 73.5%, 1.16%
-     - 10.8 mV, 1.24 mV
+     - 74.1%, 1.33%
+     - 11.0 mV, 1.05 mV
      - 0.001 mV
    * - ss
-     - 71.1%, 1.28%
-     - 10.8 mV, 1.19 mV
+     - 71.7%, 1.48%
+     - 10.9 mV, 1.00 mV
      - 0.002 mV
    * - ff
-     - 75.4%, 1.06%
-     - 11.5 mV, 1.35 mV
+     - 75.8%, 1.04%
+     - 11.8 mV, 1.09 mV
      - -0.0003 mV
 
 The rows ready_master_trip and ready_filter_trip hold the mean plus and minus three sigma inside
 each window. The master window runs from 60%, above the 52% at which the plan review saw the
 300 us ramp fail at ss, 85 C, to 90%, below which a healthy master always stays. Its widest reach
-is 67.2% to 78.6%. The filter window runs from 3 mV, above junction leakage through RF (under
-0.01 mV here), to 16 mV. Its widest reach is 7.1 mV to 15.6 mV, at ff. The window is wider than
-the 10 mV aimed at, because the sink's own mismatch spreads it by 1.2 to 1.35 mV a sigma.
+is 67.3% to 78.9%. The filter window runs from 3 mV, above junction leakage through RF (under
+0.01 mV here), to 16 mV. Its widest reach is 7.8 mV to 15.0 mV, at ff. The window is wider than
+the 10 mV aimed at, because the sink's own mismatch spreads it by 1.0 to 1.1 mV a sigma.
