@@ -7,8 +7,10 @@ allow, outside CI, on the final sizes. The configuration is ``sweeps/crossings.t
 includes the locked limits and adds ten corners, all at 1.62 V. Each row's own temperatures and
 supplies then take it to the other temperature and to 1.98 V where the row asks for them.
 
-Run: ``make crossings`` on 2026-12-22, schematic (the drawn blocks are not extracted in this
-configuration). The log is ``build/crossings/crossings.log``.
+Run: ``make crossings`` on 2026-12-22, with bias_core, bias_startup, bias_filter and bias_mirror
+extracted from their layouts (the configuration repeats the drawn blocks' ``layout`` keys, and
+the first lines of each run's ``cells.spice`` say "extracted by Magic"). The log is
+``build/crossings/crossings.log``.
 
 ==================  =======  ====  ======  ======
 Corner              Process  Temp  R, C    Supply
@@ -36,21 +38,27 @@ own temperature and 1.62 V.
 Corner              gm R (%)         Zero state  1 us ramp  Overshoot  Saturation  Loop gain
                                      (%)         (us)       (%)        (mV)
 ==================  ===============  ==========  =========  =========  ==========  =========
-ss_cold_rclow       -0.11 to +0.69   100.0       7.3        0.05       53.6        0.468
-ff_hot_lv_rchigh    +0.57 to +1.52   99.998      9.7        0.04       26.1        0.463
-sf_cold_rchigh      +0.81 to +2.37   99.995      10.3       0.05       25.8        0.464
-sf_cold_rclow       +0.36 to +1.02   100.0       7.5        0.04       43.2        0.468
-sf_hot_rchigh       +0.81 to +2.37   99.995      10.3       0.05       32.2        0.464
-sf_hot_rclow        +0.36 to +1.02   100.0       7.5        0.04       24.3        0.468
-fs_cold_rchigh      +0.14 to +1.13   100.0       9.5        0.04       30.1        0.463
-fs_cold_rclow       -1.25 to -0.62   100.0       6.8        0.05       47.6        0.467
-fs_hot_rchigh       +0.14 to +1.13   100.0       9.5        0.04       37.4        0.463
-fs_hot_rclow        -1.25 to -0.62   100.0       6.8        0.05       37.7        0.467
+ss_cold_rclow       -0.12 to +0.68   100.0       4.99       0.18       53.6        0.469
+ff_hot_lv_rchigh    +0.57 to +1.50   100.0       6.67       0.20       26.1        0.465
+sf_cold_rchigh      +0.79 to +2.33   100.0       7.16       0.18       25.8        0.464
+sf_cold_rclow       +0.35 to +1.01   100.0       5.10       0.18       43.2        0.469
+sf_hot_rchigh       +0.79 to +2.33   100.0       7.16       0.18       32.2        0.464
+sf_hot_rclow        +0.35 to +1.01   100.0       5.10       0.18       24.3        0.469
+fs_cold_rchigh      +0.10 to +1.13   100.0       6.53       0.23       30.1        0.464
+fs_cold_rclow       -1.26 to -0.62   100.0       4.65       0.21       47.6        0.469
+fs_hot_rchigh       +0.10 to +1.13   100.0       6.53       0.23       37.4        0.464
+fs_hot_rclow        -1.26 to -0.62   100.0       4.65       0.21       37.7        0.469
 ==================  ===============  ==========  =========  =========  ==========  =========
 
 Every row that applies is met at every crossing. The two rows restricted to tt
 (``gmr_typical`` and ``output_typical``) are printed by the bench at these corners too and read
-outside their limits there (up to 2.2% and 32%), which is expected. They hold only at typical.
+outside their limits there, which is expected. They hold only at typical.
+
+The start-up column comes from a true zero (``doc/startup.rst``), so it reads shorter than the
+first release's record, whose benches started from the nodesets. The overshoot is higher (0.18 to
+0.23% against 0.04 to 0.05%). That record ran on schematics from the nodesets with the first
+release's start-up, so the two differ in more than one way, and we have not traced which change
+raised it. Both stay far inside the 5% row.
 
 Misses and what we changed
 --------------------------
@@ -64,5 +72,7 @@ and took W = 0.75 um, which leaves at least 24 mV everywhere above and 35 mV at 
 weak-inversion diodes were also tried. Their VNC falls too fast with temperature and no width
 met both ends (``doc/failures.rst``). The table above is the second pass, after the change.
 
-The corner that binds gm times R, fs at -20 C with res and cap high, is kept as the fourth corner
-of ``signoff/bias.toml``.
+On the schematic the crossings bound gm times R at fs with res and cap high. On the extracted
+blocks sf with res and cap high binds it, at +2.33% (85 C, 1.98 V), while fs with res and cap high
+reads +0.10 to +1.13%. Both are corners of ``signoff/bias.toml``: fs, res and cap high, 1.62 V,
+-20 C is the fourth and sf, res and cap high, 1.62 V, -20 C the fifth.
