@@ -301,17 +301,18 @@ worst corner to the mismatch spread of gm times R at typical:
 ============================================  ==============  ==========================
 Term                                          Figure          Run
 ============================================  ==============  ==========================
-worst corner, high side                       +2.14%          ``signoff run signoff/bias.toml``, ss, 85 C, 1.98 V (extracted)
-worst corner, low side                        -0.88%          same run, ff
-worst crossing                                +2.37%          ``make crossings``, sf, res and cap high (schematic)
-mismatch, mean plus 3 sigma                   +3.68%          ``make mismatch-wide``, 300 samples (extracted)
-mismatch, mean less 3 sigma                   -4.00%          same run
+worst corner, high side                       +2.33%          ``signoff run signoff/bias.toml --only spec``, sf, 85 C, 1.98 V (extracted)
+worst corner, low side                        -0.71%          same run, ff, 85 C, 1.62 V
+worst crossing, high side                     +2.33%          ``make crossings``, sf, res and cap high (extracted)
+worst crossing, low side                      -1.26%          same run, fs, res and cap low
+mismatch, mean plus 3 sigma                   +3.35%          ``make mismatch-wide``, 300 samples (extracted, mirror drawn)
+mismatch, mean less 3 sigma                   -3.70%          same run
 ============================================  ==============  ==========================
 
-The worst die reads +2.37 + 3.68 = +6.1% on the high side and -0.88 - 4.00 = -4.9% on the low
-side, so the margin to the 12% of ``gmr_spread`` is 5.9 points. The project's ``gmr_mismatch``
+The worst die reads +2.33 + 3.35 = +5.7% on the high side and -1.26 - 3.70 = -5.0% on the low
+side, so the margin to the 12% of ``gmr_spread`` is 6.3 points. The project's ``gmr_mismatch``
 row holds mean plus and minus three sigma to 6%, which with the corners inside 6% keeps a die
-inside 12%. In CI's 30 samples it reads -3.55 to +3.72%.
+inside 12%. In CI's 30 samples it reads -3.78 to +3.01%. All figures are from 2026-12-22.
 
 Mismatch in the gm times R budget (C1)
 --------------------------------------
@@ -331,5 +332,6 @@ master unit / slave unit   960 / 1920 um2         about 0.4%
 all, root sum of squares                          about 1.3%
 =========================  =====================  =====================
 
-The 300-sample run reads 1.14% on the schematic and 1.28% with the four blocks extracted
+The 300-sample runs read 1.14% on the schematic, 1.28% with the core, start-up, master and
+filter extracted, and 1.17% with every block extracted and the mirror drawn
 (``doc/mismatch.rst``). The die budget above adds it to the corners.
