@@ -238,7 +238,8 @@ ss, ff, fs and sf, each at -20 C and 85 C.
      - fixed. bias_mirror holds the master's two units and the outputs' sixteen in one
        common-centroid array under one n-well, tap grid and m4 supply plate, and only IOUT1 to
        IOUT4 leave it (``doc/mirror.rst``, which also records the 1 mV trial on the old cells).
-       The output-to-output sigma on the drawn array is 0.265% (30 samples)
+       The output-to-output sigma on the drawn array is 0.265% (30 samples) and 0.281% (300
+       samples, ``make mismatch-wide``)
      - ``mirror_supply`` (``signoff/bias_mirror.toml``, bias_mirror extracted); the ``mismatch``
        row; the rc-extraction trial of the array's own supply drop in ``doc/mirror.rst``
    * - E5

@@ -11,7 +11,9 @@ the kit. The core, the start-up, the filter and the mirror (master and outputs) 
 gdstk script and signed off on their extracted layouts. A Verilog-A model, fitted at each corner from runs of the
 blocks, agrees with the whole transistor generator within 0.2% (model against the extracted
 blocks, `signoff run signoff/bias.toml` on 2026-12-22). `doc/datasheet.md` is the
-datasheet. `signoff/pending` is empty.
+datasheet. `signoff/pending` lists what is still open: the supply rejection stretch row, the
+power-down mode, the macro, and three findings of the review of the first release
+(`doc/design_review.rst`).
 
 The specification has no logic, so the project has no OpenROAD flow, no logic bench and no logic
 fault. The trimmed absolute current and each channel's threshold DAC, which are later work, will
@@ -26,11 +28,11 @@ bring the first logic.
             |  bias_core    |   | bias_startup |          | bias_mirror           |
             |  beta-mult.   |   | sense, VBP + |          | one common-centroid   |
             |  M1:M2 = 1:4  |<--| VCP injector,|          | array: the master (2  |
-            |  lvt mirror + |   | ready, hold, |          | units, lvt cascode,   |
-            |  cascodes, RS |   | boost, BYP   |          | diode on VGM) and the |
+            |  lvt mirror + |   | master and   |          | units, lvt cascode,   |
+            |  cascodes, RS |   | filter ready |          | diode on VGM) and the |
             |  master sink  |   +------+-------+          | four outputs (4 units |
             |  MS in the M1 |          | BYP/BYPB         | and an lvt cascode    |
-            |  array        |          v                  | each)                 |
+            |  array        |          v                  | each, ripple caps)    |
             +--+----+----+--+   +--------------+          +--+-----+---+---+---+--+
                |    |    |      | bias_filter  |   VGF       |     |   |   |   |
               VBN  VCP  VGM --->| RF xhigh_po  |-------------+     IOUT1..IOUT4 (20 uA)
@@ -65,48 +67,61 @@ fs, 85 C (`doc/design_review.rst`, D1).
 
 ## Results
 
-From `signoff run signoff/bias.toml` on 2026-12-22, with bias_core, bias_startup, bias_master and
-bias_filter extracted from their layouts and the slaves as schematics, before the master and the
-slaves became bias_mirror. signoff labelled these rows "met on the schematic" because the slaves
-had no layout. The figures at tt with bias_mirror drawn are in `doc/mirror.rst`. Worst value over
-the corners tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C), ff (1.98 V, 85 C, low R and C) and
-fs (1.62 V, -20 C, high R and C), each at the row's temperatures and supplies.
+From `signoff run signoff/bias.toml --only spec -j 5` on 2026-12-22, with bias_core, bias_startup,
+bias_filter and bias_mirror extracted from their layouts. Worst value over the corners tt (1.8 V,
+27 C), ss (1.62 V, -20 C, high R and C), ff (1.98 V, 85 C, low R and C), fs (1.62 V, -20 C, high R
+and C) and sf (1.62 V, -20 C, high R and C), each at the row's own temperatures and supplies. Every
+start-up figure is from a true zero (`doc/startup.rst`).
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | gm times R, deviation at typical | within 1% | -0.18% | tt | extracted |
-| gm times R over process, supply, temperature | within 12% (stretch 6%) | +2.14% (range -0.88 to +2.14%) | ss, 85 C, 1.98 V | extracted |
-| gm times R, mean plus and minus 3 sigma, 30 mismatch samples (own row) | within 6% | -3.55 to +3.72% | tt | extracted |
+| gm times R over process, supply, temperature | within 12% (stretch 6%) | +2.33% (range -0.71 to +2.33%) | sf, 85 C, 1.98 V | extracted |
+| gm times R, mean plus and minus 3 sigma, 30 mismatch samples (own row) | within 6% | -3.78 to +3.01% | tt | extracted |
 | output error from 20 uA at typical | 5% | 0.22% | tt | extracted |
-| output noise, 1 kHz to 10 MHz (estimate from .noise) | 20 nA rms (stretch 10) | 7.57 nA | ff, 85 C | extracted |
-| settling, 1 us ramp | 20 us | 10.5 us | ss, -20 C | extracted |
+| output noise, 1 kHz to 10 MHz (estimate from .noise) | 20 nA rms (stretch 10) | 7.48 nA | ff, 85 C | extracted |
+| settling, 1 us ramp | 20 us | 7.16 us | sf, -20 C | extracted |
 | settling, 1 ms ramp | 20 us | 0 us (within 10% when the supply reaches 1.62 V) | all | extracted |
-| output from the zero-current state | at least 90% | 99.999% | ss, 85 C, 1.62 V | extracted |
-| overshoot after start-up | 5% | 0.06% | tt, -20 C | extracted |
-| loop gain, peak of the return ratio from 10 Hz to 1 GHz | below 1 | 0.467 | ff, -20 C | extracted |
-| output change over 1.62 to 1.98 V | 1.5% | 0.75% | ss, -20 C | extracted |
-| supply current less the outputs (settled transient) | 70 uA (budget 35) | 33.0 uA | tt | extracted |
+| settling, 10 us ramp (own row) | 20 us | 5.79 us | sf, -20 C | extracted |
+| settling, 100 us and 300 us ramps (own rows) | 20 us | 0 us | all | extracted |
+| settling, 1 ms ramp with RF at its silicon value (own row) | 20 us | 0 us | ss and fs, -20 C | extracted |
+| outputs 20 us after a 20 us dip to 0.9 V (own row) | at least 90% of final | 99.81% | ff, -20 C | extracted |
+| outputs 20 us after a 20 us dip to 1.2 V (own row) | at least 90% of final | 99.07% | fs, -20 C | extracted |
+| master detector trip, mean plus and minus 3 sigma, 30 samples (own row) | 60 to 90% | 67.3 to 78.9% | ss and ff | extracted |
+| filter detector trip, VGF above VGM, 3 sigma, 30 samples (own row) | 3 to 16 mV | 7.8 to 15.0 mV | ff | extracted |
+| bypass under 10 MHz ripple and a 1 us supply step, highest BYP (own row) | 10% of VDD | 0.0072% | ff, 85 C | extracted |
+| output from the zero-current state | at least 90% | 100.0% | every corner | extracted |
+| overshoot after start-up | 5% | 0.40% | ff, -20 C | extracted |
+| loop gain, peak of the return ratio from 10 Hz to 1 GHz | below 1 | 0.469 | ff, 85 C | extracted |
+| output change over 1.62 to 1.98 V | 1.5% | 0.81% | sf, -20 C | extracted |
+| supply rejection, 1 kHz to 10 MHz (own row) | 2 uA/V (stretch 1) | 1.24 uA/V, stretch missed | sf, -20 C | extracted |
+| supply current less the outputs (settled transient) | 70 uA (budget 35) | 34.5 uA | tt | extracted |
 | saturation margin, VDS less the larger of VDSAT and 4 kT/q | at least 0 | 34.9 mV (core M2) | ss | extracted |
-| output-to-output mismatch sigma | 0.5% | 0.256% | tt, 30 samples | extracted |
-| Verilog-A model against transistors, output current, -20 to 85 C | 2% | 0.196% | fs, -20 C, 1.62 V | model against extracted |
+| output-to-output mismatch sigma | 0.5% | 0.265% | tt, 30 samples | extracted |
+| Verilog-A model against transistors, output current, -20 to 85 C | 2% | 0.143% | tt | model against extracted |
+
+The supply rejection stretch row (1 uA/V) is missed at sf, -20 C (1.24 uA/V) and ss, -20 C
+(1.03 uA/V), and stands in `signoff/pending` (`doc/supply_rejection.rst`).
 
 Each drawn block also has a configuration of its own, which passes Magic and KLayout DRC, netgen
 LVS and extraction, and meets its one row with that block alone extracted (`signoff run` on
-2026-12-22):
+2026-12-22, each SIGNOFF PASS):
 
 | Block | Row | Limit | Worst | Area (um2) | Size (um) |
 |---|---|---|---|---|---|
-| bias_core | core_gmr_spread | within 12% | +1.94% at ss, 85 C, 1.98 V | 19,222 | 95.0 x 202.4 |
-| bias_startup | startup_zero_state | at least 90% | 99.999% at ss, 85 C, 1.62 V | 4,003 | 94.0 x 42.6 |
-| bias_filter | filter_noise | 20 nA | 7.59 nA at ff, 85 C | 11,785 | 39.3 x 300.3 |
-| bias_mirror | mirror_supply | 1.5% | 0.75% at ss, -20 C | 16,382 | 147.0 x 111.5 |
-
-The whole-generator figures are from `signoff run signoff/bias.toml -j 6` on 2026-12-22, which
-ended SIGNOFF PASS.
+| bias_core | core_gmr_spread | within 12% | +1.92% at ss, 85 C, 1.98 V | 22,434 | 95.0 x 236.3 |
+| bias_startup | startup_zero_state | at least 90% | 100.0% at every corner | 4,964 | 113.8 x 43.6 |
+| bias_filter | filter_noise | 20 nA | 7.50 nA at ff, 85 C | 11,785 | 39.3 x 300.3 |
+| bias_mirror | mirror_supply | 1.5% | 0.75% at ss, -20 C | 18,448 | 150.0 x 123.0 |
 
 Longer records, outside CI:
 - `make mismatch-wide`: 300 fixed-seed samples, `doc/mismatch.rst`.
-- `make crossings`: each block's shortest bench at ten crossed corners, `doc/crossings.rst`.
+- `make crossings`: each block's shortest bench at ten crossed corners, on the extracted blocks,
+  `doc/crossings.rst`.
+- `make supply-rejection`: output current per volt of supply ripple and the supply step at every
+  corner, with its plot, `doc/supply_rejection.rst`.
+- `make startup-plots` and `make ready-trip`: the worst start-up and dip waveforms, and the
+  detectors' trip points over 30 fixed-seed samples, `doc/startup.rst`.
 - `make temp-sweep` and `make model-mc`: the model's 1 C temperature sweep at each corner and
   5000 fixed-seed draws a corner from the block mismatch spread, `doc/model.rst`.
 - `make fault-model`: the model fitted on a copy with the output unit fault, `doc/model.rst`.
@@ -125,11 +140,11 @@ redraws the pictures below from those files (`layout/plot.py`, with KLayout's Py
 | bias_core: M1, M2 and MS in one common-centroid array with dummies (left), M3 and M4 in one array with dummies (right), cascodes and RS between | ![bias_core](doc/layout_bias_core.png) |
 | bias_startup | ![bias_startup](doc/layout_bias_startup.png) |
 | bias_filter: RF strip with dummies beside the eight MIM units of CF, bypass gate at the end | ![bias_filter](doc/layout_bias_filter.png) |
-| bias_mirror: master and four outputs in one common-centroid array of single fingers with end dummies, cascodes above, VDD plate on m4 | ![bias_mirror](doc/layout_bias_mirror.png) |
+| bias_mirror: master and four outputs in one common-centroid array of single fingers with end dummies, cascodes above, VDD plate on m4, ripple return caps below, substrate ring on VSS | ![bias_mirror](doc/layout_bias_mirror.png) |
 
-bias_mirror holds PMOS only, in one n-well inside its VDD ring. It has no VSS port and so no
-substrate tap of its own, and takes the substrate from the blocks round it, so its extracted
-netlist shows the substrate as a separate, untied net (`doc/mirror.rst`).
+bias_mirror holds its PMOS in one n-well inside its VDD ring, and that inside a substrate ring on
+VSS. The VSS pin carries the four ripple return caps and the shields of the output tracks
+(`doc/mirror.rst`, `doc/supply_rejection.rst`).
 
 ## Commands
 
@@ -138,15 +153,15 @@ From a fresh clone, with ngspice, OpenVAF, Magic, netgen, KLayout, the kit under
 
 ```sh
 make          # the main bench at typical: gm times R and the four output currents, printed
-make model    # the Verilog-A model, compiled by OpenVAF into build/model/bias_gen.osdi
-make layout   # the four drawn blocks into build/gds/
 make test     # pytest on the measurement code, then signoff run on each configuration in signoff/
 ```
 
-`make test` needs the model and the layouts built first. `make gmid` sweeps the gm/ID tables into
-`build/gmid/` (`doc/gmid.rst`), and `make corners` runs only the specification rows. `.ci/run`
-installs what it needs, prints `signoff/pending`, runs `make gmid`, `make model` and `make
-layout`, then the steps of `make test` one by one, so that the sign-off verdict is its last line.
+Both first do the set-up that they need (`make setup`): the gm/ID tables into `build/gmid/`
+(`doc/gmid.rst`), the Verilog-A model into `build/model/bias_gen.osdi`, and the four drawn blocks
+into `build/gds/`. `make test` is the project's test command. `make corners` runs only the rows,
+and `JOBS=N` sets the parallel runs (the default is every core). `.ci/run` installs what it
+needs, prints `signoff/pending`, then runs `make test`, so that the last sign-off verdict is its
+last line.
 
 ## Sign-off
 
@@ -154,7 +169,8 @@ The project needs `signoff`, its sign-off command (`signoff help`), which runs t
 specification's corners and holds each figure to the locked limits files in `signoff/`. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is in `signoff/pending`. Every configuration, the whole generator (`signoff/bias.toml`) and
-the four drawn blocks, ends SIGNOFF PASS, and `signoff/pending` is empty.
+the four drawn blocks, is run by `make test`. `signoff/pending` holds open items of the project's
+own only, which no check of signoff gates.
 
 Planted faults, each a patch that signoff applies to a copy:
 
@@ -164,24 +180,19 @@ Planted faults, each a patch that signoff applies to a copy:
 | one unit of four left out of every output of the mirror, in its schematic and layout, which moves the model's fitted ratio from 2 to 1.5 | bias | output_typical |
 | the via joining the master cascodes' drains to the master gates dropped in its layout | bias_mirror | LVS |
 
-`signoff run --release` was run once on each configuration on 2026-12-22, with the model built
-and the layouts drawn:
-
-| Configuration | Verdict |
-|---|---|
-| signoff/bias.toml | SIGNOFF PASS (lock, spec and faults passed) |
-| signoff/bias_core.toml | SIGNOFF PASS |
-| signoff/bias_startup.toml | SIGNOFF PASS |
-| signoff/bias_mirror.toml | SIGNOFF PASS from `signoff run` without `--release` (its layout fault caught) |
-| signoff/bias_filter.toml | SIGNOFF PASS |
+`signoff/bias_top.limits.toml` is the locked row of the macro, which is not drawn yet, so no
+configuration includes it.
 
 ## Documents
 
-- `doc/design_review.rst`: findings on the plan and on the first cut, their fixes and the runs
-  that cover them, with the gm times R die budget.
+- `doc/design_review.rst`: findings on the plan, on the first cut and on the first release, their
+  fixes and the runs that cover them, with the gm times R die budget.
+- `doc/startup.rst`: the start-up's ready detectors, its benches from a true zero, ramps, dips and
+  trip points over mismatch.
+- `doc/supply_rejection.rst`: the paths of supply ripple to the outputs and their fix.
 - `doc/crossings.rst`: the crossed-corner record.
 - `doc/mismatch.rst`: the 300-sample mismatch record.
-- `doc/gmid.rst`: gm/ID tables, replica headroom and the slave stack at ss, -20 C.
+- `doc/gmid.rst`: gm/ID tables, replica headroom and the output stack at ss, -20 C.
 - `doc/failures.rst`: design failures met on the way, their causes and fixes.
 - `doc/datasheet.md`: the datasheet, with its curves and the runs behind them
   (`doc/datasheet_runs.rst`).
