@@ -136,7 +136,9 @@ supply-rejection: layout
 # alone and is printed for tt at the other temperatures, so its status is ignored and
 # datasheet_plots.py fails on any missing point instead
 DATASHEET := build/datasheet
-BENCHES := main noise startup_fast startup_slow zero_state loop supply idd saturation mismatch model
+BENCHES := main noise startup_fast startup_slow zero_state loop supply idd saturation mismatch model \
+	supply_rejection startup_ramp_10us startup_ramp_100us startup_ramp_300us supply_dip_0v9 supply_dip_1v2 \
+	bypass_chatter
 
 datasheet-runs: $(OSDI) layout
 	mkdir -p $(DATASHEET)

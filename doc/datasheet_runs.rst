@@ -6,13 +6,12 @@ The datasheet's curves are drawn by ``tools/datasheet_plots.py`` from four ``sig
 ``doc/ds_*.png`` from them. Each picture names its netlist at its foot, taken from the netlists that
 the run kept.
 
-Run: the commands below on 2026-12-22, with ``-j 2`` and their output folders under
-``build/work/plots/ds/`` in place of ``build/datasheet/``. In every run bias_core, bias_startup,
-bias_master and bias_filter are extracted from their layouts and the four bias_slave instances are
-schematics, as in ``signoff/bias.toml``. The four runs took 23 s, 8 s, 30 s and 2 min 13 s, 3 min
-15 s in all. ``make datasheet-runs`` also runs every bench at tt, 27 C, 1.8 V into
-``build/datasheet/every_bench`` for the datasheet's typical column, which was run on the same day
-with ``-j 2``.
+Run: ``make datasheet-runs datasheet-plots JOBS=4`` on 2026-12-22. In every run bias_core,
+bias_startup, bias_filter and bias_mirror are extracted from their layouts, as in
+``signoff/bias.toml``. ``make datasheet-runs`` also runs every bench at tt, 27 C, 1.8 V into
+``build/datasheet/every_bench`` for the datasheet's typical column. The supply rejection, ramp,
+dip and chatter benches joined that list after the make run, and the last command of the recipe
+was then run once more with the longer list and ``-j 6``.
 
 .. code-block:: sh
 
@@ -26,8 +25,8 @@ with ``-j 2``.
 =========================  ==========  ==================================================
 Picture                    Run         Points
 =========================  ==========  ==================================================
-ds_gmr_temperature.png     main_temp   tt, ss, ff, fs at their own supply, five temperatures
-ds_iout_temperature.png    main_temp   tt, ss, ff, fs at their own supply, five temperatures
+ds_gmr_temperature.png     main_temp   tt, ss, ff, fs, sf at their own supply, five temperatures
+ds_iout_temperature.png    main_temp   tt, ss, ff, fs, sf at their own supply, five temperatures
 ds_iout_supply.png         main_vdd    tt, 27 C, five supplies
 ds_noise.png               typical     tt, 1.8 V, 27 C (noise and startup_fast benches)
 ds_startup.png             typical     tt, 1.8 V, 27 C (startup_fast and startup_slow)
@@ -50,18 +49,18 @@ Notes on the runs
 Notes on the pictures
 ---------------------
 
-- The marked filter pole is 1 / (2 pi tau), with tau = 111.9 us as measured by the start-up bench
-  (``rf_c_us``), which gives 1.42 kHz. RF reads 2.15 MOhm in the noise bench. CF alone, at the kit's
-  2 fF/um2, would give tau = 31 us. We take the rest to be the gates of the sixteen slave units on
-  VGF (7,680 um2 of gate), but have not measured it separately.
+- The marked filter pole is 1 / (2 pi tau), with tau = 116.3 us as measured by the start-up bench
+  (``rf_c_us``), which gives 1.37 kHz. CF alone, at the kit's 2 fF/um2, would give tau = 31 us.
+  We take the rest to be the gates of the sixteen output units on VGF (7,680 um2 of gate), but
+  have not measured it separately.
 - The script integrates the spectrum of output 1 and requires it to agree with the bench's
-  ``iout_rms_na`` within 2%. It reads 6.55 nA rms from 1 kHz to 10 MHz both ways.
+  ``iout_rms_na`` within 2%. The bench reads 6.41 nA rms from 1 kHz to 10 MHz.
 - The 1 us ramp panel shows the first 50 us of a 560 us run. After 50 us the outputs stay within
   0.05% of their final value.
 - The settling time is counted from the moment the source reaches 1.62 V, as in ``benches/settle.py``.
   On the 1 ms ramp the outputs are already inside the 10% band then, so it reads 0 us.
-- The mismatch run draws the same samples as ``make mismatch-wide`` and gives the same figures
-  (``doc/mismatch.rst``, four blocks extracted).
+- The mismatch run draws the same samples as ``make mismatch-wide`` (``doc/mismatch.rst``, every
+  block extracted).
 
 Not run
 -------

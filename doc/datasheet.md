@@ -4,11 +4,11 @@ addax-bias feeds the input pairs of a multichannel SiPM readout chip. Each chann
 a self-biased NMOS/PMOS pair that presents 1/(gm_n1 + gm_p1) to the SiPM current, so its bias sets
 the channel's transimpedance. A beta-multiplier core on res_high_po holds gm times its resistor
 RS constant, and a master mirror copies the core current to four cascoded 20 uA PMOS outputs.
-With the channel pair given below, (gm_n1 + gm_p1) times RS stays within 2.2% of typical at the
-four corners over supply and temperature, where the specification allows 12%.
+With the channel pair given below, (gm_n1 + gm_p1) times RS stays within 2.4% of typical at the
+five corners over supply and temperature, where the specification allows 12%.
 
 The generator is a single 1.8 V block with no logic, no trim and no enable. It starts by itself
-on supply ramps of 1 us and of 1 ms from zero.
+from zero on supply ramps from 1 us to 1 ms, and recovers from supply dips to 0.9 V.
 
 ## Pins
 
@@ -43,9 +43,9 @@ out the core's VBP and SINK nodes.
 | Block | Function | Drawn |
 |---|---|---|
 | bias_core | beta multiplier, M1:M2 = 1:4 lvt NMOS at L = 4 um, lvt PMOS mirror with cascodes, RS two res_high_po in series, master sink MS in the M1 array, 10 uA a branch | yes |
-| bias_startup | senses a dead core, injects into VBP and VCP, holds the filter bypass on until the core runs | yes |
+| bias_startup | senses a dead core, injects into VBP and VCP, and holds the filter bypass closed until the master carries about 73% of the core current and VGF is within about 10 mV of VGM, closing it again whenever either fails | yes |
 | bias_filter | RF res_xhigh_po and CF cap_mim_m3_1 on the output gates, with a bypass gate for start-up | yes |
-| bias_mirror | master (two pfet_01v8 W = 80 um L = 6 um units and their lvt cascode, diode-connected on VGM) and four outputs (four such units and an lvt cascode each) in one common-centroid array | yes |
+| bias_mirror | master (two pfet_01v8 W = 80 um L = 6 um units and their lvt cascode, diode-connected on VGM) and four outputs (four such units and an lvt cascode each) in one common-centroid array, with a ripple return cap from each output's cascode source to VSS | yes |
 
 ## Operating conditions
 
@@ -54,6 +54,7 @@ out the core's VBP and SINK nodes.
 | Supply VDD | 1.62 | 1.8 | 1.98 | V |
 | Temperature | -20 | 27 | 85 | C |
 | Supply ramp | 1 us | | 1 ms | from 0 V |
+| Supply dip, 20 us, then back | 0.9 | | | V |
 | Output node voltage, into the channel pair | 0.65 | | 1.12 | V |
 | Supply source impedance in every bench | | 10 | | Ohm |
 
@@ -70,34 +71,41 @@ The output node range is that of this pair over the corners, from 0.65 V (fs, 85
 
 ## Electrical characteristics
 
-Worst values come from `signoff run signoff/bias.toml -j 6` on 2026-12-22 (run W). It judges
-every row at the corners tt (1.8 V, 27 C), ss (1.62 V, -20 C, R and C high), ff (1.98 V, 85 C,
-R and C low) and fs (1.62 V, -20 C, R and C high), each at the row's own temperatures and
-supplies. Typical values come from every bench at tt, 27 C, 1.8 V (`make datasheet-runs`,
-folder `every_bench`, 2026-12-22, run T). In both runs bias_core, bias_startup, bias_master and
-bias_filter are extracted from their layouts and the slaves are schematics. The source column
-reads "extracted" for that netlist.
+Worst values come from `signoff run signoff/bias.toml --only spec -j 5` on 2026-12-22 (run W). It
+judges every row at the corners tt (1.8 V, 27 C), ss (1.62 V, -20 C, R and C high), ff (1.98 V,
+85 C, R and C low), fs (1.62 V, -20 C, R and C high) and sf (1.62 V, -20 C, R and C high), each at
+the row's own temperatures and supplies. Typical values come from every bench at tt, 27 C, 1.8 V
+(`make datasheet-runs`, folder `every_bench`, 2026-12-22, run T). In both runs bias_core,
+bias_startup, bias_filter and bias_mirror are extracted from their layouts, and the source
+column reads "extracted" for that netlist. Rows marked "own" are the project's, beyond the
+specification. Every start-up figure is from a true zero.
 
 | Row | Limit | Typical | Worst | Where | Source |
 |---|---|---|---|---|---|
 | gm times R, deviation at typical | within 1% | -0.18% | -0.18% | tt | extracted |
-| gm times R over process, supply and temperature | within 12% | -0.18% | +2.14% (range -0.88 to +2.14%) | ss, 85 C, 1.98 V | extracted |
-| gm times R, stretch | within 6% | | +2.14% | ss, 85 C, 1.98 V | extracted |
-| gm times R, mean ± 3 sigma, 30 mismatch samples | within 6% | | -3.55 to +3.72% | tt | extracted |
+| gm times R over process, supply and temperature | within 12% | -0.18% | +2.33% (range -0.71 to +2.33%) | sf, 85 C, 1.98 V | extracted |
+| gm times R, stretch | within 6% | | +2.33% | sf, 85 C, 1.98 V | extracted |
+| gm times R, mean ± 3 sigma, 30 mismatch samples (own) | within 6% | | -3.78 to +3.01% | tt | extracted |
 | output current error from 20 uA at typical | 5% | 0.22% | 0.22% | tt | extracted |
-| output noise, 1 kHz to 10 MHz, each output (estimate from .noise) | 20 nA rms | 6.55 nA | 7.57 nA | ff, 85 C | extracted |
-| output noise, stretch | 10 nA rms | | 7.57 nA | ff, 85 C | extracted |
-| settling to 10%, 1 us ramp | 20 us | 8.99 us | 10.5 us | ss, -20 C | extracted |
-| settling to 10%, 1 ms ramp | 20 us | 0 us | 0 us | every corner | extracted |
-| output from the zero-current state | at least 90% | 100% | 99.999% | ss, 85 C, 1.62 V | extracted |
-| overshoot after start-up, filter in place | 5% | 0.058% | 0.062% | tt, -20 C | extracted |
-| loop gain, peak of the return ratio, 10 Hz to 1 GHz | below 1 | 0.465 | 0.467 | ff, -20 C | extracted |
-| output change, 1.62 to 1.98 V | 1.5% | 0.51% | 0.75% | ss, -20 C | extracted |
-| supply current less the four outputs | 70 uA | 33.0 uA | 33.0 uA | tt | extracted |
-| supply current, budget (stretch) | 35 uA | 33.0 uA | 33.0 uA | tt | extracted |
+| output noise, 1 kHz to 10 MHz, each output (estimate from .noise) | 20 nA rms | 6.41 nA | 7.48 nA | ff, 85 C | extracted |
+| output noise, stretch | 10 nA rms | | 7.48 nA | ff, 85 C | extracted |
+| settling to 10%, 1 us ramp | 20 us | 5.12 us | 7.16 us | sf, -20 C | extracted |
+| settling to 10%, 10 us ramp (own) | 20 us | 3.75 us | 5.79 us | sf, -20 C | extracted |
+| settling to 10%, 100 us, 300 us and 1 ms ramps | 20 us | 0 us | 0 us | every corner | extracted |
+| settling to 10%, 1 ms ramp, RF at its silicon value at -20 C (own) | 20 us | | 0 us | ss and fs, -20 C | extracted |
+| outputs 20 us after a 20 us dip to 0.9 V (own) | at least 90% | 99.83% | 99.81% | ff, -20 C | extracted |
+| outputs 20 us after a 20 us dip to 1.2 V (own) | at least 90% | 99.33% | 99.07% | fs, -20 C | extracted |
+| output from the zero-current state | at least 90% | 100% | 100% | every corner | extracted |
+| overshoot after start-up, filter in place | 5% | 0.20% | 0.40% | ff, -20 C | extracted |
+| loop gain, peak of the return ratio, 10 Hz to 1 GHz | below 1 | 0.467 | 0.469 | ff, 85 C | extracted |
+| output change, 1.62 to 1.98 V | 1.5% | 0.51% | 0.81% | sf, -20 C | extracted |
+| supply rejection, output current per volt of ripple, 1 kHz to 10 MHz (own) | 2 uA/V | 0.67 uA/V | 1.24 uA/V | sf, -20 C | extracted |
+| supply rejection, stretch (own) | 1 uA/V | 0.67 uA/V | 1.24 uA/V, missed | sf, -20 C | extracted |
+| supply current less the four outputs | 70 uA | 34.5 uA | 34.5 uA | tt | extracted |
+| supply current, budget (stretch) | 35 uA | 34.5 uA | 34.5 uA | tt | extracted |
 | saturation margin, VDS less the larger of VDSAT and 4 kT/q | at least 0 | 42.1 mV | 34.9 mV (core M2) | ss | extracted |
-| output-to-output mismatch sigma, 30 fixed-seed samples | 0.5% | 0.256% | 0.256% | tt | extracted |
-| Verilog-A model against transistors, output current, -20 to 85 C | 2% | 0.142% | 0.196% | fs, -20 C, 1.62 V | model against extracted |
+| output-to-output mismatch sigma, 30 fixed-seed samples | 0.5% | 0.265% | 0.265% | tt | extracted |
+| Verilog-A model against transistors, output current, -20 to 85 C | 2% | 0.143% | 0.143% | tt | model against extracted |
 
 The typical rows restricted to tt read the same in both runs. The saturation row is judged at ss
 only, and its typical figure is the least margin at tt. Each drawn block also passes its own
@@ -105,24 +113,25 @@ configuration, with that block alone extracted, in `signoff run` on 2026-12-22:
 
 | Block | Row | Limit | Worst |
 |---|---|---|---|
-| bias_core | gm times R over process, supply and temperature | within 12% | +1.94% at ss, 85 C, 1.98 V |
-| bias_startup | output from the zero-current state | at least 90% | 99.999% at ss, 85 C, 1.62 V |
-| bias_filter | output noise | 20 nA | 7.59 nA at ff, 85 C |
+| bias_core | gm times R over process, supply and temperature | within 12% | +1.92% at ss, 85 C, 1.98 V |
+| bias_startup | output from the zero-current state | at least 90% | 100.0% at every corner |
+| bias_filter | output noise | 20 nA | 7.50 nA at ff, 85 C |
 | bias_mirror | output change over supply | 1.5% | 0.75% at ss, -20 C |
 
 Records outside CI, each in its own note:
 
 | Record | Result | Source | Note |
 |---|---|---|---|
-| 300 fixed-seed mismatch samples | gm R sigma 1.28%, I1 - I2 sigma 0.304% | extracted | `doc/mismatch.rst` |
-| crossed corners, each block's shortest bench | every applicable row met at ten crossings | schematic | `doc/crossings.rst` |
+| 300 fixed-seed mismatch samples | gm R sigma 1.17%, I1 - I2 sigma 0.281% | extracted | `doc/mismatch.rst` |
+| crossed corners, each block's shortest bench | every applicable row met at ten crossings | extracted | `doc/crossings.rst` |
+| detector trip points, 30 samples at tt, ss and ff | master 67.3 to 78.9%, filter 7.8 to 15.0 mV (3 sigma) | extracted | `doc/startup.rst` |
 | temperature sweep, 1 C steps, four corners | 15.90 to 25.93 uA | model | `doc/model.rst` |
 | 5000 model draws a corner | 14.85 to 27.24 uA, pooled pair sigma 0.260% | model | `doc/model.rst` |
 
 ## Curves
 
 gm times RS of output 1 against temperature, each corner at its own supply (`make
-datasheet-runs`, 2026-12-22, extracted). The spread over the range is under 3.3 points.
+datasheet-runs`, 2026-12-22, extracted). The spread over the range is under 3.8 points.
 
 ![gm times R against temperature](ds_gmr_temperature.png)
 
@@ -138,14 +147,25 @@ temp-sweep`, 2026-12-22, model).
 ![model temperature sweep](model_temp_sweep.png)
 
 Output current noise density of output 1 at tt, 27 C, with the filter pole marked (extracted,
-estimate from .noise). The pole sits at 1.42 kHz, from the 112 us time constant that the start-up
-bench measures. Above 100 kHz the slaves' own noise sets the floor near 2 pA/sqrt(Hz).
+estimate from .noise). The pole sits at 1.37 kHz, from the 116 us time constant that the start-up
+bench measures. Above 100 kHz the output units' own noise sets the floor near 2 pA/sqrt(Hz).
 
 ![output noise density](ds_noise.png)
 
 Start-up from zero on the 1 us and the 1 ms supply ramps at tt, 27 C (extracted).
 
 ![start-up on both ramps](ds_startup.png)
+
+The slowest ramp start and the 0.9 V dip, both at sf, -20 C, 1.62 V, with VDD, VGM, VGF, BYP and
+output 1 (`make startup-plots`, 2026-12-22, extracted).
+
+![start-up on a 10 us ramp](startup_ramp_10us.png)
+![supply dip to 0.9 V](startup_dip_0v9.png)
+
+Output current per volt of supply ripple behind the 10 ohm source, the largest output at each
+corner and temperature (`make supply-rejection`, 2026-12-22, extracted).
+
+![supply rejection](supply_rejection.png)
 
 gm times RS and output-to-output mismatch over 300 fixed-seed samples at tt (extracted), and the
 output spread of 5000 draws of the model at each corner (model).
@@ -157,7 +177,8 @@ output spread of 5000 draws of the model at each corner (model).
 
 The channel is biased today by a resistor-set mirror. We ran one beside the generator on the same
 replica, figure and corners (`benches/resistor_mirror.spice`, `make comparison`, 2026-12-22,
-`doc/comparison.rst`). Its master and outputs repeat the generator's, so only the reference
+`doc/comparison.rst`). That run predates the drawn mirror and the fifth corner, with the core,
+start-up, master and filter extracted and schematic slaves, and was not repeated. Its master and outputs repeat the generator's, so only the reference
 differs. It is a testbench, not a product cell.
 
 | Figure, every corner at -20 and 85 C and 1.62 and 1.98 V | Generator (extracted) | Resistor-set mirror (schematic) |
@@ -174,14 +195,14 @@ to hold gm R.
 
 | Block | Area (um2) | Size (um) |
 |---|---|---|
-| bias_core | 19,222 | 95.0 x 202.4 |
-| bias_startup | 4,003 | 94.0 x 42.6 |
+| bias_core | 22,434 | 95.0 x 236.3 |
+| bias_startup | 4,964 | 113.8 x 43.6 |
 | bias_filter | 11,785 | 39.3 x 300.3 |
-| bias_mirror | 16,382 | 147.0 x 111.5 |
-| drawn blocks in all | 51,392 | |
+| bias_mirror | 18,448 | 150.0 x 123.0 |
+| drawn blocks in all | 57,631 | |
 
-The generator draws 33.0 uA from VDD at typical besides the 80 uA that it
-delivers, 59 uW at 1.8 V.
+The blocks are not yet placed together, so no macro size is given. The generator draws 34.5 uA
+from VDD at typical besides the 80 uA that it delivers, 206 uW in all at 1.8 V.
 
 | Layout | |
 |---|---|
@@ -194,7 +215,10 @@ delivers, 59 uW at 1.8 V.
 
 `tools/error_budget.py` (`make budget`, `doc/error_budget.rst`) refers the bias to the channel's
 input against the second-order 1-bit modulator at 10 MHz and an oversampling ratio of 50, on run
-inputs from 2026-12-22 (extracted). With a 33.9 uA peak full scale, the high-gain path of the
+inputs from 2026-12-22 (extracted, first release's blocks, not repeated on the drawn mirror). The
+review of the first release found that this budget reads the noise from too narrow a band and
+leaves out the RS spread of the transimpedance (`doc/design_review.rst`, E8), so the figures
+below are known to be optimistic. The repair is open in `signoff/pending`. With a 33.9 uA peak full scale, the high-gain path of the
 channel that the specification was drawn from:
 
 | Term | Value |
@@ -211,19 +235,19 @@ channel that the specification was drawn from:
 
 `model/bias_gen.va` gives each output as the core current, quadratic in temperature and linear in
 supply, times its mirror ratio, plus an output conductance. Its parameters are fitted at each
-corner from runs of the core and of the master, filter and slaves, not of the whole generator.
-It then agrees with the whole transistor generator within 0.196% at every corner, from -20 to
-85 C and 1.62 to 1.98 V (`doc/model.rst`). It has no noise, no start-up and no supply current.
+corner from runs of the core and of the mirror and filter, not of the whole generator. It agrees
+with the whole transistor generator within 0.143% at tt in run W, and within 0.196% at every
+corner from -20 to 85 C and 1.62 to 1.98 V in the first release's record (`doc/model.rst`, not
+repeated on the drawn mirror). It has no noise, no start-up and no supply current.
 
 ## Not measured
 
 - No silicon. Every figure is a simulation in ngspice on the kit's models.
-- The slaves are not drawn, so every figure has their schematic, with estimated wire loads on VGF
-  and VCP.
+- The four blocks are drawn and extracted one by one, but not yet placed and wired as one macro.
+  Each output line carries an estimated 200 fF wire load to its channel.
 - Noise below 1 kHz and above 10 MHz. The noise and start-up curves are drawn at tt, 27 C only,
   though the rows hold at every corner.
-- Supply rejection at frequency, substrate coupling from the channels, and output compliance
-  beyond the channel pair's own range.
+- Substrate coupling from the channels, and output compliance beyond the channel pair's own range.
 - Reliability: ageing, electromigration and ESD.
 - The resistor-set mirror's noise, start-up and mismatch.
 - Later work brings a trimmed absolute current and a threshold DAC for each channel's trigger unit.
