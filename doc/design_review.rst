@@ -256,7 +256,8 @@ ss, ff, fs and sf, each at -20 C and 85 C.
      - moderate
      - fixed. Both depend on ``setup`` (gm/ID tables, model, layouts), ``.ci/run`` calls ``make
        test``, and ``make mismatch-wide`` passes ``-j``
-     - ``.ci/run`` on a fresh clone with an empty HOME (README)
+     - ``.ci/run`` on a fresh clone with an empty HOME, green in 14 min 33 s, and ``make`` on
+       another, 43 s (README)
    * - E7
      - supply ripple reached each output at 3.2 to 5.0 uA/V at 10 MHz
      - moderate
