@@ -211,7 +211,16 @@ def fit(core_rows, mirror_rows, vdd):
         params[f"ratio{out}"] = base[out][2] / imirror
         conductances.append((base[out][2] - raised[out][2]) / OUTPUT_STEP)
         vsds.append(base[out][3] - base[out][4])
-    params["gout"] = max(float(np.mean(conductances)), 0.0)
+    # a conductance at or below zero means the probes were stepped the wrong way, so the fit stops
+    # rather than hand the model a clamped value
+    for out, conductance in enumerate(conductances, start=1):
+        if not conductance > 0:
+            raise BenchDataError(f"output {out} conductance {1e9 * conductance:.4g} nS is not positive: "
+                                 "a raised output probe must lower its current")
+    params["gout"] = float(np.mean(conductances))
+    if min(vsds) <= 0:
+        raise BenchDataError(f"an output's source-drain voltage reads {min(vsds):.4g} V: "
+                             "supply and output columns swapped")
     params["vsdfit"] = float(np.mean(vsds))
     return params
 
