@@ -49,6 +49,23 @@ def test_missing_figure_fails(tmp_path):
         mismatch_stats.main(tmp_path)
 
 
+def test_figure_printed_twice_fails(tmp_path):
+    # a sample whose log holds two runs must not pass as one
+    write_samples(tmp_path, [(0.5, 2.0), (0.1, 1.0)])
+    log = tmp_path / "tt_sample_1" / "run.log"
+    log.write_text(log.read_text() + "gmr_dev_pct = 7.0\n")
+    with pytest.raises(mismatch_stats.RecordError, match="printed 2 times"):
+        mismatch_stats.main(tmp_path)
+
+
+def test_one_sample_fails(tmp_path):
+    write_samples(tmp_path, [(0.5, 2.0)])
+    with pytest.raises(mismatch_stats.RecordError, match="fewer than two"):
+        mismatch_stats.main(tmp_path)
+    with pytest.raises(mismatch_stats.RecordError):
+        mismatch_stats.statistics([1.0])
+
+
 def test_no_samples_fails(tmp_path):
     with pytest.raises(mismatch_stats.RecordError):
         mismatch_stats.main(tmp_path)

@@ -56,6 +56,19 @@ def test_core_and_mirror_apart(tmp_path):
     assert figures["noise_rf_na"] == [pytest.approx(0.1)] * 4
 
 
+def test_replica_of_every_output_counted(tmp_path):
+    # 0.1, 0.2, 0.2 and 0.4 nA in the four replicas add to 0.5 nA, none of it in other
+    replicas = {f"onoise_total.m.xr{out}.xn.msky130_fd_pr__nfet_01v8_lvt": value
+                for out, value in zip(range(1, 5), (0.1e-9, 0.2e-9, 0.2e-9, 0.4e-9))}
+    lines = dict(LINES, **replicas)
+    lines["onoise_total"] = (5e-9**2 + 0.5e-9**2) ** 0.5
+    write_outputs(tmp_path, lines)
+    result, figures = run(tmp_path)
+    assert result.returncode == 0
+    assert figures["noise_replica_na"] == [pytest.approx(0.5)] * 4
+    assert figures["noise_other_na"] == [pytest.approx(0.0, abs=1e-9)] * 4
+
+
 # MISSING AND GARBLED INPUT
 def test_missing_output_file_fails(tmp_path):
     write_outputs(tmp_path, outputs=3)
@@ -84,6 +97,17 @@ def test_missing_rf_body_fails(tmp_path):
     write_outputs(tmp_path, lines)
     result, _ = run(tmp_path)
     assert result.returncode != 0
+
+
+def test_silent_rf_body_fails(tmp_path):
+    # RNZ listed at zero: the bench would then carry no RF noise at all
+    lines = dict(LINES, **{BODY: 0.0, BODY + "_thermal": 0.0})
+    lines["onoise_total"] = (3e-9**2 + 2.4e-9**2) ** 0.5
+    write_outputs(tmp_path, lines)
+    result, figures = run(tmp_path)
+    assert result.returncode != 0
+    assert "RNZ" in result.stderr
+    assert not figures
 
 
 def test_devices_not_adding_up_fails(tmp_path):

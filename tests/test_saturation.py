@@ -35,6 +35,14 @@ def test_probe_names_the_inner_device():
         "@m.xdut.xcore.x0.msky130_fd_pr__nfet_01v8_lvt[vds]"
 
 
+def test_deck_probes_both_devices_of_every_replica():
+    deck = saturation.deck("header.spice", "netlist.spice", [])
+    echoed = sorted(line.split()[2] for line in deck.splitlines() if line.startswith('echo "sat '))
+    assert echoed == [f"xr{out}.{device}" for out in range(1, 5) for device in ("xn", "xp")]
+    assert "@m.xr4.xp.msky130_fd_pr__pfet_01v8_lvt[vds]" in deck
+    assert "@m.xr4.xn.msky130_fd_pr__nfet_01v8_lvt[vdsat]" in deck
+
+
 # MARGINS
 def test_margin_against_vdsat_in_strong_inversion():
     assert saturation.margin_mv(0.300, 0.150, 27.0) == pytest.approx(150.0)

@@ -1,9 +1,14 @@
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from benchpost import run_post
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import settle  # noqa: E402
 
 FINAL = 20e-6
 T0 = 1e-6
@@ -81,6 +86,44 @@ def test_overshoot_counts_only_after_t0(tmp_path):
     write_run(tmp_path, [wave] * 4, [FINAL] * 4)
     result, figures = run(tmp_path)
     assert figures["overshoot_pct"] == pytest.approx(4.0, abs=1e-6)
+
+
+# BAND CROSSING BETWEEN SAMPLES
+# 1 us samples, so that taking either sample instead of the crossing is off by 0.5 us
+COARSE = np.arange(6) * 1e-6
+
+
+def test_rise_crosses_the_band_between_samples():
+    # 16 uA at 2 us and 20 uA at 3 us: 18 uA, the band edge, at 2.5 us
+    current = np.array([0.0, 8.0, 16.0, 20.0, 20.0, 20.0]) * 1e-6
+    assert settle.settle_time(COARSE, current, FINAL, 0.0) == pytest.approx(2.5e-6, rel=1e-9)
+    assert settle.settle_time(COARSE, current, FINAL, 1e-6) == pytest.approx(1.5e-6, rel=1e-9)
+
+
+def test_fall_crosses_the_band_between_samples():
+    # 23 uA at 2 us and 21 uA at 3 us: 22 uA, the upper band edge, at 2.5 us
+    current = np.array([40.0, 30.0, 23.0, 21.0, 20.0, 20.0]) * 1e-6
+    assert settle.settle_time(COARSE, current, FINAL, 0.0) == pytest.approx(2.5e-6, rel=1e-9)
+
+
+def test_outside_the_band_at_the_last_sample_fails():
+    current = np.array([0.0, 8.0, 16.0, 20.0, 20.0, 17.0]) * 1e-6
+    with pytest.raises(settle.BenchDataError, match="last sample"):
+        settle.settle_time(COARSE, current, FINAL, 0.0)
+
+
+def test_repeated_last_time_point_keeps_the_later_sample(tmp_path):
+    # the earlier copy of the last point sits outside the band; read as a sample of its own it
+    # would move the settling time to the end of the run
+    write_run(tmp_path, [first_order(2e-6)] * 4, [FINAL] * 4)
+    path = tmp_path / "startup.dat"
+    lines = path.read_text().splitlines()
+    words = lines[-1].split()
+    early = " ".join(words[:1] + [f"{0.5 * FINAL:.10e}"] * 4 + words[5:])
+    path.write_text("\n".join(lines[:-1] + [" " + early] + lines[-1:]) + "\n")
+    result, figures = run(tmp_path)
+    assert result.returncode == 0
+    assert figures["settle_us"] == pytest.approx(2.0 * math.log(10), abs=0.01)
 
 
 # WORST OUTPUT
@@ -173,6 +216,7 @@ def test_run_ending_before_t0_fails(tmp_path):
     write_run(tmp_path, [first_order(1e-6)] * 4, [FINAL] * 4, t0=100e-6)
     result, figures = run(tmp_path)
     assert result.returncode != 0
+    assert "before t0" in result.stderr
 
 
 # START FROM ZERO
