@@ -59,4 +59,14 @@ foreach out 1 2 3 4
   setplot noise$&spectrum_index
   wrdata noise_spectrum{$out}.txt onoise_spectrum
 end
+
+* WIDE SPECTRUM
+* 1 Hz to 2 GHz, written for the error budget only, which folds the clock's images up to the
+* channel's bandwidth. Nothing from this sweep is printed, so the row stays 1 kHz to 10 MHz
+foreach out 1 2 3 4
+  noise v(n{$out}) vsup dec 20 1 2g
+  let spectrum_index = 2 * $out + 7
+  setplot noise$&spectrum_index
+  wrdata noise_wide{$out}.txt onoise_spectrum
+end
 .endc
