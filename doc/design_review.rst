@@ -180,11 +180,9 @@ Review of the first cut
 Review of the first release
 ---------------------------
 
-E1 to E7 and P1, P3 and P5 are fixed below. E8 (the error budget's noise band, folding and range
-loss), E9 (the model fit's clamp on a negative output conductance), E10 (mutants of the
-measurement code that its tests let through), P2 (leakage into the start-up's sense node in
-power-down) and P4 (the wake-up time) are not done yet: they belong with the power-down mode and
-the budget repair that come next, and stand in ``signoff/pending`` until then.
+E1 to E10 and P1, P3 and P5 are fixed below. P2 (leakage into the start-up's sense node in
+power-down) and P4 (the wake-up time) are not done yet: they belong with the power-down mode that
+comes next, and stand in ``signoff/pending`` until then.
 
 Unless a row says otherwise, the figures come from ``signoff run signoff/bias.toml --only spec -j
 5`` on 2026-12-22, with bias_core, bias_startup, bias_filter and bias_mirror extracted, over tt,
@@ -267,6 +265,46 @@ ss, ff, fs and sf, each at -20 C and 85 C.
        missed at sf and ss, -20 C, where the core's own rejection through VGM already gives 1.0
        uA/V at 100 kHz; it stands in ``signoff/pending``
      - rows ``supply_rejection`` and ``supply_rejection_stretch``
+   * - E8
+     - the error budget read the bias noise from 1 kHz and folded only 9.9 to 10 MHz, so its 2.77
+       nA in band was low. Its range loss counted gm R only, though the transimpedance in ohms
+       moves with RS, and it led with an ideal modulator's margin
+     - moderate
+     - fixed. The noise bench also writes each output's density from 1 Hz to 2 GHz, and the
+       budget checks it against the row over 1 kHz to 10 MHz. Every image of the clock is folded
+       up to 1.57 GHz, the upper cutoff of the channel paper's high-gain path, the widest it
+       states: 9.98 nA in band (4.42 nA up to 100 MHz). The paper does not say that res_high_po
+       sets the channel's full scale, so the transimpedance is carried in ohms, 1061 to 1579 ohm
+       on a die, a range loss of 0.573 bits (0.141 bits with gm R alone). The bias costs 0.574
+       bits at 6.1 ENOB (``doc/error_budget.rst``, run of 2026-12-22, extracted)
+     - ``tests/test_error_budget.py``: known answers for white and flicker noise folded up to 100
+       MHz and 1.57 GHz, the images, the die transimpedance in ohms in both orders, the whole case
+       run, and missing, non-finite or non-positive input; ``make budget``
+   * - E9
+     - model/fit.py clamped a negative output conductance to zero, so probes stepped the wrong
+       way gave gout = 0 and passed
+     - moderate
+     - fixed. The fit stops with a message naming the output when any output's conductance is
+       zero or negative, and also when an output's source-drain voltage is not positive (columns
+       swapped)
+     - ``tests/test_model_fit.py`` (``test_probe_stepped_the_wrong_way_fails``,
+       ``test_one_negative_conductance_fails_though_the_mean_is_positive``,
+       ``test_main_exits_non_zero_on_a_wrong_way_step``)
+   * - E10
+     - mutants of the measurement code survived its tests: settle.py without its interpolation or
+       time checks, noise_sources.py with replicas 2 to 4 dropped or a silent RF accepted,
+       saturation.py with replica 4 dropped, fit.py's deck writers, error_budget.py's input
+       checks, mismatch_stats.py's exactly-once and minimum-count checks
+     - moderate
+     - fixed. Each mutant was made by hand in a scratch copy and fails at least one test. None
+       was left without a test
+     - ``tests/test_settle.py`` (band crossing between 1 us samples, repeated last point, last
+       sample outside the band, run ending before t0); ``tests/test_noise_sources.py``
+       (``test_replica_of_every_output_counted``, ``test_silent_rf_body_fails``);
+       ``tests/test_saturation.py`` (``test_deck_probes_both_devices_of_every_replica``);
+       ``tests/test_model_fit.py`` (probe step, printed columns, check and fit temperatures);
+       ``tests/test_error_budget.py``; ``tests/test_mismatch_stats.py``
+       (``test_figure_printed_twice_fails``, ``test_one_sample_fails``)
    * - P1
      - the trial detector on VGM tripped at about 52% of the master current, not 80%, and the
        working window was narrow

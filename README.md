@@ -12,8 +12,7 @@ gdstk script and signed off on their extracted layouts. A Verilog-A model, fitte
 blocks, agrees with the whole transistor generator within 0.2% (model against the extracted
 blocks, `signoff run signoff/bias.toml` on 2026-12-22). `doc/datasheet.md` is the
 datasheet. `signoff/pending` lists what is still open: the supply rejection stretch row, the
-power-down mode, the macro, and three findings of the review of the first release
-(`doc/design_review.rst`).
+power-down mode and the macro.
 
 The specification has no logic, so the project has no OpenROAD flow, no logic bench and no logic
 fault. The trimmed absolute current and each channel's threshold DAC, which are later work, will
@@ -204,7 +203,7 @@ configuration includes it.
   (`doc/datasheet_runs.rst`).
 - `doc/model.rst`: the Verilog-A model, its fit, agreement, temperature sweep, Monte Carlo and
   fault.
-- `doc/error_budget.rst`: gm R spread and bias noise against the channel's 6.1 ENOB.
+- `doc/error_budget.rst`: what the transimpedance range and the bias noise cost a channel at 6.1 ENOB.
 - `doc/comparison.rst`: the generator against the resistor-set mirror that the channel uses today.
 - `doc/mirror.rst`: the master and outputs in one array, the supply offset that moved the first
   release's outputs, the array pattern and the mirror's figures.

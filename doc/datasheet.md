@@ -214,22 +214,21 @@ from VDD at typical besides the 80 uA that it delivers, 206 uW in all at 1.8 V.
 ## Error budget
 
 `tools/error_budget.py` (`make budget`, `doc/error_budget.rst`) refers the bias to the channel's
-input against the second-order 1-bit modulator at 10 MHz and an oversampling ratio of 50, on run
-inputs from 2026-12-22 (extracted, first release's blocks, not repeated on the drawn mirror). The
-review of the first release found that this budget reads the noise from too narrow a band and
-leaves out the RS spread of the transimpedance (`doc/design_review.rst`, E8), so the figures
-below are known to be optimistic. The repair is open in `signoff/pending`. With a 33.9 uA peak full scale, the high-gain path of the
-channel that the specification was drawn from:
+input against the second-order 1-bit modulator at 10 MHz and an oversampling ratio of 50. The
+figures come from `signoff sim signoff/bias.toml main noise mismatch --samples 30` on 2026-12-22,
+with every block extracted. The full scale is 33.9 uA peak, the high-gain path of the channel that
+the specification was drawn from, and the clock's images are folded up to that path's 1.57 GHz
+upper cutoff.
 
 | Term | Value |
 |---|---|
-| die gm R, worst corner plus mean ± 3 sigma of 30 samples | -4.43 to +5.86% |
-| transimpedance error | +4.64 to -5.54% |
-| range lost to that spread | 0.148 bits |
-| bias noise in band, direct and folded from 9.9 to 10 MHz | 2.77 nA rms (ff, 85 C) |
-| ideal quantisation noise in band | 9.75 nA rms |
-| ENOB with an ideal modulator, less the range loss | 10.77 bits, 4.67 bits above 6.1 |
-| ENOB that the bias takes from a modulator at 6.1 ENOB | 0.148 bits, almost all range loss |
+| ENOB that the bias takes from a modulator at 6.1 ENOB | 0.574 bits |
+| transimpedance 1/(gm_n + gm_p), die, worst corner and mean ± 3 sigma of 30 samples | 1061 to 1579 ohm |
+| range lost to that spread, carried with RS | 0.573 bits |
+| range lost if the full scale follows res_high_po (gm R alone) | 0.141 bits |
+| bias noise in band, 1 Hz to 100 kHz and 157 images | 9.98 nA rms (ff, 85 C) |
+| bias noise in band, images up to 100 MHz | 4.42 nA rms (ff, 85 C) |
+| ENOB lost to bias noise | 0.0009 bits |
 
 ## Verilog-A model
 
