@@ -134,7 +134,7 @@ subtract the range loss. ENOB = (SNDR - 1.76)/6.02 throughout.
 
 As context only, an ideal modulator of that kind would reach 9.88 bits after the range loss
 (9.75 nA rms of quantisation noise and the bias noise against a 23.98 uA rms sine, 64.70 dB). Its
-quantisation noise is the white Delta^2/12 over half the clock, shaped by |1 - z^-1|^4 and
+quantisation noise is the white Delta^2/12 over half the clock, shaped by ``|1 - z^-1|^4`` and
 integrated over the band with scipy, with Delta twice the reference. The paper names its NTF's
 rejection, limited to -73 dB by the OTAs' finite gain and loading, as a cause of lost ENOB
 (section III-A, Sigma-Delta Modulator), so a real modulator sits near its 6.1 ENOB, and the cost
