@@ -8,6 +8,13 @@
 XDUT VDD 0 IOUT1 IOUT2 IOUT3 IOUT4 VBP SINK bias_open
 VSINK VBP SINK 0
 
+* WIRE LOADS
+* IOUT1 to IOUT4 run about 1 mm to the four channels (0.2 fF/um) at the level above the macro
+CWO1 IOUT1 0 200f
+CWO2 IOUT2 0 200f
+CWO3 IOUT3 0 200f
+CWO4 IOUT4 0 200f
+
 VR1 IOUT1 T1 0
 VR2 IOUT2 T2 0
 VR3 IOUT3 T3 0

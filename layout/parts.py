@@ -7,9 +7,9 @@ LAYERS = {
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44),
     "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "hvtp": (78, 44),
-    "rpm": (86, 20), "urpm": (79, 20), "capm": (89, 44),
+    "rpm": (86, 20), "urpm": (79, 20), "capm": (89, 44), "via4": (71, 44), "m5": (72, 20),
 }
-TEXT = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+TEXT = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5), "m5": (72, 5)}
 
 # CUTS
 # (lower, upper): cut, size, space, lower metal enclosure, upper metal enclosure
@@ -18,8 +18,9 @@ CUTS = {
     ("m1", "m2"): ("via", 0.15, 0.17, 0.085, 0.085),
     ("m2", "m3"): ("via2", 0.2, 0.2, 0.085, 0.085),
     ("m3", "m4"): ("via3", 0.2, 0.2, 0.09, 0.065),
+    ("m4", "m5"): ("via4", 0.8, 0.8, 0.19, 0.31),
 }
-METALS = ["li", "m1", "m2", "m3", "m4"]
+METALS = ["li", "m1", "m2", "m3", "m4", "m5"]
 
 # MOS RULES
 SD = 0.29           # source/drain stripe between gates, contact plus two gate spacings
