@@ -3,15 +3,16 @@ SIGNOFF ?= signoff
 CONFIG := signoff/bias.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup main gmid model layout plots test pytest signoff corners crossings mismatch-wide temp-sweep \
+.PHONY: all setup main gmid model layout lef plots test pytest signoff corners crossings mismatch-wide temp-sweep \
 	model-runs model-mc fault-model budget comparison datasheet-runs datasheet-plots supply-rejection \
 	startup-plots ready-trip clean
 
 all: main
 
 # SET-UP
-# what every bench and test needs from a fresh clone: the gm/ID tables, the model and the layouts
-setup: gmid model layout
+# what every bench and test needs from a fresh clone: the gm/ID tables, the model, the layouts and
+# the macro's LEF
+setup: gmid model layout lef
 
 # MAIN FIGURES AT TYPICAL
 main: setup
@@ -35,7 +36,8 @@ $(OSDI): model/bias_gen.va
 	openvaf $< -o $@
 
 # LAYOUT
-DRAWN := bias_core bias_startup bias_filter bias_mirror
+LEAVES := bias_core bias_startup bias_filter bias_mirror
+DRAWN := $(LEAVES) bias_top
 
 GDS := $(patsubst %,build/gds/%.gds,$(DRAWN))
 
@@ -43,6 +45,19 @@ layout: $(GDS)
 
 build/gds/%.gds: layout/%.py layout/parts.py
 	$(PYTHON) layout/draw.py $*
+
+# the macro places the leaves' own GDS
+build/gds/bias_top.gds: $(patsubst %,build/gds/%.gds,$(LEAVES))
+
+# MACRO LEF, written by Magic
+LEF := build/lef/bias_top.lef
+
+lef: $(LEF)
+
+$(LEF): build/gds/bias_top.gds layout/lef.tcl
+	mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lef.tcl > build/lef/magic.log
+	test -s $@
 
 plots: layout
 	$(PYTHON) layout/plot.py $(DRAWN)

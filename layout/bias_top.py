@@ -3,7 +3,7 @@ from pathlib import Path
 import gdstk
 import numpy
 
-from parts import CUTS, LAYERS, METALS, TEXT, cuts, guard_ring, label, rect, stack, wire
+from parts import CUTS, LAYERS, METALS, TEXT, guard_ring, label, rect, snap, stack, wire
 
 GDS = Path(__file__).resolve().parent.parent / "build" / "gds"
 
@@ -43,7 +43,7 @@ class Leaf:
         """Put the leaf's lower-left corner at (x, y)."""
         reference = gdstk.Reference(self.cell, (0, 0), self.rotation)
         (x0, y0), _ = reference.bounding_box()
-        self.reference = gdstk.Reference(self.cell, (x - x0, y - y0), self.rotation)
+        self.reference = gdstk.Reference(self.cell, (snap(x - x0), snap(y - y0)), self.rotation)
         (self.x0, self.y0), (self.x1, self.y1) = self.reference.bounding_box()
         flat = self.reference.copy()
         polygons = gdstk.Cell("flat").add(flat).flatten().polygons
@@ -208,12 +208,12 @@ def build():
     # that end and the mirror over the start-up, so that VGM and VGF run straight down one column
     filter_ = Leaf("bias_filter", numpy.pi / 2)
     core, startup, mirror = Leaf("bias_core"), Leaf("bias_startup"), Leaf("bias_mirror")
-    width = MARGIN + (filter_.x1 - filter_.x0) + MARGIN
+    width = snap(MARGIN + (filter_.x1 - filter_.x0) + MARGIN)
     filter_.place(MARGIN, MARGIN)
     startup.place(width - MARGIN - (startup.x1 - startup.x0), filter_.y1 + CHANNEL)
     mirror.place(width - MARGIN - (mirror.x1 - mirror.x0), startup.y1 + CHANNEL)
     core.place(MARGIN, filter_.y1 + CHANNEL)
-    height = max(core.y1, mirror.y1) + MARGIN
+    height = snap(max(core.y1, mirror.y1) + MARGIN)
     for leaf in (core, startup, filter_, mirror):
         cell.add(leaf.reference)
 
@@ -239,7 +239,7 @@ def build():
     # straight on m2 from the mirror's output tracks to the right-hand edge, all four alike
     for output in range(1, 5):
         port = f"IOUT{output}"
-        end = escape(cell, mirror, port, "m2", "right", width)
+        end = escape(cell, mirror, port, "m2", "right", width - WIDTH["m2"] / 2)
         label(cell, "m2", port, width - 0.5, end[1])
 
     # VGM AND VGF COLUMNS
