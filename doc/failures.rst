@@ -325,3 +325,15 @@ Supply ripple came back with the drawn mirror
   (2.2 uA/V), 4.6 um is drawn. The worst output now reads 1.24 uA/V, at sf, -20 C, and the four
   outputs lie within 0.22 uA/V of each other at every corner (``signoff sim signoff/bias.toml
   supply_rejection``, every block extracted).
+
+Macro wires that the leaf checks could not see
+----------------------------------------------
+
+- **Seen:** the first extraction of the macro matched 32 nets against the schematic's 34, with VBN
+  joined to VCP and BYP joined to BYPB (``signoff extract signoff/bias_top.toml bias_top``).
+- **Cause:** the wiring script checked each new wire against the leaf's own metal only, not against
+  the macro's other wires. The core's VCP run left the core below its VBN run and crossed the VBN
+  column on m5, and BYP's m2 escape from the filter ran up through the via stack of BYPB, whose
+  gate contact sits in line with it.
+- **Fix:** the VCP run leaves the core first and the VBN stack is placed a pitch below it, which
+  the script now asserts, and BYP leaves the filter downwards and comes round its end.

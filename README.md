@@ -12,7 +12,7 @@ gdstk script and signed off on their extracted layouts. A Verilog-A model, fitte
 blocks, agrees with the whole transistor generator within 0.2% (model against the extracted
 blocks, `signoff run signoff/bias.toml` on 2026-12-22). `doc/datasheet.md` is the
 datasheet. `signoff/pending` lists what is still open: the supply rejection stretch row, the
-power-down mode, the macro, and three findings of the review of the first release
+power-down mode, and three findings of the review of the first release
 (`doc/design_review.rst`).
 
 The specification has no logic, so the project has no OpenROAD flow, no logic bench and no logic
@@ -132,7 +132,9 @@ Longer records, outside CI:
 ## Layout
 
 `make layout` runs `layout/draw.py`, which writes `build/gds/CELL.gds` for the four drawn blocks
-from one gdstk module a block and the shared device helpers in `layout/parts.py`. `make plots`
+from one gdstk module a block and the shared device helpers in `layout/parts.py`, then the macro
+`bias_top`, which places the four blocks' GDS and wires them (`layout/bias_top.py`). `make lef`
+has Magic write the macro's LEF into `build/lef/`. `make plots`
 redraws the pictures below from those files (`layout/plot.py`, with KLayout's Python module).
 
 | Block | Layout |
@@ -141,6 +143,7 @@ redraws the pictures below from those files (`layout/plot.py`, with KLayout's Py
 | bias_startup | ![bias_startup](doc/layout_bias_startup.png) |
 | bias_filter: RF strip with dummies beside the eight MIM units of CF, bypass gate at the end | ![bias_filter](doc/layout_bias_filter.png) |
 | bias_mirror: master and four outputs in one common-centroid array of single fingers with end dummies, cascodes above, VDD plate on m4, ripple return caps below, substrate ring on VSS | ![bias_mirror](doc/layout_bias_mirror.png) |
+| bias_top: the macro, 330.25 x 319.50 um, filter along the bottom, core at the left, start-up and mirror at the right, VDD and VSS rings, outputs on the right-hand edge | ![bias_top](doc/layout_bias_top.png) |
 
 bias_mirror holds its PMOS in one n-well inside its VDD ring, and that inside a substrate ring on
 VSS. The VSS pin carries the four ripple return caps and the shields of the output tracks
@@ -157,8 +160,8 @@ make test     # pytest on the measurement code, then signoff run on each configu
 ```
 
 Both first do the set-up that they need (`make setup`): the gm/ID tables into `build/gmid/`
-(`doc/gmid.rst`), the Verilog-A model into `build/model/bias_gen.osdi`, and the four drawn blocks
-into `build/gds/`. `make test` is the project's test command. `make corners` runs only the rows,
+(`doc/gmid.rst`), the Verilog-A model into `build/model/bias_gen.osdi`, the four drawn blocks and
+the macro into `build/gds/`, and the macro's LEF into `build/lef/`. `make test` is the project's test command. `make corners` runs only the rows,
 and `JOBS=N` sets the parallel runs (the default is every core). `.ci/run` installs what it
 needs, prints `signoff/pending`, then runs `make test`, so that the last sign-off verdict is its
 last line.
@@ -186,8 +189,9 @@ caught. The clone sat where no locked files lie beside it, so the lock check rea
 the working tree `signoff lock` passes. `make` on another fresh clone with an empty HOME built
 the set-up and printed the main bench in 43 s.
 
-`signoff/bias_top.limits.toml` is the locked row of the macro, which is not drawn yet, so no
-configuration includes it.
+`signoff/bias_top.toml` signs off the macro: Magic and KLayout DRC, LVS, extraction and the
+LEF, and the locked row top_gmr_spread on `benches/main_top.spice`, which instantiates the
+extracted macro itself (`doc/macro.rst`).
 
 ## Documents
 
@@ -206,5 +210,6 @@ configuration includes it.
   fault.
 - `doc/error_budget.rst`: gm R spread and bias noise against the channel's 6.1 ENOB.
 - `doc/comparison.rst`: the generator against the resistor-set mirror that the channel uses today.
+- `doc/macro.rst`: the macro bias_top, its placement, wiring, rings, ports and sign-off.
 - `doc/mirror.rst`: the master and outputs in one array, the supply offset that moved the first
   release's outputs, the array pattern and the mirror's figures.

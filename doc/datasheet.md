@@ -201,7 +201,8 @@ to hold gm R.
 | bias_mirror | 18,448 | 150.0 x 123.0 |
 | drawn blocks in all | 57,631 | |
 
-The blocks are not yet placed together, so no macro size is given. The generator draws 34.5 uA
+The four blocks placed and wired as the macro bias_top take 330.25 x 319.50 um (105,515 um2,
+`doc/macro.rst`). The generator draws 34.5 uA
 from VDD at typical besides the 80 uA that it delivers, 206 uW in all at 1.8 V.
 
 | Layout | |
@@ -243,7 +244,8 @@ repeated on the drawn mirror). It has no noise, no start-up and no supply curren
 ## Not measured
 
 - No silicon. Every figure is a simulation in ngspice on the kit's models.
-- The four blocks are drawn and extracted one by one, but not yet placed and wired as one macro.
+- The datasheet's figures come from the four blocks extracted one by one. The drawn macro meets
+  gm times R on its own extraction (`doc/macro.rst`), and the other rows were not rerun on it.
   Each output line carries an estimated 200 fF wire load to its channel.
 - Noise below 1 kHz and above 10 MHz. The noise and start-up curves are drawn at tt, 27 C only,
   though the rows hold at every corner.
