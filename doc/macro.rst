@@ -95,13 +95,19 @@ channel replicas. RS is inside the core and has no pin, so the bench reads an id
 res_high_po pair (W = 1.41 um, L = 9.15 um, two in series) fed with half of output 1's current,
 which is the core's branch current.
 
-The macro passes Magic and KLayout DRC, netgen LVS, extraction and the LEF check, and meets the
-locked row top_gmr_spread with the whole macro extracted:
+``signoff run signoff/bias_top.toml -j 2`` ended SIGNOFF PASS: Magic and KLayout DRC, netgen
+LVS, extraction, the LEF check and the locked row top_gmr_spread, with the whole macro extracted.
 
-=========  =====================  ===================================================
-Corner     gm times R deviation   Where
-=========  =====================  ===================================================
-tt         +0.41 to +0.98%        -20 C and 85 C, 1.62 V and 1.98 V
-=========  =====================  ===================================================
+======  ============  ============  ============  ============
+Corner  -20 C 1.62 V  -20 C 1.98 V  85 C 1.62 V   85 C 1.98 V
+======  ============  ============  ============  ============
+tt      +0.41%        +0.98%        +0.58%        +0.94%
+ss      +0.68%        +1.36%        +1.52%        +1.92%
+ff      -0.35%        +0.12%        -0.70%        -0.39%
+======  ============  ============  ============  ============
 
-(``signoff sim signoff/bias_top.toml main --corner tt``, extracted macro.)
+Gm times R deviation from typical, extracted macro, limit within 12%. At tt the macro reads within
+0.005 points of the whole generator with its blocks extracted one by one (``signoff sim
+signoff/bias.toml main --corner tt``). Moving the IOUT wire loads from the schematic to the
+benches left the main figures at tt and the supply rejection at sf unchanged in every printed
+digit. No other row of the whole generator has been run on the macro.

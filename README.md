@@ -113,6 +113,10 @@ LVS and extraction, and meets its one row with that block alone extracted (`sign
 | bias_startup | startup_zero_state | at least 90% | 100.0% at every corner | 4,964 | 113.8 x 43.6 |
 | bias_filter | filter_noise | 20 nA | 7.50 nA at ff, 85 C | 11,785 | 39.3 x 300.3 |
 | bias_mirror | mirror_supply | 1.5% | 0.75% at ss, -20 C | 18,448 | 150.0 x 123.0 |
+| bias_top (the macro, with its LEF) | top_gmr_spread | within 12% | +1.92% at ss, 85 C, 1.98 V | 105,515 | 330.25 x 319.50 |
+
+The macro's row is from `signoff run signoff/bias_top.toml -j 2`, SIGNOFF PASS, with the whole
+macro extracted and its LEF checked (`doc/macro.rst`).
 
 Longer records, outside CI:
 - `make mismatch-wide`: 300 fixed-seed samples, `doc/mismatch.rst`.
