@@ -11,7 +11,7 @@ the kit. The core, the start-up, the filter and the mirror (master and outputs) 
 gdstk script and signed off on their extracted layouts. A Verilog-A model, fitted at each corner from runs of the
 blocks, agrees with the whole transistor generator within 0.2% (model against the extracted
 blocks, `signoff run signoff/bias.toml` on 2026-12-22). `doc/datasheet.md` is the
-datasheet. `signoff/pending` lists what is still open: the supply rejection stretch row, the
+datasheet. `signoff/pending` lists what is still open: the supply rejection stretch row and the
 power-down mode.
 
 The specification has no logic, so the project has no OpenROAD flow, no logic bench and no logic
