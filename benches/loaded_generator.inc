@@ -1,18 +1,5 @@
-* The whole generator as every bench sees it, included by each deck after its own supply source.
-* VDD is the supply pin behind the bench's RSUP. VSINK closes the core's loop at SINK and reads
-* the current in RS. Each output feeds a channel replica behind a 0 V probe, VR1 to VR4, whose
-* current is the output current; T1 to T4 are the replica top nodes and X1 to X4 their middles
-.include ../cells/bias_top.spice
-.include replica_pair.spice
+* The whole generator as every bench sees it, included by each deck after its own supply source,
+* with ENA held high by a kit inverter whose input is tied to ground
+.include generator.inc
 
-XDUT VDD 0 IOUT1 IOUT2 IOUT3 IOUT4 VBP SINK bias_open
-VSINK VBP SINK 0
-
-VR1 IOUT1 T1 0
-VR2 IOUT2 T2 0
-VR3 IOUT3 T3 0
-VR4 IOUT4 T4 0
-XR1 T1 X1 0 replica_pair
-XR2 T2 X2 0 replica_pair
-XR3 T3 X3 0 replica_pair
-XR4 T4 X4 0 replica_pair
+XENA 0 0 0 VDRV_SUP VDRV_SUP ENA sky130_fd_sc_hd__inv_1

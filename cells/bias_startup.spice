@@ -1,12 +1,13 @@
-.subckt bias_startup VDD VSS VBN VBP VCP VGM VGF BYP BYPB
+.subckt bias_startup VDD VSS ENA ENAB VBN VBP VCP VGM VGF BYP BYPB
 
 * SENSE
 * weak pull-up of 0.1 to 0.4 uA over supply, four series devices, since one 20 um pfet_01v8 has no
-* valid ss model. The sense holds nsn under 0.1 V against it at every corner
-XPU1 nsn VSS npu1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPU2 npu1 VSS npu2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPU3 npu2 VSS npu3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPU4 npu3 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* valid ss model. The sense holds nsn under 0.1 V against it at every corner. Its gates sit on
+* ENAB, so power-down cuts it and XPSN alone sets nsn
+XPU1 nsn ENAB npu1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPU2 npu1 ENAB npu2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPU3 npu2 ENAB npu3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPU4 npu3 ENAB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSN nsn VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * INJECTOR
@@ -38,6 +39,17 @@ XHNM nhd nrm nhm VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 XHNF nhm nrf nhs VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XHS nhs VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCH nhd VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* POWER-DOWN
+* ENAB for the core's switches and the holds below. With ENA low, XPSN keeps the injectors off,
+* since a sense node left to leakage rises far enough at ff, 85 C to pull VBP and VCP down
+* against the core's switches. XPRM holds the master detector's node low, so the bypass stays
+* closed and VGF follows VGM to VDD. VGF itself carries no switch, since leakage into it would
+* move every output through RF
+XEP ENAB ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XEN ENAB ENA VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPSN nsn ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPRM nrm ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * BYPASS DRIVE
 * long first inverter to limit crowbar current while nhd ramps slowly

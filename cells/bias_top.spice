@@ -1,9 +1,9 @@
 * OPEN LOOP
 * the whole generator with the core's SINK brought out, so a testbench can read the current in RS
 * through a 0 V source or open the loop there
-.subckt bias_open VDD VSS IOUT1 IOUT2 IOUT3 IOUT4 VBP SINK
-XCORE VDD VSS VBN VBP VCP VGM SINK bias_core
-XSTART VDD VSS VBN VBP VCP VGM VGF BYP BYPB bias_startup
+.subckt bias_open VDD VSS ENA IOUT1 IOUT2 IOUT3 IOUT4 VBP SINK
+XCORE VDD VSS ENA ENAB VBN VBP VCP VGM SINK bias_core
+XSTART VDD VSS ENA ENAB VBN VBP VCP VGM VGF BYP BYPB bias_startup
 XFILTER VDD VSS VGM VGF BYP BYPB bias_filter
 XMIRROR VDD VSS VCP VGM VGF IOUT1 IOUT2 IOUT3 IOUT4 bias_mirror
 
@@ -17,6 +17,6 @@ CWO4 IOUT4 VSS 200f
 .ends bias_open
 
 * TOP
-.subckt bias_top VDD VSS IOUT1 IOUT2 IOUT3 IOUT4
-XOPEN VDD VSS IOUT1 IOUT2 IOUT3 IOUT4 VBP VBP bias_open
+.subckt bias_top VDD VSS ENA IOUT1 IOUT2 IOUT3 IOUT4
+XOPEN VDD VSS ENA IOUT1 IOUT2 IOUT3 IOUT4 VBP VBP bias_open
 .ends bias_top
