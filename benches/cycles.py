@@ -1,0 +1,91 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from settle import BenchDataError, read_columns, within_pct
+
+WAVES = "startup.dat"
+SETTINGS = "finals.txt"
+ENABLE = "v(ena)"
+
+
+# INPUT FILES
+def read_settings(path):
+    """(cycles, check_s, final output currents) from the bench's settings file."""
+    values = {"cycles": None, "check_s": None}
+    finals = []
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as err:
+        raise BenchDataError(f"cannot read {path}: {err}")
+    for line in lines:
+        if not line.strip():
+            continue
+        name, _, value = line.partition("=")
+        name = name.strip()
+        try:
+            number = float(value)
+        except ValueError:
+            raise BenchDataError(f"{path.name}: bad line {line!r}")
+        if name == "final_a":
+            finals.append(number)
+        elif name in values:
+            if values[name] is not None:
+                raise BenchDataError(f"{path.name}: {name} given twice")
+            values[name] = number
+        else:
+            raise BenchDataError(f"{path.name}: unknown name in {line!r}")
+    if None in values.values() or not finals:
+        raise BenchDataError(f"{path.name}: needs cycles, check_s and at least one final_a")
+    if values["cycles"] < 1 or values["cycles"] != int(values["cycles"]):
+        raise BenchDataError(f"{path.name}: cycles must be a whole number from 1")
+    if values["check_s"] <= 0:
+        raise BenchDataError(f"{path.name}: check_s must be positive")
+    return int(values["cycles"]), values["check_s"], np.array(finals)
+
+
+# FIGURES
+def rising_edges(time, enable):
+    """Times where the enable crosses half its highest value going up, interpolated."""
+    half = enable.max() / 2
+    above = enable > half
+    found = []
+    for index in np.flatnonzero(~above[:-1] & above[1:]):
+        fraction = (half - enable[index]) / (enable[index + 1] - enable[index])
+        found.append(time[index] + fraction * (time[index + 1] - time[index]))
+    return found
+
+
+def cycle_figures(time, waves, finals, enable, cycles, check_s):
+    """(lowest within_pct over the rises, its cycle from 1) with each output judged check_s after every rise."""
+    if finals.min() <= 0:
+        raise BenchDataError("a final output current is not positive")
+    edges = rising_edges(time, enable)
+    if len(edges) != cycles:
+        raise BenchDataError(f"ENA rises {len(edges)} times, the bench asked for {cycles}")
+    shares = [within_pct(time, waves, finals, edge + check_s) for edge in edges]
+    worst = int(np.argmin(shares))
+    return shares[worst], worst + 1
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        cycles, check_s, finals = read_settings(folder / SETTINGS)
+        time, waves, nodes = read_columns(folder / WAVES, len(finals))
+        if ENABLE not in nodes:
+            raise BenchDataError(f"{WAVES} has no {ENABLE}")
+        share, cycle = cycle_figures(time, waves, finals, nodes[ENABLE], cycles, check_s)
+    except BenchDataError as err:
+        print(f"cycles.py: {err}", file=sys.stderr)
+        return 1
+
+    print(f"within_pct = {share:.6g}")
+    print(f"worst_cycle = {cycle}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
