@@ -11,8 +11,11 @@ RSUP vsrc VDD 10
 
 * Every device of bias_core and bias_mirror is judged. Left out, since they sit in
 * triode or off by design and carry no bias current that a channel sees:
+*   bias_core      power-down switches XPBN, XPNC, XPBP, XPCP and XPGM (off), told apart by their
+*                  gates on ENA and ENAB
 *   bias_startup   pull-up stack and sense (triode), injectors (off), master and filter detectors
 *                  (xrm and xrf in triode against the xsm and xsf sinks, which sit at the
-*                  opposite rail), hold gates and sink, bypass drive inverters (rail to rail)
+*                  opposite rail), hold gates and sink, bypass drive inverters (rail to rail),
+*                  enable inverter XEP and XEN (rail to rail), power-down holds XPSN and XPRM (off)
 *   bias_filter    bypass transmission gate, off
 * The replica devices are bench loads, printed apart as replica_margin_mv.

@@ -16,6 +16,12 @@ REPLICAS = [(f"xr{n}.xp", "sky130_fd_pr__pfet_01v8_lvt") for n in range(1, 5)] +
 BOLTZMANN_OVER_Q = 8.617333e-5  # V/K
 WEAK = 4  # a device in weak inversion needs VDS of 4 kT/q
 
+# POWER-DOWN SWITCHES
+# XPBN, XPNC, XPBP, XPCP and XPGM of bias_core are off or fully on and carry no bias current.
+# Extraction renumbers devices, so a switch is told by its gate, which is always ENA or ENAB
+SWITCHES = ("xpbn", "xpnc", "xpbp", "xpcp", "xpgm")
+SWITCH_GATES = ("ena", "enab")
+
 
 class BenchDataError(Exception):
     pass
@@ -62,8 +68,13 @@ def devices(netlist, top):
             model = next((word for word in device[1:] if "=" not in word and MOS.fullmatch(word)), None)
             if device[0][0].lower() == "x" and model:
                 nets = device[1:device.index(model)]
+                name = device[0].lower()
+                if nets[1].lower() in SWITCH_GATES:
+                    continue
+                if name in SWITCHES:
+                    raise BenchDataError(f"power-down switch {name} has its gate on {nets[1]}, not ENA or ENAB")
                 if nets[0] != nets[2]:  # drain and source on one net: a dummy, which carries no current
-                    found.append((f"{instance}.{device[0].lower()}", model.lower(), nets))
+                    found.append((f"{instance}.{name}", model.lower(), nets))
     judged = {words[-1].lower() for words in opened} & set(JUDGED)
     if judged != set(JUDGED):
         raise BenchDataError(f"{OPEN} instantiates {sorted(judged)}, not every one of {list(JUDGED)}")

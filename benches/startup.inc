@@ -1,10 +1,11 @@
 * Start-up from a true zero, shared by the start-up decks, which set tramp, the supply ramp time,
-* and silicon_rf before they include it. silicon_rf=1 runs RF at its value in silicon at the
+* tena, when ENA is commanded high, and silicon_rf before they include it. silicon_rf=1 runs RF at its value in silicon at the
 * bench temperature, which ngspice misses (see RF AT ITS SILICON VALUE below)
 
 .csparam tramp={tramp}
 .csparam vsupply={vdd}
 .csparam silicon_rf={silicon_rf}
+.csparam tena={tena}
 .csparam rs_kit={sw_sky130_fd_pr__res_xhigh_po_rs}
 
 * SUPPLY
@@ -17,14 +18,22 @@ VSUP vsrc 0 dc {vdd} pwl(0 0 {thold} 0 {thold+tramp} {vdd})
 RSUP vsrc VDD 10
 
 * GENERATOR AND REPLICA LOADS
-.include loaded_generator.inc
+.include generator.inc
 .include op_start.inc
+
+* ENA DRIVER
+* VCMD rises at tena and two kit inverters on the supply pass it on, so that ENA follows the
+* supply once commanded. tena = 0 commands ENA high before the supply ramps, and the dc value
+* holds it high for the .op that gives the final values
+VCMD ncmd 0 dc {vdd} pwl(0 0 {tena+1n} 0 {tena+2n} {vdd})
+XCMD ncmd 0 0 VDRV_SUP VDRV_SUP ena_in sky130_fd_sc_hd__inv_1
+XENA ena_in 0 0 VDRV_SUP VDRV_SUP ENA sky130_fd_sc_hd__inv_1
 
 * TRUE ZERO
 * under uic ngspice starts from the .nodeset values (VGF 0.52 V and VBP 0.90 V at ss), so every
 * node with a nodeset, and the supply, gets an explicit 0 V
 .ic v(vsrc)=0 v(VDD)=0 v(xdut.vbn)=0 v(xdut.xcore.vnc)=0 v(vbp)=0 v(xdut.vcp)=0
-+ v(xdut.vgm)=0 v(xdut.vgf)=0 v(xdut.byp)=0 v(xdut.bypb)=0
++ v(xdut.vgm)=0 v(xdut.vgf)=0 v(xdut.byp)=0 v(xdut.bypb)=0 v(ENA)=0 v(xdut.enab)=0
 
 * FILTER TEST CURRENT
 * no dc value, so it acts only in the ac run that measures RF and the RF times C time constant
@@ -33,7 +42,7 @@ ITF 0 xdut.vgf dc 0 ac 1
 * TEMPERATURE PROBE
 RTEMP ntemp 0 1k
 
-.save i(vr1) i(vr2) i(vr3) i(vr4) v(VDD) v(vbp) v(xdut.vgm) v(xdut.vgf) v(xdut.byp) v(xdut.vcp)
+.save i(vr1) i(vr2) i(vr3) i(vr4) v(VDD) v(ENA) v(vbp) v(xdut.vgm) v(xdut.vgf) v(xdut.byp) v(xdut.vcp)
 + v(xdut.vbn)
 
 .control
@@ -88,8 +97,12 @@ echo "rf_mohm = $&rf_mohm"
 echo "rf_c_us = $&rf_c_us"
 
 * TRANSIENT FROM ZERO
-* t0 is taken from the source ramp, because the pin behind RSUP never reaches 1.62 V at ss
+* t0 is taken from the source ramp, because the pin behind RSUP never reaches 1.62 V at ss, or
+* from the command when ENA rises later
 let t0 = thold + tramp * 1.62 / vsupply
+if tena > t0
+  let t0 = tena
+end
 let tstop = t0 + 5e-6 * rf_c_us
 echo "t0_s = $&t0" >> finals.txt
 tran 0.1u $&tstop 0 0.1u uic
@@ -97,6 +110,6 @@ let vdd_t0_v = v(VDD)[0]
 let vbp_t0_v = v(vbp)[0]
 echo "vdd_t0_v = $&vdd_t0_v"
 echo "vbp_t0_v = $&vbp_t0_v"
-wrdata startup.dat i(vr1) i(vr2) i(vr3) i(vr4) v(VDD) v(vbp) v(xdut.vgm) v(xdut.vgf) v(xdut.byp)
+wrdata startup.dat i(vr1) i(vr2) i(vr3) i(vr4) v(VDD) v(ENA) v(vbp) v(xdut.vgm) v(xdut.vgf) v(xdut.byp)
 + v(xdut.vcp) v(xdut.vbn)
 .endc

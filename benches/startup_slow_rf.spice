@@ -1,6 +1,6 @@
 Start-up from zero on a 1 ms supply ramp with RF at its silicon value
 
-.param tramp=1m silicon_rf=1
+.param tramp=1m silicon_rf=1 tena=0
 
 * RF SHEET RESISTANCE
 * The kit's value carries a GAUSS term, which ngspice will not let a later plain .param replace,

@@ -19,6 +19,16 @@ def test_finds_every_judged_mos_and_no_other():
     assert found["xcore.x1"] == ("sky130_fd_pr__pfet_01v8_lvt", ["VBP", "VBP", "VDD", "VDD"])
 
 
+def test_power_down_switch_left_out_by_its_gate():
+    found = [path for path, _, _ in saturation.devices(CELLS, TOP)]
+    assert "xcore.xpbn" not in found and "xcore.x4" not in found
+
+
+def test_switch_name_on_another_gate_fails():
+    with pytest.raises(saturation.BenchDataError, match="xpbn"):
+        saturation.devices(CELLS.replace("XPBN VBN ENAB", "XPBN VBN VBP"), TOP)
+
+
 def test_missing_judged_block_fails():
     without_mirror = CELLS.replace(".subckt bias_mirror", ".subckt bias_other")
     with pytest.raises(saturation.BenchDataError):

@@ -1,11 +1,14 @@
 * Two judged blocks and one left out, with a resistor and a MIM that are not MOS and a dummy
-* whose drain and source share a net
+* whose drain and source share a net, and two power-down switches, one named as in the schematic and
+* one renumbered as extraction leaves it
 .subckt bias_core VDD VSS VBN VBP
 X0 n1 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt ad=2.9 pd=20.58 as=2.9 ps=20.58 w=10 l=4
 X1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt ad=2.9 pd=20.58
 + as=2.9 ps=20.58 w=10 l=8
 X2 n1 VSS VSS sky130_fd_pr__res_high_po_1p41 l=9.15
 X3 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4
+XPBN VBN ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5
+X4 VGM ENA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5
 .ends
 .subckt bias_mirror VDD VCP VGM VGF IOUT1 IOUT2
 XM1 nm VGM VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=6 nf=8
