@@ -15,6 +15,9 @@ NMOS = [
     ("XHS", "nfet_01v8_lvt", 1.0, 4.0, 1, "nhs", "VBN", "VSS"),
     ("XDN1", "nfet_01v8", 0.42, 2.0, 1, "BYPB", "nhd", "VSS"),
     ("XDN2", "nfet_01v8", 0.5, 0.15, 1, "BYP", "BYPB", "VSS"),
+    ("XEN", "nfet_01v8", 0.5, 0.5, 1, "ENAB", "ENA", "VSS"),
+    ("XPSN", "nfet_01v8", 0.42, 0.5, 1, "nsn", "ENAB", "VSS"),
+    ("XPRM", "nfet_01v8", 0.42, 0.5, 1, "nrm", "ENAB", "VSS"),
 ]
 PMOS = [
     ("XRM", "pfet_01v8", 20.0, 6.0, 2, "nrm", "VGM", "VDD"),
@@ -23,6 +26,7 @@ PMOS = [
     ("XHPF", "pfet_01v8", 1.0, 0.5, 1, "nhd", "nrf", "VDD"),
     ("XDP1", "pfet_01v8", 0.42, 2.0, 1, "BYPB", "nhd", "VDD"),
     ("XDP2", "pfet_01v8", 1.0, 0.15, 1, "BYP", "BYPB", "VDD"),
+    ("XEP", "pfet_01v8", 1.0, 0.5, 1, "ENAB", "ENA", "VDD"),
 ]
 PULL_UP = (0.42, 10.0, 4)  # XPU1 to XPU4 in one diffusion: w, l, devices
 
@@ -35,7 +39,8 @@ DEVICE_GAP = 3.0    # diffusion to diffusion along a row
 FIRST_X = 6.0       # first diffusion edge in each row
 TRACK_PITCH = 1.0
 TRACK_WIDTH = 0.4
-TRACKS = ["VSS", "nsn", "VBN", "VBP", "VCP", "nrm", "nrf", "VGM", "VGF", "nhm", "nhd", "nhs", "BYPB", "BYP"]
+TRACKS = ["VSS", "nsn", "VBN", "VBP", "VCP", "nrm", "nrf", "VGM", "VGF", "nhm", "nhd", "nhs", "BYPB", "BYP", "ENA",
+          "ENAB"]
 PAD = 0.4           # square via pads on risers and tracks
 DEEP_PAD = 0.5      # pads that pass through m3, which sets a 0.24 um2 area
 
@@ -109,7 +114,7 @@ def build():
     well_bottom = first_track + (len(TRACKS) - 1) * TRACK_PITCH + 1.0
 
     # PMOS ROW
-    # the pull-up stack sits first, its four gates on one strap (VSS) and its inner stripes left bare
+    # the pull-up stack sits first, its four gates on one strap (ENAB) and its inner stripes left bare
     pmos_y = well_bottom + RING + 1.6
     w, l, count = PULL_UP
     x = FIRST_X
@@ -117,7 +122,7 @@ def build():
     gate_x = x - GATE_COLUMN
     rect(cell, "m1", gate_x - PAD / 2, pull_up.gate[1], pull_up.gate[0] + 0.1, pull_up.gate[3])
     pad(cell, gate_x, middle(pull_up.gate)[1], "m1", "m4")
-    taps.append(("VSS", gate_x, middle(pull_up.gate)[1], "m4"))
+    taps.append(("ENAB", gate_x, middle(pull_up.gate)[1], "m4"))
     drain = middle(pull_up.strips[0])
     pad(cell, *drain, "m1", "m4")
     taps.append(("nsn", *drain, "m4"))
@@ -169,6 +174,6 @@ def build():
     # PORTS
     label(cell, "m1", "VSS", *middle(vss_ring[0]))
     label(cell, "m1", "VDD", *middle(vdd_ring[0]))
-    for net in ("VBN", "VBP", "VCP", "VGM", "VGF", "BYP", "BYPB"):
+    for net in ("ENA", "ENAB", "VBN", "VBP", "VCP", "VGM", "VGF", "BYP", "BYPB"):
         label(cell, "m3", net, channel_right - 1.0, track_y[net])
     return cell
