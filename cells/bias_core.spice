@@ -175,13 +175,14 @@ XMNP VNC VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58
 XMND VNC VNC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4 ad=0.22 as=0.22 pd=2.08 ps=2.08
 
 * POWER-DOWN SWITCHES
-* ENA low pulls every mirror gate to its off rail. Each switch is off in normal operation, where
-* L = 0.5 um keeps its leakage into these low-impedance nodes at picoamperes. XPGM is wider
-* because it fills the master and output gates to VDD through the closed bypass
-XPBN VBN ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPNC VNC ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPBP VBP ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPCP VCP ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPGM VGM ENA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ENA low pulls every mirror gate to its off rail. Each switch is drawn at the rows' unit width,
+* so its drain reaches any track of its row; L = 0.5 um keeps its leakage into these driven nodes
+* at picoamperes in normal operation. XPGM also fills the master and output gates to VDD through
+* the closed bypass
+XPBN VBN ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPNC VNC ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPBP VBP ENA VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPCP VCP ENA VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPGM VGM ENA VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .ends bias_core

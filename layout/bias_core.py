@@ -2,7 +2,7 @@ from fractions import Fraction
 
 import gdstk
 
-from parts import HEAD, grow, guard_ring, label, licon_row, mim, mos, rect, resistor_array, stack
+from parts import HEAD, SD, grow, guard_ring, label, licon_row, mim, mos, rect, resistor_array, stack
 
 # SIZES
 MIRROR_N = ("nfet_01v8_lvt", 10.0, 4.0)     # M1, M2 and MS unit
@@ -12,6 +12,8 @@ CASCODE_P = ("pfet_01v8_lvt", 10.0, 0.5)    # M3C, M4C
 MCN = ("nfet_01v8_lvt", 10.0, 4.0)
 MND = ("nfet_01v8_lvt", 0.75, 4.0)
 MCP = ("pfet_01v8_lvt", 1.0, 4.0)
+SWITCH_N = ("nfet_01v8", 10.0, 0.5)    # XPBN, XPNC
+SWITCH_P = ("pfet_01v8", 10.0, 0.5)    # XPBP, XPCP, XPGM
 RS_WIDTH = 1.41
 RS_LENGTH = 9.15    # each of the two segments
 
@@ -134,6 +136,8 @@ class Row:
                 centre = (strip[0] + strip[2]) / 2
                 if dummy or net == self.tap_net:
                     rect(cell, "m1", strip[0], below, strip[2], strip[3])
+                elif spec["role"] == "switch" and strip is drain and net not in self.tracks:
+                    continue  # routed by the caller
                 elif spec["role"] == "diode" and strip is drain:
                     rect(cell, "m1", strip[0], strip[1], strip[2], gate_y + 0.13)
                     rect(cell, "m1", (device.gate[0] + device.gate[2]) / 2, gate_y - 0.13, strip[2], gate_y + 0.13)
@@ -165,16 +169,19 @@ class Row:
 
     def wells(self, cell):
         """Implant and threshold layers across each run of devices, so that no gap between units is narrower than a rule."""
-        runs = []
-        for x, spec in self.units:
-            right = x + spec["span"]
-            if runs and x - runs[-1][1] < 2 * DIFF_GAP and runs[-1][2] == spec["model"]:
-                runs[-1][1] = right
-            else:
-                runs.append([x, right, spec["model"]])
-        for left, right, model in runs:
-            rect(cell, "psdm" if model.startswith("pfet") else "nsdm", left - 0.125, self.base - 0.125, right + 0.125, self.base + ROW_HEIGHT + 0.125)
-            rect(cell, "lvtn", left - 0.18, self.base - 0.18, right + 0.18, self.base + ROW_HEIGHT + 0.18)
+        for key, layer in ((lambda model: model[:4], None), (lambda model: model, "lvtn")):
+            runs = []
+            for x, spec in self.units:
+                right = x + spec["span"]
+                if runs and x - runs[-1][1] < 2 * DIFF_GAP and runs[-1][2] == key(spec["model"]):
+                    runs[-1][1] = right
+                else:
+                    runs.append([x, right, key(spec["model"])])
+            for left, right, model in runs:
+                if layer is None:
+                    rect(cell, "psdm" if model == "pfet" else "nsdm", left - 0.125, self.base - 0.125, right + 0.125, self.base + ROW_HEIGHT + 0.125)
+                elif model.endswith("lvt"):
+                    rect(cell, "lvtn", left - 0.18, self.base - 0.18, right + 0.18, self.base + ROW_HEIGHT + 0.18)
 
 
 def gate_stack(cell, x, y, top="m3"):
@@ -184,6 +191,32 @@ def gate_stack(cell, x, y, top="m3"):
     if top == "m3":
         rect(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         rect(cell, "m3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def clear_of(x, y, straps, reach=0.79):
+    """The x nearest to x, stepping outwards, whose m3 riser at height y keeps its spacing to every strap."""
+    for step in range(200):
+        for candidate in (x + 0.05 * step, x - 0.05 * step):
+            if all(abs(candidate - (box[0] + box[2]) / 2) >= reach for box in straps if box[1] - 0.7 < y < box[3] + 0.7):
+                return candidate
+    raise ValueError(f"no room for a riser near x {x:.2f}")
+
+
+def riser(cell, x, y):
+    """m2 to m4 between two m2 tracks: square on m2 where the tracks are close, tall on m3 and m4 for their area."""
+    rect(cell, "m2", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+    rect(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rect(cell, "m3", x - 0.19, y - 0.32, x + 0.19, y + 0.32)
+    rect(cell, "via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rect(cell, "m4", x - 0.2, y - 0.32, x + 0.2, y + 0.32)
+
+
+def m4_route(cell, points, landing):
+    """m4 wire through the points, dropping at the last one to its net on the landing metal."""
+    for (xa, ya), (xb, yb) in zip(points, points[1:]):
+        rect(cell, "m4", min(xa, xb) - 0.2, min(ya, yb) - 0.2, max(xa, xb) + 0.2, max(ya, yb) + 0.2)
+    x, y = points[-1]
+    stack(cell, x - 0.25, y - 0.25, x + 0.25, y + 0.25, landing, "m4")
 
 
 def tap_row(cell, kind, x0, x1, y):
@@ -245,7 +278,8 @@ def build():
     above = max(ROW_PITCH + TAP_BELOW, RS_RISE + RS_LENGTH + HEAD + 0.77)  # RS stands taller than the cascodes
     cascode = Row(base, "VSS", above, ["nrs", "n1", "n2", "nms", "SINK", "VGM", "VCP", "VBN"])
     nets = {"M1C": ("VNC", "n1", "VBN"), "M2C": ("VNC", "n2", "SINK"), "MSC": ("VNC", "nms", "VGM")}
-    specs = [unit(MCN, "VBN", "VSS", "VCP")]
+    specs = [unit(SWITCH_N, "ENAB", "VSS", "VNC", "switch"), unit(SWITCH_N, "ENAB", "VSS", "VBN", "switch")]  # XPNC, XPBN
+    specs.append(unit(MCN, "VBN", "VSS", "VCP"))
     specs += [unit(CASCODE_N, *nets[name]) for name in mirrored(["M1C", "MSC", "M2C"], NMOS_CASCODES)]
     specs.append(unit(MND, "VNC", "VSS", "VNC", "diode"))
     resistors = 4 * RS_WIDTH + 3 * 0.5
@@ -261,7 +295,8 @@ def build():
     base = ring_p_bottom - TAP_BELOW
     pcascode = Row(base, "VDD", ROW_PITCH + TAP_BELOW, ["n3", "n4", "VBN", "VNC", "VBP"])
     nets = {"M3C": ("VCP", "n3", "VBN"), "M4C": ("VCP", "n4", "VBP")}
-    specs = [unit(MCP, "VCP", "VDD", "VCP", "diode")]
+    specs = [unit(SWITCH_P, "ENA", "VDD", net, "switch") for net in ("VGM", "VCP", "VBP")]  # XPGM, XPCP, XPBP
+    specs.append(unit(MCP, "VCP", "VDD", "VCP", "diode"))
     specs += [unit(CASCODE_P, *nets[name]) for name in mirrored(["M3C", "M4C"], PMOS_CASCODES)]
     specs.append(unit(MIRROR_P, "VBP", "VDD", "VNC"))  # MNP
     place(pcascode, specs, -length(specs) / 2)
@@ -373,6 +408,35 @@ def build():
     x = (vcp[0] + vcp[2]) / 2
     stack(cell, vcp[0], vcp[3] - 1.0, vcp[2], vcp[3], "m3", "m4")
     rect(cell, "m4", x - 0.5, vcp[3] - 1.0, x + 0.5, top_plate[1] + 1.0)
+
+    # POWER-DOWN SWITCHES
+    # ENA and ENAB leave on m2 along the gate lines of their rows to the left edge. Drains whose
+    # net has no track in their row rise to m4 between the two lowest tracks and run to their net:
+    # VNC and VCP on their straps in the gap between the rings, VGM on its track at the left edge
+    gap_low, gap_high = ring_top_n + 0.3, ring_top_n + 1.2
+    left_x = -edge_n + 1.5
+    routes = {
+        "VNC": lambda x, y: m4_route(cell, [(x, y), (x, gap_low), (boxes["VNC"][0] + STRAP / 2, gap_low)], "m3"),
+        "VCP": lambda x, y: m4_route(cell, [(x, y), (x, gap_high), (boxes["VCP"][0] + STRAP / 2, gap_high)], "m3"),
+        "VGM": lambda x, y: m4_route(cell, [(x, y), (left_x, y), (left_x, cascode.tracks["VGM"])], "m2"),
+    }
+    for row, net, edge in ((cascode, "ENAB", edge_n), (pcascode, "ENA", edge_p)):
+        first = next(segment for segment in row.segments if segment["net"] == net)
+        gate_y = row.base + GATE_Y
+        x = first["left"] + 0.25
+        gate_stack(cell, x, gate_y, "m2")
+        rect(cell, "m2", -edge + 0.5, gate_y - 0.15, x, gate_y + 0.15)
+        label(cell, "m2", net, -edge + 0.8, gate_y)
+        low = sorted(row.tracks.values())[:2]
+        for x, spec in row.units:
+            if spec["role"] == "switch" and spec["drain"] not in row.tracks:
+                drain_x = x + SD / 2 + spec["l"] + SD
+                drain_y = sum(low) / 2
+                rise_x = clear_of(drain_x, drain_y, [box for _, box in drawn])
+                rect(cell, "via", drain_x - 0.075, drain_y - 0.075, drain_x + 0.075, drain_y + 0.075)
+                rect(cell, "m2", min(drain_x, rise_x) - 0.19, drain_y - 0.19, max(drain_x, rise_x) + 0.19, drain_y + 0.19)
+                riser(cell, rise_x, drain_y)
+                routes[spec["drain"]](rise_x, drain_y)
 
     # PORTS AND PROBED NETS
     for net in ("VBN", "VBP", "VCP", "VNC", "nrs"):
