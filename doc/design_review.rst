@@ -180,11 +180,11 @@ Review of the first cut
 Review of the first release
 ---------------------------
 
-E1 to E7 and P1, P3 and P5 are fixed below. E8 (the error budget's noise band, folding and range
-loss), E9 (the model fit's clamp on a negative output conductance), E10 (mutants of the
-measurement code that its tests let through), P2 (leakage into the start-up's sense node in
-power-down) and P4 (the wake-up time) are not done yet: they belong with the power-down mode and
-the budget repair that come next, and stand in ``signoff/pending`` until then.
+E1 to E7 and P1 to P5 are fixed below. E8 (the error budget's noise band, folding and range
+loss), E9 (the model fit's clamp on a negative output conductance) and E10 (mutants of the
+measurement code that its tests let through) are not done yet: they belong with the budget
+repair that comes next, and stand in ``signoff/pending`` until then. P2 to P4 are covered by the
+power-down mode (``doc/power_down.rst``), whose figures come from the runs named there.
 
 Unless a row says otherwise, the figures come from ``signoff run signoff/bias.toml --only spec -j
 5`` on 2026-12-22, with bias_core, bias_startup, bias_filter and bias_mirror extracted, over tt,
@@ -277,15 +277,32 @@ ss, ff, fs and sf, each at -20 C and 85 C.
        point lies at 67.3% to 78.9% (mean plus and minus three sigma) inside its 60 to 90% window
      - rows ``ready_master_trip`` and ``ready_filter_trip`` (``ready_trip`` bench, 30 samples at
        tt, ss and ff)
+   * - P2
+     - power-down with the sense pull-up cut by a series switch alone leaves nsn to leakage. At
+       ff, 85 C it settles near 1.25 V, the injectors pull VBP and VCP down against the
+       power-down switches, and the supply draws 341 uA
+     - serious
+     - fixed. XPSN holds nsn at VSS, the pull-up's gates go to ENAB, and XPRM holds the master
+       detector's node low, so the bypass stays closed. The standby bench starts every such node
+       at the wrong rail. Worst 17.3 nA at fs, 85 C
+     - rows ``standby_current`` and ``standby_outputs``
    * - P3
      - a switch on VGF would leak through RF, and a re-arm window of a few mV would then close
        the bypass in normal operation
      - serious
      - fixed for this release. VGF carries no switch but the bypass itself, and the filter
        detector only reads it. Its window is 7.8 to 15.0 mV (three sigma over the samples), well
-       above VGF - VGM at the operating point (under 0.01 mV). The power-down devices that P3
-       warns of come with the power-down mode, which is not built yet
-     - ``ready_filter_trip``; ``main`` and ``noise`` at ff, 85 C
+       above VGF - VGM at the operating point (under 0.01 mV). The power-down mode puts no
+       switch on VGF: the closed bypass carries VGM's switch to it
+     - ``ready_filter_trip``; ``main`` and ``noise`` at ff, 85 C with the power-down devices in
+       place
+   * - P4
+     - wake-up refills VGF from VDD, about 57 pC at about 20 uA, after the core's start, so a 5 us
+       wake-up is marginal
+     - moderate
+     - 20 us is the limit and 5 us a stretch row. Worst 7.39 us at sf, -20 C; the stretch row is missed and
+       stands in ``signoff/pending``
+     - rows ``wake_up``, ``wake_up_stretch`` and ``wake_cycles``
    * - P5
      - the drop between the master's and an output's source taps keeps a smaller form of E4 while
        master and outputs are two blocks

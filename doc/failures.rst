@@ -325,3 +325,35 @@ Supply ripple came back with the drawn mirror
   (2.2 uA/V), 4.6 um is drawn. The worst output now reads 1.24 uA/V, at sf, -20 C, and the four
   outputs lie within 0.22 uA/V of each other at every corner (``signoff sim signoff/bias.toml
   supply_rejection``, every block extracted).
+
+Start-up benches ran their final values in power-down
+-----------------------------------------------------
+
+- **Seen:** once ENA was commanded by a source in startup.inc, startup_fast read RF as 6.3 kOhm
+  instead of 2.2 MOhm and printed no settling time (``signoff sim signoff/bias.toml startup_fast
+  --corner tt --schematic``).
+- **Cause:** the command source had no dc value, so the ``.op`` that gives the final values took
+  its value at t = 0, which holds ENA low. The bypass was then closed and the outputs off.
+- **Fix:** the command source carries a dc value that holds ENA high. The transient still starts
+  from the true zero set by ``.ic``.
+
+Power-down switches too narrow for the core's rows
+--------------------------------------------------
+
+- **Seen:** switches of W = 1 um (W = 2 um for XPGM) could not reach the m2 tracks of their row in
+  bias_core, since every device is top-aligned to a 10 um diffusion and the tracks are spread over
+  its height.
+- **Cause:** a narrow device's drain stripe only meets the top track.
+- **Fix:** the five switches are drawn at the rows' unit width (W = 10 um, L = 0.5 um). Their
+  leakage in normal operation stays in the picoamperes, and their drain junctions add a few fF to
+  nodes of several pF.
+
+VNC shorted to RS in the first core with switches
+-------------------------------------------------
+
+- **Seen:** LVS of bias_core merged VNC with nrs, and Magic reported an m3 width error at the
+  merge (``signoff run signoff/bias_core.toml --only drc,lvs``).
+- **Cause:** XPNC's drain rose to m4 on m3 directly above its drain stripe, which sat under the
+  nrs strap of the NMOS array.
+- **Fix:** each riser moves along an m2 stub between two tracks to the nearest place that keeps
+  its m3 spacing to every strap (``clear_of`` in ``layout/bias_core.py``).

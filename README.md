@@ -4,16 +4,17 @@ A shared bias generator for a multichannel SiPM readout chip in SKY130. Each cha
 is a self-biased NMOS/PMOS pair whose input resistance is 1/(gm_n1 + gm_p1). This IP feeds the
 channels from a beta-multiplier (constant-gm) core, so that (gm_n1 + gm_p1) times the core's
 res_high_po resistor holds within 12% of typical over process, supply (1.62 to 1.98 V) and
-temperature (-20 to 85 C). It delivers four cascoded 20 uA PMOS outputs.
+temperature (-20 to 85 C). It delivers four cascoded 20 uA PMOS outputs. ENA (1.8 V CMOS) runs the
+generator when high and turns every branch off when low (`doc/power_down.rst`).
 
 Every block is transistors, written by hand in ngspice SPICE and sized from gm/ID tables swept from
 the kit. The core, the start-up, the filter and the mirror (master and outputs) are drawn by a
 gdstk script and signed off on their extracted layouts. A Verilog-A model, fitted at each corner from runs of the
 blocks, agrees with the whole transistor generator within 0.2% (model against the extracted
 blocks, `signoff run signoff/bias.toml` on 2026-12-22). `doc/datasheet.md` is the
-datasheet. `signoff/pending` lists what is still open: the supply rejection stretch row, the
-power-down mode, the macro, and three findings of the review of the first release
-(`doc/design_review.rst`).
+datasheet. `signoff/pending` lists what is still open: the supply rejection and wake-up stretch
+rows, the model fit's core deck, which lacks the ENA pins, the macro, and three findings of the
+review of the first release (`doc/design_review.rst`).
 
 The specification has no logic, so the project has no OpenROAD flow, no logic bench and no logic
 fault. The trimmed absolute current and each channel's threshold DAC, which are later work, will
@@ -46,8 +47,9 @@ bring the first logic.
 
 Cells (`cells/`, one subcircuit a file): `bias_core`, `bias_startup`, `bias_filter`,
 `bias_mirror`, and `bias_top` above them (`bias_open` brings the core's SINK out for benches that
-read or open the loop). The master sink MS sits in the core, so that M1, M2 and MS share one
-common-centroid array. bias_mirror holds the diode-connected master, which sinks into MS through
+read or open the loop). The pins of `bias_top` are VDD, VSS, ENA and IOUT1 to IOUT4. The
+start-up makes ENAB from ENA, and the core holds the power-down switches. The master sink MS sits
+in the core, so that M1, M2 and MS share one common-centroid array. bias_mirror holds the diode-connected master, which sinks into MS through
 VGM, and the four outputs in one array, so only IOUT1 to IOUT4 leave the macro
 (`doc/mirror.rst`).
 
@@ -206,5 +208,7 @@ configuration includes it.
   fault.
 - `doc/error_budget.rst`: gm R spread and bias noise against the channel's 6.1 ENOB.
 - `doc/comparison.rst`: the generator against the resistor-set mirror that the channel uses today.
+- `doc/power_down.rst`: the ENA pin, the power-down switches and holds, and the standby and wake-up
+  benches.
 - `doc/mirror.rst`: the master and outputs in one array, the supply offset that moved the first
   release's outputs, the array pattern and the mirror's figures.
