@@ -146,4 +146,104 @@ bench, so it needs no bench of its own.
 Results
 -------
 
-RESULTS_TABLE
+The figures below come from ``signoff sim signoff/bias.toml standby wake startup_ena_during
+startup_ena_after supply_dip_ena -j 2`` and ``signoff sim signoff/bias.toml wake_cycles --corner
+tt`` (and ``--corner ss``) on 2026-12-22, with bias_core, bias_startup, bias_filter and
+bias_mirror extracted from their layouts and the kit inverter from its netlist. Each row ran at
+tt, ss, ff, fs and sf, at -20 C and 85 C, unless it says otherwise. These are ``signoff sim``
+runs, not a full ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - standby_current
+     - 1 uA (stretch 100 nA)
+     - 17.3 nA (0.26 nA at ss, -20 C)
+     - fs, 85 C
+   * - standby_outputs
+     - 10 nA
+     - 0.30 nA
+     - ss, 85 C
+   * - wake_up
+     - 20 us (stretch 5 us)
+     - 7.39 us (3.75 us at ff, 85 C), stretch missed at 7 of 10 points
+     - sf, -20 C
+   * - wake_cycles (tt and ss)
+     - at least 90%
+     - 99.82%
+     - tt, -20 C
+   * - startup_ena_during
+     - 20 us
+     - 7.18 us
+     - sf, -20 C
+   * - startup_ena_after
+     - 20 us
+     - 7.40 us
+     - sf, -20 C
+   * - supply_dip_ena
+     - at least 90%
+     - 99.78%
+     - tt, -20 C
+   * - supply_dip_ena_off
+     - 10 nA
+     - 3.44 nA
+     - sf, 85 C
+
+The standby current is junction and subthreshold leakage of the large NMOS arrays, which the fast
+NMOS corner at 85 C sets. No held node left its rail in any run. The wake-up takes the core's start
+through the injector and then the refill of VGF from VDD, about 57 pC at about 20 uA, so it stays
+above the 5 us stretch at the slow corners. The stretch row stands in ``signoff/pending``. A wake-up
+takes as long as the 1 us ramp from a true zero (startup_fast, 7.18 us at sf, -20 C in the same
+configuration), as expected from the shared path.
+
+Rows that the power-down could move were run again with the switches in place and every block
+extracted, at tt and at the corner that binds them (``signoff sim`` of each bench at that corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - With power-down
+     - First release
+   * - main, gm times R deviation
+     - ff, 85 C, 1.98 V
+     - -0.394%
+     - -0.393% (same command on the first release)
+   * - main, output 1
+     - ff, 85 C, 1.98 V
+     - 26.00 uA
+     - 26.00 uA
+   * - noise
+     - ff, 85 C
+     - 7.48 nA
+     - 7.48 nA
+   * - startup_fast
+     - sf, -20 C
+     - 7.18 us
+     - 7.16 us
+   * - startup_ramp_10us
+     - sf, -20 C
+     - 5.82 us
+     - 5.79 us
+   * - saturation
+     - ss
+     - 34.9 mV
+     - 34.9 mV
+   * - supply_rejection
+     - sf, -20 C
+     - 1.26 uA/V
+     - 1.24 uA/V
+   * - idd
+     - tt
+     - 34.49 uA
+     - 34.49 uA
+
+zero_state read 100% at tt and ss, the supply dips at sf at least 99.84%, and the loop gain,
+supply and bypass rows at tt were met as before. The first-release figures are those of the
+README, except where the row says otherwise. The closed bypass puts no switch on VGF, so the
+outputs at ff, 85 C move by under 0.01%.
