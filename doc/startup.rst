@@ -96,6 +96,11 @@ that uses it is covered, and a run that fails the check gives no settling time a
 We judge the dips by the share of final 20 us after the return rather than by a settling time,
 because the figure then still exists when an output settles late through RF C.
 
+Every start-up and dip bench commands ENA through two kit inverters on the supply, so ENA follows
+the supply ramp. The decks above command it before the ramp. startup_ena_during,
+startup_ena_after and supply_dip_ena move the command into the ramp, after it and into the dip
+(``doc/power_down.rst``).
+
 RF at its silicon value
 ~~~~~~~~~~~~~~~~~~~~~~~
 
