@@ -27,8 +27,8 @@ VCMD ncmd 0 pwl(0 {vdd} {toff} {vdd} {toff+1n} {vdd*(1-ena_dip)} {ton} {vdd*(1-e
 XCMD ncmd 0 0 VDRV_SUP VDRV_SUP ena_in sky130_fd_sc_hd__inv_1
 XENA ena_in 0 0 VDRV_SUP VDRV_SUP ENA sky130_fd_sc_hd__inv_1
 
-.save i(vr1) i(vr2) i(vr3) i(vr4) v(VDD) v(ENA) v(vbp) v(xdut.vgm) v(xdut.vgf) v(xdut.byp) v(xdut.vcp)
-+ v(xdut.vbn)
+.save i(vr1) i(vr2) i(vr3) i(vr4) v(VDD) v(ENA) v(vbp) v(xdut.vgm) v(xdut.vgf) v(xdut.byp)
++ v(xdut.vcp) v(xdut.vbn)
 
 .control
 set wr_singlescale

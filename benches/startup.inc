@@ -1,6 +1,7 @@
 * Start-up from a true zero, shared by the start-up decks, which set tramp, the supply ramp time,
-* tena, when ENA is commanded high, and silicon_rf before they include it. silicon_rf=1 runs RF at its value in silicon at the
-* bench temperature, which ngspice misses (see RF AT ITS SILICON VALUE below)
+* tena, when ENA is commanded high, and silicon_rf before they include it. silicon_rf=1 runs RF
+* at its value in silicon at the bench temperature, which ngspice misses (see RF AT ITS SILICON
+* VALUE below)
 
 .csparam tramp={tramp}
 .csparam vsupply={vdd}
