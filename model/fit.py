@@ -34,7 +34,8 @@ class BenchDataError(Exception):
 def core_deck(header, netlist, vdd):
     """bias_core loaded by the mirror, whose outputs feed channel replicas and whose output gates sit
     on VGM: master sink current and VCP at the fit temperatures, then at the middle one at both
-    supply ends."""
+    supply ends. Two kit inverters hold ENA high and make ENAB, which the start-up makes in the
+    whole generator."""
     lines = [
         "Model fit: core block, master sink current",
         f".include {header}",
@@ -42,7 +43,9 @@ def core_deck(header, netlist, vdd):
         f".include {BENCHES / 'replica_pair.spice'}",
         "VSUP vsrc 0 {vdd}",
         "RSUP vsrc VDD 10",
-        "XCORE VDD 0 VBN VBP VCP VGMC VBP bias_core",
+        "XENA 0 0 0 VDD VDD ENA sky130_fd_sc_hd__inv_1",
+        "XENAB ENA 0 0 VDD VDD ENAB sky130_fd_sc_hd__inv_1",
+        "XCORE VDD 0 ENA ENAB VBN VBP VCP VGMC VBP bias_core",
         "VPM VGM VGMC 0",
         "XMIRROR VDD 0 VCP VGM VGM T1 T2 T3 T4 bias_mirror",
     ]

@@ -209,6 +209,10 @@ def test_core_deck_loads_the_core_with_the_whole_mirror():
     assert mirror[1:-1] == ["VDD", "0", "VCP", "VGM", "VGM", "T1", "T2", "T3", "T4"]
     assert len(instances(deck, "replica_pair")) == fit.OUTPUTS
     assert "VPM VGM VGMC 0" in deck
+    (core,) = instances(deck, "bias_core")
+    assert core[1:5] == ["VDD", "0", "ENA", "ENAB"]
+    assert "XENA 0 0 0 VDD VDD ENA sky130_fd_sc_hd__inv_1" in deck
+    assert "XENAB ENA 0 0 VDD VDD ENAB sky130_fd_sc_hd__inv_1" in deck
 
 
 def alters(deck):
