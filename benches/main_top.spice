@@ -11,7 +11,11 @@ RSUP vsrc VDD 10
 .include replica_pair.spice
 .include typical.inc
 
-XDUT VDD 0 IOUT1 IOUT2 IOUT3 IOUT4 bias_top
+XDUT VDD 0 ENA IOUT1 IOUT2 IOUT3 IOUT4 bias_top
+
+* ENABLE
+* held high by a kit inverter on the same supply, its input on ground
+XENA 0 0 0 VDD VDD ENA sky130_fd_sc_hd__inv_1
 
 CWO1 IOUT1 0 200f
 CWO2 IOUT2 0 200f
