@@ -53,6 +53,12 @@ BYP, BYPB   m5 from the start-up's tracks beside the VGM column, down to m4 jogs
             because BYPB's gate contact sits in line with it
 IOUT1-4     straight m2 from the ends of the mirror's output tracks to the right-hand edge,
             four alike (17.6 um each, 0.76 um pitch)
+ENA         m2 from the left edge along the channel 6 um above the filter to an m5 drop
+            from the start-up's ENA track near its left end, and up the left margin on m2
+            (x = 10.5 um) to the core's ENA gate line
+ENAB        from the start-up's ENAB track down a second m5 drop, back along the channel
+            9 um above the filter and up the left margin inside ENA (x = 12 um) to the
+            core's ENAB gate line
 ==========  ==========================================================================
 
 The columns beside the core are in the order VBN, VCP, VBP, VGM from the core outwards, and each
@@ -77,12 +83,13 @@ Port     Direction  Metal  Place
 =======  =========  =====  ================================================
 VDD      supply     m3     ring at the edge, every side
 VSS      ground     m3     ring 1 um inside the VDD ring
+ENA      input      m2     left-hand edge, 60.25 um from the bottom
 IOUT1-4  output     m2     right-hand edge, 241.74 to 244.03 um from the bottom
 =======  =========  =====  ================================================
 
-ENA, once the start-up and the core have it, enters on the left edge on m2 6 um above the filter
-(``ENA_TRACK`` in the script) and runs in the channel under the core. The script then gets one
-more escape for each block's ENA label and the core-side label, and the port table one more row.
+ENA and ENAB run on m2 in the channel and the left margin, where ENA passes below ENAB's channel
+run and outside its margin run, so that the two never cross (the script checks the order of the
+two drops from the start-up).
 
 Sign-off
 --------
@@ -95,8 +102,9 @@ channel replicas. RS is inside the core and has no pin, so the bench reads an id
 res_high_po pair (W = 1.41 um, L = 9.15 um, two in series) fed with half of output 1's current,
 which is the core's branch current.
 
-``signoff run signoff/bias_top.toml -j 2`` ended SIGNOFF PASS: Magic and KLayout DRC, netgen
-LVS, extraction, the LEF check and the locked row top_gmr_spread, with the whole macro extracted.
+``signoff run signoff/bias_top.toml -j 4`` on 2026-12-22 ended SIGNOFF PASS: Magic and KLayout
+DRC, netgen LVS, extraction, the LEF check and the locked row top_gmr_spread, with the whole macro
+extracted and ENA held high by a kit inverter (``sky130_fd_sc_hd__inv_1``) on the bench's supply.
 
 ======  ============  ============  ============  ============
 Corner  -20 C 1.62 V  -20 C 1.98 V  85 C 1.62 V   85 C 1.98 V
