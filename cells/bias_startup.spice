@@ -24,11 +24,12 @@ XRM nrm VGM VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=6 nf=2 ad=2.9 as=5.8 pd=20.58
 XSM nrm VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=4 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 
 * FILTER DETECTOR
-* the same quarter unit on VGF against 1.6 M1 units (1.0 uA, 80%, about 85% as read), so nrf
-* falls once VGF sits about 10 mV above where the master puts VGM. Junction leakage through RF is
-* under 0.1 mV; the detector's own offset sets the spread of the window
+* the same quarter unit on VGF against 1.65 M1 units (1.03 uA, 82.5%, about 87% as read), so nrf
+* falls once VGF sits about 9 mV above where the master puts VGM. Junction leakage through RF is
+* under 0.1 mV; the detector's own offset sets the spread of the window. At 1.6 units the window
+* reached 16.0 mV at ff over the samples
 XRF nrf VGF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=6 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-XSF nrf VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XSF nrf VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16.5 l=4 nf=2 ad=2.39 as=4.79 pd=17.08 ps=34.16
 
 * HOLD
 * ready is nrm and nrf both high. Either one low pulls nhd up at once and closes the bypass; both

@@ -9,7 +9,7 @@ NMOS = [
     ("XIB", "nfet_01v8", 2.0, 0.5, 1, "VBP", "nsn", "VSS"),
     ("XIC", "nfet_01v8", 2.0, 0.5, 1, "VCP", "nsn", "VSS"),
     ("XSM", "nfet_01v8_lvt", 14.0, 4.0, 2, "nrm", "VBN", "VSS"),
-    ("XSF", "nfet_01v8_lvt", 16.0, 4.0, 2, "nrf", "VBN", "VSS"),
+    ("XSF", "nfet_01v8_lvt", 16.5, 4.0, 2, "nrf", "VBN", "VSS"),
     ("XHNM", "nfet_01v8", 1.0, 0.5, 1, "nhd", "nrm", "nhm"),
     ("XHNF", "nfet_01v8", 1.0, 0.5, 1, "nhm", "nrf", "nhs"),
     ("XHS", "nfet_01v8_lvt", 1.0, 4.0, 1, "nhs", "VBN", "VSS"),

@@ -7,8 +7,9 @@ RS constant, and a master mirror copies the core current to four cascoded 20 uA 
 With the channel pair given below, (gm_n1 + gm_p1) times RS stays within 2.4% of typical at the
 five corners over supply and temperature, where the specification allows 12%.
 
-The generator is a single 1.8 V block with no logic, no trim and no enable. It starts by itself
-from zero on supply ramps from 1 us to 1 ms, and recovers from supply dips to 0.9 V.
+The generator is a single 1.8 V macro with no logic and no trim. ENA turns it off, down to tens of
+nanoamperes, and back on in under 10 us. It starts by itself from zero on supply ramps from 1 us
+to 1 ms, and recovers from supply dips to 0.9 V.
 
 ## Pins
 
@@ -16,10 +17,13 @@ from zero on supply ramps from 1 us to 1 ms, and recovers from supply dips to 0.
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | ground and substrate |
+| ENA | digital input, 1.8 V CMOS on VDD | high: the generator runs; low: every branch off, IOUT1 to IOUT4 carry no current |
 | IOUT1 to IOUT4 | analog output | 20 uA sourced into the PMOS source of a channel's input pair |
 
-The top cell is `bias_top` in `cells/bias_top.spice`. Benches use `bias_open`, which also brings
-out the core's VBP and SINK nodes.
+The top cell is `bias_top` in `cells/bias_top.spice`, drawn as one macro with its LEF
+(`layout/bias_top.py`, `build/lef/bias_top.lef`, `doc/macro.rst`). VDD and VSS are rings on m3
+round the macro, ENA is on m2 at the left-hand edge and IOUT1 to IOUT4 on m2 at the right-hand
+edge. Benches use `bias_open`, which also brings out the core's VBP and SINK nodes.
 
 ## Block diagram
 
