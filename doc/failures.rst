@@ -369,3 +369,17 @@ VNC shorted to RS in the first core with switches
   nrs strap of the NMOS array.
 - **Fix:** each riser moves along an m2 stub between two tracks to the nearest place that keeps
   its m3 spacing to every strap (``clear_of`` in ``layout/bias_core.py``).
+
+Filter detector window at its limit after the power-down
+--------------------------------------------------------
+
+- **Seen:** with the power-down devices added to the start-up, ``ready_filter_trip`` read 7.17 to
+  16.02 mV (mean plus and minus three sigma) at ff against its 3 to 16 mV window, where it had
+  read 7.85 to 15.03 mV (``signoff run signoff/bias.toml -j 7``, 30 fixed-seed samples, every
+  block extracted).
+- **Cause:** the new devices change the order in which the extracted netlist draws its mismatch,
+  so the 30 samples are a new draw. Its sigma at ff rose from 1.09 to 1.36 mV, within the spread
+  that 30 samples give a sigma, and the window's centre at 11.9 mV left only 4 mV to the top.
+- **Fix:** the filter detector's sink is 1.65 M1 units (W = 16.5 um) in place of 1.6, which moves
+  the window's centre to about 9 mV. The same samples read 5.06 to 13.41 mV at worst (``signoff
+  sim signoff/bias.toml ready_trip --samples 30 -j 7``).
