@@ -311,7 +311,7 @@ ss, ff, fs and sf, each at -20 C and 85 C.
      - fixed. The master detector's PMOS is drawn at the master's own length (L = 6 um, W = 20
        um, a quarter unit), so its current is a geometric share of the master's, and its sink is
        sized from that ratio (1.4 M1 units). Over 30 fixed-seed samples at tt, ss and ff the trip
-       point lies at 67.3% to 78.9% (mean plus and minus three sigma) inside its 60 to 90% window
+       point lies at 66.7% to 81.7% (mean plus and minus three sigma) inside its 60 to 90% window
      - rows ``ready_master_trip`` and ``ready_filter_trip`` (``ready_trip`` bench, 30 samples at
        tt, ss and ff)
    * - P2
@@ -328,7 +328,7 @@ ss, ff, fs and sf, each at -20 C and 85 C.
        the bypass in normal operation
      - serious
      - fixed for this release. VGF carries no switch but the bypass itself, and the filter
-       detector only reads it. Its window is 7.8 to 15.0 mV (three sigma over the samples), well
+       detector only reads it. Its window is 5.1 to 13.4 mV (three sigma over the samples), well
        above VGF - VGM at the operating point (under 0.01 mV). The power-down mode puts no
        switch on VGF: the closed bypass carries VGM's switch to it
      - ``ready_filter_trip``; ``main`` and ``noise`` at ff, 85 C with the power-down devices in

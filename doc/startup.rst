@@ -9,7 +9,7 @@ Ready means two things at once:
 
 - the master carries at least about 75% of the core current, so its sink has left triode and VGM
   is near its final value;
-- VGF sits no more than about 10 mV above VGM, so the outputs are near their final value.
+- VGF sits no more than about 9 mV above VGM, so the outputs are near their final value.
 
 Whenever either stops being true, the bypass closes again at once. It opens again about 3 us
 after both are true, which is five times C over gm of the master.
@@ -33,8 +33,8 @@ shares of the core current and hold at every corner.
      - about 73% of the core current in the master
    * - filter (XRF, XSF)
      - the same quarter unit on VGF
-     - W = 16, 1.6 M1 units (1.0 uA)
-     - VGF about 10 mV above VGM
+     - W = 16.5, 1.65 M1 units (1.03 uA)
+     - VGF about 9 mV above VGM
 
 The detector PMOS is drawn at the master's own length, so its current is a geometric share of
 the master's. The sinks sit at the opposite rail from M1 once a detector settles, and read about
@@ -204,8 +204,9 @@ tied to VGM. The outputs are back within 10% 1.6 us after the supply, and the by
 Trip points over mismatch
 -------------------------
 
-From the ``ready_trip`` bench in the same run (start-up and mirror extracted, 30 fixed-seed
-samples at each corner, also ``make ready-trip``):
+``signoff sim signoff/bias.toml ready_trip --samples 30 -j 7 --out build/work/trip2`` on
+2026-12-22 (every block extracted, the power-down devices in place, 30 fixed-seed samples at each
+corner, also ``make ready-trip``):
 
 .. list-table::
    :header-rows: 1
@@ -215,21 +216,23 @@ samples at each corner, also ``make ready-trip``):
      - Window, mean, sigma
      - VGF - VGM at the operating point
    * - tt
-     - 74.1%, 1.33%
-     - 11.0 mV, 1.05 mV
+     - 74.6%, 1.48%
+     - 8.97 mV, 1.31 mV
      - 0.001 mV
    * - ss
-     - 71.7%, 1.48%
-     - 10.9 mV, 1.00 mV
+     - 72.1%, 1.79%
+     - 9.27 mV, 1.24 mV
      - 0.002 mV
    * - ff
-     - 75.8%, 1.04%
-     - 11.8 mV, 1.09 mV
+     - 77.5%, 1.39%
+     - 9.33 mV, 1.36 mV
      - -0.0003 mV
 
 The rows ready_master_trip and ready_filter_trip hold the mean plus and minus three sigma inside
 each window. The master window runs from 60%, above the 52% at which the plan review saw the
 300 us ramp fail at ss, 85 C, to 90%, below which a healthy master always stays. Its widest reach
-is 67.3% to 78.9%. The filter window runs from 3 mV, above junction leakage through RF (under
-0.01 mV here), to 16 mV. Its widest reach is 7.8 mV to 15.0 mV, at ff. The window is wider than
-the 10 mV aimed at, because the sink's own mismatch spreads it by 1.0 to 1.1 mV a sigma.
+is 66.7% to 81.7%. The filter window runs from 3 mV, above junction leakage through RF (under
+0.01 mV here), to 16 mV. Its widest reach is 5.1 mV (tt) to 13.4 mV (ff). The sink's own
+mismatch spreads the window by 1.2 to 1.4 mV a sigma. With the sink at 1.6 units the window's
+centre sat near 11.9 mV and reached 16.0 mV at ff once the power-down devices changed the draw
+(``doc/failures.rst``).

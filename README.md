@@ -68,56 +68,65 @@ fs, 85 C (`doc/design_review.rst`, D1).
 
 ## Results
 
-From `signoff run signoff/bias.toml --only spec -j 5` on 2026-12-22, with bias_core, bias_startup,
-bias_filter and bias_mirror extracted from their layouts. Worst value over the corners tt (1.8 V,
-27 C), ss (1.62 V, -20 C, high R and C), ff (1.98 V, 85 C, low R and C), fs (1.62 V, -20 C, high R
-and C) and sf (1.62 V, -20 C, high R and C), each at the row's own temperatures and supplies. Every
-start-up figure is from a true zero (`doc/startup.rst`).
+From the CI run on a fresh clone on 2026-12-23 (`.ci/run`, which ran `signoff run
+signoff/bias.toml -j 8` among the rest), with bias_core, bias_startup, bias_filter and bias_mirror
+extracted from their layouts and ENA held high by a kit inverter wherever a row is not about
+power-down. Worst value over the corners tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C), ff
+(1.98 V, 85 C, low R and C), fs (1.62 V, -20 C, high R and C) and sf (1.62 V, -20 C, high R and
+C), each at the row's own temperatures and supplies. Every start-up figure is from a true zero
+(`doc/startup.rst`).
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | gm times R, deviation at typical | within 1% | -0.18% | tt | extracted |
 | gm times R over process, supply, temperature | within 12% (stretch 6%) | +2.33% (range -0.71 to +2.33%) | sf, 85 C, 1.98 V | extracted |
-| gm times R, mean plus and minus 3 sigma, 30 mismatch samples (own row) | within 6% | -3.78 to +3.01% | tt | extracted |
+| gm times R, mean plus and minus 3 sigma, 30 mismatch samples (own row) | within 6% | -3.86 to +2.57% | tt | extracted |
 | output error from 20 uA at typical | 5% | 0.22% | tt | extracted |
 | output noise, 1 kHz to 10 MHz (estimate from .noise) | 20 nA rms (stretch 10) | 7.48 nA | ff, 85 C | extracted |
-| settling, 1 us ramp | 20 us | 7.16 us | sf, -20 C | extracted |
+| settling, 1 us ramp | 20 us | 7.18 us | sf, -20 C | extracted |
 | settling, 1 ms ramp | 20 us | 0 us (within 10% when the supply reaches 1.62 V) | all | extracted |
-| settling, 10 us ramp (own row) | 20 us | 5.79 us | sf, -20 C | extracted |
+| settling, 10 us ramp (own row) | 20 us | 5.82 us | sf, -20 C | extracted |
 | settling, 100 us and 300 us ramps (own rows) | 20 us | 0 us | all | extracted |
 | settling, 1 ms ramp with RF at its silicon value (own row) | 20 us | 0 us | ss and fs, -20 C | extracted |
-| outputs 20 us after a 20 us dip to 0.9 V (own row) | at least 90% of final | 99.81% | ff, -20 C | extracted |
-| outputs 20 us after a 20 us dip to 1.2 V (own row) | at least 90% of final | 99.07% | fs, -20 C | extracted |
-| master detector trip, mean plus and minus 3 sigma, 30 samples (own row) | 60 to 90% | 67.3 to 78.9% | ss and ff | extracted |
-| filter detector trip, VGF above VGM, 3 sigma, 30 samples (own row) | 3 to 16 mV | 7.8 to 15.0 mV | ff | extracted |
-| bypass under 10 MHz ripple and a 1 us supply step, highest BYP (own row) | 10% of VDD | 0.0072% | ff, 85 C | extracted |
+| outputs 20 us after a 20 us dip to 0.9 V (own row) | at least 90% of final | 99.82% | ff, -20 C | extracted |
+| outputs 20 us after a 20 us dip to 1.2 V (own row) | at least 90% of final | 99.08% | fs, -20 C | extracted |
+| master detector trip, mean plus and minus 3 sigma, 30 samples (own row) | 60 to 90% | 66.7 to 81.7% | ss and ff | extracted |
+| filter detector trip, VGF above VGM, 3 sigma, 30 samples (own row) | 3 to 16 mV | 5.1 to 13.4 mV | tt and ff | extracted |
+| bypass under 10 MHz ripple and a 1 us supply step, highest BYP (own row) | 10% of VDD | 0.0086% | fs, 85 C | extracted |
 | output from the zero-current state | at least 90% | 100.0% | every corner | extracted |
-| overshoot after start-up | 5% | 0.40% | ff, -20 C | extracted |
+| overshoot after start-up | 5% | 0.25% | ff, -20 C | extracted |
 | loop gain, peak of the return ratio from 10 Hz to 1 GHz | below 1 | 0.469 | ff, 85 C | extracted |
 | output change over 1.62 to 1.98 V | 1.5% | 0.81% | sf, -20 C | extracted |
-| supply rejection, 1 kHz to 10 MHz (own row) | 2 uA/V (stretch 1) | 1.24 uA/V, stretch missed | sf, -20 C | extracted |
+| supply rejection, 1 kHz to 10 MHz (own row) | 2 uA/V (stretch 1) | 1.26 uA/V, stretch missed | sf, -20 C | extracted |
 | supply current less the outputs (settled transient) | 70 uA (budget 35) | 34.5 uA | tt | extracted |
 | saturation margin, VDS less the larger of VDSAT and 4 kT/q | at least 0 | 34.9 mV (core M2) | ss | extracted |
-| output-to-output mismatch sigma | 0.5% | 0.265% | tt, 30 samples | extracted |
+| output-to-output mismatch sigma | 0.5% | 0.321% | tt, 30 samples | extracted |
 | Verilog-A model against transistors, output current, -20 to 85 C | 2% | 0.143% | tt | model against extracted |
+| supply current with ENA low, settled (own row) | 1 uA (stretch 100 nA) | 17.3 nA | fs, 85 C | extracted |
+| each output with ENA low (own row) | 10 nA | 0.30 nA | ss, 85 C | extracted |
+| from ENA rising until every output stays within 10% (own row) | 20 us (stretch 5 us) | 7.39 us, stretch missed | sf, -20 C | extracted |
+| ENA low 1 us then high, ten times, outputs 20 us after each rise (own row, tt and ss) | at least 90% of final | 99.81% | tt, -20 C | extracted |
+| ENA rising half-way up a 1 us ramp, settling (own row) | 20 us | 7.18 us | sf, -20 C | extracted |
+| ENA rising 5 us after a 1 us ramp, settling (own row) | 20 us | 7.40 us | sf, -20 C | extracted |
+| ENA falling during a 0.9 V dip, outputs 20 us after it rises again (own row) | at least 90% of final | 99.79% | tt, -20 C | extracted |
+| outputs while ENA is low in that dip (own row) | 10 nA | 3.46 nA | sf, 85 C | extracted |
 
-The supply rejection stretch row (1 uA/V) is missed at sf, -20 C (1.24 uA/V) and ss, -20 C
-(1.03 uA/V), and stands in `signoff/pending` (`doc/supply_rejection.rst`).
+Two stretch rows are missed and stand in `signoff/pending`: supply rejection (1 uA/V) at sf, -20 C
+(1.26 uA/V) and ss, -20 C (`doc/supply_rejection.rst`), and the 5 us wake-up at seven of the ten
+corner points, 7.39 us at worst (`doc/power_down.rst`).
 
 Each drawn block also has a configuration of its own, which passes Magic and KLayout DRC, netgen
-LVS and extraction, and meets its one row with that block alone extracted (`signoff run` on
-2026-12-22, each SIGNOFF PASS):
+LVS and extraction, and meets its one row with that block alone extracted. The macro bias_top
+places and wires the four blocks, and its configuration checks its LEF too and meets its row on
+the whole macro extracted (`doc/macro.rst`). All from the same CI run, each SIGNOFF PASS:
 
 | Block | Row | Limit | Worst | Area (um2) | Size (um) |
 |---|---|---|---|---|---|
 | bias_core | core_gmr_spread | within 12% | +1.92% at ss, 85 C, 1.98 V | 22,434 | 95.0 x 236.3 |
-| bias_startup | startup_zero_state | at least 90% | 100.0% at every corner | 4,964 | 113.8 x 43.6 |
+| bias_startup | startup_zero_state | at least 90% | 100.0% at every corner | 5,377 | 117.9 x 45.6 |
 | bias_filter | filter_noise | 20 nA | 7.50 nA at ff, 85 C | 11,785 | 39.3 x 300.3 |
 | bias_mirror | mirror_supply | 1.5% | 0.75% at ss, -20 C | 18,448 | 150.0 x 123.0 |
-| bias_top (the macro, with its LEF) | top_gmr_spread | within 12% | +1.92% at ss, 85 C, 1.98 V | 105,515 | 330.25 x 319.50 |
-
-The macro's row is from `signoff run signoff/bias_top.toml -j 2`, SIGNOFF PASS, with the whole
-macro extracted and its LEF checked (`doc/macro.rst`).
+| bias_top (the macro, with its LEF) | top_gmr_spread | within 12% | +1.92% at ss, 85 C, 1.98 V | 105,513 | 330.25 x 319.50 |
 
 Longer records, outside CI:
 - `make mismatch-wide`: 300 fixed-seed samples, `doc/mismatch.rst`.
@@ -188,11 +197,11 @@ Planted faults, each a patch that signoff applies to a copy:
 | one unit of four left out of every output of the mirror, in its schematic and layout, which moves the model's fitted ratio from 2 to 1.5 | bias | output_typical |
 | the via joining the master cascodes' drains to the master gates dropped in its layout | bias_mirror | LVS |
 
-On 2026-12-22 a fresh clone with an empty HOME ran `.ci/run` to its end in 14 min 33 s on 8
-cores: 205 tests passed and every configuration ended SIGNOFF PASS, with the planted faults
-caught. The clone sat where no locked files lie beside it, so the lock check read N/A there; in
-the working tree `signoff lock` passes. `make` on another fresh clone with an empty HOME built
-the set-up and printed the main bench in 43 s.
+On 2026-12-23 a fresh clone with an empty HOME ran `.ci/run` to its end in 20 min 50 s on 8
+cores: 282 tests passed and every configuration, the macro's included, ended SIGNOFF PASS, with
+the planted faults caught. The clone sat where no locked files lie beside it, so the lock check read N/A there; in
+the working tree `signoff lock` passes. `make` on another fresh clone of the same commit with an
+empty HOME built the set-up and printed the main bench in 48 s.
 
 `signoff/bias_top.toml` signs off the macro: Magic and KLayout DRC, LVS, extraction and the
 LEF, and the locked row top_gmr_spread on `benches/main_top.spice`, which instantiates the

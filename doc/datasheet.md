@@ -122,13 +122,29 @@ configuration, with that block alone extracted, in `signoff run` on 2026-12-22:
 | bias_filter | output noise | 20 nA | 7.50 nA at ff, 85 C |
 | bias_mirror | output change over supply | 1.5% | 0.75% at ss, -20 C |
 
+### Power-down
+
+From the CI run on a fresh clone on 2026-12-23 (`.ci/run`, `signoff run signoff/bias.toml -j 8`),
+every block extracted, ENA driven by a kit inverter (`sky130_fd_sc_hd__inv_1`) on the same supply.
+The same run met every row of the table above again with the power-down devices in place
+(README, Results). Rows marked "own" are the project's.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| supply current with ENA low, settled, from a wrong-rail start (own) | 1 uA (stretch 100 nA) | 17.3 nA | fs, 85 C | extracted |
+| each output with ENA low (own) | 10 nA | 0.30 nA | ss, 85 C | extracted |
+| ENA rising until every output stays within 10% of final (own) | 20 us (stretch 5 us) | 7.39 us, stretch missed | sf, -20 C | extracted |
+| ENA low 1 us then high, ten times, outputs 20 us after each rise (own, tt and ss) | at least 90% of final | 99.81% | tt, -20 C | extracted |
+| ENA rising half-way up, or 5 us after, a 1 us supply ramp (own) | 20 us | 7.18 us, 7.40 us | sf, -20 C | extracted |
+| ENA falling during a 0.9 V dip, outputs 20 us after it rises (own) | at least 90% of final | 99.79% | tt, -20 C | extracted |
+
 Records outside CI, each in its own note:
 
 | Record | Result | Source | Note |
 |---|---|---|---|
 | 300 fixed-seed mismatch samples | gm R sigma 1.17%, I1 - I2 sigma 0.281% | extracted | `doc/mismatch.rst` |
 | crossed corners, each block's shortest bench | every applicable row met at ten crossings | extracted | `doc/crossings.rst` |
-| detector trip points, 30 samples at tt, ss and ff | master 67.3 to 78.9%, filter 7.8 to 15.0 mV (3 sigma) | extracted | `doc/startup.rst` |
+| detector trip points, 30 samples at tt, ss and ff | master 66.7 to 81.7%, filter 5.1 to 13.4 mV (3 sigma) | extracted, power-down devices in place | `doc/startup.rst` |
 | temperature sweep, 1 C steps, four corners | 15.90 to 25.93 uA | model | `doc/model.rst` |
 | 5000 model draws a corner | 14.85 to 27.24 uA, pooled pair sigma 0.260% | model | `doc/model.rst` |
 
@@ -200,13 +216,14 @@ to hold gm R.
 | Block | Area (um2) | Size (um) |
 |---|---|---|
 | bias_core | 22,434 | 95.0 x 236.3 |
-| bias_startup | 4,964 | 113.8 x 43.6 |
+| bias_startup | 5,377 | 117.9 x 45.6 |
 | bias_filter | 11,785 | 39.3 x 300.3 |
 | bias_mirror | 18,448 | 150.0 x 123.0 |
-| drawn blocks in all | 57,631 | |
+| drawn blocks in all | 58,044 | |
+| bias_top, the macro | 105,513 | 330.25 x 319.50 |
 
-The four blocks placed and wired as the macro bias_top take 330.25 x 319.50 um (105,515 um2,
-`doc/macro.rst`). The generator draws 34.5 uA
+The four blocks placed and wired as the macro bias_top take 330.25 x 319.50 um (105,513 um2,
+`doc/macro.rst`), with a strip on the top edge left for a later block. The generator draws 34.5 uA
 from VDD at typical besides the 80 uA that it delivers, 206 uW in all at 1.8 V.
 
 | Layout | |
@@ -215,6 +232,7 @@ from VDD at typical besides the 80 uA that it delivers, 206 uW in all at 1.8 V.
 | bias_startup | ![bias_startup](layout_bias_startup.png) |
 | bias_filter | ![bias_filter](layout_bias_filter.png) |
 | bias_mirror | ![bias_mirror](layout_bias_mirror.png) |
+| bias_top, the macro | ![bias_top](layout_bias_top.png) |
 
 ## Error budget
 
