@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from settle import BenchDataError, read_columns, within_pct
+from settle import BenchDataError, read_columns, read_named, within_pct
 
 WAVES = "startup.dat"
 SETTINGS = "finals.txt"
@@ -14,36 +14,14 @@ ENABLE = "v(ena)"
 # INPUT FILES
 def read_settings(path):
     """(cycles, check_s, final output currents) from the bench's settings file."""
-    values = {"cycles": None, "check_s": None}
-    finals = []
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as err:
-        raise BenchDataError(f"cannot read {path}: {err}")
-    for line in lines:
-        if not line.strip():
-            continue
-        name, _, value = line.partition("=")
-        name = name.strip()
-        try:
-            number = float(value)
-        except ValueError:
-            raise BenchDataError(f"{path.name}: bad line {line!r}")
-        if name == "final_a":
-            finals.append(number)
-        elif name in values:
-            if values[name] is not None:
-                raise BenchDataError(f"{path.name}: {name} given twice")
-            values[name] = number
-        else:
-            raise BenchDataError(f"{path.name}: unknown name in {line!r}")
-    if None in values.values() or not finals:
+    values, finals = read_named(path, ("cycles", "check_s"))
+    if None in values.values() or not len(finals):
         raise BenchDataError(f"{path.name}: needs cycles, check_s and at least one final_a")
     if values["cycles"] < 1 or values["cycles"] != int(values["cycles"]):
         raise BenchDataError(f"{path.name}: cycles must be a whole number from 1")
     if values["check_s"] <= 0:
         raise BenchDataError(f"{path.name}: check_s must be positive")
-    return int(values["cycles"]), values["check_s"], np.array(finals)
+    return int(values["cycles"]), values["check_s"], finals
 
 
 # FIGURES

@@ -18,9 +18,9 @@ class BenchDataError(Exception):
 
 
 # INPUT FILES
-def read_settings(path):
-    """{t0_s, zero_start, check_s} (None where absent) and the final output currents."""
-    values = {"t0_s": None, "zero_start": None, "check_s": None}
+def read_named(path, names):
+    """{name: value, None where absent} for the names given, and every final_a, from a settings file."""
+    values = dict.fromkeys(names)
     finals = []
     try:
         lines = path.read_text().splitlines()
@@ -43,11 +43,17 @@ def read_settings(path):
             values[name] = number
         else:
             raise BenchDataError(f"{path.name}: unknown name in {line!r}")
-    if values["t0_s"] is None or not finals:
+    return values, np.array(finals)
+
+
+def read_settings(path):
+    """{t0_s, zero_start, check_s} (None where absent) and the final output currents."""
+    values, finals = read_named(path, ("t0_s", "zero_start", "check_s"))
+    if values["t0_s"] is None or not len(finals):
         raise BenchDataError(f"{path.name}: needs t0_s and at least one final_a")
     if values["check_s"] is not None and values["check_s"] <= 0:
         raise BenchDataError(f"{path.name}: check_s must be positive")
-    return values, np.array(finals)
+    return values, finals
 
 
 def read_finals(path):
