@@ -146,12 +146,11 @@ bench, so it needs no bench of its own.
 Results
 -------
 
-The figures below come from ``signoff sim signoff/bias.toml standby wake startup_ena_during
-startup_ena_after supply_dip_ena -j 2`` and ``signoff sim signoff/bias.toml wake_cycles --corner
-tt`` (and ``--corner ss``) on 2026-12-22, with bias_core, bias_startup, bias_filter and
-bias_mirror extracted from their layouts and the kit inverter from its netlist. Each row ran at
-tt, ss, ff, fs and sf, at -20 C and 85 C, unless it says otherwise. These are ``signoff sim``
-runs, not a full ``signoff run``.
+The figures below come from the CI run on a fresh clone on 2026-12-23 (``.ci/run``, ``signoff run
+signoff/bias.toml -j 8``), with bias_core, bias_startup, bias_filter and bias_mirror extracted from
+their layouts and the kit inverter from the kit's drawn cell. Each row ran at tt, ss, ff, fs and
+sf, at -20 C and 85 C, unless it says otherwise. The design runs before it (``signoff sim`` of the
+same benches, the inverter from its netlist) read the same to within 0.02 nA and 0.01 points.
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +173,7 @@ runs, not a full ``signoff run``.
      - sf, -20 C
    * - wake_cycles (tt and ss)
      - at least 90%
-     - 99.82%
+     - 99.81%
      - tt, -20 C
    * - startup_ena_during
      - 20 us
@@ -186,11 +185,11 @@ runs, not a full ``signoff run``.
      - sf, -20 C
    * - supply_dip_ena
      - at least 90%
-     - 99.78%
+     - 99.79%
      - tt, -20 C
    * - supply_dip_ena_off
      - 10 nA
-     - 3.44 nA
+     - 3.46 nA
      - sf, 85 C
 
 The standby current is junction and subthreshold leakage of the large NMOS arrays, which the fast
