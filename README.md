@@ -197,7 +197,7 @@ Planted faults, each a patch that signoff applies to a copy:
 | one unit of four left out of every output of the mirror, in its schematic and layout, which moves the model's fitted ratio from 2 to 1.5 | bias | output_typical |
 | the via joining the master cascodes' drains to the master gates dropped in its layout | bias_mirror | LVS |
 
-On 2026-12-23 a fresh clone with an empty HOME ran `.ci/run` to its end in 20 min 50 s on 8
+On 2026-12-23 a fresh clone with an empty HOME ran `.ci/run` to its end in 24 min 25 s on 8
 cores: 282 tests passed and every configuration, the macro's included, ended SIGNOFF PASS, with
 the planted faults caught. The clone sat where no locked files lie beside it, so the lock check read N/A there; in
 the working tree `signoff lock` passes. `make` on another fresh clone of the same commit with an
