@@ -1,6 +1,6 @@
 import gdstk
 
-from parts import SD, guard_ring, label, licon_column, licon_row, mim, poly_contact, rect, stack
+from parts import SD, guard_ring, label, licon_column, licon_row, mim, poly_contact, rect, snap, stack
 
 # FINGERS
 # every device is drawn as single fingers W=10: eight to a unit, four to an output cascode and one to
@@ -21,7 +21,9 @@ QUARTER = [
     "23412341M",
     "41M234123",
 ]
-CASCODE_ORDER = "12341234M"   # left half of the cascode row, mirrored on the right
+# Each output's four cascodes sit together on the side of the array that holds its n strap, with
+# two empty slots (" ") between groups, so that no cascode drain lies beside another channel's source
+CASCODE_ORDER = "1111  2222  MM  3333  4444"
 
 # ROW GEOMETRY
 ROW_PITCH = 12.3
@@ -39,10 +41,23 @@ STRAP = 0.6
 DRAINS = {"M": "nm", "1": "n1", "2": "n2", "3": "n3", "4": "n4"}
 OUTPUTS = {"M": "VGM", "1": "IOUT1", "2": "IOUT2", "3": "IOUT3", "4": "IOUT4"}
 ARRAY_TRACKS = ["nm", "n1", "n2", "n3", "n4"]
-# the output tracks sit between two VSS shields, so each output sees ground or another output on
-# both sides: a track beside VGM or the VDD tap row would carry supply ripple straight into its output
-CASCODE_TRACKS = ["nm", "n1", "n2", "n3", "n4", "VGM", "VSS_LOW", "IOUT1", "IOUT2", "IOUT3", "IOUT4", "VSS_HIGH"]
-SHIELDS = ("VSS_LOW", "VSS_HIGH")
+# A VDD shield runs between each two drain tracks of a unit row, tied to every source stripe that
+# it crosses. VDD rather than VSS, because the ripple return caps were sized with each node's
+# wiring to VSS, while wiring to VDD moves their best value about twenty times less
+SUPPLY_SHIELD = 0.3
+
+# CASCODE ROW TRACKS
+# heights above the row's diffusion bottom. n1 and n3, and n2 and n4, share a height, because each
+# runs only from its strap to its own cascodes and the two never meet. Every output track has a VSS
+# shield on both sides, so that a pulse on one channel's line does not reach the next
+CASCODE_TRACKS = {
+    "nm": 0.55, "n1": 1.75, "n3": 1.75, "n2": 2.95, "n4": 2.95, "VGM": 4.15,
+    "IOUT1": 5.8, "IOUT2": 6.8, "IOUT3": 7.8, "IOUT4": 8.8,
+}
+SHIELD_TRACKS = [5.3, 6.3, 7.3, 8.3, 9.3]
+OUTPUT_TRACK = 0.3
+SHIELD = 0.3
+SHIELD_END = 1.5      # short of the n-well ring on the right, where the macro takes the outputs out
 
 # STRAPS
 # one m3 strap a net, by array column. A drop on a drain strap is taken up by its cascode
@@ -61,9 +76,27 @@ def middle(box):
     return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
 
 
-def finger(cell, device, x, y, contact):
+def li_column(cell, x, y0, y1):
+    """Licons and li along a source or drain stripe, without m1; returns the li box."""
+    count = max(1, int((y1 - y0 - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
+    bottom = snap((y0 + y1 - (count - 1) * 0.34 - 0.17) / 2)
+    for j in range(count):
+        rect(cell, "licon", x - 0.085, bottom + j * 0.34, x + 0.085, bottom + j * 0.34 + 0.17)
+    top = bottom + (count - 1) * 0.34 + 0.17
+    return rect(cell, "li", x - 0.085, bottom - 0.08, x + 0.085, top + 0.08)
+
+
+def pad(cell, x, y):
+    """m1 pad from a bare li stripe up to the m2 track at (x, y)."""
+    rect(cell, "mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    rect(cell, "m1", x - 0.13, y - 0.25, x + 0.13, y + 0.25)
+    rect(cell, "via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+
+def finger(cell, device, x, y, contact, bare=(False, False)):
     """One gate finger with its diffusion corner at (x, y), its gate contacted on the gate line ("low"),
-    on the VGM line above it ("high") or below the diffusion ("dummy"); returns its two strips."""
+    on the VGM line above it ("high") or below the diffusion ("dummy"); returns its two strips, each
+    with m1 over its whole length unless bare."""
     _, width, length = device
     left = x + SD
     rect(cell, "diff", x, y, x + length + 2 * SD, y + width)
@@ -75,7 +108,11 @@ def finger(cell, device, x, y, contact):
         rect(cell, "poly", left, y - 0.13, left + length, line + 0.135)
         rect(cell, "npc", left - 0.02, line - 0.185, left + length + 0.02, line + 0.185)
         licon_row(cell, left, left + length, line)
-    return [licon_column(cell, x + SD / 2 + side * (length + SD), y, y + width) for side in (0, 1)]
+    strips = []
+    for side in (0, 1):
+        centre = x + SD / 2 + side * (length + SD)
+        strips.append((li_column if bare[side] else licon_column)(cell, centre, y, y + width))
+    return strips
 
 
 def gate_stack(cell, x, y):
@@ -101,31 +138,40 @@ def tap_row(cell, x0, x1, y):
 
 
 def draw_row(cell, device, names, base, tracks, gates):
-    """One row of fingers named by group ("x" for a dummy), centred on x = 0, with end dummies;
-    names map to (contact, source net, drain net). Returns the row's gate lines {net: y}."""
+    """One row of fingers named by group ("x" for a dummy, " " for an empty slot), centred on x = 0,
+    with end dummies; names map to (contact, source net, drain net). Returns the row's gate lines
+    {net: y}, its span and the x of every pad on each track."""
     _, _, length = device
     pitch = length + 2 * SD + DIFF_GAP
     names = "x" + names + "x"
     left = -(len(names) * pitch - DIFF_GAP) / 2
     tap = base + TAP_BELOW + TAP / 2
-    lines = {}
+    lines, pads, supplies = {}, {}, []
     for index, name in enumerate(names):
         x = left + index * pitch
+        if name == " ":
+            continue
         if name == "x":
             strips = finger(cell, device, x, base, "dummy")
             rect(cell, "m1", strips[0][0], tap, strips[1][2], base + DUMMY_GATE_Y + 0.13)
             for strip in strips:
                 rect(cell, "m1", strip[0], tap, strip[2], strip[3])
+                supplies.append((strip[0] + strip[2]) / 2)
             continue
         contact, gate, source, drain = gates[name]
         lines[gate] = base + (GATE_Y if contact == "low" else HIGH_GATE_Y)
-        strips = finger(cell, device, x, base, contact)
+
+        # A stripe on a track gets m1 only at its own track, so that it passes under the other
+        # tracks of the row on li alone
+        strips = finger(cell, device, x, base, contact, bare=(source != "VDD", drain != "VDD"))
         for strip, net in zip(strips, (source, drain)):
             if net == "VDD":
                 rect(cell, "m1", strip[0], tap, strip[2], strip[3])
+                supplies.append((strip[0] + strip[2]) / 2)
             else:
-                centre, y = (strip[0] + strip[2]) / 2, tracks[net]
-                rect(cell, "via", centre - 0.075, y - 0.075, centre + 0.075, y + 0.075)
+                centre = (strip[0] + strip[2]) / 2
+                pad(cell, centre, tracks[net])
+                pads.setdefault(net, []).append(centre)
 
     # gate lines, implant and threshold layers across the row
     right = left + len(names) * pitch - DIFF_GAP
@@ -134,7 +180,13 @@ def draw_row(cell, device, names, base, tracks, gates):
     rect(cell, "psdm", left - 0.125, base - 0.125, right + 0.125, base + FINGER_W + 0.125)
     if device[0].endswith("lvt"):
         rect(cell, "lvtn", left - 0.18, base - 0.18, right + 0.18, base + FINGER_W + 0.18)
-    return lines, (left, right)
+    pads["VDD"] = supplies
+    return lines, (left, right), pads
+
+
+def strap_x(span, column):
+    """Centre of the m3 strap over the gate of an array column."""
+    return span[0] + (column + 1) * (UNIT[2] + 2 * SD + DIFF_GAP) + UNIT[2] / 2 + SD
 
 
 def array_rows():
@@ -165,16 +217,23 @@ def build():
     base = -TAP_BELOW
     lines, tracks = [], []
     for names in rows:
-        row_tracks = {net: base + 0.9 + index * 8.4 / (len(ARRAY_TRACKS) - 1) for index, net in enumerate(ARRAY_TRACKS)}
-        row_lines, span = draw_row(cell, UNIT, names, base, row_tracks, gates)
+        row_tracks = {net: base + 0.5 + index * 9.0 / (len(ARRAY_TRACKS) - 1) for index, net in enumerate(ARRAY_TRACKS)}
+        row_lines, span, row_pads = draw_row(cell, UNIT, names, base, row_tracks, gates)
+        heights = sorted(row_tracks.values())
+        for low, high in zip(heights, heights[1:]):
+            y = (low + high) / 2
+            rect(cell, "m2", row_pads["VDD"][0] - 0.3, y - SUPPLY_SHIELD / 2, row_pads["VDD"][-1] + 0.3, y + SUPPLY_SHIELD / 2)
+            for x in row_pads["VDD"]:
+                rect(cell, "via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
         lines.append(row_lines)
         tracks.append(row_tracks)
         base += ROW_PITCH
 
     # CASCODE ROW
     cascode_gates = {name: ("low", "VCP", DRAINS[name], OUTPUTS[name]) for name in DRAINS}
-    cascode_tracks = {net: base + 0.9 + index * 8.4 / (len(CASCODE_TRACKS) - 1) for index, net in enumerate(CASCODE_TRACKS)}
-    cascode_lines, _ = draw_row(cell, CASCODE, CASCODE_ORDER + CASCODE_ORDER[::-1], base, cascode_tracks, cascode_gates)
+    cascode_tracks = {net: base + height for net, height in CASCODE_TRACKS.items()}
+    shields = [base + height for height in SHIELD_TRACKS]
+    cascode_lines, _, cascode_pads = draw_row(cell, CASCODE, CASCODE_ORDER, base, cascode_tracks, cascode_gates)
     top = base + ROW_PITCH + TAP_BELOW + TAP
 
     # RING AND TAP ROWS
@@ -197,10 +256,19 @@ def build():
             stack(cell, x - 1.0, y - 0.2, x + 1.0, y + 0.2, "m1", "m4")
 
     # TRACKS
-    for row_tracks in tracks + [cascode_tracks]:
+    for row_tracks in tracks:
         for net, y in row_tracks.items():
-            if net not in SHIELDS:
-                rect(cell, "m2", -edge + 0.5, y - TRACK / 2, edge - 0.5, y + TRACK / 2)
+            rect(cell, "m2", -edge + 0.5, y - TRACK / 2, edge - 0.5, y + TRACK / 2)
+
+    # each cascode source track runs from its strap to its own cascodes, and each output track from
+    # its cascodes to the right-hand side
+    for net, y in cascode_tracks.items():
+        reach = cascode_pads[net]
+        if net.startswith("IOUT"):
+            rect(cell, "m2", min(reach) - 0.3, y - OUTPUT_TRACK / 2, edge - 0.5, y + OUTPUT_TRACK / 2)
+        else:
+            reach = reach + [strap_x(span, STRAPS[net])]
+            rect(cell, "m2", min(reach) - 0.3, y - TRACK / 2, max(reach) + 0.3, y + TRACK / 2)
 
     # SUBSTRATE RING AND RIPPLE RETURN CAPS
     # the caps sit under the array, outside the n-well, inside a p+ ring on VSS
@@ -209,16 +277,17 @@ def build():
     low = cap_bottom - 1.0 - RING_GAP - TAP
     high = top + 0.18 + RING_GAP + TAP
     vss_ring = guard_ring(cell, "p", -outer, low, outer, high)
-    for y in (cascode_tracks[net] for net in SHIELDS):
-        rect(cell, "m2", -outer, y - TRACK / 2, outer, y + TRACK / 2)
-        for side in (-1, 1):
-            x = side * (outer - TAP / 2)
-            stack(cell, x - 0.2, y - TRACK / 2, x + 0.2, y + TRACK / 2, "m1", "m2")
+    # the shields are tied at the left-hand side only and stop short of the right-hand ring, where
+    # the macro's output wires leave each track at its label
+    for y in shields:
+        rect(cell, "m2", -outer, y - SHIELD / 2, edge - SHIELD_END, y + SHIELD / 2)
+        x = -(outer - TAP / 2)
+        stack(cell, x - 0.2, y - TRACK / 2, x + 0.2, y + TRACK / 2, "m1", "m2")
 
     # STRAPS
     straps = {}
     for net, column in STRAPS.items():
-        x = span[0] + (column + 1) * pitch + UNIT[2] / 2 + SD
+        x = strap_x(span, column)
         points = []
         for row_lines, row_tracks in zip(lines, tracks):
             if net in row_lines:
