@@ -383,3 +383,23 @@ Filter detector window at its limit after the power-down
 - **Fix:** the filter detector's sink is 1.65 M1 units (W = 16.5 um) in place of 1.6, which moves
   the window's centre to about 9 mV. The same samples read 5.06 to 13.41 mV at worst (``signoff
   sim signoff/bias.toml ready_trip --samples 30 -j 7``).
+
+Crosstalk between channels through the mirror's tracks
+-------------------------------------------------------
+
+- **Seen:** a 20 uA pulse (5 ns linear rise, 50 ns linear fall) into channel 1's input node moved
+  IOUT2 by 160.9 nA, and by 219.1 nA for a pulse out of the node, and IOUT3 and IOUT4 by 14.0 to
+  24.2 nA. Over the four channels the largest change was 220.5 nA at tt against the 20 nA of the
+  crosstalk row (``signoff sim signoff/bias.toml crosstalk --corner tt -j 2``, every block
+  extracted, on the mirror as first drawn).
+- **Cause:** the four output tracks ran side by side across the whole cascode row, 0.26 um apart,
+  with 13.4 fF between neighbours. Each cascode drain stripe lay beside another output's cascode
+  source and ran on m1 under every track of its row (2.1 fF from IOUT1 to n2), and the drain tracks
+  n1 to n4 ran side by side in every row (53 fF between neighbours). Trial decks without these
+  capacitances read 42.5 nA, then 18.4 nA, then 6.2 nA.
+- **Fix:** VSS shields between the output tracks, VDD shields between the drain tracks of every unit
+  row, m1 on each stripe only at its own track, and each output's cascodes grouped beside its
+  strap so that its source and output tracks are short (``doc/mirror.rst``). Neighbouring outputs
+  now couple by 0.09 fF and neighbouring drain tracks by 4 to 5 fF. The largest change reads
+  6.07 nA at tt, 14.67 nA at ss and 3.43 nA at ff (16.76 nA at sf, which the row does not judge).
+  In the macro the shields run on beside the output wires to the edge.

@@ -120,6 +120,51 @@ The plot is the largest of the four outputs at each corner and temperature, from
 (``tools/supply_rejection_plot.py``). The grey line is the 2 uA/V limit and the dotted line
 10 MHz.
 
+Shielded mirror
+---------------
+
+The mirror's track plan against channel crosstalk (``doc/mirror.rst``) added VDD shields between
+the drain tracks and took m1 off the stripes that passed under other tracks. Each cascode source
+n1 to n4 now has 178 to 211 fF of wiring to VDD (130 to 149 fF before), 45 to 66 fF to VGF (72 to
+81 fF), and 7.1 to 8.2 fF of wiring to VSS besides its cap (5.4 to 5.6 fF). XCR is unchanged.
+Run: ``signoff sim signoff/bias.toml supply_rejection -j 2 --out build/work/psrr_all``, every block
+extracted, the largest of the four outputs in uA/V:
+
+=======  ====  =====  =======  =====  ======  ==============  ===============
+Corner   Temp  1 kHz  100 kHz  1 MHz  10 MHz  Peak to 10 MHz  Peak to 100 MHz
+=======  ====  =====  =======  =====  ======  ==============  ===============
+tt       -20   0.53   0.76     0.76   0.56    0.76            8.42
+tt       85    0.37   0.54     0.56   0.66    0.66            8.66
+ss       -20   0.71   0.92     0.93   0.74    0.93            9.94
+ss       85    0.42   0.54     0.56   0.61    0.61            9.72
+ff       -20   0.44   0.70     0.70   0.60    0.70            7.15
+ff       85    0.34   0.57     0.60   0.64    0.64            7.51
+fs       -20   0.48   0.63     0.65   0.89    0.89            8.84
+fs       85    0.35   0.46     0.48   1.12    1.12            9.57
+sf       -20   0.77   1.00     1.00   0.93    1.01            10.42
+sf       85    0.44   0.57     0.58   0.52    0.60            9.82
+=======  ====  =====  =======  =====  ======  ==============  ===============
+
+The 2 uA/V row is met everywhere. The worst point moves from sf, -20 C (1.24 uA/V) to fs, 85 C
+(1.12 uA/V, at 10 MHz), because the best side of XCR has moved apart at the two ends: below 4.2 um
+at fs, 85 C (4.4 um before) and above 5.0 um at sf, -20 C (5.2 um before). We have not traced
+which of the wiring changes moves each end. The stretch row is met at ss, -20 C (0.93 uA/V) and
+missed at fs, 85 C and at sf, -20 C, where the core's own path gives 1.00 uA/V at 1 MHz whatever
+XCR does. Trial decks with XCR's side changed in the extracted netlist of this run (``ngspice -b``)
+read:
+
+=============  ==================  ==================================
+XCR side (um)  fs, 85 C, peak      sf, -20 C, peak (10 MHz)
+=============  ==================  ==================================
+4.2            0.68                1.30 (1.30)
+4.4            0.89                1.11 (1.11)
+4.6, as drawn  1.12                1.01 (0.93)
+5.0            1.62                1.01 (0.67)
+=============  ==================  ==================================
+
+No side brings both corners under 1 uA/V, and 4.4 um would only trade the two worst points, so
+XCR stays at 4.6 um.
+
 Supply step
 -----------
 

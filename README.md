@@ -228,4 +228,5 @@ extracted macro itself (`doc/macro.rst`).
 - `doc/power_down.rst`: the ENA pin, the power-down switches and holds, and the standby and wake-up
   benches.
 - `doc/mirror.rst`: the master and outputs in one array, the supply offset that moved the first
-  release's outputs, the array pattern and the mirror's figures.
+  release's outputs, the array pattern, the tracks and shields that keep one channel's pulse out
+  of the other outputs, the crosstalk bench and the mirror's figures.

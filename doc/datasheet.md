@@ -25,6 +25,11 @@ The top cell is `bias_top` in `cells/bias_top.spice`, drawn as one macro with it
 round the macro, ENA is on m2 at the left-hand edge and IOUT1 to IOUT4 on m2 at the right-hand
 edge. Benches use `bias_open`, which also brings out the core's VBP and SINK nodes.
 
+The chip must route IOUT1 to IOUT4 to the channels as shielded lines, with a VSS line or plane
+between each two. A SiPM pulse moves a channel's input node by up to 150 mV in 5 ns, so each
+femtofarad between two IOUT lines moves the other output by about 13 to 24 nA. Inside the macro
+every output line has a VSS shield on both sides up to the edge.
+
 ## Block diagram
 
 ```
@@ -137,6 +142,21 @@ The same run met every row of the table above again with the power-down devices 
 | ENA low 1 us then high, ten times, outputs 20 us after each rise (own, tt and ss) | at least 90% of final | 99.81% | tt, -20 C | extracted |
 | ENA rising half-way up, or 5 us after, a 1 us supply ramp (own) | 20 us | 7.18 us, 7.40 us | sf, -20 C | extracted |
 | ENA falling during a 0.9 V dip, outputs 20 us after it rises (own) | at least 90% of final | 99.79% | tt, -20 C | extracted |
+
+### Channel crosstalk
+
+A 20 uA pulse (5 ns linear rise, 50 ns linear fall) into and out of each channel's input node in
+turn, with the largest change of any other output from its value before the pulse (`signoff sim
+signoff/bias.toml crosstalk -j 2`, 2026-12-23, every block extracted, the mirror with its
+shielded track plan, `doc/mirror.rst`). The row is the project's own and is judged at tt, ss
+and ff. Supply rejection moved with the same change, to 1.12 uA/V at worst (fs, 85 C,
+`doc/supply_rejection.rst`), and the table above has not been re-run since.
+
+| Row | Limit | Typical | Worst | Where | Source |
+|---|---|---|---|---|---|
+| change of any other output for a 20 uA pulse into one channel (own) | 20 nA (0.1% of the pulse) | 6.07 nA | 14.67 nA | ss | extracted |
+
+At the crossed corners, which the row does not judge, it reads 8.27 nA (fs) and 16.76 nA (sf).
 
 Records outside CI, each in its own note:
 
