@@ -21,6 +21,7 @@ PAD = {"li": 0.5, "m1": 0.5, "m2": 0.5, "m3": 0.5, "m4": 1.2, "m5": 2.0}
 SPACE = {"li": 0.17, "m1": 0.3, "m2": 0.3, "m3": 0.45, "m4": 0.45, "m5": 1.6, "capm": 0.0}
 PITCH = 3.6         # m5 tracks and pads of different nets
 JOG = 2.0           # m4 jogs in a channel
+SHIELD = 0.3        # VSS shields beside the output wires
 
 # TRACKS
 # m5 columns in the channel between the core and the right-hand column, from the core outwards
@@ -241,10 +242,22 @@ def build():
 
     # OUTPUTS
     # straight on m2 from the mirror's output tracks to the right-hand edge, all four alike
+    outputs = []
     for output in range(1, 5):
         port = f"IOUT{output}"
         end = escape(cell, mirror, port, "m2", "right", width - WIDTH["m2"] / 2)
         label(cell, "m2", port, width - 0.5, end[1])
+        outputs.append(end[1])
+
+    # The mirror's VSS shields, 0.5 um to either side of each output track, stop short of its
+    # labels. Each runs on to the edge beside the output wires, so that no two outputs run side by
+    # side, and must start on the mirror's own shield
+    start = mirror.ports["IOUT1"][1][0] - 1.0
+    merged = gdstk.boolean(mirror.metal["m2"], [], "or")
+    for y in sorted({round(y + side * 0.5, 3) for y in outputs for side in (-1, 1)}):
+        if not any(piece.contain((start, y)) for piece in merged):
+            raise ValueError(f"no mirror shield at y = {y} to carry on to the edge")
+        rect(cell, "m2", start, y - SHIELD / 2, width, y + SHIELD / 2)
 
     # VGM AND VGF COLUMNS
     # each runs on m5 straight down from the mirror's strap through the start-up's track to the filter
