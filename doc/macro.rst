@@ -52,7 +52,8 @@ BYP, BYPB   m5 from the start-up's tracks beside the VGM column, down to m4 jogs
             filter's pins. BYP leaves the filter downwards on m2 and comes round its end,
             because BYPB's gate contact sits in line with it
 IOUT1-4     straight m2 from the ends of the mirror's output tracks to the right-hand edge,
-            four alike (17.6 um each, 0.76 um pitch)
+            four alike (17.6 um each, 1 um pitch), with the mirror's VSS shields carried
+            on between them to the edge
 ENA         m2 from the left edge along the channel 6 um above the filter to an m5 drop
             from the start-up's ENA track near its left end, and up the left margin on m2
             (x = 10.5 um) to the core's ENA gate line
@@ -84,7 +85,7 @@ Port     Direction  Metal  Place
 VDD      supply     m3     ring at the edge, every side
 VSS      ground     m3     ring 1 um inside the VDD ring
 ENA      input      m2     left-hand edge, 60.25 um from the bottom
-IOUT1-4  output     m2     right-hand edge, 241.74 to 244.03 um from the bottom
+IOUT1-4  output     m2     right-hand edge, 243.30 to 246.30 um from the bottom
 =======  =========  =====  ================================================
 
 ENA and ENAB run on m2 in the channel and the left margin, where ENA passes below ENAB's channel
