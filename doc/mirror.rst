@@ -262,6 +262,7 @@ with the core, start-up, filter and mirror extracted, after the change:
    signoff sim signoff/bias.toml mismatch --corner tt --samples 30 -j 2 --out build/work/after_mc
    signoff sim signoff/bias.toml supply_rejection -j 2 --out build/work/psrr_all
    signoff sim signoff/bias.toml saturation --corner tt -j 1 --out build/work/after_sat_tt
+   signoff sim signoff/bias.toml model --corner tt -j 2 --out build/work/after_model
 
 ===============================================  ==================  ===================================  =======================
 Figure                                           tt                  Worst                                Limit
@@ -278,13 +279,14 @@ output-to-output mismatch sigma, 30 samples      0.253%                         
 gm times R, mean plus and minus 3 sigma          -3.93 to +2.77%                                          within 6%
 supply rejection, 1 kHz to 10 MHz                0.76 uA/V (-20 C)   1.12 uA/V (fs, 85 C)                 2 uA/V (stretch 1)
 crosstalk, largest change of another output      6.07 nA             14.67 nA (ss), 16.76 nA (sf)         20 nA
+model against transistors                        0.143%                                                   2%
 ===============================================  ==================  ===================================  =======================
 
 The saturation row is judged at ss. The output noise at ff, 85 C read 7.48 nA before the change
 too (README, Results). The mismatch sigma of I1 - I2 (0.253%) lies within the spread that 30
 samples give a sigma (about 13%) of the 0.267% read when the array was first drawn, and I3 - I4
-read 0.332%. The model bench and the 300-sample run were not repeated. The supply rejection at
-every corner is in ``doc/supply_rejection.rst``.
+read 0.332%. The 300-sample run was not repeated. The supply rejection at every corner is in
+``doc/supply_rejection.rst``.
 
 When the VDD plate was added, the noise at tt, 85 C read 0.12 nA above the same run on the array
 without it (7.52 against 7.40 nA in that run), and the rise was in the core's share (3.02 to

@@ -219,12 +219,15 @@ def build():
     for names in rows:
         row_tracks = {net: base + 0.5 + index * 9.0 / (len(ARRAY_TRACKS) - 1) for index, net in enumerate(ARRAY_TRACKS)}
         row_lines, span, row_pads = draw_row(cell, UNIT, names, base, row_tracks, gates)
+
+        # VDD shields between the drain tracks
         heights = sorted(row_tracks.values())
         for low, high in zip(heights, heights[1:]):
             y = (low + high) / 2
             rect(cell, "m2", row_pads["VDD"][0] - 0.3, y - SUPPLY_SHIELD / 2, row_pads["VDD"][-1] + 0.3, y + SUPPLY_SHIELD / 2)
             for x in row_pads["VDD"]:
                 rect(cell, "via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
         lines.append(row_lines)
         tracks.append(row_tracks)
         base += ROW_PITCH
@@ -277,6 +280,7 @@ def build():
     low = cap_bottom - 1.0 - RING_GAP - TAP
     high = top + 0.18 + RING_GAP + TAP
     vss_ring = guard_ring(cell, "p", -outer, low, outer, high)
+
     # the shields are tied at the left-hand side only and stop short of the right-hand ring, where
     # the macro's output wires leave each track at its label
     for y in shields:
