@@ -89,35 +89,6 @@ only sets the drain voltage of its units, which carry the current at L = 6 um, s
 the row reaches the output through the units' output conductance alone. The master cascodes'
 drains reach the VGM strap through one via stack, which the LVS fault removes.
 
-Tracks and shields
-------------------
-
-Source and drain stripes that belong to a track carry m1 only where they meet their own track, and
-pass under every other track of their row on li. Only the VDD source stripes of the units run on
-m1 from end to end. In each unit row the five drain tracks (m2, 0.5 um wide) sit 2.25 um apart,
-and a VDD shield (m2, 0.3 um) runs midway between each two of them, tied by a via to every source
-stripe that it crosses. The shields are on VDD and not on VSS because the ripple return caps below
-are a cancellation sized with each node's wiring to VSS, while wiring to VDD moves their best value
-about twenty times less (``doc/supply_rejection.rst``).
-
-The cascode row holds these tracks, by height above its diffusion:
-
-===========  ==============  ==========  ===============================================
-Height (um)  Net             Width (um)  Length
-===========  ==============  ==========  ===============================================
-0.55         nm              0.5         from its strap to the master cascodes
-1.75         n1 and n3       0.5         each from its strap to its own cascodes
-2.95         n2 and n4       0.5         each from its strap to its own cascodes
-4.15         VGM             0.5         from the master cascodes to the VGM strap
-5.3 to 9.3   VSS, five       0.3         from the left-hand substrate ring to 1.5 um
-                                         short of the n-well ring on the right
-5.8 to 8.8   IOUT1 to IOUT4  0.3         from its own cascodes to the right-hand side
-===========  ==============  ==========  ===============================================
-
-The output tracks lie 1 um apart, each with a VSS shield 0.2 um away on either side. n1 and n3,
-and n2 and n4, share a height because they never meet. The shields are tied to VSS on the left
-only and stop short on the right, where the macro's output wires leave each track at its label.
-
 VDD comes down from an m4 plate over the whole cell through via stacks at every gap between fingers
 on every tap row. Without the plate, with the sources fed through the m1 ring and tap rows alone, an
 rc extraction of the block showed the outputs spread by 0.026% at tt and the master moving all four
@@ -143,9 +114,37 @@ The n-well and its n-tap ring sit inside a p+ substrate ring on VSS. Under the a
 the n-well, four MIM caps of 4.6 x 4.6 um (XCR1 to XCR4, about 45 fF with their wiring) run from
 each output's cascode source n1 to n4 to VSS, top plate on the node, reached from the node's m3
 strap through an m4 tab below the VDD plate. They return the supply ripple that each cascode's gds
-lets onto its source (``doc/supply_rejection.rst``). The output tracks' VSS shields also keep
+lets onto its source (``doc/supply_rejection.rst``). The output tracks' VSS shields (below) also keep
 every output track away from VGM and the VDD tap row. The first drawn array had no VSS pin and no
 substrate tap; its caps and shields are why the pin was added (``doc/failures.rst``).
+
+Tracks and shields
+------------------
+
+Source and drain stripes that belong to a track carry m1 only where they meet their own track, and
+pass under every other track of their row on li. Only the VDD source stripes of the units run on
+m1 from end to end. In each unit row the five drain tracks (m2, 0.5 um wide) sit 2.25 um apart,
+and a VDD shield (m2, 0.3 um) runs midway between each two of them, tied by a via to every source
+stripe that it crosses. The shields are on VDD and not on VSS, because wiring from a node to VSS
+adds straight to its ripple return cap, which is a cancellation (``doc/supply_rejection.rst``).
+
+The cascode row holds these tracks, by height above its diffusion:
+
+===========  ==============  ==========  ===============================================
+Height (um)  Net             Width (um)  Length
+===========  ==============  ==========  ===============================================
+0.55         nm              0.5         from its strap to the master cascodes
+1.75         n1 and n3       0.5         each from its strap to its own cascodes
+2.95         n2 and n4       0.5         each from its strap to its own cascodes
+4.15         VGM             0.5         from the master cascodes to the VGM strap
+5.3 to 9.3   VSS, five       0.3         from the left-hand substrate ring to 1.5 um
+                                         short of the n-well ring on the right
+5.8 to 8.8   IOUT1 to IOUT4  0.3         from its own cascodes to the right-hand side
+===========  ==============  ==========  ===============================================
+
+The output tracks lie 1 um apart, each with a VSS shield 0.2 um away on either side. n1 and n3,
+and n2 and n4, share a height because they never meet. The shields are tied to VSS on the left
+only and stop short on the right, where the macro's output wires leave each track at its label.
 
 .. image:: layout_bias_mirror.png
 

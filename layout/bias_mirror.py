@@ -42,8 +42,8 @@ DRAINS = {"M": "nm", "1": "n1", "2": "n2", "3": "n3", "4": "n4"}
 OUTPUTS = {"M": "VGM", "1": "IOUT1", "2": "IOUT2", "3": "IOUT3", "4": "IOUT4"}
 ARRAY_TRACKS = ["nm", "n1", "n2", "n3", "n4"]
 # A VDD shield runs between each two drain tracks of a unit row, tied to every source stripe that
-# it crosses. VDD rather than VSS, because the ripple return caps were sized with each node's
-# wiring to VSS, while wiring to VDD moves their best value about twenty times less
+# it crosses. VDD rather than VSS, because wiring to VSS adds straight to the ripple return caps,
+# which cancel the ripple and were sized with each node's own wiring to VSS
 SUPPLY_SHIELD = 0.3
 
 # CASCODE ROW TRACKS
