@@ -110,11 +110,11 @@ The cell is 150.03 x 122.96 um, 18,448 um2, with the substrate ring and the caps
 (146.96 x 111.47 um before them). The cascode row uses only the middle 47 um of its row, and we
 kept it there for the short drain straps.
 
-The n-well and its n-tap ring sit inside a p+ substrate ring on VSS. Under the array, outside
-the n-well, four MIM caps of 4.6 x 4.6 um (XCR1 to XCR4, about 45 fF with their wiring) run from
-each output's cascode source n1 to n4 to VSS, top plate on the node, reached from the node's m3
-strap through an m4 tab below the VDD plate. They return the supply ripple that each cascode's gds
-lets onto its source (``doc/supply_rejection.rst``). The output tracks' VSS shields (below) also keep
+The n-well and its n-tap ring sit inside a p+ substrate ring on VSS. Under the array, outside the
+n-well, four MIM caps of 4.6 x 4.6 um (XCR1 to XCR4, about 45 fF with their wiring) run from each
+output's cascode source n1 to n4 to VSS, top plate on the node, reached from the node's m3 strap
+through an m4 tab below the VDD plate. They return the supply ripple that each cascode's gds lets
+onto its source (``doc/supply_rejection.rst``). The output tracks' VSS shields (below) also keep
 every output track away from VGM and the VDD tap row. The first drawn array had no VSS pin and no
 substrate tap; its caps and shields are why the pin was added (``doc/failures.rst``).
 
