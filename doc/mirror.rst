@@ -203,6 +203,9 @@ after, fs   3.75                 8.27                 not judged
 after, sf   8.53                 16.76                not judged
 ==========  ===================  ===================  =========
 
+Four fixed-seed mismatch samples at ss read 14.1 to 16.1 nA (``signoff sim signoff/bias.toml
+crosstalk --corner ss --samples 4 -j 2``), so mismatch moves the figure by little more than 1 nA.
+
 Before the change the next output (IOUT2 for a pulse on channel 1) took 160.9 and 219.1 nA at tt,
 and the two further ones 14.0 to 24.2 nA. Trial decks, the bench's own deck from the tt run with
 chosen capacitances of the extracted mirror left out and run by ``ngspice -b``, split the path:
