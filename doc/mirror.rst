@@ -227,7 +227,9 @@ and at ss it falls to 4.65 nA when a 1 uF trial capacitor holds VGF to VDD. The 
 cascode source follows its drain a little through the cascode's output conductance, and the units'
 gate-drain overlap and the n-to-VGF wiring carry that onto VGF, which every output shares. It is
 largest at the cold slow corners (ss and sf, -20 C, 1.62 V), where the cascode has the least
-VSD. The new track plan lowered the n-to-VGF wiring by about a third.
+VSD. The new track plan lowered the n-to-VGF wiring by about a third. A trial deck at sf with that
+wiring left out altogether reads 14.80 nA against 16.76 nA, so most of what is left comes through
+the units' own overlap.
 
 In the macro the four output wires leave the mirror's right-hand side 1 um apart on m2 and run
 15 um on to the macro's edge (``layout/bias_top.py``). The mirror's five shields run on beside
