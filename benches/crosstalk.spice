@@ -14,8 +14,8 @@ RSUP vsrc VDD 10
 
 * PULSES
 * A 20 uA pulse, linear both ways (5 ns rise, 50 ns fall), into each replica's top node and then
-* out of it, channel 1 first, one every 2 us from 1 us. The sensor is taken as a bare current,
-* since its capacitance sits at the channel's input, which the replica leaves out
+* out of it, channel 1 first, one every 2 us from 1 us. The sensor is a bare current without its
+* own capacitance, which would take part of the edge and lower the input node's swing
 .param peak=20u rise=5n fall=50n first=1u gap=2u
 .csparam peak={peak}
 .csparam first={first}

@@ -157,8 +157,8 @@ capacitance from there to another channel's line or cascode source carries the e
 output. The ``crosstalk`` bench runs the loaded generator of every bench and puts a 20 uA pulse
 into each replica's top node (T1 to T4) in turn, first into the node and then out of it, one
 pulse every 2 us. The pulse is linear both ways, with a 5 ns rise and a 50 ns fall. The sensor is
-a bare current source, since its capacitance sits at the channel's input, which the replica does
-not hold. ``benches/crosstalk.py`` takes the largest change of every other output from its mean
+a bare current source without its own capacitance, which would take part of the edge and lower
+the input node's swing, so the bench reads the larger crosstalk. ``benches/crosstalk.py`` takes the largest change of every other output from its mean
 over the 10 ns before the pulse, up to the next pulse, and refuses a run in which the pulsed node
 moved less than 10 mV. The deck integrates with gear, because trapezoidal integration rang
 falsely on such edges. The ``crosstalk`` row holds the largest change to 20 nA (0.1% of the

@@ -27,7 +27,7 @@ edge. Benches use `bias_open`, which also brings out the core's VBP and SINK nod
 
 The chip must route IOUT1 to IOUT4 to the channels as shielded lines, with a VSS line or plane
 between each two. A SiPM pulse moves a channel's input node by up to 150 mV in 5 ns, so each
-femtofarad between two IOUT lines moves the other output by about 13 to 24 nA. Inside the macro
+femtofarad between two IOUT lines moves the other output by about 13 to 30 nA. Inside the macro
 every output line has a VSS shield on both sides up to the edge.
 
 ## Block diagram
