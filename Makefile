@@ -71,8 +71,21 @@ pytest: setup
 # every configuration in signoff/, the limits files aside
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The configurations run side by side, each with its log in build/logs/, because most of a drawn
+# block's run is single-threaded DRC and extraction. The logs are printed in order once all have
+# ended, so the last verdict is the last line, and any configuration that failed fails the target
+LOGS := build/logs
+RUNS := $(patsubst signoff/%.toml,$(LOGS)/%.status,$(CONFIGS))
+
 signoff: setup
-	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS); done
+	rm -rf $(LOGS) && mkdir -p $(LOGS)
+	-$(MAKE) --no-print-directory -k -j $(words $(RUNS)) $(RUNS)
+	set -e; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+		echo "==== signoff run $$config"; cat $(LOGS)/$$name.log; done
+	set -e; for run in $(RUNS); do test "$$(cat $$run)" = 0 || { echo "failed: $$run" >&2; exit 1; }; done
+
+$(LOGS)/%.status: signoff/%.toml
+	$(SIGNOFF) run $< -j $(JOBS) > $(LOGS)/$*.log 2>&1; echo $$? > $@
 
 # every bench at the three corners, without the faults
 corners: setup
