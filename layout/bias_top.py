@@ -3,7 +3,7 @@ from pathlib import Path
 import gdstk
 import numpy
 
-from parts import CUTS, LAYERS, METALS, TEXT, guard_ring, label, rect, snap, stack, wire
+from parts import CUTS, LAYERS, METALS, TEXT, guard_ring, label, pin, rect, snap, stack, wire
 
 GDS = Path(__file__).resolve().parent.parent / "build" / "gds"
 
@@ -21,6 +21,11 @@ PAD = {"li": 0.5, "m1": 0.5, "m2": 0.5, "m3": 0.5, "m4": 1.2, "m5": 2.0}
 SPACE = {"li": 0.17, "m1": 0.3, "m2": 0.3, "m3": 0.45, "m4": 0.45, "m5": 1.6, "capm": 0.0}
 PITCH = 3.6         # m5 tracks and pads of different nets
 JOG = 2.0           # m4 jogs in a channel
+BRIDGE = 4.0        # gate-side m4 before the m5 bridge, and the bridge's length
+
+# SHIELD
+# VDD on m5 over the filter, fed from the bottom of the VDD ring
+SHIELD_FEEDS = 40.0  # pitch of the m3 to m5 stacks along the ring
 
 # TRACKS
 # m5 columns in the channel between the core and the right-hand column, from the core outwards
@@ -204,6 +209,37 @@ def path(cell, layer, points):
     wire(cell, layer, points, WIDTH[layer])
 
 
+def bridged(cell, start, end):
+    """Horizontal m4 jog from a gate's pin at start to end, broken by an m5 bridge near the pin, so
+    that the m4 the gate sees before m5 is drawn stays short."""
+    (x0, y), (x1, _) = start, end
+    step = BRIDGE if x1 > x0 else -BRIDGE
+    if abs(x1 - x0) < 3 * BRIDGE:
+        path(cell, "m4", [start, end])
+        return
+    up_x, down_x = x0 + step, x0 + 2 * step
+    path(cell, "m4", [start, (up_x, y)])
+    tower(cell, up_x, y, "m4", "m5")
+    path(cell, "m5", [(up_x, y), (down_x, y)])
+    tower(cell, down_x, y, "m4", "m5")
+    path(cell, "m4", [(down_x, y), end])
+
+
+def ring(offset, width, height):
+    """The four sides of an m3 ring whose outer edge lies offset inside the macro, without overlaps."""
+    low, right, top = offset, width - offset, height - offset
+    return [(low, low, right, low + RING), (low, top - RING, right, top),
+            (low, low + RING, low + RING, top - RING), (right - RING, low + RING, right, top - RING)]
+
+
+def own_clear(cell, layer, box, space):
+    """Whether a box keeps its spacing from every shape drawn so far on a layer of the macro itself."""
+    number, kind = LAYERS[layer]
+    grown = gdstk.rectangle((box[0] - space, box[1] - space), (box[2] + space, box[3] + space))
+    shapes = [shape for shape in cell.polygons if (shape.layer, shape.datatype) == (number, kind)]
+    return not gdstk.boolean([grown], [shape for shape in shapes if overlaps(shape, grown)], "and")
+
+
 def build():
     cell = gdstk.Cell("bias_top")
 
@@ -224,14 +260,14 @@ def build():
     # RINGS
     guard_ring(cell, "p", RING + RING_GAP, RING + RING_GAP, width - RING - RING_GAP, height - RING - RING_GAP, TAP_RING)
     outer = RING + RING_GAP + TAP_RING / 2
-    vdd = [(0, 0, width, RING), (0, height - RING, width, height), (0, 0, RING, height), (width - RING, 0, width, height)]
     inner = RING + RING_GAP
-    vss = [(inner, inner, width - inner, inner + RING), (inner, height - inner - RING, width - inner, height - inner),
-           (inner, inner, inner + RING, height - inner), (width - inner - RING, inner, width - inner, height - inner)]
-    for box in vdd + vss:
-        rect(cell, "m3", *box)
+    # each side of a ring is a pin of its net, so the LEF carries the supplies along the whole rings
+    rings = {"VDD": ring(0.0, width, height), "VSS": ring(inner, width, height)}
+    for net, sides in rings.items():
+        for box in sides:
+            rect(cell, "m3", *box)
+            pin(cell, "m3", net, *box)
     vdd_middle = RING / 2
-    vss_middle = inner + RING / 2
 
     # tap ring to the VSS ring, every 20 um along the bottom and the left side
     for x in numpy.arange(30.0, width - 30.0, 20.0):
@@ -289,13 +325,13 @@ def build():
 
     # BYP and BYPB: start-up tracks beside the VGM column, down to their jogs
     taken = [vgm_startup, vgf_startup]
-    for net, pin in (("BYP", byp_pin), ("BYPB", bypb_pin)):
+    for net, start in (("BYP", byp_pin), ("BYPB", bypb_pin)):
         track_y = startup.ports[net][1][1]
         point = up(cell, startup, net, near=(taken[0][0] + PITCH + 0.1, track_y), along="y", keep=taken)
         taken.append(point)
         tower(cell, point[0], jogs[net], "m4", "m5")
         path(cell, "m5", [point, (point[0], jogs[net])])
-        path(cell, "m4", [pin, (point[0], jogs[net])])
+        bridged(cell, start, (point[0], jogs[net]))
 
     # CORE COLUMNS
     # VBN, VCP, VBP and the core's VGM each come down a column of their own in the channel beside
@@ -371,8 +407,18 @@ def build():
     straps(cell, startup, "VSS", "right", width - outer)
     straps(cell, mirror, "VSS", "right", width - outer, avoid=outputs)
 
+    # SHIELD
+    # m5 on VDD over the whole filter, so that no chip wire above couples into VGF; it stops a spacing
+    # short of the m5 already drawn above the filter
+    top = filter_.y1
+    while not own_clear(cell, "m5", (filter_.x0, vdd_middle - PAD["m5"] / 2, filter_.x1, top), SPACE["m5"]):
+        top = snap(top - 0.1)
+        if top < filter_.y1 - 5.0:
+            raise ValueError("other m5 reaches more than 5 um down over the filter, so the shield cannot cover it")
+    rect(cell, "m5", filter_.x0, vdd_middle - PAD["m5"] / 2, filter_.x1, top)
+    for x in numpy.arange(filter_.x0 + PAD["m5"] / 2, filter_.x1, SHIELD_FEEDS):
+        tower(cell, x, vdd_middle, "m3", "m5")
+
     # PORTS
-    label(cell, "m3", "VDD", width / 2, vdd_middle)
-    label(cell, "m3", "VSS", width / 2, vss_middle)
     label(cell, "m2", "ENA", 0.5, filter_.y1 + ENA_TRACK)
     return cell

@@ -10,6 +10,7 @@ LAYERS = {
     "rpm": (86, 20), "urpm": (79, 20), "capm": (89, 44), "via4": (71, 44), "m5": (72, 20),
 }
 TEXT = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5), "m5": (72, 5)}
+PIN = {"li": (67, 16), "m1": (68, 16), "m2": (69, 16), "m3": (70, 16), "m4": (71, 16), "m5": (72, 16)}
 
 # CUTS
 # (lower, upper): cut, size, space, lower metal enclosure, upper metal enclosure
@@ -87,6 +88,15 @@ def label(cell, layer, text, x, y):
     """Net label on a metal's text purpose; ports are labelled this way in the top cell."""
     number, kind = TEXT[layer]
     cell.add(gdstk.Label(text, (x, y), layer=number, texttype=kind))
+
+
+def pin(cell, layer, text, x0, y0, x1, y1):
+    """Pin shape with its label on a metal's pin purpose. Magic takes the whole shape as the port,
+    where a label on the text purpose gives only the piece of metal under its point."""
+    number, kind = PIN[layer]
+    box = (snap(x0), snap(y0), snap(x1), snap(y1))
+    cell.add(gdstk.rectangle(box[:2], box[2:], layer=number, datatype=kind))
+    cell.add(gdstk.Label(text, ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2), layer=number, texttype=kind))
 
 
 # CONTACTS
