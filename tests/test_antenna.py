@@ -1,0 +1,61 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(ROOT / "tools"))
+import antenna  # noqa: E402
+
+
+def read(name):
+    return antenna.violations((CASES / name).read_text())
+
+
+def test_one_violation():
+    (found,) = read("antenna_violation.txt")
+    assert found["cell"] == "bias_filter_0" and found["plane"] == "metal4"
+    assert found["ratio"] == pytest.approx(458.088) and found["limit"] == 400
+    # XSN's gate is 2 um by 0.15 um
+    x0, y0, x1, y1 = found["gate"]
+    assert (x1 - x0, y1 - y0) == (pytest.approx(2.0), pytest.approx(0.15))
+    assert (x0, y0) == (pytest.approx(310.125), pytest.approx(42.415))
+    assert antenna.describe(found) == ("bias_filter_0: metal4 ratio 458.1 > 400, gate from (310.125, 42.415) "
+                                       "to (312.125, 42.565) um")
+
+
+def test_two_violations_in_order():
+    found = read("antenna_two.txt")
+    assert [(v["cell"], v["plane"], v["ratio"]) for v in found] == [
+        ("bias_filter_0", "metal4", pytest.approx(458.088)), ("bias_startup_0", "metal2", pytest.approx(512.5))]
+    assert "antenna" not in found[1]
+
+
+def test_clean():
+    assert read("antenna_clean.txt") == []
+
+
+def test_unfinished_log_fails():
+    with pytest.raises(antenna.AntennaError, match="did not finish"):
+        read("antenna_unfinished.txt")
+
+
+def test_never_started_fails():
+    with pytest.raises(antenna.AntennaError, match="never reached"):
+        antenna.violations("Reading extract file.\nantenna check finished\n")
+
+
+def test_garbled_line_fails():
+    with pytest.raises(antenna.AntennaError, match="unread line"):
+        read("antenna_garbled.txt")
+
+
+def test_violation_without_ratio_fails():
+    with pytest.raises(antenna.AntennaError, match="lacks ratio"):
+        read("antenna_no_ratio.txt")
+
+
+def test_missing_gds_fails(tmp_path, capsys):
+    assert antenna.main([str(tmp_path / "none.gds"), str(tmp_path / "run")]) == 1
+    assert "is missing" in capsys.readouterr().out
