@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/bias.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup main gmid model layout lef plots test pytest signoff corners crossings mismatch-wide temp-sweep \
+.PHONY: all setup main gmid model layout lef antenna plots test pytest signoff corners crossings mismatch-wide temp-sweep \
 	model-runs model-mc fault-model budget comparison datasheet-runs datasheet-plots supply-rejection \
 	startup-plots ready-trip clean
 
@@ -40,14 +40,17 @@ LEAVES := bias_core bias_startup bias_filter bias_mirror
 DRAWN := $(LEAVES) bias_top
 
 GDS := $(patsubst %,build/gds/%.gds,$(DRAWN))
+# the macro with a chip wire round it, for the chip-wire bench
+EDGE_GDS := build/gds/bias_top_edge.gds
 
-layout: $(GDS)
+layout: $(GDS) $(EDGE_GDS)
 
 build/gds/%.gds: layout/%.py layout/parts.py
 	$(PYTHON) layout/draw.py $*
 
 # the macro places the leaves' own GDS
 build/gds/bias_top.gds: $(patsubst %,build/gds/%.gds,$(LEAVES))
+$(EDGE_GDS): build/gds/bias_top.gds
 
 # MACRO LEF, written by Magic
 LEF := build/lef/bias_top.lef
@@ -59,11 +62,17 @@ $(LEF): build/gds/bias_top.gds layout/lef.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lef.tcl > build/lef/magic.log
 	test -s $@
 
+# MACRO ANTENNA CHECK
+# Magic's antennacheck after a full extraction, since signoff's drawn checks run none; it takes
+# minutes and fails on any violation or on a log it cannot read
+antenna: build/gds/bias_top.gds layout/antenna.tcl
+	$(PYTHON) tools/antenna.py build/gds/bias_top.gds build/antenna
+
 plots: layout
 	$(PYTHON) layout/plot.py $(DRAWN)
 
 # TESTS
-test: pytest signoff
+test: pytest antenna signoff
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
