@@ -383,3 +383,29 @@ Filter detector window at its limit after the power-down
 - **Fix:** the filter detector's sink is 1.65 M1 units (W = 16.5 um) in place of 1.6, which moves
   the window's centre to about 9 mV. The same samples read 5.06 to 13.41 mV at worst (``signoff
   sim signoff/bias.toml ready_trip --samples 30 -j 7``).
+
+Chip wire over the filter
+-------------------------
+
+- **Seen:** the second release's LEF obstructed m5 only over the macro's own m5. A 2 um m5 wire
+  run along the filter over the MIM units, drawn on a copy of the macro without its shield and
+  extracted with it, coupled 73.4 fF into VGF. One 1.8 V edge on it moved every output by 2.84%
+  (rising) and 3.35% (falling) at tt, and 3.25% and 3.76% at ss, 20 us after the edge
+  (``chip_wire`` bench on that copy, extracted, limit 0.1%).
+- **Cause:** VGF is the top plate of CF on m4, with nothing above it. The edge moves VGF by about
+  9 mV, which recovers only through RF times CF (about 31 us).
+- **Fix:** a VDD plate on m5 covers the whole filter, and the LEF obstructs every metal over the
+  whole macro. With the chip wire moved to where the new LEF allows it, just outside the boundary,
+  the same bench reads no change in the printed digits (Macro, Chip wire).
+
+Antenna ratio of BYP's gate
+---------------------------
+
+- **Seen:** Magic's antenna check of the macro found BYP's gate in the filter (XSN, 0.3 um2) at
+  a metal 4 ratio of 458 against 400. signoff's drawn checks run no antenna rules, so nothing
+  caught it.
+- **Cause:** the m4 jog that carries BYP from the filter's end to its m5 column is 78 um long and
+  reaches the gate through m2 alone, before any m5 joins the start-up's driver.
+- **Fix:** the jogs of BYP and BYPB now climb to an m5 bridge 4 um from their pins, so the gate
+  sees only that short piece of m4. ``make antenna`` runs Magic's check on the whole macro and
+  finds no violation.

@@ -5,7 +5,9 @@ Macro
 leaf blocks as references to their own GDS in ``build/gds/`` and joins them with straight wires on
 fixed tracks, so the leaves inside the macro are exactly the ones signed off by their own
 configurations. ``make layout`` writes ``build/gds/bias_top.gds`` after the leaves, and ``make lef``
-has Magic write ``build/lef/bias_top.lef`` (``layout/lef.tcl``).
+has Magic write ``build/lef/bias_top.lef`` (``layout/lef.tcl``). A chip sees the macro as a
+block that it may not route over on any metal, with its pins on the edges and its supplies on
+whole rings.
 
 .. image:: layout_bias_top.png
 
@@ -50,7 +52,8 @@ VBP         the same, on the third column; the core's SINK comes out on m2 to th
             SINK and VBP are one net, as in ``cells/bias_top.spice``
 BYP, BYPB   m5 from the start-up's tracks beside the VGM column, down to m4 jogs from the
             filter's pins. BYP leaves the filter downwards on m2 and comes round its end,
-            because BYPB's gate contact sits in line with it
+            because BYPB's gate contact sits in line with it. Each jog climbs to a 4 um m5
+            bridge 4 um from its pin, for the antenna rule (below)
 IOUT1-4     straight m2 from the ends of the mirror's output tracks to the right-hand edge,
             four alike (17.6 um each, 0.76 um pitch)
 ENA         m2 from the left edge along the channel 6 um above the filter to an m5 drop
@@ -63,6 +66,15 @@ ENAB        from the start-up's ENAB track down a second m5 drop, back along the
 
 The columns beside the core are in the order VBN, VCP, VBP, VGM from the core outwards, and each
 m5 run leaves the core above the one before it, so no m5 run crosses another.
+
+Shield
+------
+
+A VDD plate on m5 covers the whole filter, from 0.5 um above the macro's bottom edge to 1.6 um
+below the m5 that runs down to the filter's top (300.25 x 52.65 um). It sits on the VDD ring
+through eight m3 to m5 stacks, one every 40 um along the bottom side. CF's bottom plate is already
+on VDD, so the plate adds a little to CF and opens no new path from the supply. VGF, CF's top plate
+on m4, has no metal of another net above it, and no chip wire can pass over it.
 
 Ring and substrate
 ------------------
@@ -78,33 +90,108 @@ start-up's n-well ring joins the mirror's plate on m5.
 Ports
 -----
 
-=======  =========  =====  ================================================
-Port     Direction  Metal  Place
-=======  =========  =====  ================================================
-VDD      supply     m3     ring at the edge, every side
-VSS      ground     m3     ring 1 um inside the VDD ring
-ENA      input      m2     left-hand edge, 60.25 um from the bottom
-IOUT1-4  output     m2     right-hand edge, 241.74 to 244.03 um from the bottom
-=======  =========  =====  ================================================
+=======  =========  ======  =====  ================================================
+Port     Direction  Use     Metal  Place
+=======  =========  ======  =====  ================================================
+VDD      inout      power   m3     ring at the edge, all four sides
+VSS      inout      ground  m3     ring 1 um inside the VDD ring, all four sides
+ENA      input      signal  m2     left-hand edge, 60.25 um from the bottom
+IOUT1-4  output     analog  m2     right-hand edge, 243.74 to 246.03 um from the bottom
+=======  =========  ======  =====  ================================================
 
 ENA and ENAB run on m2 in the channel and the left margin, where ENA passes below ENAB's channel
 run and outside its margin run, so that the two never cross (the script checks the order of the
 two drops from the start-up).
 
+LEF
+---
+
+Magic writes the LEF with ``lef write -hide``, which obstructs each metal over the extent of the
+paint left once the pins are taken out and cuts each pin out with its spacing (0.28 um on m2,
+0.4 um on m3). That extent alone would leave open the margins where a layer has no paint, so
+``layout/lef.tcl`` first paints a 0.1 um square of each layer's obstruction type near two opposite
+corners of the macro, on the first spot along the diagonal where that layer is empty. li1 and m1
+to m5 are then obstructed over the whole macro apart from the pins, and nothing is left open on
+purpose.
+
+The rings are drawn with a pin shape and label on m3's pin purpose along each side, so that every
+side becomes a port of its pin. ``lef.tcl`` gives every port its direction and use from a table of
+name patterns, which already holds the pins of the next release (IREF and ITH as analog outputs,
+RDY and SDO as signal outputs, the register's inputs, TRIM and CODE as signal inputs). A port that
+no pattern names stops ``make lef``.
+
+``tests/test_lef.py`` reads ``build/lef/bias_top.lef`` back with ``tools/lef_check.py``. It
+fails when a pin has no DIRECTION or USE, when a power or ground pin does not close a ring that
+spans at least 90% of the macro each way, or when any part of li1 or m1 to m5 lies outside both
+the obstructions and 0.5 um round that layer's pins. Hand-written LEFs in ``tests/cases/`` hold
+one fault each.
+
+Antenna check
+-------------
+
+signoff's drawn checks run no antenna rules. ``make antenna``, which ``make test`` runs, has Magic
+extract the whole macro with every extraction step switched on (local, capacitance, coupling,
+adjust, resistance) and then run ``antennacheck``, because a bare ``extract all`` reports nothing.
+``tools/antenna.py`` prints each violation and fails on any, and on a log that does not show the
+check both starting and finishing or holds a line it cannot read. It takes about 5 minutes. A
+trial with local extraction alone, without coupling and resistance, took 3 minutes and missed the
+violation below, so every step stays.
+
+Before the bridges, the check found BYP's gate (XSN, 0.3 um2) at a metal 4 ratio of 458 against 400,
+from the 78 um m4 jog that reached the gate through m2 alone. With the bridges, ``make antenna``
+on the macro as now drawn reports no violation.
+
+Chip wire
+---------
+
+``layout/bias_top_edge.py`` draws ``bias_top_edge``: the macro and one chip wire (AGG) just outside
+its boundary, on m1 to m5 at each metal's minimum width and spacing from the boundary, on every
+side. On a side where a signal pin leaves, the wire leaves out that pin's metal (m2 on the left
+and right), because a chip wire there would cut the pin off. The wire's layers join in a via stack
+6 um out from the middle of each side. ``bias_top.toml`` lists the cell with its own schematic
+(``cells/bias_top_edge.spice``), so signoff checks it by DRC and LVS and extracts the macro and the
+wire together. The extraction gives AGG 291 fF to VDD, 397 fF to VSS and the substrate, and
+0.02 fF to ENA and to each IOUT pin, and nothing to any inner net.
+
+The bench ``chip_wire`` runs the extracted cell with the loads of ``main_top``. A kit inverter
+(``sky130_fd_sc_hd__inv_4``) on its own 1.8 V logic rail drives AGG up at 2 us and down at
+32 us, and every output just before each edge is compared with the same output 20 us later,
+with gear integration. The row top_chip_wire holds the largest change to 0.1% at tt and ss, both
+at -20 C and 85 C.
+
+======  =====  ===========================  ================================
+Corner  Temp   Change 20 us after the edge  Largest excursion on the way
+======  =====  ===========================  ================================
+tt      -20 C  0.0000%                      5.47% (falling edge, IOUT3)
+tt      85 C   0.0000%                      3.97% (falling edge, IOUT3)
+ss      -20 C  0.0000%                      5.25% (falling edge, IOUT3)
+ss      85 C   0.0000%                      3.76% (falling edge, IOUT3)
+======  =====  ===========================  ================================
+
+Extracted macro and wire, ``signoff sim signoff/bias_top.toml chip_wire -j 2``. The excursion is
+the edge's charge through the rings and is printed for the record only. At ss, -20 C every output
+was back within 0.1% 2.1 ns after the falling edge (the waveform of the same deck, written out
+once by hand).
+The second release's LEF let the same 1.8 V edge reach VGF through an m5 wire over the filter,
+which left every output 3.35% off at tt and 3.76% at ss 20 us later (Design failures, Chip wire
+over the filter).
+
 Sign-off
 --------
 
-``signoff/bias_top.toml`` lists ``bias_top`` alone, with the four leaf schematics under it, its
-layout and its LEF. The macro's schematic holds no ideal element: the four 200 fF wire loads of
+``signoff/bias_top.toml`` lists ``bias_top``, with the four leaf schematics under it, its layout
+and its LEF, and ``bias_top_edge`` for the chip-wire bench, with no LEF. The macro's schematic holds no ideal element: the four 200 fF wire loads of
 the IOUT lines to the channels are in the benches (``benches/loaded_generator.inc`` and
 ``benches/main_top.spice``). The bench ``main_top`` instantiates the extracted macro with the four
 channel replicas. RS is inside the core and has no pin, so the bench reads an identical
 res_high_po pair (W = 1.41 um, L = 9.15 um, two in series) fed with half of output 1's current,
 which is the core's branch current.
 
-``signoff run signoff/bias_top.toml -j 4`` on 2026-12-22 ended SIGNOFF PASS: Magic and KLayout
-DRC, netgen LVS, extraction, the LEF check and the locked row top_gmr_spread, with the whole macro
-extracted and ENA held high by a kit inverter (``sky130_fd_sc_hd__inv_1``) on the bench's supply.
+``signoff run signoff/bias_top.toml -j 2`` on 2026-12-23, with the shield, the bridges and the new
+LEF, ended SIGNOFF PASS: Magic and KLayout DRC and netgen LVS of both cells, extraction, the LEF
+check, the locked row top_gmr_spread and the row top_chip_wire, with the whole macro extracted and
+ENA held high by a kit inverter (``sky130_fd_sc_hd__inv_1``) on the bench's supply. The gm times R
+figures below are the same in every printed digit as before the shield.
 
 ======  ============  ============  ============  ============
 Corner  -20 C 1.62 V  -20 C 1.98 V  85 C 1.62 V   85 C 1.98 V
@@ -119,3 +206,8 @@ Gm times R deviation from typical, extracted macro, limit within 12%. At tt the 
 signoff/bias.toml main --corner tt``). Moving the IOUT wire loads from the schematic to the
 benches left the main figures at tt and the supply rejection at sf unchanged in every printed
 digit. No other row of the whole generator has been run on the macro.
+
+The chip-wire cell costs CI little. On this machine, shared with other work, the configuration ran
+in 62 s at ``-j 2`` against 33 s for the same run before the cell was added (Magic and KLayout DRC
+39 s against 18 s, LVS and extraction of both cells 48 s against 24 s, and four chip-wire runs of
+about 14 s each). ``make antenna`` adds about 5 minutes on one core.

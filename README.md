@@ -157,7 +157,7 @@ redraws the pictures below from those files (`layout/plot.py`, with KLayout's Py
 | bias_startup | ![bias_startup](doc/layout_bias_startup.png) |
 | bias_filter: RF strip with dummies beside the eight MIM units of CF, bypass gate at the end | ![bias_filter](doc/layout_bias_filter.png) |
 | bias_mirror: master and four outputs in one common-centroid array of single fingers with end dummies, cascodes above, VDD plate on m4, ripple return caps below, substrate ring on VSS | ![bias_mirror](doc/layout_bias_mirror.png) |
-| bias_top: the macro, 330.25 x 319.50 um, filter along the bottom, core at the left, start-up and mirror at the right, VDD and VSS rings, outputs on the right-hand edge | ![bias_top](doc/layout_bias_top.png) |
+| bias_top: the macro, 330.25 x 319.50 um, filter along the bottom under a VDD shield on m5, core at the left, start-up and mirror at the right, VDD and VSS rings, outputs on the right-hand edge | ![bias_top](doc/layout_bias_top.png) |
 
 bias_mirror holds its PMOS in one n-well inside its VDD ring, and that inside a substrate ring on
 VSS. The VSS pin carries the four ripple return caps and the shields of the output tracks
@@ -205,7 +205,11 @@ empty HOME built the set-up and printed the main bench in 48 s.
 
 `signoff/bias_top.toml` signs off the macro: Magic and KLayout DRC, LVS, extraction and the
 LEF, and the locked row top_gmr_spread on `benches/main_top.spice`, which instantiates the
-extracted macro itself (`doc/macro.rst`).
+extracted macro itself (`doc/macro.rst`). Its own row top_chip_wire runs `benches/chip_wire.spice`
+on `bias_top_edge`, the macro with a chip wire drawn round it and extracted with it. signoff runs
+no antenna rules on drawn blocks, so `make antenna`, part of `make test`, runs Magic's antenna
+check on the whole macro and fails on any violation. `tests/test_lef.py` reads the macro's LEF
+back for pin directions and uses, whole supply rings and obstructions over every metal.
 
 ## Documents
 

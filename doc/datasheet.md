@@ -22,8 +22,9 @@ to 1 ms, and recovers from supply dips to 0.9 V.
 
 The top cell is `bias_top` in `cells/bias_top.spice`, drawn as one macro with its LEF
 (`layout/bias_top.py`, `build/lef/bias_top.lef`, `doc/macro.rst`). VDD and VSS are rings on m3
-round the macro, ENA is on m2 at the left-hand edge and IOUT1 to IOUT4 on m2 at the right-hand
-edge. Benches use `bias_open`, which also brings out the core's VBP and SINK nodes.
+round the macro, and their LEF pins take in every side. ENA is on m2 at the left-hand edge and
+IOUT1 to IOUT4 on m2 at the right-hand edge. The LEF obstructs li1 and m1 to m5 over the whole
+macro apart from the pins, so no chip wire may cross it. Benches use `bias_open`, which also brings out the core's VBP and SINK nodes.
 
 ## Block diagram
 
