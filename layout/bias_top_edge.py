@@ -50,9 +50,9 @@ def build():
 
     # PORTS OF THE MACRO
     # labels come up to the top cell on each metal's text purpose, where LVS reads them
-    pins = {number_kind: layer for layer, number_kind in PIN.items()}
+    metals = {number_kind: layer for names in (TEXT, PIN) for layer, number_kind in names.items()}
     for text in macro.labels:
-        layer = pins.get((text.layer, text.texttype)) or {v: k for k, v in TEXT.items()}.get((text.layer, text.texttype))
+        layer = metals.get((text.layer, text.texttype))
         if layer is None:
             raise ValueError(f"bias_top label {text.text} sits on no metal's text or pin purpose")
         label(cell, layer, text.text, *text.origin)
