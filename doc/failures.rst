@@ -409,3 +409,16 @@ Antenna ratio of BYP's gate
 - **Fix:** the jogs of BYP and BYPB now climb to an m5 bridge 4 um from their pins, so the gate
   sees only that short piece of m4. ``make antenna`` runs Magic's check on the whole macro and
   finds no violation.
+
+Antenna check that could not fail
+---------------------------------
+
+- **Seen:** the first ``make antenna`` passed on the layout before the bridges, which still held
+  the BYP violation above.
+- **Cause:** Magic's ``antennacheck`` prints its violations only after ``antennacheck debug``, and
+  then on standard error. Without it, the violations were left as feedback areas that no log
+  showed.
+- **Fix:** the script turns debug mode on and prints the count of feedback areas, and
+  ``tools/antenna.py`` reads standard error too and fails when Magic left feedback that the log
+  does not explain. It then failed on the old layout with the one violation, and passes on the
+  macro with the bridges.

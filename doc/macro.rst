@@ -131,15 +131,16 @@ Antenna check
 
 signoff's drawn checks run no antenna rules. ``make antenna``, which ``make test`` runs, has Magic
 extract the whole macro with every extraction step switched on (local, capacitance, coupling,
-adjust, resistance) and then run ``antennacheck``, because a bare ``extract all`` reports nothing.
-``tools/antenna.py`` prints each violation and fails on any, and on a log that does not show the
-check both starting and finishing or holds a line it cannot read. It takes about 5 minutes. A
-trial with local extraction alone, without coupling and resistance, took 3 minutes and missed the
-violation below, so every step stays.
+adjust, resistance) and then run ``antennacheck``. Magic prints the violations only in the
+check's debug mode, on standard error, and otherwise leaves them as feedback areas alone, so the
+script turns debug mode on and also prints how many feedback areas the check left.
+``tools/antenna.py`` prints each violation and fails on any. It also fails when the log does not
+show the check starting and finishing, holds a violation line it cannot read, or shows no
+violation while Magic left feedback. It takes about 5 minutes on one core.
 
 Before the bridges, the check found BYP's gate (XSN, 0.3 um2) at a metal 4 ratio of 458 against 400,
-from the 78 um m4 jog that reached the gate through m2 alone. With the bridges, ``make antenna``
-on the macro as now drawn reports no violation.
+from the 78 um m4 jog that reached the gate through m2 alone, and ``tools/antenna.py`` failed on
+that layout. With the bridges it reports no violation and no feedback on the macro as now drawn.
 
 Chip wire
 ---------

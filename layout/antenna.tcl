@@ -14,6 +14,12 @@ extract do resistance
 extract all
 
 # CHECK
+# antennacheck prints its violations only in debug mode, and otherwise leaves them as feedback
+# alone. The feedback is counted as well, so that a log that shows fewer violations than Magic found
+# cannot pass.
+feedback clear
+antennacheck debug
 antennacheck
+puts "antenna feedback [feedback count]"
 puts "antenna check finished"
 quit -noprompt

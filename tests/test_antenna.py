@@ -47,7 +47,7 @@ def test_never_started_fails():
 
 
 def test_garbled_line_fails():
-    with pytest.raises(antenna.AntennaError, match="unread line"):
+    with pytest.raises(antenna.AntennaError, match="unread line: Gate rect"):
         read("antenna_garbled.txt")
 
 
@@ -59,3 +59,25 @@ def test_violation_without_ratio_fails():
 def test_missing_gds_fails(tmp_path, capsys):
     assert antenna.main([str(tmp_path / "none.gds"), str(tmp_path / "run")]) == 1
     assert "is missing" in capsys.readouterr().out
+
+
+def test_violation_left_as_feedback_only_fails():
+    with pytest.raises(antenna.AntennaError, match="shows 0 violations where Magic left 1 feedback"):
+        read("antenna_silent.txt")
+
+
+def test_missing_feedback_count_fails():
+    text = (CASES / "antenna_clean.txt").read_text().replace("antenna feedback 0\n", "")
+    with pytest.raises(antenna.AntennaError, match="no count of Magic's feedback"):
+        antenna.violations(text)
+
+
+def test_violation_on_standard_error_after_the_check():
+    (found,) = read("antenna_stderr.txt")
+    assert found["ratio"] == pytest.approx(458.088) and found["plane"] == "metal4"
+
+
+def test_violations_without_feedback_fail():
+    text = (CASES / "antenna_violation.txt").read_text().replace("antenna feedback 1", "antenna feedback 0")
+    with pytest.raises(antenna.AntennaError, match="shows 1 violations where Magic left 0"):
+        antenna.violations(text)

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SCALE = 0.005       # um per Magic internal unit in the kit's technology, as its LEF writer reports
 START = "Running antenna checks."
 DONE = "antennacheck finished."
+FEEDBACK = re.compile(r"^antenna feedback (\d+)$")
 FINISH = "antenna check finished"
 TIMEOUT = 3600      # s; the whole macro takes about five minutes
 PATTERNS = [
@@ -25,22 +26,26 @@ class AntennaError(Exception):
 
 
 def violations(log):
-    """Violations from a Magic log, which must hold the check's start and the script's finish."""
+    """Violations from a Magic log with its standard error appended, which must show the check
+    starting and finishing and the count of feedback that it left."""
     lines = [line.strip() for line in log.splitlines()]
+    marks = [START, DONE, FINISH]
     if START not in lines:
         raise AntennaError("the log never reached antennacheck")
-    if DONE not in lines or FINISH not in lines or not lines.index(START) < lines.index(DONE) < lines.index(FINISH):
+    if any(mark not in lines for mark in marks) or sorted(marks, key=lines.index) != marks:
         raise AntennaError("antennacheck did not finish")
+
+    # Magic writes the violations on standard error, so they may stand anywhere in the log
     found, cell = [], None
-    for line in lines[lines.index(START) + 1:lines.index(DONE)]:
-        if not line:
-            continue
+    for line in lines:
         for kind, pattern in PATTERNS:
             match = pattern.match(line)
             if match:
                 break
         else:
-            raise AntennaError(f"unread line after the check started: {line}")
+            if line.startswith(("Cell:", "Antenna", "Effective antenna", "Gate rect")):
+                raise AntennaError(f"unread line: {line}")
+            continue
         if kind == "cell":
             cell = match.group(1)
         elif kind == "plane":
@@ -55,6 +60,13 @@ def violations(log):
         missing = {"ratio", "gate"} - set(violation)
         if missing:
             raise AntennaError(f"violation on {violation['plane']} in {violation['cell']} lacks {', '.join(sorted(missing))}")
+
+    # each violation leaves one or more feedback areas, so the count only has to agree on none
+    counts = [int(match.group(1)) for match in map(FEEDBACK.match, lines) if match]
+    if len(counts) != 1:
+        raise AntennaError("no count of Magic's feedback after the check")
+    if (counts[0] == 0) != (len(found) == 0):
+        raise AntennaError(f"the log shows {len(found)} violations where Magic left {counts[0]} feedback areas")
     return found
 
 
