@@ -73,8 +73,11 @@ Shield
 A VDD plate on m5 covers the whole filter, from 0.5 um above the macro's bottom edge to 1.6 um
 below the m5 that runs down to the filter's top (300.25 x 52.65 um). It sits on the VDD ring
 through eight m3 to m5 stacks, one every 40 um along the bottom side. CF's bottom plate is already
-on VDD, so the plate adds a little to CF and opens no new path from the supply. VGF, CF's top plate
-on m4, has no metal of another net above it, and no chip wire can pass over it.
+on VDD, so the plate opens no new path from the supply and only adds to CF: the extracted wiring
+between VGF and VDD grew from 1.11 pF to 1.64 pF, 3.7% of CF's 14.4 pF (signoff's extraction of
+the macro before and after). VGF, CF's top plate on m4, has no metal of another net above it, and
+no chip wire can pass over it. The start-up and wake-up rows of the whole generator run on the
+leaves, not on the macro, so they do not yet see this 0.53 pF.
 
 Ring and substrate
 ------------------
