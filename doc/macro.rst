@@ -139,7 +139,10 @@ check's debug mode, on standard error, and otherwise leaves them as feedback are
 script turns debug mode on and also prints how many feedback areas the check left.
 ``tools/antenna.py`` prints each violation and fails on any. It also fails when the log does not
 show the check starting and finishing, holds a violation line it cannot read, or shows no
-violation while Magic left feedback. It takes about 5 minutes on one core.
+violation while Magic left feedback. It takes about 5 minutes on one core. A trial with local
+extraction alone (``extract no all``) and debug mode found the same violation on the old layout in
+3 min 9 s against 4 min 53 s. The full extraction stays, because the cheaper one has been tried on
+that one layout only.
 
 Before the bridges, the check found BYP's gate (XSN, 0.3 um2) at a metal 4 ratio of 458 against 400,
 from the 78 um m4 jog that reached the gate through m2 alone, and ``tools/antenna.py`` failed on
