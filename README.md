@@ -147,8 +147,9 @@ Longer records, outside CI:
 
 `make layout` runs `layout/draw.py`, which writes `build/gds/CELL.gds` for the four drawn blocks
 from one gdstk module a block and the shared device helpers in `layout/parts.py`, then the macro
-`bias_top`, which places the four blocks' GDS and wires them (`layout/bias_top.py`). `make lef`
-has Magic write the macro's LEF into `build/lef/`. `make plots`
+`bias_top`, which places the four blocks' GDS and wires them (`layout/bias_top.py`), and last
+`bias_top_edge`, the macro with a chip wire drawn round it for the chip-wire bench
+(`layout/bias_top_edge.py`). `make lef` has Magic write the macro's LEF into `build/lef/`. `make plots`
 redraws the pictures below from those files (`layout/plot.py`, with KLayout's Python module).
 
 | Block | Layout |
