@@ -189,7 +189,7 @@ IOUT to VSS                                           0.39 to 13.3  11.4 to 18.9
 The crosstalk bench on the whole generator, every block extracted. "Before" is the mirror as it
 was (``signoff sim signoff/bias.toml crosstalk --corner tt -j 2``), "after" the track plan above
 (``signoff sim signoff/bias.toml crosstalk -j 2``, and ``--corner fs`` and ``--corner sf`` for
-the two crossed corners, which the row does not judge). Figures in nA, the largest change of any
+the two crossed corners, of which the row judges sf, the worst). Figures in nA, the largest change of any
 other output:
 
 ==========  ===================  ===================  =========
@@ -200,7 +200,7 @@ after, tt   3.38                 6.07                 met
 after, ss   7.53                 14.67                met
 after, ff   2.27                 3.43                 met
 after, fs   3.75                 8.27                 not judged
-after, sf   8.53                 16.76                not judged
+after, sf   8.53                 16.76                met
 ==========  ===================  ===================  =========
 
 Four fixed-seed mismatch samples at ss read 14.1 to 16.1 nA (``signoff sim signoff/bias.toml

@@ -22,8 +22,9 @@ to 1 ms, and recovers from supply dips to 0.9 V.
 
 The top cell is `bias_top` in `cells/bias_top.spice`, drawn as one macro with its LEF
 (`layout/bias_top.py`, `build/lef/bias_top.lef`, `doc/macro.rst`). VDD and VSS are rings on m3
-round the macro, ENA is on m2 at the left-hand edge and IOUT1 to IOUT4 on m2 at the right-hand
-edge. Benches use `bias_open`, which also brings out the core's VBP and SINK nodes.
+round the macro, and their LEF pins take in every side. ENA is on m2 at the left-hand edge and
+IOUT1 to IOUT4 on m2 at the right-hand edge. The LEF obstructs li1 and m1 to m5 over the whole
+macro apart from the pins, so no chip wire may cross it. Benches use `bias_open`, which also brings out the core's VBP and SINK nodes.
 
 The chip must route IOUT1 to IOUT4 to the channels as shielded lines, with a VSS line or plane
 between each two. A SiPM pulse moves a channel's input node by up to 150 mV in 5 ns, so each
@@ -148,15 +149,15 @@ The same run met every row of the table above again with the power-down devices 
 A 20 uA pulse (5 ns linear rise, 50 ns linear fall) into and out of each channel's input node in
 turn, with the largest change of any other output from its value before the pulse (`signoff sim
 signoff/bias.toml crosstalk -j 2`, 2026-12-23, every block extracted, the mirror with its
-shielded track plan, `doc/mirror.rst`). The row is the project's own and is judged at tt, ss
-and ff. Supply rejection moved with the same change, to 1.12 uA/V at worst (fs, 85 C,
+shielded track plan, `doc/mirror.rst`). The row is the project's own and is judged at tt, ss,
+ff and sf. Supply rejection moved with the same change, to 1.12 uA/V at worst (fs, 85 C,
 `doc/supply_rejection.rst`), and the table above has not been re-run since.
 
 | Row | Limit | Typical | Worst | Where | Source |
 |---|---|---|---|---|---|
-| change of any other output for a 20 uA pulse into one channel (own) | 20 nA (0.1% of the pulse) | 6.07 nA | 14.67 nA | ss | extracted |
+| change of any other output for a 20 uA pulse into one channel (own) | 20 nA (0.1% of the pulse) | 6.07 nA | 16.76 nA | sf | extracted |
 
-At the crossed corners, which the row does not judge, it reads 8.27 nA (fs) and 16.76 nA (sf).
+At fs, which the row does not judge, it reads 8.27 nA.
 
 Records outside CI, each in its own note:
 
