@@ -72,7 +72,7 @@ plots: layout
 	$(PYTHON) layout/plot.py $(DRAWN)
 
 # TESTS
-test: pytest antenna signoff
+test: pytest signoff
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
@@ -80,18 +80,23 @@ pytest: setup
 # every configuration in signoff/, the limits files aside
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# The configurations run side by side, each with its log in build/logs/, because most of a drawn
-# block's run is single-threaded DRC and extraction. The logs are printed in order once all have
-# ended, so the last verdict is the last line, and any configuration that failed fails the target
+# The configurations and the antenna check run side by side, each with its log in build/logs/,
+# because most of a drawn block's run is single-threaded DRC and extraction. The logs are printed
+# in order once all have ended, the antenna check's first, so the last verdict is the last line,
+# and anything that failed fails the target
 LOGS := build/logs
-RUNS := $(patsubst signoff/%.toml,$(LOGS)/%.status,$(CONFIGS))
+RUNS := $(LOGS)/antenna.status $(patsubst signoff/%.toml,$(LOGS)/%.status,$(CONFIGS))
 
 signoff: setup
 	rm -rf $(LOGS) && mkdir -p $(LOGS)
 	-$(MAKE) --no-print-directory -k -j $(words $(RUNS)) $(RUNS)
+	echo "==== make antenna"; cat $(LOGS)/antenna.log
 	set -e; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
 		echo "==== signoff run $$config"; cat $(LOGS)/$$name.log; done
 	set -e; for run in $(RUNS); do test "$$(cat $$run)" = 0 || { echo "failed: $$run" >&2; exit 1; }; done
+
+$(LOGS)/antenna.status: build/gds/bias_top.gds layout/antenna.tcl
+	$(MAKE) --no-print-directory antenna > $(LOGS)/antenna.log 2>&1; echo $$? > $@
 
 $(LOGS)/%.status: signoff/%.toml
 	$(SIGNOFF) run $< -j $(JOBS) > $(LOGS)/$*.log 2>&1; echo $$? > $@
