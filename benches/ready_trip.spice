@@ -13,11 +13,12 @@ RSUP vsrc VDD 10
 
 * TEST CURRENTS
 * IM feeds part of the master sink's current into VGM, so the master carries less. IF lifts VGF
-* above VGM through RF. Each ramps slowly against the detector it probes
-.param im_top=5u if_top=20n im_on=1 if_on=0
+* above VGM through RF, and IL pulls it below. Each ramps slowly against the detector it probes
+.param im_top=5u if_top=20n im_on=1 if_on=0 il_on=0
 .csparam im_top={im_top}
 IM 0 xdut.vgm dc 0 pwl(0 0 10u 0 210u {im_top*im_on})
 IF 0 xdut.vgf dc 0 pwl(0 0 10u 0 210u {if_top*if_on})
+IL xdut.vgf 0 dc 0 pwl(0 0 10u 0 210u {if_top*il_on})
 
 .save v(VDD) v(xdut.vgm) v(xdut.vgf) v(xdut.byp) i(vsink)
 
@@ -58,4 +59,21 @@ meas tran t_filter when v(xdut.byp)=$&op1.vhalf rise=1
 meas tran gap_trip find gap at=t_filter
 let window_mv = 1000 * gap_trip
 echo "window_mv = $&window_mv"
+
+* FILTER DETECTOR, LOW SIDE
+* VGM - VGF when the bypass starts to close
+alterparam if_on=0
+alterparam il_on=1
+reset
+tran 0.2u 220u 0 1u
+let gap = v(xdut.vgm) - v(xdut.vgf)
+let t_low = -1
+meas tran t_low when v(xdut.byp)=$&op1.vhalf rise=1
+if t_low < 0
+  echo "no low-side trip point: the bypass never closed"
+  quit 1
+end
+meas tran gap_low find gap at=t_low
+let window_low_mv = 1000 * gap_low
+echo "window_low_mv = $&window_low_mv"
 .endc

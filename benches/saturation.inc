@@ -15,7 +15,10 @@ RSUP vsrc VDD 10
 *                  gates on ENA and ENAB
 *   bias_startup   pull-up stack and sense (triode), injectors (off), master and filter detectors
 *                  (xrm and xrf in triode against the xsm and xsf sinks, which sit at the
-*                  opposite rail), hold gates and sink, bypass drive inverters (rail to rail),
-*                  enable inverter XEP and XEN (rail to rail), power-down holds XPSN and XPRM (off)
+*                  opposite rail), the filter detector's low side xrl and xsl (the sink in
+*                  triode) and its inverter XLP and XLN, hold gates and sink, bypass drive
+*                  inverters (rail to rail), the ENA input stage XTP, XTH, XTS and XTN and the
+*                  enable inverters XIP, XIN, XEP and XEN (rail to rail), power-down holds XPSN,
+*                  XPRM and XPRL (off)
 *   bias_filter    bypass transmission gate, off
 * The replica devices are bench loads, printed apart as replica_margin_mv.

@@ -12,17 +12,18 @@ XENA VDRV_SUP 0 0 VDRV_SUP VDRV_SUP ENA sky130_fd_sc_hd__inv_1
 * WRONG-RAIL START
 * Nodes that only leakage would set can take seconds to move, far longer than any transient, so
 * every node that the power-down holds start at the rail that turns something on: the sense node
-* (injectors on), both detector nodes (ready), the hold node and BYP (bypass open). The mirror
-* gates start at their off rails, and VGF at VSS, with the outputs fully on
-.ic v(VDD)={vdd} v(vsrc)={vdd} v(ENA)=0 v(xdut.enab)={vdd}
-+ v(xdut.xstart.nsn)={vdd} v(xdut.xstart.nrm)={vdd} v(xdut.xstart.nrf)={vdd}
+* (injectors on), the detector nodes (ready, and the low side's inverter at its threshold), the
+* hold node and BYP (bypass open). The mirror gates start at their off rails, and VGF at VSS, with
+* the outputs fully on
+.ic v(VDD)={vdd} v(vsrc)={vdd} v(ENA)=0 v(xdut.enab)={vdd} v(xdut.eni)=0
++ v(xdut.xstart.nsn)={vdd} v(xdut.xstart.nrm)={vdd} v(xdut.xstart.nrf)={vdd} v(xdut.xstart.nrl)={vdd}
 + v(xdut.xstart.nhd)=0 v(xdut.byp)=0 v(xdut.bypb)={vdd}
 + v(xdut.vbn)=0 v(xdut.xcore.vnc)=0 v(vbp)={vdd} v(xdut.vcp)={vdd} v(xdut.vgm)={vdd} v(xdut.vgf)=0
 
 .csparam vsupply={vdd}
 
 .save i(vsup) i(vdrv) i(vr1) i(vr2) i(vr3) i(vr4) v(ENA) v(xdut.vgf) v(xdut.xstart.nsn)
-+ v(xdut.xstart.nrm) v(xdut.xstart.nhd)
++ v(xdut.xstart.nrm) v(xdut.xstart.nrl) v(xdut.xstart.nhd)
 
 .control
 * SETTLED TRANSIENT
@@ -31,10 +32,11 @@ XENA VDRV_SUP 0 0 VDRV_SUP VDRV_SUP ENA sky130_fd_sc_hd__inv_1
 tran 0.5u 300u 0 0.5u uic
 meas tran isup_avg avg i(vsup) from=200u to=300u
 meas tran idrv_avg avg i(vdrv) from=200u to=300u
-let held = vector(3)
+let held = vector(4)
 let held[0] = abs(v(xdut.xstart.nsn)[length(time) - 1])
 let held[1] = abs(v(xdut.xstart.nrm)[length(time) - 1])
-let held[2] = abs(v(xdut.xstart.nhd)[length(time) - 1] - vsupply)
+let held[2] = abs(v(xdut.xstart.nrl)[length(time) - 1])
+let held[3] = abs(v(xdut.xstart.nhd)[length(time) - 1] - vsupply)
 let held_error = vecmax(held)
 if held_error > 0.05
   echo "no standby figures: a held node is $&held_error V from its rail at 300 us"

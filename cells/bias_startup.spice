@@ -1,4 +1,4 @@
-.subckt bias_startup VDD VSS ENA ENAB VBN VBP VCP VGM VGF BYP BYPB
+.subckt bias_startup VDD VSS ENA ENAB ENI VBN VBP VCP VGM VGF BYP BYPB
 
 * SENSE
 * weak pull-up of 0.1 to 0.4 uA over supply, four series devices, since one 20 um pfet_01v8 has no
@@ -31,26 +31,55 @@ XSM nrm VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=4 nf=2 ad=2.03 as=4.06 pd
 XRF nrf VGF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=6 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XSF nrf VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16.5 l=4 nf=2 ad=2.39 as=4.79 pd=17.08 ps=34.16
 
+* FILTER DETECTOR, LOW SIDE
+* the same quarter unit on VGF against 2.2 M1 units (1.375 uA, 110%), so nrl sits low until VGF
+* falls about 9 mV below VGM and then rises. XLP and XLN invert it for the hold, long so that
+* their crowbar stays small while nrl crosses slowly
+XRL nrl VGF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=6 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XSL nrl VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22 l=4 nf=4 ad=3.19 as=4.79 pd=24.32 ps=36.48
+XLP nrlb nrl VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLN nrlb nrl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * HOLD
-* ready is nrm and nrf both high. Either one low pulls nhd up at once and closes the bypass; both
+* ready is nrm, nrf and nrlb all high. Any one low pulls nhd up at once and closes the bypass; all
 * high discharge 0.2 pF by about 60 nA from VBN, near 3 us, five times C over gm of the master
 XHPM nhd nrm VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XHPF nhd nrf VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHPL nhd nrlb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XHNM nhd nrm nhm VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XHNF nhm nrf nhs VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHNF nhm nrf nhl VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHNL nhl nrlb nhs VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XHS nhs VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCH nhd VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* POWER-DOWN
-* ENAB for the core's switches and the holds below. With ENA low, XPSN keeps the injectors off,
-* since a sense node left to leakage rises far enough at ff, 85 C to pull VBP and VCP down
-* against the core's switches. XPRM holds the master detector's node low, so the bypass stays
-* closed and VGF follows VGM to VDD. VGF itself carries no switch, since leakage into it would
-* move every output through RF
-XEP ENAB ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XEN ENAB ENA VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* ENABLE INPUT
+* an inverter whose pull-up gains XTH through XTS while its output is high, so ENA trips it rising
+* at 0.36 to 0.49 VDD and falling at 0.34 to 0.43 VDD. The rising threshold stays under half the
+* supply at every corner, so a slow ENA edge starts the generator no later than mid-supply. L = 4
+* keeps the crowbar under 3 uA while ENA crosses slowly. Every power-down switch and hold takes
+* ENI or ENAB from this one stage, because switches on thresholds of their own fought the injector
+* on slow edges
+XTP ntr ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=4 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XTH ntr ENA nth VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTS nth ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTN ntr ENA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ENABLES
+* ENI rises before ENAB falls, so the core's PMOS switches let go before the injector is freed
+XIP ENI ntr VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIN ENI ntr VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XEP ENAB ENI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XEN ENAB ENI VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* POWER-DOWN HOLDS
+* With ENA low, XPSN keeps the injectors off, since a sense node left to leakage rises far enough
+* at ff, 85 C to pull VBP and VCP down against the core's switches. XPRM holds the master
+* detector's node low, so the bypass stays closed and VGF follows VGM to VDD. XPRL keeps the low
+* side's node off mid-supply, where XLP and XLN would draw current. VGF itself carries no switch,
+* since leakage into it would move every output through RF
 XPSN nsn ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPRM nrm ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPRL nrl ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * BYPASS DRIVE
 * long first inverter to limit crowbar current while nhd ramps slowly

@@ -11,36 +11,55 @@ NMOS = [
     ("XSM", "nfet_01v8_lvt", 14.0, 4.0, 2, "nrm", "VBN", "VSS"),
     ("XSF", "nfet_01v8_lvt", 16.5, 4.0, 2, "nrf", "VBN", "VSS"),
     ("XHNM", "nfet_01v8", 1.0, 0.5, 1, "nhd", "nrm", "nhm"),
-    ("XHNF", "nfet_01v8", 1.0, 0.5, 1, "nhm", "nrf", "nhs"),
+    ("XSL", "nfet_01v8_lvt", 22.0, 4.0, 4, "nrl", "VBN", "VSS"),
+    ("XLN", "nfet_01v8", 0.42, 2.0, 1, "nrlb", "nrl", "VSS"),
+    ("XHNF", "nfet_01v8", 1.0, 0.5, 1, "nhm", "nrf", "nhl"),
+    ("XHNL", "nfet_01v8", 1.0, 0.5, 1, "nhl", "nrlb", "nhs"),
     ("XHS", "nfet_01v8_lvt", 1.0, 4.0, 1, "nhs", "VBN", "VSS"),
     ("XDN1", "nfet_01v8", 0.42, 2.0, 1, "BYPB", "nhd", "VSS"),
     ("XDN2", "nfet_01v8", 0.5, 0.15, 1, "BYP", "BYPB", "VSS"),
-    ("XEN", "nfet_01v8", 0.5, 0.5, 1, "ENAB", "ENA", "VSS"),
+    ("XTN", "nfet_01v8", 0.42, 4.0, 1, "ntr", "ENA", "VSS"),
+    ("XIN", "nfet_01v8", 0.5, 0.5, 1, "ENI", "ntr", "VSS"),
+    ("XEN", "nfet_01v8", 0.5, 0.5, 1, "ENAB", "ENI", "VSS"),
     ("XPSN", "nfet_01v8", 0.42, 0.5, 1, "nsn", "ENAB", "VSS"),
     ("XPRM", "nfet_01v8", 0.42, 0.5, 1, "nrm", "ENAB", "VSS"),
+    ("XPRL", "nfet_01v8", 0.42, 0.5, 1, "nrl", "ENAB", "VSS"),
 ]
 PMOS = [
     ("XRM", "pfet_01v8", 20.0, 6.0, 2, "nrm", "VGM", "VDD"),
     ("XRF", "pfet_01v8", 20.0, 6.0, 2, "nrf", "VGF", "VDD"),
+    ("XRL", "pfet_01v8", 20.0, 6.0, 2, "nrl", "VGF", "VDD"),
+    ("XLP", "pfet_01v8", 0.42, 2.0, 1, "nrlb", "nrl", "VDD"),
     ("XHPM", "pfet_01v8", 1.0, 0.5, 1, "nhd", "nrm", "VDD"),
     ("XHPF", "pfet_01v8", 1.0, 0.5, 1, "nhd", "nrf", "VDD"),
+    ("XHPL", "pfet_01v8", 1.0, 0.5, 1, "nhd", "nrlb", "VDD"),
     ("XDP1", "pfet_01v8", 0.42, 2.0, 1, "BYPB", "nhd", "VDD"),
     ("XDP2", "pfet_01v8", 1.0, 0.15, 1, "BYP", "BYPB", "VDD"),
-    ("XEP", "pfet_01v8", 1.0, 0.5, 1, "ENAB", "ENA", "VDD"),
+    ("XTP", "pfet_01v8", 1.26, 4.0, 1, "ntr", "ENA", "VDD"),
+    ("XTH", "pfet_01v8", 4.0, 1.0, 1, "ntr", "ENA", "nth"),
+    ("XTS", "pfet_01v8", 0.42, 0.5, 1, "nth", "ENI", "VDD"),
+    ("XIP", "pfet_01v8", 1.0, 0.5, 1, "ENI", "ntr", "VDD"),
+    ("XEP", "pfet_01v8", 1.0, 0.5, 1, "ENAB", "ENI", "VDD"),
 ]
 PULL_UP = (0.42, 10.0, 4)  # XPU1 to XPU4 in one diffusion: w, l, devices
 
 HOLD_CAP = 10.0  # XCH, square
+
+# The VDD label sets where the macro stacks the n-well ring up to the mirror's plate. It keeps its
+# distance from the right-hand edge, since the macro's VGM, VGF, BYP and BYPB columns come down
+# through the cell at fixed distances from that edge
+VDD_FROM_RIGHT = 65.4
 
 # FLOOR PLAN
 RING = 0.41
 NMOS_Y = 2.2        # diffusion bottom of the NMOS row
 DEVICE_GAP = 3.0    # diffusion to diffusion along a row
 FIRST_X = 6.0       # first diffusion edge in each row
-TRACK_PITCH = 1.0
+TRACK_PITCH = 0.92
 TRACK_WIDTH = 0.4
-TRACKS = ["VSS", "nsn", "VBN", "VBP", "VCP", "nrm", "nrf", "VGM", "VGF", "nhm", "nhd", "nhs", "BYPB", "BYP", "ENA",
-          "ENAB"]
+# the nets that the macro stacks up to m5 inside the cell sit lowest, where no PMOS riser crosses them
+TRACKS = ["VSS", "BYP", "BYPB", "VGM", "VGF", "nsn", "VBN", "VBP", "VCP", "nrm", "nrf", "nrl", "nrlb", "nhm", "nhl",
+          "nhd", "nhs", "ntr", "nth", "ENA", "ENI", "ENAB"]
 PAD = 0.4           # square via pads on risers and tracks
 DEEP_PAD = 0.5      # pads that pass through m3, which sets a 0.24 um2 area
 
@@ -173,7 +192,7 @@ def build():
 
     # PORTS
     label(cell, "m1", "VSS", *middle(vss_ring[0]))
-    label(cell, "m1", "VDD", *middle(vdd_ring[0]))
-    for net in ("ENA", "ENAB", "VBN", "VBP", "VCP", "VGM", "VGF", "BYP", "BYPB"):
+    label(cell, "m1", "VDD", edge[0] - VDD_FROM_RIGHT, middle(vdd_ring[0])[1])
+    for net in ("ENA", "ENI", "ENAB", "VBN", "VBP", "VCP", "VGM", "VGF", "BYP", "BYPB"):
         label(cell, "m3", net, channel_right - 1.0, track_y[net])
     return cell

@@ -26,11 +26,12 @@ JOG = 2.0           # m4 jogs in a channel
 # m5 columns in the channel between the core and the right-hand column, from the core outwards
 CORE_TRACKS = ["VBN", "VCP", "VBP", "VGM"]
 # ENA enters on the left edge on m2 at ENA_TRACK above the filter and runs in the channel under the
-# core to the start-up; ENAB runs back from the start-up at ENAB_TRACK. Both climb the left margin
-# to the core's gate lines, ENA outside ENAB so that neither crosses the other
-ENA_TRACK = 6.0
+# core to the start-up alone. ENI and ENAB run back from the start-up at their own tracks and climb
+# the left margin to the core's gate lines, ENI outside ENAB so that neither crosses the other
+ENA_TRACK = 3.0
+ENI_TRACK = 6.0
 ENAB_TRACK = 9.0
-ENA_MARGIN_X = 10.5
+ENI_MARGIN_X = 10.5
 ENAB_MARGIN_X = 12.0
 
 
@@ -327,21 +328,23 @@ def build():
     path(cell, "m5", [vgm_core, (columns["VGM"], vgm_top[1]), vgm_top])
 
     # ENABLE
-    # ENA from the left edge and ENAB from the start-up, each down the start-up on m5 near its left
-    # end, along the channel on m2 and up the left margin to the core's gate lines
-    enable = {}
-    for net, track, margin_x in (("ENA", ENA_TRACK, ENA_MARGIN_X), ("ENAB", ENAB_TRACK, ENAB_MARGIN_X)):
+    # ENA from the left edge, ENI and ENAB from the start-up, each down the start-up on m5 near its
+    # left end to the channel on m2. ENI feeds the core's ENA gate line
+    drops = {}
+    for net, track in (("ENA", ENA_TRACK), ("ENI", ENI_TRACK), ("ENAB", ENAB_TRACK)):
         channel_y = filter_.y1 + track
-        drop = up(cell, startup, net, near=(startup.x0 + 4.0 + len(enable) * PITCH, startup.ports[net][1][1]),
-                  along="y", keep=list(enable.values()))
-        enable[net] = drop
+        drop = up(cell, startup, net, near=(startup.x0 + 4.0 + len(drops) * PITCH, startup.ports[net][1][1]),
+                  along="y", keep=list(drops.values()))
+        drops[net] = drop
         tower(cell, drop[0], channel_y, "m2", "m5")
         path(cell, "m5", [drop, (drop[0], channel_y)])
-        core_end = escape(cell, core, net, "m2", "left", margin_x)
-        path(cell, "m2", [(drop[0], channel_y), (margin_x, channel_y), core_end])
-    if enable["ENA"][0] > enable["ENAB"][0]:
-        raise ValueError("the start-up's ENA drop lies beyond its ENAB drop, so the channel runs cross")
-    path(cell, "m2", [(WIDTH["m2"] / 2, filter_.y1 + ENA_TRACK), (ENA_MARGIN_X, filter_.y1 + ENA_TRACK)])
+    if not drops["ENA"][0] < drops["ENI"][0] < drops["ENAB"][0]:
+        raise ValueError("the start-up's ENA, ENI and ENAB drops lie out of order, so the channel runs cross")
+    path(cell, "m2", [(WIDTH["m2"] / 2, filter_.y1 + ENA_TRACK), (drops["ENA"][0], filter_.y1 + ENA_TRACK)])
+    for net, port, track, margin_x in (("ENI", "ENA", ENI_TRACK, ENI_MARGIN_X), ("ENAB", "ENAB", ENAB_TRACK, ENAB_MARGIN_X)):
+        channel_y = filter_.y1 + track
+        core_end = escape(cell, core, port, "m2", "left", margin_x)
+        path(cell, "m2", [(drops[net][0], channel_y), (margin_x, channel_y), core_end])
 
     # POWER
     # filter VDD jogs right to the VDD ring; the mirror's plate runs out on m4 to it; the start-up's
