@@ -79,12 +79,14 @@ echo "trip_s = $&t_trip" >> finals.txt
 
 * INPUT STAGE
 * ENA where the stage trips, as a share of the supply, and its crowbar: the largest rise of the
-* supply current, less the driver's, above its value at the start, before the stage trips
+* supply current, less the driver's, above its value at the start, until 1 us before the stage
+* trips. The last microsecond is left out because the switching itself and the core's start fall
+* in it
 let ena_trip = -1
 meas tran ena_trip find v(ENA) at=$&t_trip
 let threshold_pct = 100 * ena_trip / vsupply
 let idd = -i(vsup) - i(vdrv)
-let before = time lt t_trip
+let before = time lt (t_trip - 1e-6)
 let crowbar_ua = 1e6 * (vecmax(idd * before) - idd[0])
 if ena_trip < 0
   echo "no edge figures: no ENA value at the trip"

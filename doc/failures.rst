@@ -383,3 +383,23 @@ Filter detector window at its limit after the power-down
 - **Fix:** the filter detector's sink is 1.65 M1 units (W = 16.5 um) in place of 1.6, which moves
   the window's centre to about 9 mV. The same samples read 5.06 to 13.41 mV at worst (``signoff
   sim signoff/bias.toml ready_trip --samples 30 -j 7``).
+
+Slow ENA edges split the power-down thresholds
+----------------------------------------------
+
+- **Seen:** with ENA through a 1 ms RC edge from a kit inverter, the outputs of the second
+  release peaked at 44.0 uA at -20 C and 50.9 uA at 85 C on the rising edge (237% and 232% of
+  their running value) and were still 3.7% and 52.8% from final 254 us after ENA passed
+  mid-supply. On the falling edge they chattered up to 43.6 uA and 49.9 uA (236% and 227%) and the
+  supply drew 139 to 152 uA more than its running value (``signoff sim signoff/bias.toml
+  ena_rc_rise_1ms ena_rc_fall_1ms --corner tt --schematic`` on the unchanged design, tt).
+- **Cause:** ENAB came from an inverter on ENA that switched near 0.42 VDD, while the core's PMOS
+  switches XPBP, XPCP and XPGM took ENA itself and let go only near VDD less a PMOS threshold.
+  Between the two the injector was free and the switches still held VBP, VCP and VGM up, so the
+  two fought for hundreds of microseconds. The bypass then opened with VGF below VGM, which the
+  filter detector could not see.
+- **Fix:** ENA now passes one input stage with hysteresis in bias_startup, and every power-down
+  switch and hold takes ENI or ENAB from it. The filter detector gained a low side, so the bypass
+  closes again when VGF is about 9 mV below VGM. On the same benches with every block extracted,
+  the outputs peak at 100.03% on the rising edges and 100.11% on the falling ones at every corner,
+  and the rising edges settle no later than 0.95 us after mid-supply.

@@ -5,14 +5,16 @@ The start-up block does two jobs. The injector pulls VBP and VCP down until the 
 sees the core conduct, which leaves the zero-current state. The bypass across RF then holds VGF to
 VGM while the master fills CF and the output gates, and lets go only when the generator is ready.
 
-Ready means two things at once:
+Ready means three things at once:
 
 - the master carries at least about 75% of the core current, so its sink has left triode and VGM
   is near its final value;
-- VGF sits no more than about 9 mV above VGM, so the outputs are near their final value.
+- VGF sits no more than about 9 mV above VGM;
+- VGF sits no more than about 9 mV below VGM, so with the previous condition the outputs are near
+  their final value.
 
-Whenever either stops being true, the bypass closes again at once. It opens again about 3 us
-after both are true, which is five times C over gm of the master.
+Whenever one of them stops being true, the bypass closes again at once. It opens again about 3 us
+after all three are true, which is five times C over gm of the master.
 
 Detectors
 ---------
@@ -35,6 +37,10 @@ shares of the core current and hold at every corner.
      - the same quarter unit on VGF
      - W = 16.5, 1.65 M1 units (1.03 uA)
      - VGF about 9 mV above VGM
+   * - filter, low side (XRL, XSL)
+     - the same quarter unit on VGF
+     - W = 22, 2.2 M1 units (1.375 uA)
+     - VGF about 9 mV below VGM
 
 The detector PMOS is drawn at the master's own length, so its current is a geometric share of
 the master's. The sinks sit at the opposite rail from M1 once a detector settles, and read about
@@ -42,13 +48,20 @@ the master's. The sinks sit at the opposite rail from M1 once a detector settles
 node must pull the NAND's PMOS fully off, so a detector trips well before its node reaches half
 the supply. The trip points were therefore taken where BYP starts to rise, not on the nodes.
 
+The low side's node sits low in normal operation, since its sink is stronger than the PMOS, and
+rises when VGF falls below VGM. A long inverter (XLP, XLN, L = 2 um) turns it into a ready signal
+of the same sense as the other two. We added it after a slow ENA edge let the bypass open with
+VGF 137 mV below VGM, which the first two detectors cannot see (``doc/power_down.rst``). Leakage
+through RF lifts VGF rather than lowering it, so the low side has only the comparison's own
+offset to clear.
+
 Before release the closed bypass ties VGF to VGM, so the filter detector then also reads the
 master, with the tighter threshold. After release the master detector is what sees a supply dip.
 VGM collapses in the dip while CF carries VGF down with the supply, so only a detector on VGM can
 tell.
 
-The two detector nodes drive a NAND whose pull-down is starved by about 60 nA from VBN into the
-0.2 pF hold capacitor. Either node low pulls the hold node up at once and closes the bypass. The
+The three ready signals drive a NAND whose pull-down is starved by about 60 nA from VBN into the
+0.2 pF hold capacitor. Any one of them low pulls the hold node up at once and closes the bypass. The
 first release's boost, a switched sink on VGF, is gone. No switch other than the bypass sits on
 VGF, and a boost on VGM would add to the current that the master detector reads. Without it the
 1 us ramp at ss, -20 C settles in 6.8 us from a true zero, against 5.8 us for the first release.
@@ -90,8 +103,9 @@ that uses it is covered, and a run that fails the check gives no settling time a
        to 1.98 V
      - byp_peak_pct, the highest BYP as a share of the supply
    * - ready_trip
-     - one fixed-seed mismatch sample a run, a slow current into VGM, then into VGF
-     - master_trip_pct, window_mv
+     - one fixed-seed mismatch sample a run, a slow current into VGM, then into VGF, then out of
+       VGF
+     - master_trip_pct, window_mv, window_low_mv
 
 We judge the dips by the share of final 20 us after the return rather than by a settling time,
 because the figure then still exists when an output settles late through RF C.

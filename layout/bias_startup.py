@@ -11,7 +11,7 @@ NMOS = [
     ("XSM", "nfet_01v8_lvt", 14.0, 4.0, 2, "nrm", "VBN", "VSS"),
     ("XSF", "nfet_01v8_lvt", 16.5, 4.0, 2, "nrf", "VBN", "VSS"),
     ("XHNM", "nfet_01v8", 1.0, 0.5, 1, "nhd", "nrm", "nhm"),
-    ("XSL", "nfet_01v8_lvt", 22.0, 4.0, 4, "nrl", "VBN", "VSS"),
+    ("XSL", "nfet_01v8_lvt", 9.5, 8.0, 1, "nrl", "VBN", "VSS"),
     ("XLN", "nfet_01v8", 0.42, 2.0, 1, "nrlb", "nrl", "VSS"),
     ("XHNF", "nfet_01v8", 1.0, 0.5, 1, "nhm", "nrf", "nhl"),
     ("XHNL", "nfet_01v8", 1.0, 0.5, 1, "nhl", "nrlb", "nhs"),
@@ -28,7 +28,7 @@ NMOS = [
 PMOS = [
     ("XRM", "pfet_01v8", 20.0, 6.0, 2, "nrm", "VGM", "VDD"),
     ("XRF", "pfet_01v8", 20.0, 6.0, 2, "nrf", "VGF", "VDD"),
-    ("XRL", "pfet_01v8", 20.0, 6.0, 2, "nrl", "VGF", "VDD"),
+    ("XRL", "pfet_01v8", 10.0, 12.0, 1, "nrl", "VGF", "VDD"),
     ("XLP", "pfet_01v8", 0.42, 2.0, 1, "nrlb", "nrl", "VDD"),
     ("XHPM", "pfet_01v8", 1.0, 0.5, 1, "nhd", "nrm", "VDD"),
     ("XHPF", "pfet_01v8", 1.0, 0.5, 1, "nhd", "nrf", "VDD"),
