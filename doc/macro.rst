@@ -53,11 +53,13 @@ BYP, BYPB   m5 from the start-up's tracks beside the VGM column, down to m4 jogs
             because BYPB's gate contact sits in line with it
 IOUT1-4     straight m2 from the ends of the mirror's output tracks to the right-hand edge,
             four alike (17.6 um each, 0.76 um pitch)
-ENA         m2 from the left edge along the channel 6 um above the filter to an m5 drop
-            from the start-up's ENA track near its left end, and up the left margin on m2
-            (x = 10.5 um) to the core's ENA gate line
-ENAB        from the start-up's ENAB track down a second m5 drop, back along the channel
-            9 um above the filter and up the left margin inside ENA (x = 12 um) to the
+ENA         m2 from the left edge along the channel 3 um above the filter to an m5 drop
+            from the start-up's ENA track near its left end; it reaches the start-up alone
+ENI         from the start-up's ENI track down a second m5 drop, back along the channel
+            6 um above the filter and up the left margin on m2 (x = 10.5 um) to the core's
+            ENA gate line
+ENAB        from the start-up's ENAB track down a third m5 drop, back along the channel
+            9 um above the filter and up the left margin inside ENI (x = 12 um) to the
             core's ENAB gate line
 ==========  ==========================================================================
 
@@ -83,13 +85,13 @@ Port     Direction  Metal  Place
 =======  =========  =====  ================================================
 VDD      supply     m3     ring at the edge, every side
 VSS      ground     m3     ring 1 um inside the VDD ring
-ENA      input      m2     left-hand edge, 60.25 um from the bottom
-IOUT1-4  output     m2     right-hand edge, 241.74 to 244.03 um from the bottom
+ENA      input      m2     left-hand edge, 57.25 um from the bottom
+IOUT1-4  output     m2     right-hand edge, 248.06 to 250.35 um from the bottom
 =======  =========  =====  ================================================
 
-ENA and ENAB run on m2 in the channel and the left margin, where ENA passes below ENAB's channel
-run and outside its margin run, so that the two never cross (the script checks the order of the
-two drops from the start-up).
+ENA, ENI and ENAB run on m2 in the channel, ENA lowest. ENI passes below ENAB's channel run and
+outside its margin run, and ENA stops at its drop before either margin run, so that no two cross
+(the script checks the order of the three drops from the start-up).
 
 Sign-off
 --------

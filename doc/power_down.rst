@@ -16,8 +16,10 @@ the ready detectors agree.
      - input, 1.8 V CMOS on VDD
      - high: the generator runs; low: every branch off, IOUT1 to IOUT4 carry no current
 
-An inverter in bias_startup (XEP, XEN) makes ENAB. Both signals go to bias_core, where the
-switches sit.
+ENA reaches bias_startup alone. There it passes one input stage with hysteresis, which makes the
+internal enables ENI (active high) and ENAB (active low). Every power-down switch and hold takes
+its gate from these two, so all of them move at one threshold however slowly ENA moves. The core's
+ENA port is joined to ENI in bias_open, so bias_core keeps its own cell and layout.
 
 .. list-table::
    :header-rows: 1
@@ -27,13 +29,113 @@ switches sit.
    * - bias_core
      - VDD VSS ENA ENAB VBN VBP VCP VGM SINK
    * - bias_startup
-     - VDD VSS ENA ENAB VBN VBP VCP VGM VGF BYP BYPB (ENAB is an output)
+     - VDD VSS ENA ENAB ENI VBN VBP VCP VGM VGF BYP BYPB (ENAB and ENI are outputs)
    * - bias_open
      - VDD VSS ENA IOUT1 IOUT2 IOUT3 IOUT4 VBP SINK
    * - bias_top
      - VDD VSS ENA IOUT1 IOUT2 IOUT3 IOUT4
 
 bias_filter and bias_mirror do not change.
+
+Input stage
+-----------
+
+The stage is an inverter (XTP, XTN) whose pull-up gains a second PMOS (XTH, through the switch
+XTS on ENI) while its output ntr is high. ENA rising must therefore pull down against the stronger
+pull-up, and the stage trips higher than on the way down. Two inverters follow it, XIP and XIN
+for ENI and XEP and XEN for ENAB, so that ENI rises before ENAB falls. On a wake-up the core's PMOS
+switches let go before the injector is freed, and on a power-down they close first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type, W / L (um)
+     - Reason
+   * - XTP
+     - pfet_01v8, 1.26 / 4
+     - sets the falling threshold against XTN; L = 4 um holds the crowbar to a few microamperes
+   * - XTN
+     - nfet_01v8, 0.42 / 4
+     - the pull-down, long for the same reason
+   * - XTH, XTS
+     - pfet_01v8, 4 / 1 and 0.42 / 0.5
+     - the added pull-up while ntr is high, which sets the hysteresis
+   * - XIP, XIN, XEP, XEN
+     - pfet_01v8 1 / 0.5, nfet_01v8 0.5 / 0.5
+     - buffers for ENI and ENAB, which drive the switch gates of the core
+
+We put the rising threshold below mid-supply at every corner, so that on a slow rising edge the
+generator starts no later than ENA crossing half the supply. A stage built on an inverter cannot
+hold both thresholds within a few percent of mid-supply, since its switching point moves by
+about 11% of VDD over the corners and temperatures, so the falling threshold sits lower still. The
+thresholds below are ENA where ENI crosses half the supply in the 1 ms benches, and the crowbar is
+the largest rise of the supply current up to 1 us before the stage trips on the rising edges
+(``signoff sim signoff/bias.toml ena_rc_rise_1ms ena_rc_fall_1ms ena_rc_rise_100us -j 2``, every
+block extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rising (% of VDD)
+     - Falling (% of VDD)
+     - Hysteresis (mV)
+     - Crowbar (uA)
+   * - tt, -20 C
+     - 40.9
+     - 37.0
+     - 71
+     - 1.7
+   * - tt, 85 C
+     - 46.4
+     - 39.5
+     - 124
+     - 2.4
+   * - ss, -20 C
+     - 40.0
+     - 36.4
+     - 59
+     - 1.7
+   * - ss, 85 C
+     - 44.9
+     - 39.2
+     - 92
+     - 1.5
+   * - ff, -20 C
+     - 42.8
+     - 37.5
+     - 105
+     - 4.2
+   * - ff, 85 C
+     - 48.2
+     - 39.8
+     - 166
+     - 6.7
+   * - fs, -20 C
+     - 42.2
+     - 38.5
+     - 60
+     - 1.6
+   * - fs, 85 C
+     - 47.3
+     - 41.3
+     - 97
+     - 1.5
+   * - sf, -20 C
+     - 36.8
+     - 33.2
+     - 59
+     - 1.7
+   * - sf, 85 C
+     - 41.8
+     - 36.0
+     - 95
+     - 1.7
+
+The crowbar is at most 6.7 uA (ff, 85 C) and flows only while ENA sits between the rails. The
+second release's plain inverter on ENA drew 139 to 152 uA on a slow edge at tt, most of it the
+fight between the injector and the core's switches.
 
 Switches and holds
 ------------------
@@ -59,17 +161,17 @@ Switches and holds
    * - XPBP
      - bias_core
      - pfet_01v8, 10 / 0.5
-     - ENA
+     - ENI (the core's ENA port)
      - VBP to VDD: M3, M4 and MNP off
    * - XPCP
      - bias_core
      - pfet_01v8, 10 / 0.5
-     - ENA
+     - ENI (the core's ENA port)
      - VCP to VDD: every PMOS cascode off
    * - XPGM
      - bias_core
      - pfet_01v8, 10 / 0.5
-     - ENA
+     - ENI (the core's ENA port)
      - VGM to VDD: the master off, and VGF with it through the closed bypass
    * - XPSN
      - bias_startup
@@ -81,6 +183,11 @@ Switches and holds
      - nfet_01v8, 0.42 / 0.5
      - ENAB
      - holds the master detector's node nrm low, so the hold node rises and the bypass closes
+   * - XPRL
+     - bias_startup
+     - nfet_01v8, 0.42 / 0.5
+     - ENAB
+     - holds the filter detector's low-side node nrl at VSS, where its inverter draws nothing
    * - XPU1 to XPU4
      - bias_startup
      - pfet_01v8, 0.42 / 10 each
@@ -89,8 +196,9 @@ Switches and holds
 
 The switches are drawn at the core rows' unit width so that the drain reaches any track of its
 row. L = 0.5 um keeps their leakage into these driven nodes at picoamperes in normal operation,
-where each switch is off. The saturation bench leaves all of them out by their gates on ENA and
-ENAB (``benches/saturation.py``).
+where each switch is off. The saturation bench leaves all of them out by their gates on the core's
+ENA and ENAB ports (``benches/saturation.py``), and its list of left-out devices names the input
+stage and the low-side detector of bias_startup too.
 
 Two points of the design are not obvious:
 
@@ -118,8 +226,8 @@ configurations include the kit's standard-cell netlist for this inverter.
      - Run
      - Figures
    * - standby
-     - ENA low, 300 us from a start with nsn, nrm and nrf at VDD, the hold node and BYP at VSS
-       (bypass open) and VGF at VSS; mean over the last 100 us
+     - ENA low, 300 us from a start with nsn, nrm, nrf and nrl at VDD, the hold node and BYP at
+       VSS (bypass open) and VGF at VSS; mean over the last 100 us
      - idd_na, the supply current less the driver's, outputs included; iout_off_na, the largest
        output magnitude over the last 100 us
    * - wake
@@ -136,12 +244,29 @@ configurations include the kit's standard-cell netlist for this inverter.
      - the 0.9 V dip from the running state, ENA low from half-way through the dip until 30 us
        after the supply is back
      - within_pct 20 us after ENA rises, settle_us, and iout_off_na while ENA is low
+   * - ena_rc_rise_100us, ena_rc_rise_1ms
+     - from the standby operating point, the driver's output steps at 5 us and reaches ENA
+       through RENA and CENA (1 nF, time constant 100 us or 1 ms); the run stops 30 us after ENA
+       reaches 0.6 of the supply
+     - settle_us from ENA crossing half the supply until every output stays within 10% of its
+       .op value; peak_pct, the highest output over the whole run against its running value
+       (ena_edge.py); threshold_pct, trip_us and crowbar_ua of the input stage
+   * - ena_rc_fall_100us, ena_rc_fall_1ms
+     - the same edges falling from the running state; the run stops 30 us after ENA falls to
+       0.3 of the supply
+     - settle_us from ENA crossing half the supply until every output stays below 10% of its
+       running value; the other figures as above
 
 The standby bench starts every node that only the power-down holds set at the rail that turns
 something on, because such a node left to leakage can take seconds to move and no transient of a
-practical length would show it. The run fails if nsn, nrm or the hold node is more than 50 mV from
-its rail at the end. ENA commanded high before the supply ramps is the case of every other start-up
+practical length would show it. The run fails if nsn, nrm, nrl or the hold node is more than
+50 mV from its rail at the end. ENA commanded high before the supply ramps is the case of every other start-up
 bench, so it needs no bench of its own.
+
+RENA and CENA stand for a power-on-reset RC or a slow level shifter on the chip. The RC benches
+read currents with ``.options method=gear``, since trapezoidal integration rang falsely on fast
+current edges here. Each run takes 2 to 13 s of single-threaded ngspice with every block
+extracted, 274 s for all 40 points.
 
 Results
 -------
@@ -151,6 +276,7 @@ signoff/bias.toml -j 8``), with bias_core, bias_startup, bias_filter and bias_mi
 their layouts and the kit inverter from the kit's drawn cell. Each row ran at tt, ss, ff, fs and
 sf, at -20 C and 85 C, unless it says otherwise. The design runs before it (``signoff sim`` of the
 same benches, the inverter from its netlist) read the same to within 0.02 nA and 0.01 points.
+They predate the input stage, and the rows it could move were run again with it (below).
 
 .. list-table::
    :header-rows: 1
@@ -246,3 +372,135 @@ zero_state read 100% at tt and ss, the supply dips at sf at least 99.84%, and th
 supply and bypass rows at tt were met as before. The first-release figures are those of the
 README, except where the row says otherwise. The closed bypass puts no switch on VGF, so the
 outputs at ff, 85 C move by under 0.01%.
+
+Slow ENA edges
+~~~~~~~~~~~~~~
+
+We ran the four RC benches at every corner and both temperatures with every block extracted
+(``signoff sim signoff/bias.toml ena_rc_rise_100us ena_rc_rise_1ms ena_rc_fall_100us
+ena_rc_fall_1ms -j 2``). Settling counts from ENA crossing half the supply, and 0 us means every
+output was within 10% of its final value before that.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - ena_rc_rise_100us
+     - 20 us
+     - 0.95 us
+     - fs, 85 C
+   * - ena_rc_rise_1ms
+     - 20 us
+     - 0 us
+     - every corner
+   * - ena_rc_fall_100us
+     - 20 us
+     - 44.1 us, missed (20.6 us at best)
+     - sf, -20 C
+   * - ena_rc_fall_1ms
+     - 20 us
+     - 411.5 us, missed (191.8 us at best)
+     - sf, -20 C
+   * - peak of every output, all four benches
+     - 110%
+     - 100.11%
+     - ff, 85 C, falling
+
+The outputs never rise above their running value by more than 0.11%, and neither edge chatters.
+On the falling edges the outputs are below 10% of their running value within 0.54 us of the
+input stage tripping at every point. The two falling rows miss only because they are read from
+mid-supply while the stage falls at 32 to 41% of VDD: ENA needs tau ln(0.5 VDD / threshold) to
+get there, 20 to 44 us on the 100 us edge and 192 to 411 us on the 1 ms edge. Both rows stand in
+``signoff/pending``. Passing them would take a falling threshold within about 1% of mid-supply on
+the 1 ms edge, which no hysteresis allows, or rows read from the stage's own threshold.
+
+The same benches on the second release's cells at tt (schematic) reproduce the fault in
+``doc/failures.rst``: outputs up to 237% of their running value and still 53% off 254 us after
+mid-supply on the rising 1 ms edge, and a supply current 139 to 152 uA above its running value
+on the falling one.
+
+Rows run again with the input stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every block extracted, ``signoff sim`` of each bench at tt and at the corner that binds it (both
+temperatures where the row has them):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - With the input stage
+     - Before (README)
+   * - wake_up
+     - sf, -20 C
+     - 7.54 us
+     - 7.39 us
+   * - standby_current
+     - fs, 85 C
+     - 17.3 nA
+     - 17.3 nA
+   * - standby_outputs
+     - ss, 85 C
+     - 0.31 nA
+     - 0.30 nA
+   * - zero_state
+     - tt and ss
+     - 99.99%
+     - 100.0%
+   * - startup_fast_ramp
+     - sf, -20 C
+     - 7.18 us
+     - 7.18 us
+   * - startup_ramp_10us
+     - sf, -20 C
+     - 5.76 us
+     - 5.82 us
+   * - supply_dip_0v9
+     - ff, -20 C
+     - 99.90%
+     - 99.82%
+   * - supply_dip_ena
+     - tt, 85 C
+     - 99.92%
+     - 99.79% (tt, -20 C)
+   * - supply_dip_ena_off
+     - sf, 85 C
+     - 3.52 nA
+     - 3.46 nA
+   * - wake_cycles
+     - tt and ss
+     - 99.90%
+     - 99.81%
+   * - ready_master_trip (30 samples)
+     - tt, ss, ff
+     - 66.0 to 82.0%
+     - 66.7 to 81.7%
+   * - ready_filter_trip (30 samples)
+     - tt, ss, ff
+     - 5.37 to 13.54 mV
+     - 5.1 to 13.4 mV
+   * - ready_filter_low_trip (30 samples, new)
+     - tt, ss, ff
+     - 4.57 to 12.41 mV
+     - none
+   * - saturation
+     - ss
+     - 34.9 mV
+     - 34.9 mV
+   * - supply_current
+     - tt
+     - 34.84 uA
+     - 34.49 uA
+   * - bypass_no_chatter
+     - ff, 85 C
+     - 0.0077%
+     - 0.0086% (fs, 85 C)
+
+The wake-up is 0.15 us slower at sf, -20 C and still misses its 5 us stretch. The supply current
+rose by the low-side detector's 0.35 uA and stays inside the 35 uA budget.
+``signoff run signoff/bias_startup.toml -j 2`` ends SIGNOFF PASS (Magic and KLayout DRC clean,
+LVS matched, startup_zero_state 99.99%, 163.5 x 49.9 um, 8,162 um2).

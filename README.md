@@ -13,7 +13,8 @@ gdstk script and signed off on their extracted layouts. A Verilog-A model, fitte
 blocks, agrees with the whole transistor generator within 0.2% (model against the extracted
 blocks, `signoff run signoff/bias.toml` on 2026-12-22). `doc/datasheet.md` is the
 datasheet. `signoff/pending` lists what is still open: the supply rejection and wake-up stretch
-rows.
+rows, and the two rows of ENA falling through a slow RC edge, which are read from mid-supply while
+the input stage falls at 32 to 41% of VDD (`doc/power_down.rst`).
 
 The specification has no logic, so the project has no OpenROAD flow, no logic bench and no logic
 fault. The trimmed absolute current and each channel's threshold DAC, which are later work, will
@@ -46,8 +47,9 @@ bring the first logic.
 
 Cells (`cells/`, one subcircuit a file): `bias_core`, `bias_startup`, `bias_filter`,
 `bias_mirror`, and `bias_top` above them (`bias_open` brings the core's SINK out for benches that
-read or open the loop). The pins of `bias_top` are VDD, VSS, ENA and IOUT1 to IOUT4. The
-start-up makes ENAB from ENA, and the core holds the power-down switches. The master sink MS sits
+read or open the loop). The pins of `bias_top` are VDD, VSS, ENA and IOUT1 to IOUT4. ENA reaches
+the start-up alone, whose input stage with hysteresis makes the internal enables ENI and ENAB for
+every power-down switch and hold, and the core holds the power-down switches. The master sink MS sits
 in the core, so that M1, M2 and MS share one common-centroid array. bias_mirror holds the diode-connected master, which sinks into MS through
 VGM, and the four outputs in one array, so only IOUT1 to IOUT4 leave the macro
 (`doc/mirror.rst`).
@@ -110,6 +112,10 @@ C), each at the row's own temperatures and supplies. Every start-up figure is fr
 | ENA rising 5 us after a 1 us ramp, settling (own row) | 20 us | 7.40 us | sf, -20 C | extracted |
 | ENA falling during a 0.9 V dip, outputs 20 us after it rises again (own row) | at least 90% of final | 99.79% | tt, -20 C | extracted |
 | outputs while ENA is low in that dip (own row) | 10 nA | 3.46 nA | sf, 85 C | extracted |
+
+The input stage on ENA, the low side of the filter detector and the four slow ENA edge benches came
+after that run. Their figures, and those of the rows they touch run again on the extracted blocks,
+are in `doc/power_down.rst`.
 
 Two stretch rows are missed and stand in `signoff/pending`: supply rejection (1 uA/V) at sf, -20 C
 (1.26 uA/V) and ss, -20 C (`doc/supply_rejection.rst`), and the 5 us wake-up at seven of the ten
