@@ -32,11 +32,11 @@ XRF nrf VGF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=6 nf=2 ad=2.9 as=5.8 pd=20.58
 XSF nrf VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16.5 l=4 nf=2 ad=2.39 as=4.79 pd=17.08 ps=34.16
 
 * FILTER DETECTOR, LOW SIDE
-* a sixteenth of a master unit on VGF, drawn at twice the master's length to keep the quarter
-* unit's area, against an lvt sink of W = 9.5, L = 8 on VBN, about half an M1 unit. The node sits
-* low until VGF falls about 8 mV below VGM and then rises. The branch draws 0.35 uA, since a quarter unit here put the supply current
-* over its 35 uA budget. XLP and XLN invert it for the hold, long so that their crowbar stays small
-* while nrl crosses slowly
+* a sixteenth of a master unit on VGF against an lvt sink of W = 9.5, L = 8 on VBN, about half an
+* M1 unit. Both are drawn at twice the length of the quarter-unit detectors to keep their gate
+* area, and so their spread, at a quarter of the current, which holds the supply budget. The node
+* sits low until VGF falls about 8 mV below VGM and then rises. XLP and XLN invert it for the
+* hold, long so that their crowbar stays small while nrl crosses slowly
 XRL nrl VGF VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSL nrl VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=9.5 l=8 ad=2.76 as=2.76 pd=19.58 ps=19.58
 XLP nrlb nrl VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -56,11 +56,11 @@ XCH nhd VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ENABLE INPUT
 * an inverter whose pull-up gains XTH through XTS while its output is high, so ENA trips it rising
-* at 37 to 48% of VDD and falling at 32 to 41%. The rising threshold stays under half the supply at
-* every corner, so a slow ENA edge starts the generator no later than mid-supply. XTP and XTN at
-* L = 4 keep the crowbar to a few microamperes while ENA crosses slowly. Every power-down switch and hold takes
-* ENI or ENAB from this one stage, because switches on thresholds of their own fought the injector
-* on slow edges
+* at 37 to 48% of VDD and falling at 32 to 41% (60 to 170 mV of hysteresis). The rising threshold
+* stays under half the supply at every corner, so a slow ENA edge starts the generator no later
+* than mid-supply. L = 4 on XTP and XTN keeps the crowbar under 7 uA while ENA crosses slowly.
+* Every power-down switch and hold takes ENI or ENAB from this one stage, because switches on
+* thresholds of their own fought the injector on slow edges
 XTP ntr ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=4 ad=0.37 as=0.37 pd=3.1 ps=3.1
 XTH ntr ENA nth VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTS nth ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -400,6 +400,6 @@ Slow ENA edges split the power-down thresholds
   filter detector could not see.
 - **Fix:** ENA now passes one input stage with hysteresis in bias_startup, and every power-down
   switch and hold takes ENI or ENAB from it. The filter detector gained a low side, so the bypass
-  closes again when VGF is about 9 mV below VGM. On the same benches with every block extracted,
+  closes again when VGF is about 8 mV below VGM. On the same benches with every block extracted,
   the outputs peak at 100.03% on the rising edges and 100.11% on the falling ones at every corner,
   and the rising edges settle no later than 0.95 us after mid-supply.

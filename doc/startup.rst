@@ -10,7 +10,7 @@ Ready means three things at once:
 - the master carries at least about 75% of the core current, so its sink has left triode and VGM
   is near its final value;
 - VGF sits no more than about 9 mV above VGM;
-- VGF sits no more than about 9 mV below VGM, so with the previous condition the outputs are near
+- VGF sits no more than about 8 mV below VGM, so with the previous condition the outputs are near
   their final value.
 
 Whenever one of them stops being true, the bypass closes again at once. It opens again about 3 us
@@ -38,9 +38,9 @@ shares of the core current and hold at every corner.
      - W = 16.5, 1.65 M1 units (1.03 uA)
      - VGF about 9 mV above VGM
    * - filter, low side (XRL, XSL)
-     - the same quarter unit on VGF
-     - W = 22, 2.2 M1 units (1.375 uA)
-     - VGF about 9 mV below VGM
+     - pfet_01v8 W = 10, L = 12 on VGF, a sixteenth of a master unit
+     - W = 9.5 at L = 8, about half an M1 unit
+     - VGF about 8 mV below VGM
 
 The detector PMOS is drawn at the master's own length, so its current is a geometric share of
 the master's. The sinks sit at the opposite rail from M1 once a detector settles, and read about
@@ -50,7 +50,9 @@ the supply. The trip points were therefore taken where BYP starts to rise, not o
 
 The low side's node sits low in normal operation, since its sink is stronger than the PMOS, and
 rises when VGF falls below VGM. A long inverter (XLP, XLN, L = 2 um) turns it into a ready signal
-of the same sense as the other two. We added it after a slow ENA edge let the bypass open with
+of the same sense as the other two. A quarter unit here, like the other two detectors, would have
+put the supply current over its 35 uA budget, so the low side runs at 0.35 uA. It keeps the quarter
+unit's gate area, and with it the same spread, by drawing both devices at twice the length. We added it after a slow ENA edge let the bypass open with
 VGF 137 mV below VGM, which the first two detectors cannot see (``doc/power_down.rst``). Leakage
 through RF lifts VGF rather than lowering it, so the low side has only the comparison's own
 offset to clear.
@@ -68,7 +70,8 @@ VGF, and a boost on VGM would add to the current that the master detector reads.
 
 Supply current at typical is 34.5 uA against the 35 uA budget (idd bench, start-up extracted),
 1.3 uA above the first release, since the two sinks draw 1.9 uA where the first release's
-detector drew 0.6 uA.
+detector drew 0.6 uA. The low side adds 0.35 uA, 34.84 uA in all (``signoff sim
+signoff/bias.toml idd --corner tt``, every block extracted).
 
 Benches
 -------
