@@ -439,6 +439,14 @@ temperatures where the row has them):
      - sf, -20 C
      - 7.54 us
      - 7.39 us
+   * - startup_ena_during
+     - sf, -20 C
+     - 7.18 us
+     - 7.18 us
+   * - startup_ena_after
+     - sf, -20 C
+     - 7.55 us
+     - 7.40 us
    * - standby_current
      - fs, 85 C
      - 17.3 nA
@@ -500,7 +508,8 @@ temperatures where the row has them):
      - 0.0077%
      - 0.0086% (fs, 85 C)
 
-The wake-up is 0.15 us slower at sf, -20 C and still misses its 5 us stretch. The supply current
+The wake-up and the start with ENA commanded after the ramp are 0.15 us slower at sf, -20 C, and
+the wake-up still misses its 5 us stretch. The supply current
 rose by the low-side detector's 0.35 uA and stays inside the 35 uA budget.
 ``signoff run signoff/bias_startup.toml -j 2`` ends SIGNOFF PASS (Magic and KLayout DRC clean,
 LVS matched, startup_zero_state 99.99%, 163.5 x 49.9 um, 8,162 um2).
