@@ -49,14 +49,19 @@ def edge_figures(time, waves, finals, t0, trip, falling):
         raise BenchDataError(f"ENA crosses half the supply at {t0:g} s, outside the run")
     if finals.min() < LEAST_FINAL:
         raise BenchDataError(f"a running output of {finals.min() * 1e6:.3g} uA is under 10 uA")
+    if not time[0] < trip < time[-1]:
+        raise BenchDataError(f"the input stage trips at {trip:g} s, outside the run")
     if falling:
-        settle = max(off_time(time, waves[:, k], finals[k], t0) for k in range(len(finals)))
+        measure = off_time
     else:
         error = np.abs(waves[-1] / finals - 1.0)
         if error.max() > END_TOLERANCE:
             raise BenchDataError(f"the last sample is {error.max() * 100:.3g}% from the .op value")
-        settle = max(settle_time(time, waves[:, k], finals[k], t0) for k in range(len(finals)))
-    return {"settle_us": 1e6 * settle, "peak_pct": peak_pct(waves, finals), "trip_us": 1e6 * (trip - t0)}
+        measure = settle_time
+    settle = max(measure(time, waves[:, k], finals[k], t0) for k in range(len(finals)))
+    after_trip = max(measure(time, waves[:, k], finals[k], trip) for k in range(len(finals)))
+    return {"settle_us": 1e6 * settle, "settle_trip_us": 1e6 * after_trip, "peak_pct": peak_pct(waves, finals),
+            "trip_us": 1e6 * (trip - t0)}
 
 
 def main():

@@ -249,7 +249,8 @@ configurations include the kit's standard-cell netlist for this inverter.
        through RENA and CENA (1 nF, time constant 100 us or 1 ms); the run stops 30 us after ENA
        reaches 0.6 of the supply
      - settle_us from ENA crossing half the supply until every output stays within 10% of its
-       .op value; peak_pct, the highest output over the whole run against its running value
+       .op value, and settle_trip_us from the input stage switching (ENI crossing half the
+       supply); peak_pct, the highest output over the whole run against its running value
        (ena_edge.py); threshold_pct, trip_us and crowbar_ua of the input stage
    * - ena_rc_fall_100us, ena_rc_fall_1ms
      - the same edges falling from the running state; the run stops 30 us after ENA falls to
@@ -404,15 +405,24 @@ output was within 10% of its final value before that.
      - 20 us
      - 411.5 us, missed (191.8 us at best)
      - sf, -20 C
+   * - ena_rc_rise_100us_from_trip, ena_rc_rise_1ms_from_trip
+     - 20 us
+     - 7.54 us
+     - sf, -20 C
+   * - ena_rc_fall_100us_from_trip, ena_rc_fall_1ms_from_trip
+     - 20 us
+     - 0.44 us and 0.54 us
+     - sf, -20 C
    * - peak of every output, all four benches
      - 110%
      - 100.11%
      - ff, 85 C, falling
 
 The outputs never rise above their running value by more than 0.11%, and neither edge chatters.
-On the falling edges the outputs are below 10% of their running value within 0.54 us of the
-input stage tripping at every point. The two falling rows miss only because they are read from
-mid-supply while the stage falls at 32 to 41% of VDD: ENA needs tau ln(0.5 VDD / threshold) to
+Counted from the input stage switching, a slow rising edge settles as fast as the wake-up bench
+(7.54 us against 7.54 us at sf, -20 C), and on the falling edges the outputs are below 10% of their
+running value within 0.54 us. The two falling rows from mid-supply miss only because they are read
+from mid-supply while the stage falls at 32 to 41% of VDD: ENA needs tau ln(0.5 VDD / threshold) to
 get there, 20 to 44 us on the 100 us edge and 192 to 411 us on the 1 ms edge. Both rows stand in
 ``signoff/pending``. Passing them would take a falling threshold within about 1% of mid-supply on
 the 1 ms edge, which no hysteresis allows, or rows read from the stage's own threshold.

@@ -47,6 +47,7 @@ def test_rise_after_t0_settles_at_tau_ln10(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figures["t0_us"] == pytest.approx(70.0)
     assert figures["settle_us"] == pytest.approx(5.0 + tau * math.log(10) * 1e6, abs=0.02)
+    assert figures["settle_trip_us"] == pytest.approx(1.0 + tau * math.log(10) * 1e6, abs=0.02)
     assert figures["peak_pct"] == pytest.approx(100.0, abs=0.01)
     assert figures["trip_us"] == pytest.approx(4.0)
 
@@ -55,15 +56,17 @@ def test_rise_settled_before_t0_reads_zero_and_a_negative_trip(tmp_path):
     write_run(tmp_path, [rise(50e-6, 1e-6)] * 4, trip=49e-6)
     result, figures = run(tmp_path)
     assert figures["settle_us"] == 0.0
+    assert figures["settle_trip_us"] == pytest.approx(1.0 + math.log(10), abs=0.02)
     assert figures["trip_us"] == pytest.approx(-21.0)
 
 
 def test_fall_counts_until_every_output_stays_below_a_tenth(tmp_path):
     tau = 0.5e-6
-    write_run(tmp_path, [fall(100e-6, tau)] * 4, trip=100e-6, falling=1)
+    write_run(tmp_path, [fall(100e-6, tau)] * 4, trip=99e-6, falling=1)
     result, figures = run(tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["settle_us"] == pytest.approx(30.0 + tau * math.log(10) * 1e6, abs=0.02)
+    assert figures["settle_trip_us"] == pytest.approx(1.0 + tau * math.log(10) * 1e6, abs=0.02)
     assert figures["peak_pct"] == pytest.approx(100.0, abs=0.01)
 
 
@@ -113,6 +116,12 @@ def test_rising_run_judged_as_falling_fails(tmp_path):
     result, figures = run(tmp_path)
     assert result.returncode != 0
     assert "settle_us" not in figures
+
+
+def test_trip_after_the_run_fails(tmp_path):
+    write_run(tmp_path, [rise(75e-6, 1e-6)] * 4, trip=300e-6)
+    result, _ = run(tmp_path)
+    assert result.returncode != 0
 
 
 def test_t0_after_the_run_fails(tmp_path):
