@@ -421,11 +421,11 @@ output was within 10% of its final value before that.
 The outputs never rise above their running value by more than 0.11%, and neither edge chatters.
 Counted from the input stage switching, a slow rising edge settles as fast as the wake-up bench
 (7.54 us against 7.54 us at sf, -20 C), and on the falling edges the outputs are below 10% of their
-running value within 0.54 us. The two falling rows from mid-supply miss only because they are read
-from mid-supply while the stage falls at 32 to 41% of VDD: ENA needs tau ln(0.5 VDD / threshold) to
-get there, 20 to 44 us on the 100 us edge and 192 to 411 us on the 1 ms edge. Both rows stand in
-``signoff/pending``. Passing them would take a falling threshold within about 1% of mid-supply on
-the 1 ms edge, which no hysteresis allows, or rows read from the stage's own threshold.
+running value within 0.54 us. The two falling rows miss only because they count from mid-supply
+while the stage falls at 32 to 41% of VDD, and ENA needs tau ln(0.5 VDD / threshold) to get there
+(20 to 44 us on the 100 us edge, 192 to 411 us on the 1 ms edge). Both stand in ``signoff/pending``.
+Meeting them would take a falling threshold within about 1% of mid-supply on the 1 ms edge, which no
+hysteresis allows.
 
 The same benches on the second release's cells at tt (schematic) reproduce the fault in
 ``doc/failures.rst``: outputs up to 237% of their running value and still 53% off 254 us after
