@@ -52,10 +52,10 @@ The low side's node sits low in normal operation, since its sink is stronger tha
 rises when VGF falls below VGM. A long inverter (XLP, XLN, L = 2 um) turns it into a ready signal
 of the same sense as the other two. A quarter unit here, like the other two detectors, would have
 put the supply current over its 35 uA budget, so the low side runs at 0.35 uA. It keeps the quarter
-unit's gate area, and with it the same spread, by drawing both devices at twice the length. We added it after a slow ENA edge let the bypass open with
-VGF 137 mV below VGM, which the first two detectors cannot see (``doc/power_down.rst``). Leakage
-through RF lifts VGF rather than lowering it, so the low side has only the comparison's own
-offset to clear.
+unit's gate area, and with it the same spread, by drawing both devices at twice the length. We
+added it after a slow ENA edge let the bypass open with VGF 137 mV below VGM, which the first two
+detectors cannot see (``doc/power_down.rst``). Leakage through RF lifts VGF rather than lowering
+it, so the low side has only the comparison's own offset to clear.
 
 Before release the closed bypass ties VGF to VGM, so the filter detector then also reads the
 master, with the tighter threshold. After release the master detector is what sees a supply dip.

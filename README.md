@@ -48,9 +48,8 @@ bring the first logic.
 Cells (`cells/`, one subcircuit a file): `bias_core`, `bias_startup`, `bias_filter`,
 `bias_mirror`, and `bias_top` above them (`bias_open` brings the core's SINK out for benches that
 read or open the loop). The pins of `bias_top` are VDD, VSS, ENA and IOUT1 to IOUT4. ENA reaches
-the start-up alone, whose input stage with hysteresis makes the internal enables ENI and ENAB for
-every power-down switch and hold, and the core holds the power-down switches. The master sink MS sits
-in the core, so that M1, M2 and MS share one common-centroid array. bias_mirror holds the diode-connected master, which sinks into MS through
+the start-up alone, whose input stage with hysteresis makes the internal enables ENI and ENAB, and
+the core holds the power-down switches. The master sink MS sits in the core, so that M1, M2 and MS share one common-centroid array. bias_mirror holds the diode-connected master, which sinks into MS through
 VGM, and the four outputs in one array, so only IOUT1 to IOUT4 leave the macro
 (`doc/mirror.rst`).
 
