@@ -427,8 +427,8 @@ while the stage falls at 32 to 41% of VDD, and ENA needs tau ln(0.5 VDD / thresh
 Meeting them would take a falling threshold within about 1% of mid-supply on the 1 ms edge, which no
 hysteresis allows.
 
-The same benches on the second release's cells at tt (schematic) reproduce the fault in
-``doc/failures.rst``: outputs up to 237% of their running value and still 53% off 254 us after
+The same benches on the second release's cells at tt (schematic) reproduce the fault recorded in
+Design failures (Slow ENA edges split the power-down thresholds): outputs up to 237% of their running value and still 53% off 254 us after
 mid-supply on the rising 1 ms edge, and a supply current 139 to 152 uA above its running value
 on the falling one.
 

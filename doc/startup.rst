@@ -54,7 +54,7 @@ of the same sense as the other two. A quarter unit here, like the other two dete
 put the supply current over its 35 uA budget, so the low side runs at 0.35 uA. It keeps the quarter
 unit's gate area, and with it the same spread, by drawing both devices at twice the length. We
 added it after a slow ENA edge let the bypass open with VGF 137 mV below VGM, which the first two
-detectors cannot see (``doc/power_down.rst``). Leakage through RF lifts VGF rather than lowering
+detectors cannot see (Power-down, section Slow ENA edges). Leakage through RF lifts VGF rather than lowering
 it, so the low side has only the comparison's own offset to clear.
 
 Before release the closed bypass ties VGF to VGM, so the filter detector then also reads the

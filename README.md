@@ -14,7 +14,7 @@ blocks, agrees with the whole transistor generator within 0.2% (model against th
 blocks, `signoff run signoff/bias.toml` on 2026-12-22). `doc/datasheet.md` is the
 datasheet. `signoff/pending` lists what is still open: the supply rejection and wake-up stretch
 rows, and the two rows of ENA falling through a slow RC edge, which are read from mid-supply while
-the input stage falls at 32 to 41% of VDD (`doc/power_down.rst`).
+the input stage falls at 32 to 41% of VDD (Power-down, section Slow ENA edges).
 
 The specification has no logic, so the project has no OpenROAD flow, no logic bench and no logic
 fault. The trimmed absolute current and each channel's threshold DAC, which are later work, will
@@ -114,7 +114,7 @@ C), each at the row's own temperatures and supplies. Every start-up figure is fr
 
 The input stage on ENA, the low side of the filter detector and the four slow ENA edge benches came
 after that run. Their figures, and those of the rows they touch run again on the extracted blocks,
-are in `doc/power_down.rst`.
+are in the Power-down notes (sections Input stage and Results).
 
 Two stretch rows are missed and stand in `signoff/pending`: supply rejection (1 uA/V) at sf, -20 C
 (1.26 uA/V) and ss, -20 C (`doc/supply_rejection.rst`), and the 5 us wake-up at seven of the ten

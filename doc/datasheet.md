@@ -29,7 +29,7 @@ ENA enters an input stage with hysteresis. It switches rising at 37 to 48% of VD
 32 to 41% over the corners and -20 to 85 C (60 to 170 mV of hysteresis), and draws at most 7 uA
 while ENA sits between the rails, so ENA may come from a slow RC. Through an RC edge of 100 us or
 1 ms the outputs settle before ENA reaches mid-supply plus 1 us and never exceed their running
-value by more than 0.11% (`doc/power_down.rst`, every block extracted).
+value by more than 0.11% (Power-down, section Slow ENA edges, every block extracted).
 
 ## Block diagram
 
