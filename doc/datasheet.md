@@ -31,6 +31,12 @@ between each two. A SiPM pulse moves a channel's input node by up to 150 mV in 5
 femtofarad between two IOUT lines moves the other output by about 13 to 30 nA. Inside the macro
 every output line has a VSS shield on both sides up to the edge.
 
+ENA enters an input stage with hysteresis. It switches rising at 37 to 48% of VDD and falling at
+32 to 41% over the corners and -20 to 85 C (60 to 170 mV of hysteresis), and draws at most 7 uA
+while ENA sits between the rails, so ENA may come from a slow RC. Through an RC edge of 100 us or
+1 ms the outputs settle before ENA reaches mid-supply plus 1 us and never exceed their running
+value by more than 0.11% (Power-down, section Slow ENA edges, every block extracted).
+
 ## Block diagram
 
 ```
