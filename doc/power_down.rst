@@ -435,8 +435,11 @@ on the falling one.
 Rows run again with the input stage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every block extracted, ``signoff sim`` of each bench at tt and at the corner that binds it (both
-temperatures where the row has them):
+We first ran each bench at tt and at the corner that binds it, and then the whole spec group of
+the generator's configuration (``signoff run signoff/bias.toml --only spec -j 2``, 40 min, every
+block extracted). Every row was met there except the two falling rows above and the third
+release's rows, all of which stand in ``signoff/pending``. The worst values over every corner and
+temperature from that run:
 
 .. list-table::
    :header-rows: 1
@@ -444,7 +447,7 @@ temperatures where the row has them):
    * - Row
      - Corner
      - With the input stage
-     - Before (README)
+     - Second release
    * - wake_up
      - sf, -20 C
      - 7.54 us
@@ -466,7 +469,7 @@ temperatures where the row has them):
      - 0.31 nA
      - 0.30 nA
    * - zero_state
-     - tt and ss
+     - every corner
      - 99.99%
      - 100.0%
    * - startup_fast_ramp
@@ -482,15 +485,15 @@ temperatures where the row has them):
      - 99.90%
      - 99.82%
    * - supply_dip_ena
-     - tt, 85 C
-     - 99.92%
+     - ff, -20 C
+     - 99.86%
      - 99.79% (tt, -20 C)
    * - supply_dip_ena_off
      - sf, 85 C
      - 3.52 nA
      - 3.46 nA
    * - wake_cycles
-     - tt and ss
+     - tt, -20 C
      - 99.90%
      - 99.81%
    * - ready_master_trip (30 samples)
@@ -514,9 +517,9 @@ temperatures where the row has them):
      - 34.84 uA
      - 34.49 uA
    * - bypass_no_chatter
-     - ff, 85 C
-     - 0.0077%
-     - 0.0086% (fs, 85 C)
+     - fs, 85 C
+     - 0.0080%
+     - 0.0086%
 
 The wake-up and the start with ENA commanded after the ramp are 0.15 us slower at sf, -20 C, and
 the wake-up still misses its 5 us stretch. The supply current
