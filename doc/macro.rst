@@ -55,16 +55,8 @@ BYP, BYPB   m5 from the start-up's tracks beside the VGM column, down to m4 jogs
             because BYPB's gate contact sits in line with it. Each jog climbs to a 4 um m5
             bridge 4 um from its pin, for the antenna rule (below)
 IOUT1-4     straight m2 from the ends of the mirror's output tracks to the right-hand edge,
-<<<<<<< HEAD
             four alike (17.6 um each, 1 um pitch), with the mirror's VSS shields carried
             on between them to the edge
-ENA         m2 from the left edge along the channel 6 um above the filter to an m5 drop
-            from the start-up's ENA track near its left end, and up the left margin on m2
-            (x = 10.5 um) to the core's ENA gate line
-ENAB        from the start-up's ENAB track down a second m5 drop, back along the channel
-            9 um above the filter and up the left margin inside ENA (x = 12 um) to the
-=======
-            four alike (17.6 um each, 0.76 um pitch)
 ENA         m2 from the left edge along the channel 3 um above the filter to an m5 drop
             from the start-up's ENA track near its left end; it reaches the start-up alone
 ENI         from the start-up's ENI track down a second m5 drop, back along the channel
@@ -72,7 +64,6 @@ ENI         from the start-up's ENI track down a second m5 drop, back along the 
             ENA gate line
 ENAB        from the start-up's ENAB track down a third m5 drop, back along the channel
             9 um above the filter and up the left margin inside ENI (x = 12 um) to the
->>>>>>> ena
             core's ENAB gate line
 ==========  ==========================================================================
 
@@ -105,25 +96,14 @@ start-up's n-well ring joins the mirror's plate on m5.
 Ports
 -----
 
-<<<<<<< HEAD
 =======  =========  ======  =====  ================================================
 Port     Direction  Use     Metal  Place
 =======  =========  ======  =====  ================================================
 VDD      inout      power   m3     ring at the edge, all four sides
 VSS      inout      ground  m3     ring 1 um inside the VDD ring, all four sides
-ENA      input      signal  m2     left-hand edge, 60.25 um from the bottom
-IOUT1-4  output     analog  m2     right-hand edge, 243.30 to 246.30 um from the bottom
+ENA      input      signal  m2     left-hand edge, 57.25 um from the bottom
+IOUT1-4  output     analog  m2     right-hand edge, 247.62 to 250.62 um from the bottom
 =======  =========  ======  =====  ================================================
-=======
-=======  =========  =====  ================================================
-Port     Direction  Metal  Place
-=======  =========  =====  ================================================
-VDD      supply     m3     ring at the edge, every side
-VSS      ground     m3     ring 1 um inside the VDD ring
-ENA      input      m2     left-hand edge, 57.25 um from the bottom
-IOUT1-4  output     m2     right-hand edge, 248.06 to 250.35 um from the bottom
-=======  =========  =====  ================================================
->>>>>>> ena
 
 ENA, ENI and ENAB run on m2 in the channel, ENA lowest. ENI passes below ENAB's channel run and
 outside its margin run, and ENA stops at its drop before either margin run, so that no two cross
