@@ -18,6 +18,10 @@ CWO2 IOUT2 0 200f
 CWO3 IOUT3 0 200f
 CWO4 IOUT4 0 200f
 
+* the macro's VDD shield on m5 over CF adds 0.53 pF from VGF to VDD (the macro extracted with and
+* without it), which the leaves do not carry
+CWGF xdut.vgf VDD 530f
+
 VR1 IOUT1 T1 0
 VR2 IOUT2 T2 0
 VR3 IOUT3 T3 0

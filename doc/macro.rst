@@ -79,8 +79,10 @@ through eight m3 to m5 stacks, one every 40 um along the bottom side. CF's botto
 on VDD, so the plate opens no new path from the supply and only adds to CF: the extracted wiring
 between VGF and VDD grew from 1.11 pF to 1.64 pF, 3.7% of CF's 14.4 pF (signoff's extraction of
 the macro before and after). VGF, CF's top plate on m4, has no metal of another net above it, and
-no chip wire can pass over it. The start-up and wake-up rows of the whole generator run on the
-leaves, not on the macro, so they do not yet see this 0.53 pF.
+no chip wire can pass over it. The whole generator's benches run on the leaves, not on the
+macro, so ``benches/generator.inc`` carries the shield's 0.53 pF from VGF to VDD as a wire load.
+With it the wake-up at sf, -20 C reads 7.63 us against 7.54 us without (``signoff sim
+signoff/bias.toml wake --corner sf --at temp=-20``).
 
 Ring and substrate
 ------------------
