@@ -384,7 +384,6 @@ Filter detector window at its limit after the power-down
   the window's centre to about 9 mV. The same samples read 5.06 to 13.41 mV at worst (``signoff
   sim signoff/bias.toml ready_trip --samples 30 -j 7``).
 
-<<<<<<< HEAD
 Crosstalk between channels through the mirror's tracks
 -------------------------------------------------------
 
@@ -443,7 +442,7 @@ Antenna check that could not fail
   ``tools/antenna.py`` reads standard error too and fails when Magic left feedback that the log
   does not explain. It then failed on the old layout with the one violation, and passes on the
   macro with the bridges.
-=======
+
 Slow ENA edges split the power-down thresholds
 ----------------------------------------------
 
@@ -463,4 +462,3 @@ Slow ENA edges split the power-down thresholds
   closes again when VGF is about 8 mV below VGM. On the same benches with every block extracted,
   the outputs peak at 100.03% on the rising edges and 100.11% on the falling ones at every corner,
   and the rising edges settle no later than 0.95 us after mid-supply.
->>>>>>> ena
