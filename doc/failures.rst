@@ -462,3 +462,198 @@ Slow ENA edges split the power-down thresholds
   closes again when VGF is about 8 mV below VGM. On the same benches with every block extracted,
   the outputs peak at 100.03% on the rising edges and 100.11% on the falling ones at every corner,
   and the rising edges settle no later than 0.95 us after mid-supply.
+
+Falling slow-ENA rows read from mid-supply
+------------------------------------------
+
+- **Seen:** ena_rc_fall_100us and ena_rc_fall_1ms read 44.1 us and 411.5 us at sf, -20 C against
+  20 us (20.6 us and 191.8 us at best, fs, 85 C), every block extracted. Counted from the input
+  stage switching, the outputs are below 10% within 0.54 us, and they peak at 100.11%.
+- **Cause:** both rows count from ENA crossing half the supply, and the input stage falls at 32
+  to 41% of VDD. ENA needs tau ln(0.5 VDD / threshold) to get there. The rising rows are counted
+  the same way and are met only because the rising threshold (37 to 48%) lies below mid-supply.
+- **Fix:** none found. Three changes to the input stage were tried, and the two rows stay in
+  ``signoff/pending`` with the attempts in their ``out_of_reach`` records.
+
+On the 1 ms edge the outputs take up to 6.9 us to settle after the stage switches on the way up
+(sf, -20 C) and up to 0.8 us to fall below 10% on the way down. Both directions are met only if
+the rising threshold is at or below 50.6% of VDD and the falling one at or above 49.0%, at every
+corner and temperature. That is a band of 1.6% of VDD (26 mV at 1.62 V) that has to hold the
+hysteresis and the whole spread of the switching point. As built, the switching point moves by
+11.6% of VDD between sf, -20 C and ff, 85 C, and the plain inverter of the third attempt still
+moves by 7.3%. The 100 us edge alone would allow 41.1 to 56.1%.
+
+Each attempt changed bias_startup in a scratch copy of the project and ran the four RC benches at
+sf and ff, at -20 C and 85 C, which hold the lowest and highest thresholds (``signoff sim
+signoff/bias.toml ena_rc_rise_100us ena_rc_rise_1ms ena_rc_fall_100us ena_rc_fall_1ms --corner
+sf,ff --at temp=-20,85 --schematic -j 2``). Every block was simulated from its schematic, because
+the start-up's layout no longer matched the changed stage. The stage as built was run the same
+way, at fs too, as the reference. Its schematic reads 407.0 us where the extracted blocks read
+411.5 us.
+
+1. **Narrow hysteresis.** XTH at 0.42 / 8 um in place of 4 / 1 um, the least it can hold. The
+   hysteresis drops to 16 mV at sf, -20 C and 20 mV at ff, 85 C, but only the rising threshold
+   comes down. The falling threshold is set by XTP against XTN alone, because XTS is off while ENI
+   is high, so it stays at 33.3 to 39.8% and the falling rows read as before. The peaks stay at
+   100.08% and the crowbar rises from 1.9 to 3.7 uA at ff, 85 C.
+2. **Thresholds raised.** XTP at 12 / 1 um and XTN at 0.42 / 8 um over a diode-connected NMOS
+   (XTD, nfet_01v8 1 / 1 um) in its source, with XTH and XTS as built. Sizes alone barely moved
+   the falling threshold at sf, -20 C, since both devices sit near their threshold there. XTP at
+   12 / 4 um and XTN at 0.42 / 20 um gave 36.1% against 33.1% on the 100 us edge. With the source
+   diode the falling threshold reaches 50.6% at sf, -20 C and both falling rows are met at these
+   corners, but the rising threshold goes to 54.7 to 58.3%, and above 60% at ff, 85 C. There the
+   1 ms run ends before the stage switches (63.1% on the 100 us edge), so the bench gives no
+   figure. Every rising row then misses, reading up to 35.0 us (100 us) and 188.9 us (1 ms).
+3. **No hysteresis.** XTH and XTS removed, and XTP at 2 / 4 um and XTN at 0.42 / 4 um over XTD at
+   4 / 1 um, centred on mid-supply by a dc sweep of the stage alone (47.1 to 53.5% over the four
+   points). The stage now switches at 46.2 to 53.5% of VDD, and the 1 ms rows read 80.1 us falling
+   at sf, -20 C and 76.7 us rising at ff, 85 C. At sf, -20 C the stage carries a few nanoamperes
+   where it switches, so it lags the 100 us edge and falls at 40.7%, which leaves ena_rc_fall_100us
+   at 21.4 us. The runs carry no noise, so the chatter that a stage without hysteresis invites on
+   a slow edge was not tested. No run of any attempt peaked above 100.09%.
+
+The thresholds below are ENA where ENI crosses half the supply on the 1 ms edges, and the other
+columns are the settle_us figures of the four rows (limit 20 us, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Corner
+     - Rising / falling threshold (% of VDD)
+     - rise, 100 us (us)
+     - rise, 1 ms (us)
+     - fall, 100 us (us)
+     - fall, 1 ms (us)
+   * - As built
+     - sf, -20 C
+     - 36.6 / 33.3
+     - 0
+     - 0
+     - 41.9
+     - 407.0
+   * -
+     - sf, 85 C
+     - 41.8 / 36.0
+     - 0
+     - 0
+     - 33.6
+     - 329.2
+   * -
+     - ff, -20 C
+     - 42.8 / 37.5
+     - 0
+     - 0
+     - 29.3
+     - 287.5
+   * -
+     - ff, 85 C
+     - 48.2 / 39.9
+     - 0
+     - 0
+     - 22.8
+     - 227.3
+   * -
+     - fs, -20 C
+     - 42.0 / 38.6
+     - 0
+     - 0
+     - 26.9
+     - 258.9
+   * -
+     - fs, 85 C
+     - 47.3 / 41.4
+     - 0
+     - 0
+     - 19.9
+     - 189.6
+   * - 1, narrow hysteresis
+     - sf, -20 C
+     - 34.3 / 33.3
+     - 0
+     - 0
+     - 42.2
+     - 407.1
+   * -
+     - sf, 85 C
+     - 36.8 / 36.0
+     - 0
+     - 0
+     - 34.0
+     - 329.4
+   * -
+     - ff, -20 C
+     - 38.3 / 37.5
+     - 0
+     - 0
+     - 29.3
+     - 287.6
+   * -
+     - ff, 85 C
+     - 40.9 / 39.8
+     - 0
+     - 0
+     - 23.3
+     - 227.4
+   * - 2, thresholds raised
+     - sf, -20 C
+     - 54.7 / 50.6
+     - 28.2
+     - 106.2
+     - 8.8
+     - 0
+   * -
+     - sf, 85 C
+     - 58.3 / 57.0
+     - 26.7
+     - 188.9
+     - 0
+     - 0
+   * -
+     - ff, -20 C
+     - 58.1 / 57.0
+     - 24.5
+     - 181.8
+     - 0
+     - 0
+   * -
+     - ff, 85 C
+     - above 60 / 61.9
+     - 35.0
+     - no figure
+     - 0
+     - 0
+   * - 3, no hysteresis
+     - sf, -20 C
+     - 48.7 / 46.2
+     - 11.9
+     - 0
+     - 21.4
+     - 80.1
+   * -
+     - sf, 85 C
+     - 49.0 / 48.6
+     - 4.9
+     - 0
+     - 4.2
+     - 29.3
+   * -
+     - ff, -20 C
+     - 51.7 / 51.2
+     - 9.6
+     - 39.6
+     - 0
+     - 0
+   * -
+     - ff, 85 C
+     - 53.5 / 53.4
+     - 11.5
+     - 76.7
+     - 0
+     - 0
+
+A stage referred to a matched divider was not built. It would have to watch ENA while the
+generator is off, so its divider and its comparator's bias would run in standby, where the supply
+current reads 17.3 nA against the 100 nA stretch. A divider drawing 100 nA would by itself take
+the standby current past that stretch, and the comparator's offset would have to stay well inside
+the 26 mV band.

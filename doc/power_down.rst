@@ -427,6 +427,15 @@ while the stage falls at 32 to 41% of VDD, and ENA needs tau ln(0.5 VDD / thresh
 Meeting them would take a falling threshold within about 1% of mid-supply on the 1 ms edge, which no
 hysteresis allows.
 
+We tried three other input stages, each on the schematic at sf and ff, at -20 C and 85 C (Design
+failures, Falling slow-ENA rows read from mid-supply). Narrowing the hysteresis lowers only the
+rising threshold, because XTP and XTN alone set the falling one. A diode under XTN raises both
+thresholds and meets the falling rows, but the stage then rises at 55 to 63% of VDD and every rising
+row misses (188.9 us on the 1 ms edge at sf, 85 C, and no switching within the run at ff, 85 C). A
+stage without hysteresis, centred on mid-supply, still spreads over 46 to 54% of VDD and misses both
+1 ms rows by about 60 us. We kept the stage as built, which meets the rising rows and turns the
+outputs off within 0.54 us of its own threshold.
+
 The same benches on the second release's cells at tt (schematic) reproduce the fault recorded in
 Design failures (Slow ENA edges split the power-down thresholds): outputs up to 237% of their running value and still 53% off 254 us after
 mid-supply on the rising 1 ms edge, and a supply current 139 to 152 uA above its running value
