@@ -479,7 +479,7 @@ On the 1 ms edge the outputs take up to 6.9 us to settle after the stage switche
 (sf, -20 C) and up to 0.8 us to fall below 10% on the way down. Both directions are met only if
 the rising threshold is at or below 50.6% of VDD and the falling one at or above 49.0%, at every
 corner and temperature. That is a band of 1.6% of VDD (26 mV at 1.62 V) that has to hold the
-hysteresis and the whole spread of the switching point. As built, the switching point moves by
+hysteresis and the whole spread of the switching point. As built, the rising threshold moves by
 11.6% of VDD between sf, -20 C and ff, 85 C, and the plain inverter of the third attempt still
 moves by 7.3%. The 100 us edge alone would allow 41.1 to 56.1%.
 
@@ -495,22 +495,23 @@ way, at fs too, as the reference. Its schematic reads 407.0 us where the extract
    hysteresis drops to 16 mV at sf, -20 C and 20 mV at ff, 85 C, but only the rising threshold
    comes down. The falling threshold is set by XTP against XTN alone, because XTS is off while ENI
    is high, so it stays at 33.3 to 39.8% and the falling rows read as before. The peaks stay at
-   100.08% and the crowbar rises from 1.9 to 3.7 uA at ff, 85 C.
-2. **Thresholds raised.** XTP at 12 / 1 um and XTN at 0.42 / 8 um over a diode-connected NMOS
-   (XTD, nfet_01v8 1 / 1 um) in its source, with XTH and XTS as built. Sizes alone barely moved
-   the falling threshold at sf, -20 C, since both devices sit near their threshold there. XTP at
-   12 / 4 um and XTN at 0.42 / 20 um gave 36.1% against 33.1% on the 100 us edge. With the source
-   diode the falling threshold reaches 50.6% at sf, -20 C and both falling rows are met at these
-   corners, but the rising threshold goes to 54.7 to 58.3%, and above 60% at ff, 85 C. There the
-   1 ms run ends before the stage switches (63.1% on the 100 us edge), so the bench gives no
-   figure. Every rising row then misses, reading up to 35.0 us (100 us) and 188.9 us (1 ms).
+   100.08% and the crowbar on the falling 1 ms edge rises from 1.9 to 3.7 uA at ff, 85 C.
+2. **Thresholds raised.** XTP at 12 / 1 um and XTN at 0.42 / 8 um over a diode-connected NMOS (XTD,
+   nfet_01v8 1 / 1 um) in its source, with XTH and XTS as built. Sizes alone barely moved the
+   falling threshold at sf, -20 C, since XTN switches in weak inversion there and the switching
+   point moves with only the logarithm of the size ratio. XTP at 12 / 4 um and XTN at 0.42 / 20 um
+   gave 36.1% against 33.1% on the 100 us edge. With the source diode the falling threshold reaches
+   50.6% at sf, -20 C and both falling rows are met at these corners, but the rising threshold goes
+   to 54.7 to 58.3%, and above 60% at ff, 85 C. There the 1 ms run ends before the stage switches
+   (63.1% on the 100 us edge), so the bench gives no figure. Every rising row then misses, reading
+   up to 35.0 us (100 us) and 188.9 us (1 ms).
 3. **No hysteresis.** XTH and XTS removed, and XTP at 2 / 4 um and XTN at 0.42 / 4 um over XTD at
    4 / 1 um, centred on mid-supply by a dc sweep of the stage alone (47.1 to 53.5% over the four
    points). The stage now switches at 46.2 to 53.5% of VDD, and the 1 ms rows read 80.1 us falling
-   at sf, -20 C and 76.7 us rising at ff, 85 C. At sf, -20 C the stage carries a few nanoamperes
-   where it switches, so it lags the 100 us edge and falls at 40.7%, which leaves ena_rc_fall_100us
-   at 21.4 us. The runs carry no noise, so the chatter that a stage without hysteresis invites on
-   a slow edge was not tested. No run of any attempt peaked above 100.09%.
+   at sf, -20 C and 76.7 us rising at ff, 85 C. At sf, -20 C the stage is slow near its switching
+   point and lags the 100 us edge, falling at 40.7% there, which leaves ena_rc_fall_100us at
+   21.4 us. The runs carry no noise, so the chatter that a stage without hysteresis invites on a slow
+   edge was not tested. No run of any attempt peaked above 100.09%.
 
 The thresholds below are ENA where ENI crosses half the supply on the 1 ms edges, and the other
 columns are the settle_us figures of the four rows (limit 20 us, schematic).
