@@ -7,7 +7,8 @@ this project. R1 to R9 come from the first review. C1 comes from a second readin
 which found a gap in the gm times R budget. D1 to D9 come from a review of the first cut (the
 whole generator on the schematic), which ran its benches at crossed corners and 300 mismatch
 samples. E1 to E10 come from a review of the first release (the whole generator with its four
-blocks extracted), and P1 to P5 from a review of the plan for the second release.
+blocks extracted), and P1 to P5 from a review of the plan for the second release. F1 to F6
+come from a review of the second release, the macro with its power-down.
 
 .. list-table::
    :header-rows: 1
@@ -346,6 +347,98 @@ ss, ff, fs and sf, each at -20 C and 85 C.
      - moderate
      - fixed with E4: the master's units are in the outputs' array
      - ``mirror_supply``; ``mismatch``
+
+Review of the second release
+----------------------------
+
+The second release was reviewed as a chip would meet it: the macro drawn whole with its LEF, ENA
+through slow edges, pulses on the channels and chip wiring round the macro. Each of F1 to F6 is
+fixed below. Two rows of the project's own for F2, which count from ENA crossing mid-supply, are
+still missed and stand open. Unless a row says otherwise, the figures come from runs of ``signoff sim`` on the bench
+named, at the corners its row names, with every block extracted, on 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F1
+     - ENA rising through a 1 ms RC edge: ENAB freed the injector at 0.42 VDD while the core's
+       PMOS switches, gated by ENA itself, still held VBP, VCP and VGM up. The bypass opened with
+       VGF 137 mV below VGM, which the filter detector could not see. The outputs reached 237% of
+       their running value and were still 53% off 254 us after ENA passed mid-supply
+       (reproduced at tt on the second release's cells, schematic)
+     - serious
+     - fixed. ENA passes one input stage with hysteresis in bias_startup (an inverter whose
+       pull-up gains a second PMOS while its output is high), which trips rising at 37 to 48% of
+       VDD and falling at 32 to 41%, and every power-down switch and hold takes ENI or ENAB from
+       it (``doc/power_down.rst``). The filter detector gained a low side that closes the bypass
+       with VGF about 8 mV below VGM (``doc/startup.rst``). On the 100 us and 1 ms rising edges
+       the outputs settle within 0.95 us after ENA crosses mid-supply, and never exceed 100.03% of their
+       running value
+     - rows ``ena_rc_rise_100us``, ``ena_rc_rise_1ms``, their ``_peak`` and ``_from_trip`` rows,
+       every corner at -20 C and 85 C; ``ready_filter_low_trip``; the wake-up, standby and
+       start-up rows with the input stage in place
+   * - F2
+     - ENA falling through a 1 ms RC edge from the running state: the split thresholds starved
+       the core while the injector re-fired, the outputs chattered up to 236% of their running
+       value and the supply drew 139 to 152 uA more than running (reproduced at tt on the second
+       release's cells, schematic)
+     - serious
+     - fixed as F1. On the falling edges no output rises above its running value by more than
+       0.11%, and every output is below 10% of its running value within 0.54 us of the
+       input stage switching. Counted from ENA crossing mid-supply, as the project's own rows
+       ``ena_rc_fall_100us`` and ``ena_rc_fall_1ms`` count it, they miss: the stage falls below
+       mid-supply, and ENA needs tau ln(0.5 VDD / threshold) to get there (44.1 us on the 100 us edge and 411.5 us on the 1 ms edge, sf, -20 C at worst).
+       Both rows stand in ``signoff/pending`` with the three attempts recorded in
+       ``doc/failures.rst``
+     - rows ``ena_rc_fall_100us`` and ``ena_rc_fall_1ms`` (open), their ``_peak`` and
+       ``_from_trip`` rows, every corner at -20 C and 85 C
+   * - F3
+     - the LEF obstructed m5 only over the macro's own m5, so a chip wire could cross the filter.
+       One 2 um m5 wire over CF coupled 73.4 fF into VGF, and one 1.8 V edge on it left every
+       output 2.84 to 3.35% off at tt and 3.25 to 3.76% off at ss 20 us later (reproduced on a
+       copy without the shield, extracted)
+     - serious
+     - fixed. A VDD plate on m5 covers the whole filter (0.53 pF more on VGF, 3.7% of CF), and
+       the LEF obstructs li1 and m1 to m5 over the whole macro, so a chip wire can only pass
+       outside its boundary. A wire drawn there on m1 to m5 round every side and extracted with
+       the macro moves no output by a printed digit 20 us after an edge (0.0000%, tt and ss, -20
+       C and 85 C) (``doc/macro.rst``)
+     - row ``top_chip_wire`` (``signoff/bias_top.toml``, ``bias_top_edge`` extracted);
+       ``tests/test_lef.py`` for the obstructions
+   * - F4
+     - the four output tracks ran side by side through the mirror's cascode row with 13.4 fF
+       between neighbours. A 20 uA pulse into one channel's input node moved another output by
+       up to 220.5 nA at tt (reproduced on the first mirror, extracted)
+     - serious
+     - fixed. VSS shields between the output tracks, carried on beside the output wires to the
+       macro's edge, VDD shields between the drain tracks n1 to n4, and each output's cascodes
+       grouped beside its strap (``doc/mirror.rst``). Neighbouring outputs now couple by 0.09
+       fF. The largest change of another output is 6.07 nA at tt, 14.67 nA at ss, 3.43 nA at ff
+       and 16.76 nA at sf on the leaves, and 16.33 nA at sf on the macro extracted whole. The
+       datasheet asks the chip for shielded IOUT lines
+     - rows ``crosstalk`` (tt, ss, ff, sf) and ``top_crosstalk`` (the macro, tt, ss, ff, sf)
+   * - F5
+     - Magic's antenna check found BYP's gate in the filter at a metal 4 ratio of 458 against
+       400, from the jog that the macro drew round the filter
+     - serious
+     - fixed. BYP's and BYPB's jogs climb to an m5 bridge 4 um from their pins, so the gate sees
+       only that short piece of m4. ``make antenna`` runs Magic's antennacheck after a full
+       extraction of the macro, reports no violation, and fails on the second release's layout
+     - ``make antenna``, run by ``make test`` beside the configurations; ``tests/test_antenna.py``
+   * - F6
+     - the LEF gave no pin a direction and ENA and the outputs no use, VSS was one 18 um piece of
+       its ring and VDD its bottom side alone
+     - moderate
+     - fixed. Every pin has its direction and use from one table of name patterns in
+       ``layout/lef.tcl``, and the rings are drawn as pins on every side
+     - ``tests/test_lef.py``, which reads the built LEF back; the LEF check of
+       ``signoff/bias_top.toml``
 
 Die budget for gm times R
 -------------------------
