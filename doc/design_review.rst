@@ -338,7 +338,7 @@ ss, ff, fs and sf, each at -20 C and 85 C.
      - wake-up refills VGF from VDD, about 57 pC at about 20 uA, after the core's start, so a 5 us
        wake-up is marginal
      - moderate
-     - 20 us is the limit and 5 us a stretch row. Worst 7.39 us at sf, -20 C; the stretch row is missed and
+     - 20 us is the limit and 5 us a stretch row. Worst 7.63 us at sf, -20 C; the stretch row is missed and
        stands in ``signoff/pending``
      - rows ``wake_up``, ``wake_up_stretch`` and ``wake_cycles``
    * - P5

@@ -473,7 +473,8 @@ Falling slow-ENA rows read from mid-supply
   to 41% of VDD. ENA needs tau ln(0.5 VDD / threshold) to get there. The rising rows are counted
   the same way and are met only because the rising threshold (37 to 48%) lies below mid-supply.
 - **Fix:** none found. Three changes to the input stage were tried, and the two rows stay in
-  ``signoff/pending`` with the attempts in their ``out_of_reach`` records.
+  ``signoff/pending``. Each attempt's change and figures are kept in ``doc/attempts/``, which the
+  rows' ``out_of_reach`` records name.
 
 On the 1 ms edge the outputs take up to 6.9 us to settle after the stage switches on the way up
 (sf, -20 C) and up to 0.8 us to fall below 10% on the way down. Both directions are met only if

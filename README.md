@@ -5,7 +5,8 @@ is a self-biased NMOS/PMOS pair whose input resistance is 1/(gm_n1 + gm_p1). Thi
 channels from a beta-multiplier (constant-gm) core, so that (gm_n1 + gm_p1) times the core's
 res_high_po resistor holds within 12% of typical over process, supply (1.62 to 1.98 V) and
 temperature (-20 to 85 C). It delivers four cascoded 20 uA PMOS outputs. ENA (1.8 V CMOS) runs the
-generator when high and turns every branch off when low (`doc/power_down.rst`).
+generator when high and turns every branch off when low, through one input stage with hysteresis
+(`doc/power_down.rst`).
 
 Every block is transistors, written by hand in ngspice SPICE and sized from gm/ID tables swept from
 the kit. The core, the start-up, the filter and the mirror (master and outputs) are drawn by a
@@ -13,12 +14,21 @@ gdstk script and signed off on their extracted layouts. A Verilog-A model, fitte
 blocks, agrees with the whole transistor generator within 0.2% (model against the extracted
 blocks, `signoff run signoff/bias.toml` on 2026-12-22). `doc/datasheet.md` is the
 datasheet. `signoff/pending` lists what is still open: the supply rejection and wake-up stretch
-rows, and the two rows of ENA falling through a slow RC edge, which are read from mid-supply while
-the input stage falls at 32 to 41% of VDD (Power-down, section Slow ENA edges).
+rows, two rows of ENA falling through a slow RC edge, and the parts of the third release that
+are not built yet.
 
-The specification has no logic, so the project has no OpenROAD flow, no logic bench and no logic
-fault. The trimmed absolute current and each channel's threshold DAC, which are later work, will
-bring the first logic.
+The two falling slow-ENA rows count from ENA crossing mid-supply, while the input stage falls at
+32 to 41% of VDD. Three recorded attempts on the stage (`doc/attempts/`) did not meet them without
+losing the rising rows, so they stand in `signoff/pending` as missed, with their best figures.
+Counted from the stage switching, the outputs are off within 0.54 us (Power-down, section Slow ENA
+edges).
+
+The third release adds a trimmed absolute reference (bias_iref), a 6-bit threshold DAC for each
+channel (bias_dac), RDY, and a serial register (bias_ctrl, SystemVerilog through the kit's stock
+OpenROAD flow). Their locked limits are in `signoff/` (`bias_iref.limits.toml`,
+`bias_dac.limits.toml`, and `bias_modes.limits.toml`, which `signoff/bias.toml` includes). None of
+these blocks is built yet, so their rows, cells and the register's planted fault stand in
+`signoff/pending` as not built, and the project has no logic, flow or logic bench yet.
 
 ## Block diagram
 
@@ -71,8 +81,8 @@ fs, 85 C (`doc/design_review.rst`, D1).
 
 From the CI run on a fresh clone on 2026-12-23 (`.ci/run`, which ran `signoff run
 signoff/bias.toml -j 8` among the rest), with bias_core, bias_startup, bias_filter and bias_mirror
-extracted from their layouts and ENA held high by a kit inverter wherever a row is not about
-power-down. Worst value over the corners tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C), ff
+extracted from their layouts, the filter shield's 0.53 pF on VGF as a wire load, and ENA held high
+by a kit inverter wherever a row is not about power-down. Worst value over the corners tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C), ff
 (1.98 V, 85 C, low R and C), fs (1.62 V, -20 C, high R and C) and sf (1.62 V, -20 C, high R and
 C), each at the row's own temperatures and supplies. Every start-up figure is from a true zero
 (`doc/startup.rst`).
@@ -81,57 +91,67 @@ C), each at the row's own temperatures and supplies. Every start-up figure is fr
 |---|---|---|---|---|
 | gm times R, deviation at typical | within 1% | -0.18% | tt | extracted |
 | gm times R over process, supply, temperature | within 12% (stretch 6%) | +2.33% (range -0.71 to +2.33%) | sf, 85 C, 1.98 V | extracted |
-| gm times R, mean plus and minus 3 sigma, 30 mismatch samples (own row) | within 6% | -3.86 to +2.57% | tt | extracted |
+| gm times R, mean plus and minus 3 sigma, 30 mismatch samples (own row) | within 6% | -3.96 to +2.63% | tt | extracted |
 | output error from 20 uA at typical | 5% | 0.22% | tt | extracted |
-| output noise, 1 kHz to 10 MHz (estimate from .noise) | 20 nA rms (stretch 10) | 7.48 nA | ff, 85 C | extracted |
-| settling, 1 us ramp | 20 us | 7.18 us | sf, -20 C | extracted |
+| output noise, 1 kHz to 10 MHz (estimate from .noise) | 20 nA rms (stretch 10) | 7.47 nA | ff, 85 C | extracted |
+| settling, 1 us ramp | 20 us | 7.26 us | sf, -20 C | extracted |
 | settling, 1 ms ramp | 20 us | 0 us (within 10% when the supply reaches 1.62 V) | all | extracted |
-| settling, 10 us ramp (own row) | 20 us | 5.82 us | sf, -20 C | extracted |
+| settling, 10 us ramp (own row) | 20 us | 5.85 us | sf, -20 C | extracted |
 | settling, 100 us and 300 us ramps (own rows) | 20 us | 0 us | all | extracted |
 | settling, 1 ms ramp with RF at its silicon value (own row) | 20 us | 0 us | ss and fs, -20 C | extracted |
-| outputs 20 us after a 20 us dip to 0.9 V (own row) | at least 90% of final | 99.82% | ff, -20 C | extracted |
-| outputs 20 us after a 20 us dip to 1.2 V (own row) | at least 90% of final | 99.08% | fs, -20 C | extracted |
-| master detector trip, mean plus and minus 3 sigma, 30 samples (own row) | 60 to 90% | 66.7 to 81.7% | ss and ff | extracted |
-| filter detector trip, VGF above VGM, 3 sigma, 30 samples (own row) | 3 to 16 mV | 5.1 to 13.4 mV | tt and ff | extracted |
-| bypass under 10 MHz ripple and a 1 us supply step, highest BYP (own row) | 10% of VDD | 0.0086% | fs, 85 C | extracted |
-| output from the zero-current state | at least 90% | 100.0% | every corner | extracted |
-| overshoot after start-up | 5% | 0.25% | ff, -20 C | extracted |
-| loop gain, peak of the return ratio from 10 Hz to 1 GHz | below 1 | 0.469 | ff, 85 C | extracted |
+| outputs 20 us after a 20 us dip to 0.9 V (own row) | at least 90% of final | 99.90% | ff, -20 C | extracted |
+| outputs 20 us after a 20 us dip to 1.2 V (own row) | at least 90% of final | 99.09% | fs, -20 C | extracted |
+| master detector trip, mean plus and minus 3 sigma, 30 samples (own row) | 60 to 90% | 66.1 to 82.0% | tt, ss, ff | extracted |
+| filter detector trip, VGF above VGM, 3 sigma, 30 samples (own row) | 3 to 16 mV | 5.3 to 13.4 mV | tt, ss, ff | extracted |
+| filter detector trip, VGF below VGM, 3 sigma, 30 samples (own row) | 3 to 16 mV | 4.8 to 12.3 mV | tt, ss, ff | extracted |
+| bypass under 10 MHz ripple and a 1 us supply step, highest BYP (own row) | 10% of VDD | 0.0080% | fs, 85 C | extracted |
+| output from the zero-current state | at least 90% | 99.99% | fs, -20 C, 1.98 V | extracted |
+| overshoot after start-up | 5% | 0.074% | ff, -20 C | extracted |
+| loop gain, peak of the return ratio from 10 Hz to 1 GHz | below 1 | 0.468 | ff, 85 C | extracted |
 | output change over 1.62 to 1.98 V | 1.5% | 0.81% | sf, -20 C | extracted |
-| supply rejection, 1 kHz to 10 MHz (own row) | 2 uA/V (stretch 1) | 1.26 uA/V, stretch missed | sf, -20 C | extracted |
-| supply current less the outputs (settled transient) | 70 uA (budget 35) | 34.5 uA | tt | extracted |
+| supply rejection, 1 kHz to 10 MHz (own row) | 2 uA/V (stretch 1) | 1.18 uA/V, stretch missed | fs, 85 C | extracted |
+| supply current less the outputs (settled transient) | 70 uA (budget 35) | 34.8 uA | tt | extracted |
 | saturation margin, VDS less the larger of VDSAT and 4 kT/q | at least 0 | 34.9 mV (core M2) | ss | extracted |
-| output-to-output mismatch sigma | 0.5% | 0.321% | tt, 30 samples | extracted |
+| output-to-output mismatch sigma | 0.5% | 0.287% | tt, 30 samples | extracted |
 | Verilog-A model against transistors, output current, -20 to 85 C | 2% | 0.143% | tt | model against extracted |
 | supply current with ENA low, settled (own row) | 1 uA (stretch 100 nA) | 17.3 nA | fs, 85 C | extracted |
-| each output with ENA low (own row) | 10 nA | 0.30 nA | ss, 85 C | extracted |
-| from ENA rising until every output stays within 10% (own row) | 20 us (stretch 5 us) | 7.39 us, stretch missed | sf, -20 C | extracted |
-| ENA low 1 us then high, ten times, outputs 20 us after each rise (own row, tt and ss) | at least 90% of final | 99.81% | tt, -20 C | extracted |
-| ENA rising half-way up a 1 us ramp, settling (own row) | 20 us | 7.18 us | sf, -20 C | extracted |
-| ENA rising 5 us after a 1 us ramp, settling (own row) | 20 us | 7.40 us | sf, -20 C | extracted |
-| ENA falling during a 0.9 V dip, outputs 20 us after it rises again (own row) | at least 90% of final | 99.79% | tt, -20 C | extracted |
-| outputs while ENA is low in that dip (own row) | 10 nA | 3.46 nA | sf, 85 C | extracted |
+| each output with ENA low (own row) | 10 nA | 0.23 nA | ss, 85 C | extracted |
+| from ENA rising until every output stays within 10% (own row) | 20 us (stretch 5 us) | 7.63 us, stretch missed | sf, -20 C | extracted |
+| ENA low 1 us then high, ten times, outputs 20 us after each rise (own row, tt and ss) | at least 90% of final | 99.89% | tt, -20 C | extracted |
+| ENA rising half-way up a 1 us ramp, settling (own row) | 20 us | 7.26 us | sf, -20 C | extracted |
+| ENA rising 5 us after a 1 us ramp, settling (own row) | 20 us | 7.63 us | sf, -20 C | extracted |
+| ENA falling during a 0.9 V dip, outputs 20 us after it rises again (own row) | at least 90% of final | 99.90% | ff, -20 C | extracted |
+| outputs while ENA is low in that dip (own row) | 10 nA | 3.42 nA | sf, 85 C | extracted |
+| ENA rising through RC edges of 100 us and 1 ms from standby, settling from mid-supply (own rows) | 20 us | 1.01 us (100 us), 0 us (1 ms) | fs, 85 C | extracted |
+| the same, settling from the input stage switching (own rows) | 20 us | 7.62 us | sf, -20 C | extracted |
+| ENA falling through RC edges of 100 us and 1 ms from running, outputs below 10%, from mid-supply (own rows) | 20 us | 44.1 us and 411.5 us, missed | sf, -20 C | extracted |
+| the same, from the input stage switching (own rows) | 20 us | 0.44 us and 0.53 us | sf, -20 C | extracted |
+| highest output on any of the four RC edges (own rows) | 110% of running | 100.08% | ff, 85 C | extracted |
+| change of another output for a 20 uA pulse into one channel's input node (own row, tt, ss, ff, sf) | 20 nA | 16.4 nA | sf | extracted |
 
-The input stage on ENA, the low side of the filter detector and the four slow ENA edge benches came
-after that run. Their figures, and those of the rows they touch run again on the extracted blocks,
-are in the Power-down notes (sections Input stage and Results).
-
-Two stretch rows are missed and stand in `signoff/pending`: supply rejection (1 uA/V) at sf, -20 C
-(1.26 uA/V) and ss, -20 C (`doc/supply_rejection.rst`), and the 5 us wake-up at seven of the ten
-corner points, 7.39 us at worst (`doc/power_down.rst`).
+Two rows of the project's own and two stretch rows are missed and stand in `signoff/pending`: the
+falling slow-ENA rows counted from mid-supply (above), supply rejection against its 1 uA/V stretch
+(1.18 uA/V at fs, 85 C, `doc/supply_rejection.rst`), and the 5 us wake-up stretch at seven of the
+ten corner points, 7.63 us at worst (`doc/power_down.rst`).
 
 Each drawn block also has a configuration of its own, which passes Magic and KLayout DRC, netgen
 LVS and extraction, and meets its one row with that block alone extracted. The macro bias_top
 places and wires the four blocks, and its configuration checks its LEF too and meets its row on
-the whole macro extracted (`doc/macro.rst`). All from the same CI run, each SIGNOFF PASS:
+the whole macro extracted, with rows of its own for a chip wire round it and for crosstalk
+(`doc/macro.rst`). All from the same CI run, each SIGNOFF PASS:
 
 | Block | Row | Limit | Worst | Area (um2) | Size (um) |
 |---|---|---|---|---|---|
 | bias_core | core_gmr_spread | within 12% | +1.92% at ss, 85 C, 1.98 V | 22,434 | 95.0 x 236.3 |
-| bias_startup | startup_zero_state | at least 90% | 100.0% at every corner | 5,377 | 117.9 x 45.6 |
-| bias_filter | filter_noise | 20 nA | 7.50 nA at ff, 85 C | 11,785 | 39.3 x 300.3 |
+| bias_startup | startup_zero_state | at least 90% | 99.99% at every corner | 8,162 | 163.5 x 49.9 |
+| bias_filter | filter_noise | 20 nA | 7.49 nA at ff, 85 C | 11,785 | 39.3 x 300.3 |
 | bias_mirror | mirror_supply | 1.5% | 0.75% at ss, -20 C | 18,448 | 150.0 x 123.0 |
-| bias_top (the macro, with its LEF) | top_gmr_spread | within 12% | +1.92% at ss, 85 C, 1.98 V | 105,513 | 330.25 x 319.50 |
+| bias_top (the macro, with its LEF) | top_gmr_spread | within 12% | +2.34% at sf, 85 C, 1.98 V | 105,513 | 330.25 x 319.50 |
+| bias_top, own row | top_chip_wire, a 1.8 V edge on a chip wire round the macro, output change 20 us later | 0.1% | 0.0000% at tt and ss | | |
+| bias_top, own row | top_crosstalk, as the crosstalk row on the whole macro | 20 nA | 16.2 nA at sf | | |
+
+`make antenna`, which `make test` runs beside the configurations, found no antenna violation in
+the macro in the same run.
 
 Longer records, outside CI:
 - `make mismatch-wide`: 300 fixed-seed samples, `doc/mismatch.rst`.
@@ -191,8 +211,9 @@ last line.
 The project needs `signoff`, its sign-off command (`signoff help`), which runs the benches at the
 specification's corners and holds each figure to the locked limits files in `signoff/`. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is in `signoff/pending`. Every configuration, the whole generator (`signoff/bias.toml`) and
-the four drawn blocks, is run by `make test`. `signoff/pending` holds open items of the project's
+failed is in `signoff/pending`. Every configuration, the whole generator (`signoff/bias.toml`),
+the four drawn blocks and the macro, is run by `make test`, side by side with their logs in
+`build/logs/`, printed in order once all have ended. `signoff/pending` holds open items of the project's
 own only, which no check of signoff gates.
 
 Planted faults, each a patch that signoff applies to a copy:
@@ -212,15 +233,16 @@ empty HOME built the set-up and printed the main bench in 48 s.
 `signoff/bias_top.toml` signs off the macro: Magic and KLayout DRC, LVS, extraction and the
 LEF, and the locked row top_gmr_spread on `benches/main_top.spice`, which instantiates the
 extracted macro itself (`doc/macro.rst`). Its own row top_chip_wire runs `benches/chip_wire.spice`
-on `bias_top_edge`, the macro with a chip wire drawn round it and extracted with it. signoff runs
+on `bias_top_edge`, the macro with a chip wire drawn round it and extracted with it, and
+top_crosstalk runs `benches/crosstalk_top.spice` on the macro, at the added sf corner too. signoff runs
 no antenna rules on drawn blocks, so `make antenna`, part of `make test`, runs Magic's antenna
 check on the whole macro and fails on any violation. `tests/test_lef.py` reads the macro's LEF
 back for pin directions and uses, whole supply rings and obstructions over every metal.
 
 ## Documents
 
-- `doc/design_review.rst`: findings on the plan, on the first cut and on the first release, their
-  fixes and the runs that cover them, with the gm times R die budget.
+- `doc/design_review.rst`: findings on the plan, on the first cut and on the first and second
+  releases, their fixes and the runs that cover them, with the gm times R die budget.
 - `doc/startup.rst`: the start-up's ready detectors, its benches from a true zero, ramps, dips and
   trip points over mismatch.
 - `doc/supply_rejection.rst`: the paths of supply ripple to the outputs and their fix.
@@ -228,6 +250,8 @@ back for pin directions and uses, whole supply rings and obstructions over every
 - `doc/mismatch.rst`: the 300-sample mismatch record.
 - `doc/gmid.rst`: gm/ID tables, replica headroom and the output stack at ss, -20 C.
 - `doc/failures.rst`: design failures met on the way, their causes and fixes.
+- `doc/attempts/`: the three recorded attempts on the falling slow-ENA rows, each with its change
+  and figures.
 - `doc/datasheet.md`: the datasheet, with its curves and the runs behind them
   (`doc/datasheet_runs.rst`).
 - `doc/model.rst`: the Verilog-A model, its fit, agreement, temperature sweep, Monte Carlo and

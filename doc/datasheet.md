@@ -87,11 +87,13 @@ The output node range is that of this pair over the corners, from 0.65 V (fs, 85
 
 ## Electrical characteristics
 
-Worst values come from `signoff run signoff/bias.toml --only spec -j 5` on 2026-12-22 (run W). It
-judges every row at the corners tt (1.8 V, 27 C), ss (1.62 V, -20 C, R and C high), ff (1.98 V,
+Worst values come from the fresh-clone CI run of 2026-12-23 (`.ci/run`, which ran `signoff run
+signoff/bias.toml -j 8`, run W), with the ENA input stage, the filter detector's low side, the
+mirror's shielded tracks and the filter shield's load on VGF in place. It judges every row at the corners tt (1.8 V, 27 C), ss (1.62 V, -20 C, R and C high), ff (1.98 V,
 85 C, R and C low), fs (1.62 V, -20 C, R and C high) and sf (1.62 V, -20 C, R and C high), each at
 the row's own temperatures and supplies. Typical values come from every bench at tt, 27 C, 1.8 V
-(`make datasheet-runs`, folder `every_bench`, 2026-12-22, run T). In both runs bias_core,
+(`make datasheet-runs`, folder `every_bench`, 2026-12-22, run T), on the second release's blocks
+before those changes, and were not run again. In both runs bias_core,
 bias_startup, bias_filter and bias_mirror are extracted from their layouts, and the source
 column reads "extracted" for that netlist. Rows marked "own" are the project's, beyond the
 specification. Every start-up figure is from a true zero.
@@ -101,54 +103,58 @@ specification. Every start-up figure is from a true zero.
 | gm times R, deviation at typical | within 1% | -0.18% | -0.18% | tt | extracted |
 | gm times R over process, supply and temperature | within 12% | -0.18% | +2.33% (range -0.71 to +2.33%) | sf, 85 C, 1.98 V | extracted |
 | gm times R, stretch | within 6% | | +2.33% | sf, 85 C, 1.98 V | extracted |
-| gm times R, mean ± 3 sigma, 30 mismatch samples (own) | within 6% | | -3.78 to +3.01% | tt | extracted |
+| gm times R, mean ± 3 sigma, 30 mismatch samples (own) | within 6% | | -3.96 to +2.63% | tt | extracted |
 | output current error from 20 uA at typical | 5% | 0.22% | 0.22% | tt | extracted |
-| output noise, 1 kHz to 10 MHz, each output (estimate from .noise) | 20 nA rms | 6.41 nA | 7.48 nA | ff, 85 C | extracted |
-| output noise, stretch | 10 nA rms | | 7.48 nA | ff, 85 C | extracted |
-| settling to 10%, 1 us ramp | 20 us | 5.12 us | 7.16 us | sf, -20 C | extracted |
-| settling to 10%, 10 us ramp (own) | 20 us | 3.75 us | 5.79 us | sf, -20 C | extracted |
+| output noise, 1 kHz to 10 MHz, each output (estimate from .noise) | 20 nA rms | 6.41 nA | 7.47 nA | ff, 85 C | extracted |
+| output noise, stretch | 10 nA rms | | 7.47 nA | ff, 85 C | extracted |
+| settling to 10%, 1 us ramp | 20 us | 5.12 us | 7.26 us | sf, -20 C | extracted |
+| settling to 10%, 10 us ramp (own) | 20 us | 3.75 us | 5.85 us | sf, -20 C | extracted |
 | settling to 10%, 100 us, 300 us and 1 ms ramps | 20 us | 0 us | 0 us | every corner | extracted |
 | settling to 10%, 1 ms ramp, RF at its silicon value at -20 C (own) | 20 us | | 0 us | ss and fs, -20 C | extracted |
-| outputs 20 us after a 20 us dip to 0.9 V (own) | at least 90% | 99.83% | 99.81% | ff, -20 C | extracted |
-| outputs 20 us after a 20 us dip to 1.2 V (own) | at least 90% | 99.33% | 99.07% | fs, -20 C | extracted |
-| output from the zero-current state | at least 90% | 100% | 100% | every corner | extracted |
-| overshoot after start-up, filter in place | 5% | 0.20% | 0.40% | ff, -20 C | extracted |
-| loop gain, peak of the return ratio, 10 Hz to 1 GHz | below 1 | 0.467 | 0.469 | ff, 85 C | extracted |
+| outputs 20 us after a 20 us dip to 0.9 V (own) | at least 90% | 99.83% | 99.90% | ff, -20 C | extracted |
+| outputs 20 us after a 20 us dip to 1.2 V (own) | at least 90% | 99.33% | 99.09% | fs, -20 C | extracted |
+| output from the zero-current state | at least 90% | 100% | 99.99% | fs, -20 C, 1.98 V | extracted |
+| overshoot after start-up, filter in place | 5% | 0.20% | 0.074% | ff, -20 C | extracted |
+| loop gain, peak of the return ratio, 10 Hz to 1 GHz | below 1 | 0.467 | 0.468 | ff, 85 C | extracted |
 | output change, 1.62 to 1.98 V | 1.5% | 0.51% | 0.81% | sf, -20 C | extracted |
-| supply rejection, output current per volt of ripple, 1 kHz to 10 MHz (own) | 2 uA/V | 0.67 uA/V | 1.24 uA/V | sf, -20 C | extracted |
-| supply rejection, stretch (own) | 1 uA/V | 0.67 uA/V | 1.24 uA/V, missed | sf, -20 C | extracted |
-| supply current less the four outputs | 70 uA | 34.5 uA | 34.5 uA | tt | extracted |
-| supply current, budget (stretch) | 35 uA | 34.5 uA | 34.5 uA | tt | extracted |
+| supply rejection, output current per volt of ripple, 1 kHz to 10 MHz (own) | 2 uA/V | 0.67 uA/V | 1.18 uA/V | fs, 85 C | extracted |
+| supply rejection, stretch (own) | 1 uA/V | 0.67 uA/V | 1.18 uA/V, missed | fs, 85 C | extracted |
+| supply current less the four outputs | 70 uA | 34.5 uA | 34.8 uA | tt | extracted |
+| supply current, budget (stretch) | 35 uA | 34.5 uA | 34.8 uA | tt | extracted |
 | saturation margin, VDS less the larger of VDSAT and 4 kT/q | at least 0 | 42.1 mV | 34.9 mV (core M2) | ss | extracted |
-| output-to-output mismatch sigma, 30 fixed-seed samples | 0.5% | 0.265% | 0.265% | tt | extracted |
+| output-to-output mismatch sigma, 30 fixed-seed samples | 0.5% | 0.265% | 0.287% | tt | extracted |
 | Verilog-A model against transistors, output current, -20 to 85 C | 2% | 0.143% | 0.143% | tt | model against extracted |
 
-The typical rows restricted to tt read the same in both runs. The saturation row is judged at ss
+The typical rows restricted to tt read the same in both runs, except the supply current (34.8 uA
+with the low side of the filter detector) and the output-to-output sigma (0.287% on the shielded
+mirror). The saturation row is judged at ss
 only, and its typical figure is the least margin at tt. Each drawn block also passes its own
-configuration, with that block alone extracted, in `signoff run` on 2026-12-22:
+configuration, with that block alone extracted, in run W:
 
 | Block | Row | Limit | Worst |
 |---|---|---|---|
 | bias_core | gm times R over process, supply and temperature | within 12% | +1.92% at ss, 85 C, 1.98 V |
-| bias_startup | output from the zero-current state | at least 90% | 100.0% at every corner |
-| bias_filter | output noise | 20 nA | 7.50 nA at ff, 85 C |
+| bias_startup | output from the zero-current state | at least 90% | 99.99% at every corner |
+| bias_filter | output noise | 20 nA | 7.49 nA at ff, 85 C |
 | bias_mirror | output change over supply | 1.5% | 0.75% at ss, -20 C |
 
 ### Power-down
 
-From the CI run on a fresh clone on 2026-12-23 (`.ci/run`, `signoff run signoff/bias.toml -j 8`),
-every block extracted, ENA driven by a kit inverter (`sky130_fd_sc_hd__inv_1`) on the same supply.
-The same run met every row of the table above again with the power-down devices in place
-(README, Results). Rows marked "own" are the project's.
+From run W, every block extracted, ENA driven by a kit inverter (`sky130_fd_sc_hd__inv_1`) on
+the same supply through the input stage with hysteresis. Rows marked "own" are the project's.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | supply current with ENA low, settled, from a wrong-rail start (own) | 1 uA (stretch 100 nA) | 17.3 nA | fs, 85 C | extracted |
-| each output with ENA low (own) | 10 nA | 0.30 nA | ss, 85 C | extracted |
-| ENA rising until every output stays within 10% of final (own) | 20 us (stretch 5 us) | 7.39 us, stretch missed | sf, -20 C | extracted |
-| ENA low 1 us then high, ten times, outputs 20 us after each rise (own, tt and ss) | at least 90% of final | 99.81% | tt, -20 C | extracted |
-| ENA rising half-way up, or 5 us after, a 1 us supply ramp (own) | 20 us | 7.18 us, 7.40 us | sf, -20 C | extracted |
-| ENA falling during a 0.9 V dip, outputs 20 us after it rises (own) | at least 90% of final | 99.79% | tt, -20 C | extracted |
+| each output with ENA low (own) | 10 nA | 0.23 nA | ss, 85 C | extracted |
+| ENA rising until every output stays within 10% of final (own) | 20 us (stretch 5 us) | 7.63 us, stretch missed | sf, -20 C | extracted |
+| ENA low 1 us then high, ten times, outputs 20 us after each rise (own, tt and ss) | at least 90% of final | 99.89% | tt, -20 C | extracted |
+| ENA rising half-way up, or 5 us after, a 1 us supply ramp (own) | 20 us | 7.26 us, 7.63 us | sf, -20 C | extracted |
+| ENA falling during a 0.9 V dip, outputs 20 us after it rises (own) | at least 90% of final | 99.90% | ff, -20 C | extracted |
+| ENA through RC edges of 100 us and 1 ms, rising from standby, settling from mid-supply (own) | 20 us | 1.01 us | fs, 85 C | extracted |
+| the same, falling from running, outputs below 10%, from mid-supply (own) | 20 us | 44.1 us and 411.5 us, missed | sf, -20 C | extracted |
+| the same, from the input stage switching, rising and falling (own) | 20 us | 7.62 us and 0.53 us | sf, -20 C | extracted |
+| highest output on any of those edges (own) | 110% of running | 100.08% | ff, 85 C | extracted |
 
 ### Channel crosstalk
 
@@ -156,8 +162,8 @@ A 20 uA pulse (5 ns linear rise, 50 ns linear fall) into and out of each channel
 turn, with the largest change of any other output from its value before the pulse (`signoff sim
 signoff/bias.toml crosstalk -j 2`, 2026-12-23, every block extracted, the mirror with its
 shielded track plan, `doc/mirror.rst`). The row is the project's own and is judged at tt, ss,
-ff and sf. Supply rejection moved with the same change, to 1.12 uA/V at worst (fs, 85 C,
-`doc/supply_rejection.rst`), and the table above has not been re-run since.
+ff and sf. In run W it reads 16.4 nA at sf on the leaves and 16.2 nA on the macro extracted
+whole (top_crosstalk).
 
 | Row | Limit | Typical | Worst | Where | Source |
 |---|---|---|---|---|---|
@@ -243,15 +249,15 @@ to hold gm R.
 | Block | Area (um2) | Size (um) |
 |---|---|---|
 | bias_core | 22,434 | 95.0 x 236.3 |
-| bias_startup | 5,377 | 117.9 x 45.6 |
+| bias_startup | 8,162 | 163.5 x 49.9 |
 | bias_filter | 11,785 | 39.3 x 300.3 |
 | bias_mirror | 18,448 | 150.0 x 123.0 |
-| drawn blocks in all | 58,044 | |
+| drawn blocks in all | 60,829 | |
 | bias_top, the macro | 105,513 | 330.25 x 319.50 |
 
 The four blocks placed and wired as the macro bias_top take 330.25 x 319.50 um (105,513 um2,
-`doc/macro.rst`), with a strip on the top edge left for a later block. The generator draws 34.5 uA
-from VDD at typical besides the 80 uA that it delivers, 206 uW in all at 1.8 V.
+`doc/macro.rst`), with a strip on the top edge left for a later block. The generator draws 34.8 uA
+from VDD at typical besides the 80 uA that it delivers, 207 uW in all at 1.8 V (run W).
 
 | Layout | |
 |---|---|
