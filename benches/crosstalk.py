@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from settle import BenchDataError
+from settle import BenchDataError, read_columns
 
 WAVES = "crosstalk.dat"
 SCHEDULE = "pulses.txt"
@@ -48,24 +48,11 @@ def read_schedule(path):
 
 def read_waves(path):
     """Time, the output currents and the input node voltages, one column each."""
-    currents = [f"i(vr{k + 1})" for k in range(OUTPUTS)]
-    nodes = [f"v(t{k + 1})" for k in range(OUTPUTS)]
-    try:
-        with open(path) as file:
-            names = file.readline().lower().split()
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as err:
-        raise BenchDataError(f"cannot read {path}: {err}")
-    if names != ["time"] + currents + nodes:
-        raise BenchDataError(f"{path.name}: header must be time {' '.join(currents + nodes)}")
-    if data.shape[1] != len(names) or len(data) < 2:
-        raise BenchDataError(f"{path.name}: expected {len(names)} columns in at least two rows")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
-        raise BenchDataError(f"{path.name}: values not finite or time going back")
-
-    # ngspice can write the last time point twice; the later sample is kept
-    data = data[np.append(np.diff(data[:, 0]) > 0, True)]
-    return data[:, 0], data[:, 1:OUTPUTS + 1], data[:, OUTPUTS + 1:]
+    time, currents, nodes = read_columns(path, OUTPUTS)
+    names = [f"v(t{k + 1})" for k in range(OUTPUTS)]
+    if list(nodes) != names:
+        raise BenchDataError(f"{path.name}: the currents must be followed by {' '.join(names)}")
+    return time, currents, np.column_stack([nodes[name] for name in names])
 
 
 # FIGURES
