@@ -90,10 +90,10 @@ RUNS := $(LOGS)/antenna.status $(patsubst signoff/%.toml,$(LOGS)/%.status,$(CONF
 signoff: setup
 	rm -rf $(LOGS) && mkdir -p $(LOGS)
 	-$(MAKE) --no-print-directory -k -j $(words $(RUNS)) $(RUNS)
-	echo "==== make antenna"; cat $(LOGS)/antenna.log
-	set -e; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	@echo "==== make antenna"; cat $(LOGS)/antenna.log
+	@set -e; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
 		echo "==== signoff run $$config"; cat $(LOGS)/$$name.log; done
-	set -e; for run in $(RUNS); do test "$$(cat $$run)" = 0 || { echo "failed: $$run" >&2; exit 1; }; done
+	@set -e; for run in $(RUNS); do test "$$(cat $$run)" = 0 || { echo "failed: $$run" >&2; exit 1; }; done
 
 $(LOGS)/antenna.status: build/gds/bias_top.gds layout/antenna.tcl
 	$(MAKE) --no-print-directory antenna > $(LOGS)/antenna.log 2>&1; echo $$? > $@
