@@ -224,11 +224,14 @@ Planted faults, each a patch that signoff applies to a copy:
 | one unit of four left out of every output of the mirror, in its schematic and layout, which moves the model's fitted ratio from 2 to 1.5 | bias | output_typical |
 | the via joining the master cascodes' drains to the master gates dropped in its layout | bias_mirror | LVS |
 
-On 2026-12-23 a fresh clone with an empty HOME ran `.ci/run` to its end in 24 min 25 s on 8
-cores: 282 tests passed and every configuration, the macro's included, ended SIGNOFF PASS, with
-the planted faults caught. The clone sat where no locked files lie beside it, so the lock check read N/A there; in
-the working tree `signoff lock` passes. `make` on another fresh clone of the same commit with an
-empty HOME built the set-up and printed the main bench in 48 s.
+On 2026-12-23 a fresh clone with an empty HOME, and a copy of the shared lock beside it, ran
+`.ci/run` to its end in 15 min 1 s on 8 cores, with the six configurations and the antenna check
+side by side. 343 tests passed. `signoff/bias.toml` ended SIGNOFF OPEN, with every failing item
+in `signoff/pending` (the two falling slow-ENA rows and the rows of the blocks not built yet).
+Every other configuration, the macro's included, ended SIGNOFF PASS, the lock check passed in
+each, the antenna check found no violation, and the planted faults were caught. `make` on another
+fresh clone of the same commit with an empty HOME built the set-up and printed the main bench in
+42 s.
 
 `signoff/bias_top.toml` signs off the macro: Magic and KLayout DRC, LVS, extraction and the
 LEF, and the locked row top_gmr_spread on `benches/main_top.spice`, which instantiates the
