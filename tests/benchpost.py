@@ -18,3 +18,9 @@ def run_post(script, folder):
         if value:
             figures.setdefault(name, []).append(float(value))
     return result, figures
+
+
+def run_post_last(script, folder):
+    """As run_post, with the last value printed under each name."""
+    result, figures = run_post(script, folder)
+    return result, {name: values[-1] for name, values in figures.items()}

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benchpost import run_post
+from benchpost import run_post_last
 
 CASES = Path(__file__).resolve().parent / "cases"
 PEAK = 20e-6
@@ -36,8 +36,7 @@ def write_run(folder, glitches=(), pulses=PULSES, swing=0.1):
 
 
 def run(folder):
-    result, figures = run_post("crosstalk.py", folder)
-    return result, {name: values[-1] for name, values in figures.items()}
+    return run_post_last("crosstalk.py", folder)
 
 
 # KNOWN ANSWERS

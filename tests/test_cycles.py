@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benchpost import run_post
+from benchpost import run_post_last
 
 FINAL = 20e-6
 PERIOD = 26e-6
@@ -41,8 +41,7 @@ def write_run(folder, waves, cycles=3, check_s=CHECK, ena=None, finals=None):
 
 
 def run(folder):
-    result, figures = run_post("cycles.py", folder)
-    return result, {name: values[-1] for name, values in figures.items()}
+    return run_post_last("cycles.py", folder)
 
 
 # KNOWN ANSWERS

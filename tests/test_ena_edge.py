@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benchpost import run_post
+from benchpost import run_post_last
 
 CASES = Path(__file__).resolve().parent / "cases"
 RUNNING = 20e-6
@@ -35,8 +35,7 @@ def write_run(folder, waves, finals=(RUNNING,) * 4, t0=T0, trip=60e-6, falling=0
 
 
 def run(folder):
-    result, figures = run_post("ena_edge.py", folder)
-    return result, {name: values[-1] for name, values in figures.items()}
+    return run_post_last("ena_edge.py", folder)
 
 
 # KNOWN ANSWERS

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benchpost import run_post
+from benchpost import run_post_last
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import settle  # noqa: E402
@@ -39,8 +39,7 @@ def write_run(folder, waves, finals, t0=T0, nodes=None, zero_start=1, check_s=No
 
 
 def run(folder):
-    result, figures = run_post("settle.py", folder)
-    return result, {name: values[-1] for name, values in figures.items()}
+    return run_post_last("settle.py", folder)
 
 
 # KNOWN ANSWERS
