@@ -354,8 +354,9 @@ Review of the second release
 The second release was reviewed as a chip would meet it: the macro drawn whole with its LEF, ENA
 through slow edges, pulses on the channels and chip wiring round the macro. Each of F1 to F6 is
 fixed below. Two rows of the project's own for F2, which count from ENA crossing mid-supply, are
-still missed and stand open. Unless a row says otherwise, the figures come from runs of ``signoff sim`` on the bench
-named, at the corners its row names, with every block extracted, on 2026-12-23.
+still missed and stand open. Worst figures come from the fresh-clone CI run of 2026-12-23
+(``.ci/run``, every block extracted), and figures at single corners from ``signoff sim`` runs of
+the bench named, on the same day, with every block extracted unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -378,7 +379,7 @@ named, at the corners its row names, with every block extracted, on 2026-12-23.
        VDD and falling at 32 to 41%, and every power-down switch and hold takes ENI or ENAB from
        it (``doc/power_down.rst``). The filter detector gained a low side that closes the bypass
        with VGF about 8 mV below VGM (``doc/startup.rst``). On the 100 us and 1 ms rising edges
-       the outputs settle within 0.95 us after ENA crosses mid-supply, and never exceed 100.03% of their
+       the outputs settle within 1.01 us after ENA crosses mid-supply, and never exceed 100.03% of their
        running value
      - rows ``ena_rc_rise_100us``, ``ena_rc_rise_1ms``, their ``_peak`` and ``_from_trip`` rows,
        every corner at -20 C and 85 C; ``ready_filter_low_trip``; the wake-up, standby and
@@ -390,7 +391,7 @@ named, at the corners its row names, with every block extracted, on 2026-12-23.
        release's cells, schematic)
      - serious
      - fixed as F1. On the falling edges no output rises above its running value by more than
-       0.11%, and every output is below 10% of its running value within 0.54 us of the
+       0.08%, and every output is below 10% of its running value within 0.53 us of the
        input stage switching. Counted from ENA crossing mid-supply, as the project's own rows
        ``ena_rc_fall_100us`` and ``ena_rc_fall_1ms`` count it, they miss: the stage falls below
        mid-supply, and ENA needs tau ln(0.5 VDD / threshold) to get there (44.1 us on the 100 us edge and 411.5 us on the 1 ms edge, sf, -20 C at worst).
@@ -420,7 +421,7 @@ named, at the corners its row names, with every block extracted, on 2026-12-23.
        macro's edge, VDD shields between the drain tracks n1 to n4, and each output's cascodes
        grouped beside its strap (``doc/mirror.rst``). Neighbouring outputs now couple by 0.09
        fF. The largest change of another output is 6.07 nA at tt, 14.67 nA at ss, 3.43 nA at ff
-       and 16.76 nA at sf on the leaves, and 16.33 nA at sf on the macro extracted whole. The
+       and 16.4 nA at sf on the leaves, and 16.2 nA at sf on the macro extracted whole (CI run). The
        datasheet asks the chip for shielded IOUT lines
      - rows ``crosstalk`` (tt, ss, ff, sf) and ``top_crosstalk`` (the macro, tt, ss, ff, sf)
    * - F5

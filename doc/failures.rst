@@ -463,6 +463,21 @@ Slow ENA edges split the power-down thresholds
   the outputs peak at 100.03% on the rising edges and 100.11% on the falling ones at every corner,
   and the rising edges settle no later than 0.95 us after mid-supply.
 
+Low side of the filter detector over the supply budget
+------------------------------------------------------
+
+- **Seen:** the low side first drawn like the other two detectors, a quarter master unit
+  (pfet_01v8 W = 20, L = 6) on VGF against its sink, raised the supply current at tt to 35.82 uA,
+  over the 35 uA of the budget row ``supply_current_budget`` (``signoff sim signoff/bias.toml idd
+  --corner tt``, start-up extracted).
+- **Cause:** the quarter unit's sink carries about 1 uA, and the two detectors already drawn had
+  left 0.5 uA of the budget.
+- **Fix:** the low side runs at a sixteenth of a master unit (W = 10, L = 12 on VGF against an lvt
+  sink of W = 9.5, L = 8), with both devices at twice the length so that their gate area, and their
+  spread, stay those of the quarter unit. It draws 0.35 uA, and the supply current reads 34.84 uA
+  at tt in the fresh-clone CI run of 2026-12-23. Its trip window reads 4.8 to 12.3 mV below VGM
+  (3 sigma over 30 samples at tt, ss and ff, the same run).
+
 Falling slow-ENA rows read from mid-supply
 ------------------------------------------
 
