@@ -225,7 +225,7 @@ Planted faults, each a patch that signoff applies to a copy:
 | the via joining the master cascodes' drains to the master gates dropped in its layout | bias_mirror | LVS |
 
 On 2026-12-23 a fresh clone with an empty HOME, and a copy of the shared lock beside it, ran
-`.ci/run` to its end in 15 min 1 s on 8 cores, with the six configurations and the antenna check
+`.ci/run` to its end in 15 min 6 s on 8 cores, with the six configurations and the antenna check
 side by side. 343 tests passed. `signoff/bias.toml` ended SIGNOFF OPEN, with every failing item
 in `signoff/pending` (the two falling slow-ENA rows and the rows of the blocks not built yet).
 Every other configuration, the macro's included, ended SIGNOFF PASS, the lock check passed in
