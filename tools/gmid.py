@@ -15,10 +15,10 @@ import numpy as np
 
 # SWEEP PLAN
 DEVICES = {
-    "sky130_fd_pr__nfet_01v8_lvt": (0.5, 1, 2, 4, 8),
-    "sky130_fd_pr__pfet_01v8_lvt": (0.35, 0.5, 1, 2, 4, 8),
+    "sky130_fd_pr__nfet_01v8_lvt": (0.5, 1, 2, 4, 8, 16),
+    "sky130_fd_pr__pfet_01v8_lvt": (0.35, 0.5, 1, 2, 4, 8, 16),
     "sky130_fd_pr__pfet_01v8": (0.15, 0.5, 1, 2, 4, 6, 10),
-    "sky130_fd_pr__nfet_01v8": (0.15, 0.5, 1, 2, 4),
+    "sky130_fd_pr__nfet_01v8": (0.15, 0.5, 1, 2, 4, 16),
 }
 CORNERS = {"tt": 27.0, "ss": -20.0, "ff": 85.0}
 
