@@ -674,3 +674,38 @@ generator is off, so its divider and its comparator's bias would run in standby,
 current reads 17.3 nA against the 100 nA stretch. A divider drawing 100 nA would by itself take
 the standby current past that stretch, and the comparator's offset would have to stay well inside
 the 26 mV band.
+
+Reference loop without phase margin
+-----------------------------------
+
+- **Seen:** the first cut of bias_iref had 0.8 pF of Miller capacitance from VG to VX and 14 kohm
+  in series. Its loop gain crossed unity near 1.5 MHz at -180 to -200 degrees at tt, -20 C to 85 C
+  (loop opened at VFB, schematic).
+- **Cause:** 1/gm of XPC is near 90 kohm, so 14 kohm left the zero in the right half-plane, close to
+  the crossing. The pole at VX, from RC's 0.52 Mohm and its own distributed capacitance, sits near
+  1 MHz.
+- **Fix:** RZ is now 20 segments of RC's resistor (0.26 Mohm) and XCC 4.6 pF. The margin is 62 to
+  82 degrees at tt, ss, ff, sf and fs from -20 C to 85 C. The larger pair and CTAT devices below
+  each took margin away again (down to 31 degrees with 2 pF) until XCC grew.
+
+Trim mirror units without drain voltage
+---------------------------------------
+
+- **Seen:** the trim mirror's units sat at 44 mV of VDS at tt (``.op``, schematic).
+- **Cause:** regular-VT cascodes need 0.66 V of VGS at 3.8 uA, so VNB (0.71 V) left almost nothing
+  beneath them.
+- **Fix:** lvt cascodes, and VNB from a diode twice as long (0.80 V at tt). The units now have 0.16 to
+  0.23 V at every corner. A 20 um long diode was tried first and has no valid model at ss
+  (``Pclm`` negative), so it is 16 um.
+
+Reference mismatch against the trim range
+-----------------------------------------
+
+- **Seen:** over 30 fixed-seed mismatch samples at tt (schematic), IREF had 1.25% sigma and the
+  amplifier 1.40 mV of offset sigma. Three sigma of IREF (3.8%) would have left the range of the sf
+  corner without its spare step, and the offset was over its 2 mV budget at three sigma.
+- **Cause:** beyond the core's own 0.70%, the largest parts were the CTAT copy (XPC to XPC2, one
+  core unit each: 1.34%), the trim units (W = 1, L = 4 um) and the 64 um2 pair.
+- **Fix:** XPC and XPC2 are two core units long, the trim units are 16 um long, and the pair is
+  384 um2 a device. IREF sigma is now 0.76 to 0.97% and the offset sigma 0.61 mV. The output
+  mirror (16 units against 3) now gives the largest share after the core, 0.61%.
