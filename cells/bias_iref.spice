@@ -3,7 +3,7 @@
 
 * IREF = core share + VBE / RC, in the ratio that cancels the drift at typical: the core current
 * follows 1 / (mobility RS^2), about +1,640 ppm/K, and VBE / RC about -3,120 ppm/K, so the core
-* share is 65.5% of the sum. The sum is copied through a binary trim of 0.80 to 1.21 into the
+* share is 65.5% of the sum. The sum is copied through a binary trim of 0.75 to 1.24 into the
 * output mirror, whose gate line GP feeds IREF (16 units) and IDAC1 to IDAC4 (one unit each).
 * VX (top of RC) reaches the amplifier's input VFB outside the cell, so that a bench can open the
 * loop at a gate, where the break adds no load; the macro ties the two
@@ -30,18 +30,17 @@ XQ1 VSS VSS VE sky130_fd_pr__pnp_05v5_W3p40L3p40
 * [gmid nfet_01v8_lvt tt L=16, 26 nA/um: gm/ID 20.4, VGS 0.44 V, IC 0.77]
 XA1 na VFB nt VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XA2 VG VE nt VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* tail: two core M1 units on VBN (2 x 0.625 uA), which the core's power-down pulls to VSS
+* tail: one core M1 unit on VBN (0.625 uA), which the core's power-down pulls to VSS
 XAT1 nt VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XAT2 nt VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * load: at XPC's current per square, so na sits where VG does and the pair's two drains stay
 * matched; gm/ID 8.7 against the pair's 20 keeps its share of the offset down
 * [gmid pfet_01v8_lvt tt L=16, 62.5 nA/um: gm/ID 8.7, VSG 0.68 V]
 XAL1 na na VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XAL2 VG na VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* Miller compensation from VG to VX (4.6 pF), with RZ (20 RC segments, 0.26 Mohm, above 1 / gm of
-* XPC) moving the zero into the left half-plane. A first cut with 0.8 pF and 14 kohm had no phase
-* margin. Top plate on ncc
-XCC ncc VX sky130_fd_pr__cap_mim_m3_1 w=48 l=48
+* Miller compensation from VG to VX (6.3 pF), with RZ (12 RC segments, 0.16 Mohm, above 1 / gm of
+* XPC) moving the zero into the left half-plane. RZ times the gate load of XPC and XPC2 sets a pole
+* of its own, so RZ is no larger. Top plate on ncc
+XCC ncc VX sky130_fd_pr__cap_mim_m3_1 w=56 l=56
 XRZ1 VG z1 VSS sky130_fd_pr__res_high_po w=1.41 l=57
 XRZ2 z1 z2 VSS sky130_fd_pr__res_high_po w=1.41 l=57
 XRZ3 z2 z3 VSS sky130_fd_pr__res_high_po w=1.41 l=57
@@ -53,15 +52,7 @@ XRZ8 z7 z8 VSS sky130_fd_pr__res_high_po w=1.41 l=57
 XRZ9 z8 z9 VSS sky130_fd_pr__res_high_po w=1.41 l=57
 XRZ10 z9 z10 VSS sky130_fd_pr__res_high_po w=1.41 l=57
 XRZ11 z10 z11 VSS sky130_fd_pr__res_high_po w=1.41 l=57
-XRZ12 z11 z12 VSS sky130_fd_pr__res_high_po w=1.41 l=57
-XRZ13 z12 z13 VSS sky130_fd_pr__res_high_po w=1.41 l=57
-XRZ14 z13 z14 VSS sky130_fd_pr__res_high_po w=1.41 l=57
-XRZ15 z14 z15 VSS sky130_fd_pr__res_high_po w=1.41 l=57
-XRZ16 z15 z16 VSS sky130_fd_pr__res_high_po w=1.41 l=57
-XRZ17 z16 z17 VSS sky130_fd_pr__res_high_po w=1.41 l=57
-XRZ18 z17 z18 VSS sky130_fd_pr__res_high_po w=1.41 l=57
-XRZ19 z18 z19 VSS sky130_fd_pr__res_high_po w=1.41 l=57
-XRZ20 z19 ncc VSS sky130_fd_pr__res_high_po w=1.41 l=57
+XRZ12 z11 ncc VSS sky130_fd_pr__res_high_po w=1.41 l=57
 
 * CTAT BRANCH
 * XPC forces VBE across RC and XPC2 copies its current into the sum. Each is two core units long
@@ -74,7 +65,9 @@ XPC2C SUM VCP npd VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 
 
 * RC
 * res_high_po at RS's width, so the trim takes the common part of the two. 40 equal segments of
-* 13 kohm, 0.52 Mohm for VBE / RC = 1.32 uA at tt
+* 13 kohm, 0.52 Mohm for VBE / RC = 1.32 uA at tt. XSRC opens the string and XSX lifts VX to VDD
+* with ENI low, so that XCC sits near 0 V, as VG does, and the charge that XCC and VX take on wake
+* does not pass through XPC into the copy
 XRC1 VX r1 VSS sky130_fd_pr__res_high_po w=1.41 l=57
 XRC2 r1 r2 VSS sky130_fd_pr__res_high_po w=1.41 l=57
 XRC3 r2 r3 VSS sky130_fd_pr__res_high_po w=1.41 l=57
@@ -114,14 +107,16 @@ XRC36 r35 r36 VSS sky130_fd_pr__res_high_po w=1.41 l=57
 XRC37 r36 r37 VSS sky130_fd_pr__res_high_po w=1.41 l=57
 XRC38 r37 r38 VSS sky130_fd_pr__res_high_po w=1.41 l=57
 XRC39 r38 r39 VSS sky130_fd_pr__res_high_po w=1.41 l=57
-XRC40 r39 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=57
+XRC40 r39 nrc VSS sky130_fd_pr__res_high_po w=1.41 l=57
+XSRC nrc ENI VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * SUM AND TRIM MIRROR
-* The sum (3.82 uA) enters a diode of 157 NMOS units through a cascode, and a mirror of 123 base
-* units plus TRIM-switched groups of 1 to 32 units copies 123 + code units of 157 into the output
-* mirror. Each unit is 1/154 of the middle value (0.65%), so code 0 gives 0.80 and code 63 1.21
-* of code 31. Units are all the same device, so the ratio holds over temperature. L=16 halves
-* the units' share of IREF sigma against L=4, to 0.25%
+* The sum (3.82 uA) enters a diode of 130 NMOS units through a cascode, and a mirror of 96 base
+* units plus TRIM-switched groups of 1 to 32 units copies 96 + code units of 130 into the output
+* mirror. Each step is 1/128 of the value at code 32 (0.78%), so code 0 gives 0.75 and code 63 1.24
+* of it, which covers the corners and three sigma of IREF's mismatch with a step to spare. Units
+* are all the same device, so the ratio holds over temperature. L=16 halves the units' share of
+* IREF sigma against L=4
 * [gmid nfet_01v8 tt L=16, 24 nA/um: gm/ID 20.6, VGS 0.55 V, VDSAT 0.07 V; ss -20 C: VGS 0.60 V]
 * The cascodes hold the units' drains at VNB less a cascode's VGS on both sides
 * [gmid nfet_01v8_lvt tt L=1, 950 nA/um: gm/ID 17, VGS 0.54 V]
@@ -264,33 +259,6 @@ XND_127 nd SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 
 XND_128 nd SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XND_129 nd SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XND_130 nd SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND_131 nd SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND_132 nd SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND_133 nd SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND_134 nd SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND_135 nd SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND_136 nd SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND_137 nd SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND_138 nd SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND_139 nd SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND_140 nd SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND_141 nd SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND_142 nd SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND_143 nd SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND_144 nd SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND_145 nd SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND_146 nd SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND_147 nd SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND_148 nd SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND_149 nd SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND_150 nd SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND_151 nd SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND_152 nd SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND_153 nd SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND_154 nd SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND_155 nd SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND_156 nd SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND_157 nd SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNB_1 nb SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNB_2 nb SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNB_3 nb SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -387,33 +355,6 @@ XNB_93 nb SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 p
 XNB_94 nb SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNB_95 nb SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNB_96 nb SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB_97 nb SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB_98 nb SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB_99 nb SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB_100 nb SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB_101 nb SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB_102 nb SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB_103 nb SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB_104 nb SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB_105 nb SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB_106 nb SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB_107 nb SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB_108 nb SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB_109 nb SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB_110 nb SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB_111 nb SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB_112 nb SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB_113 nb SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB_114 nb SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB_115 nb SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB_116 nb SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB_117 nb SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB_118 nb SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB_119 nb SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB_120 nb SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB_121 nb SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB_122 nb SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB_123 nb SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNT0_1 nt0 SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNT1_1 nt1 SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNT1_2 nt1 SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -487,10 +428,12 @@ XNNB VNB VNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42
 
 * OUTPUT MIRROR
 * core PMOS units at 1.25 uA with cascodes on VCP at the core's density: the diode (3 units) takes
-* the trimmed middle current, IREF has 16 units and each IDAC one
+* the trimmed middle current, IREF has 16 units and each IDAC one. XCG (10 pF) slows GP, so that
+* IREF rises after the reference loop has settled on a hot start
 XPD1 nd1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPD2 nd1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPD3 nd1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCG GP VDD sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 XPDC GP VCP nd1 VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XPR_1 nr GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPR_2 nr GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -522,10 +465,18 @@ XPI4 ni4 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 
 XPIC4 IDAC4 VCP ni4 VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * POWER-DOWN SWITCHES
-* ENI low pulls the amplifier output and the output mirror's gates to VDD and the sum to VSS
+* ENI low pulls the amplifier output and the output mirror's gates to VDD and the sum to VSS. XSR
+* and XSI1 to XSI4 take the output units' leakage to VSS, since the lvt units leak tens of nA at
+* fs, 85 C with VSG = 0, and their cascodes would pass it to IREF and the DACs
 XSG VG ENI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSP GP ENI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSS SUM ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSN VNB ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSX VX ENI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSR nr ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSI1 ni1 ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSI2 ni2 ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSI3 ni3 ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSI4 ni4 ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends bias_iref
