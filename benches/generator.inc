@@ -18,13 +18,27 @@ VFBL VX VFB 0
 VDRV VDD VDRV_SUP 0
 
 * TRIM
-* code 32, the register's reset value: an inverter whose input is tied to VDRV_SUP drives its bit low
-XTR0 VDRV_SUP 0 0 VDRV_SUP VDRV_SUP TRIM0 sky130_fd_sc_hd__inv_1
-XTR1 VDRV_SUP 0 0 VDRV_SUP VDRV_SUP TRIM1 sky130_fd_sc_hd__inv_1
-XTR2 VDRV_SUP 0 0 VDRV_SUP VDRV_SUP TRIM2 sky130_fd_sc_hd__inv_1
-XTR3 VDRV_SUP 0 0 VDRV_SUP VDRV_SUP TRIM3 sky130_fd_sc_hd__inv_1
-XTR4 VDRV_SUP 0 0 VDRV_SUP VDRV_SUP TRIM4 sky130_fd_sc_hd__inv_1
-XTR5 0 0 0 VDRV_SUP VDRV_SUP TRIM5 sky130_fd_sc_hd__inv_1
+* code 32, the register's reset value. Each inverter input is strapped to the drivers' supply or to
+* ground through 1 ohm, with 1 Tohm to the other rail, so a trim search can move the straps with
+* alter and the inputs still follow the supply
+XTR0 TIN0 0 0 VDRV_SUP VDRV_SUP TRIM0 sky130_fd_sc_hd__inv_1
+XTR1 TIN1 0 0 VDRV_SUP VDRV_SUP TRIM1 sky130_fd_sc_hd__inv_1
+XTR2 TIN2 0 0 VDRV_SUP VDRV_SUP TRIM2 sky130_fd_sc_hd__inv_1
+XTR3 TIN3 0 0 VDRV_SUP VDRV_SUP TRIM3 sky130_fd_sc_hd__inv_1
+XTR4 TIN4 0 0 VDRV_SUP VDRV_SUP TRIM4 sky130_fd_sc_hd__inv_1
+XTR5 TIN5 0 0 VDRV_SUP VDRV_SUP TRIM5 sky130_fd_sc_hd__inv_1
+RTH0 TIN0 VDRV_SUP 1
+RTL0 TIN0 0 1t
+RTH1 TIN1 VDRV_SUP 1
+RTL1 TIN1 0 1t
+RTH2 TIN2 VDRV_SUP 1
+RTL2 TIN2 0 1t
+RTH3 TIN3 VDRV_SUP 1
+RTL3 TIN3 0 1t
+RTH4 TIN4 VDRV_SUP 1
+RTL4 TIN4 0 1t
+RTH5 TIN5 VDRV_SUP 1t
+RTL5 TIN5 0 1
 
 * REFERENCE LOADS
 * IREF runs about 1 mm to its user (200 fF) and into an NMOS diode there, as a chip mirrors it;
