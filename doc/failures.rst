@@ -674,3 +674,20 @@ generator is off, so its divider and its comparator's bias would run in standby,
 current reads 17.3 nA against the 100 nA stretch. A divider drawing 100 nA would by itself take
 the standby current past that stretch, and the comparator's offset would have to stay well inside
 the 26 mV band.
+
+Trim range short at the top on the high-resistance corners
+------------------------------------------------------------
+
+- **Seen:** the trim range row reads -0.87 steps at sf, 0.95 at ss and 1.03 at fs against at least
+  one step (``signoff sim signoff/bias.toml iref_trim``, bias_iref from its schematic, the other
+  blocks extracted). Code 63 gives 20.84 uA at sf, 21.05 uA at ss and 20.97 uA at fs at 27 C and
+  1.8 V, while three sigma of IREF over 30 fixed-seed mismatch samples is 4.6%, 4.4% and 4.0% at
+  those corners. The low end keeps 4.0 steps at ff and over 26 steps elsewhere.
+- **Cause:** the plan sized the range for the core's mismatch alone, about 0.8% sigma of IREF. The
+  same 30 samples at tt, read block by block, give 0.79% sigma of the core current, 0.82% of the
+  sum current, 0.55% of the trim mirror's ratio (units of W = 1, L = 4) and 0.45% of the output
+  mirror's 16 to 3 ratio, which makes 1.29% sigma of IREF in all. The amplifier's offset (0.98 mV
+  sigma) moves IREF by under 0.2%.
+- **Fix:** none yet, since the cell is unchanged here. At sf, code 63 would need 21.09 uA to keep
+  one step with the measured sigma, which is 1.2% more range at the top, or the mirrors' share of
+  the sigma cut by larger units. The row stands in ``signoff/pending``.

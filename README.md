@@ -264,6 +264,8 @@ back for pin directions and uses, whole supply rings and obstructions over every
 - `doc/macro.rst`: the macro bias_top, its placement, wiring, rings, ports and sign-off.
 - `doc/power_down.rst`: the ENA pin, the power-down switches and holds, and the standby and wake-up
   benches.
+- `doc/trim.rst`: the trim search, the trim range over mismatch and the reference amplifier's loop
+  bench, with their figures.
 - `doc/mirror.rst`: the master and outputs in one array, the supply offset that moved the first
   release's outputs, the array pattern, the tracks and shields that keep one channel's pulse out
   of the other outputs, the crosstalk bench and the mirror's figures.
