@@ -130,7 +130,11 @@ class Session:
         self.values = {}
         # gminsteps set explicitly takes less than half the iterations of the default here, with the
         # same currents to ten digits
-        self.exchange([f"source {path}", "option gminsteps=10"])
+        try:
+            self.exchange([f"source {path}", "option gminsteps=10"])
+        except (OSError, BenchDataError):
+            self.close()
+            raise
 
     def exchange(self, commands):
         self.count += 1
@@ -164,8 +168,11 @@ class Session:
 
     def close(self):
         if self.process.poll() is None:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.flush()
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except OSError:
+                self.process.kill()
         self.process.wait()
         self.log.close()
 
