@@ -683,8 +683,9 @@ Trim range short at the top on the high-resistance corners
   blocks extracted). Code 63 gives 20.84 uA at sf, 21.05 uA at ss and 20.97 uA at fs at 27 C and
   1.8 V, while three sigma of IREF over 30 fixed-seed mismatch samples is 4.6%, 4.4% and 4.0% at
   those corners. The low end keeps 4.0 steps at ff and over 26 steps elsewhere.
-- **Cause:** the plan sized the range for the core's mismatch alone, about 0.8% sigma of IREF. The
-  same 30 samples at tt, read block by block, give 0.79% sigma of the core current, 0.82% of the
+- **Cause:** the plan sized the range for the core's mismatch alone, about 0.8% sigma of IREF. We
+  ran the same 30 seeds once more at tt with every block from its schematic, outside the benches,
+  and read the currents block by block at code 32: 0.79% sigma of the core current, 0.82% of the
   sum current, 0.55% of the trim mirror's ratio (units of W = 1, L = 4) and 0.45% of the output
   mirror's 16 to 3 ratio, which makes 1.29% sigma of IREF in all. The amplifier's offset (0.98 mV
   sigma) moves IREF by under 0.2%.
