@@ -14,8 +14,8 @@ gdstk script and signed off on their extracted layouts. A Verilog-A model, fitte
 blocks, agrees with the whole transistor generator within 0.2% (model against the extracted
 blocks, `signoff run signoff/bias.toml` on 2026-12-22). `doc/datasheet.md` is the
 datasheet. `signoff/pending` lists what is still open: the supply rejection and wake-up stretch
-rows, two rows of ENA falling through a slow RC edge, and the parts of the third release that
-are not built yet.
+rows, two rows of ENA falling through a slow RC edge, the trim range of bias_iref at sf and ss
+(`doc/trim.rst`), and the parts of the third release that are not built yet.
 
 The two falling slow-ENA rows count from ENA crossing mid-supply, while the input stage falls at
 32 to 41% of VDD. Three recorded attempts on the stage (`doc/attempts/`) did not meet them without
