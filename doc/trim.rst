@@ -132,8 +132,9 @@ codes 0 and 63 is at 27 C and 1.8 V.
      - -0.87, missed
 
 The code steps at tt lie between 0.979 and 0.987 of the nominal step, and every step rises. The
-same bench in signoff/bias_iref.toml, run with ``--schematic`` at tt before bias_iref is drawn,
-finds code 32 with +0.14% after trim and +0.48% drift.
+same bench in signoff/bias_iref.toml, run with ``--schematic`` before bias_iref is drawn (every
+block from its schematic), finds the same codes at tt, ss and ff, and its row iref_trimmed reads
++0.48%, +0.70% and -0.64% there.
 
 .. list-table::
    :header-rows: 1
@@ -206,4 +207,4 @@ times below are from the file times of the same runs.
 
 Every corner is over three minutes on one core at this load, and the mismatch samples take about
 two thirds of the time outside tt. The bias_iref configuration, without samples or steps, took
-31 s at tt.
+31 s at tt, and 66 s for tt, ss and ff two at a time.
