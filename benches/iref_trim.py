@@ -14,6 +14,7 @@ STEP_PCT = 0.65  # nominal code step, % of TARGET
 STEP = STEP_PCT / 100 * TARGET
 CODES = 64
 BITS = 6
+RESET_CODE = 32
 TRIM_TEMP = 27.0
 TRIM_SUPPLY = 1.8
 SWEEP_TEMPS = (-20.0, 0.0, 27.0, 55.0, 85.0)
@@ -30,6 +31,7 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
+NODE = re.compile(r"[a-z0-9_.]+")
 ERROR = re.compile(r"(?i)\berror\b|\bfatal\b|aborted|not available|no such vector|undefined")
 
 
@@ -38,8 +40,8 @@ class BenchDataError(Exception):
 
 
 # DECK
-def deck(header, netlist):
-    return "\n".join([
+def deck(header, netlist, nodesets=None):
+    lines = [
         "Trimmed reference: trim search and sweep",
         f".include {header}",
         f".include {netlist}",
@@ -47,8 +49,14 @@ def deck(header, netlist):
         "RSUP vsrc VDD 10",
         f".include {BENCHES / 'loaded_generator.inc'}",
         f".include {BENCHES / 'op_start.inc'}",
-        ".end",
-    ]) + "\n"
+    ]
+    if nodesets:
+        lines.append(f".include {nodesets}")
+    return "\n".join(lines + [".end"]) + "\n"
+
+
+def nodeset_lines(voltages):
+    return "".join(f".nodeset v({name})={value:.10g}\n" for name, value in sorted(voltages.items()))
 
 
 def mismatch_header(text, seed):
@@ -93,6 +101,29 @@ def printed(lines, names):
     missing = [name for name in names if name not in found]
     if missing:
         raise BenchDataError(f"no value printed for {', '.join(missing)}")
+    return found
+
+
+def node_voltages(lines):
+    """{node: volts} from the output of print all after an operating point. Device-internal nodes
+    and branch currents carry a '#' and are left out, and so is any name that a nodeset line could
+    not hold."""
+    found = {}
+    for line in lines:
+        name, equals, value = line.partition(" = ")
+        if not equals or name.startswith(("ngspice", "m.")) or "#" in name:
+            continue
+        if not NODE.fullmatch(name):
+            continue
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise BenchDataError(f"bad line {line!r}")
+    missing = [name for name in ("xdut.vgf", "xdut.vgm", "iref") if name not in found]
+    if missing:
+        raise BenchDataError(f"no node voltage for {', '.join(missing)}")
+    if abs(found["xdut.vgf"] - found["xdut.vgm"]) > FILTER_GAP:
+        raise BenchDataError("false operating point for the nodesets")
     return found
 
 
@@ -165,6 +196,12 @@ class Session:
                 "let iref_a = i(viref)", "let filter_gap_v = abs(v(xdut.vgf) - v(xdut.vgm))",
                 "print iref_a filter_gap_v"]))
         return self.values[code, temp, supply]
+
+    def voltages(self, code, temp, supply):
+        """Every node voltage at one operating point."""
+        self.set_code(code)
+        return node_voltages(self.exchange([
+            f"option temp={temp:g}", f"alter vsup dc={supply:g}", "destroy all", "op", "print all"]))
 
     def close(self):
         if self.process.poll() is None:
@@ -242,8 +279,20 @@ def spare_steps(lowest, highest, sigma, target=TARGET, step=STEP):
 
 
 # RUNS
-def nominal(folder, text, steps):
-    session = Session(folder, "iref_trim", text)
+def nominal(folder, header, netlist, steps, samples):
+    """The search, the code steps and the sweep in one session. A first session finds the reset
+    code's operating point from scratch, and its node voltages start every later point as nodesets,
+    which cuts a code change from over a thousand iterations to about a hundred."""
+    start = Session(folder, "iref_start", deck(header, netlist))
+    try:
+        voltages = start.voltages(RESET_CODE, TRIM_TEMP, TRIM_SUPPLY)
+    finally:
+        start.close()
+    nodesets = folder / "iref_start_nodesets.inc"
+    nodesets.write_text(nodeset_lines(voltages))
+
+    session = Session(folder, "iref_trim", deck(header, netlist, nodesets))
+    voltages = None
     try:
         code, currents = search(lambda trial: session.iref(trial, TRIM_TEMP, TRIM_SUPPLY))
         for end in (0, CODES - 1):
@@ -257,19 +306,24 @@ def nominal(folder, text, steps):
         for temp in SWEEP_TEMPS:
             for supply in SWEEP_SUPPLIES:
                 sweep[temp, supply] = session.iref(code, temp, supply)
+        if samples:
+            voltages = session.voltages(code, TRIM_TEMP, TRIM_SUPPLY)
     finally:
         session.close()
-    return code, currents, sweep
+    return code, currents, sweep, voltages
 
 
-def mismatch(folder, header, netlist, samples, code):
-    """IREF at code, 27 C and 1.8 V, for each fixed-seed mismatch sample."""
+def mismatch(folder, header, netlist, samples, code, voltages):
+    """IREF at code, 27 C and 1.8 V, for each fixed-seed mismatch sample, each started from the
+    nominal node voltages at that code."""
+    nodesets = folder / "iref_code_nodesets.inc"
+    nodesets.write_text(nodeset_lines(voltages))
     currents = []
     for sample in range(samples):
         seed = SEED_BASE + sample
         path = folder / f"mismatch_header_{seed}.spice"
         path.write_text(mismatch_header(header.read_text(), seed))
-        session = Session(folder, f"iref_mismatch_{seed}", deck(path, netlist))
+        session = Session(folder, f"iref_mismatch_{seed}", deck(path, netlist, nodesets))
         try:
             currents.append(session.iref(code, TRIM_TEMP, TRIM_SUPPLY))
         finally:
@@ -288,9 +342,9 @@ def main(argv=None):
     corner = os.environ["SIGNOFF_CORNER"]
     steps = args.steps and corner == "tt"
     try:
-        code, currents, sweep = nominal(folder, deck(header, netlist), steps)
+        code, currents, sweep, voltages = nominal(folder, header, netlist, steps, args.samples)
         if args.samples:
-            sigma = relative_sigma(mismatch(folder, header, netlist, args.samples, code))
+            sigma = relative_sigma(mismatch(folder, header, netlist, args.samples, code, voltages))
         if steps:
             step_min, step_max = step_ratios(currents)
     except (OSError, BenchDataError) as err:

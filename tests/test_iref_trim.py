@@ -214,3 +214,40 @@ def test_missing_netlist_fails(tmp_path):
     done = subprocess.run([sys.executable, str(script)], env=env, capture_output=True, text=True, timeout=300)
     assert done.returncode != 0
     assert " = " not in done.stdout
+
+
+# NODESETS
+def test_node_voltages_keep_nodes_and_leave_out_devices_and_branches():
+    voltages = iref_trim.node_voltages((CASES / "iref_nodes.txt").read_text().splitlines())
+    assert sorted(voltages) == ["ena", "iref", "sink", "tin0", "vx", "xdut.vgf", "xdut.vgm", "xdut.xiref.gp",
+                                "xdut.xiref.vg"]
+    assert voltages["xdut.xiref.gp"] == pytest.approx(1.1160325719)
+
+
+def test_garbled_node_voltage_fails():
+    with pytest.raises(iref_trim.BenchDataError, match="bad line"):
+        iref_trim.node_voltages((CASES / "iref_nodes_garbled.txt").read_text().splitlines())
+
+
+def test_node_voltages_without_the_filter_nodes_fail():
+    lines = [line for line in (CASES / "iref_nodes.txt").read_text().splitlines() if "vgm" not in line]
+    with pytest.raises(iref_trim.BenchDataError, match="xdut.vgm"):
+        iref_trim.node_voltages(lines)
+
+
+def test_node_voltages_of_a_false_point_fail():
+    lines = (CASES / "iref_nodes.txt").read_text().replace("xdut.vgm = 6.76", "xdut.vgm = 2.76").splitlines()
+    with pytest.raises(iref_trim.BenchDataError, match="false"):
+        iref_trim.node_voltages(lines)
+
+
+def test_nodeset_lines():
+    assert iref_trim.nodeset_lines({"vx": 0.685486094, "iref": 0.84}) == \
+        ".nodeset v(iref)=0.84\n.nodeset v(vx)=0.685486094\n"
+
+
+def test_deck_includes_the_nodesets_last():
+    lines = iref_trim.deck("header.spice", "cells.spice", "nodes.inc").splitlines()
+    assert lines[1:3] == [".include header.spice", ".include cells.spice"]
+    assert lines[-2:] == [".include nodes.inc", ".end"]
+    assert ".include nodes.inc" not in iref_trim.deck("header.spice", "cells.spice")
