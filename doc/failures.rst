@@ -678,7 +678,7 @@ the 26 mV band.
 Trim range short at the top on the high-resistance corners
 ------------------------------------------------------------
 
-- **Seen:** the trim range row reads -0.87 steps at sf, 0.95 at ss and 1.03 at fs against at least
+- **Seen:** the trim range row reads -0.87 steps at sf, 0.95 at ss and 1.04 at fs against at least
   one step (``signoff sim signoff/bias.toml iref_trim``, bias_iref from its schematic, the other
   blocks extracted). Code 63 gives 20.84 uA at sf, 21.05 uA at ss and 20.97 uA at fs at 27 C and
   1.8 V, while three sigma of IREF over 30 fixed-seed mismatch samples is 4.6%, 4.4% and 4.0% at

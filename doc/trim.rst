@@ -11,10 +11,16 @@ Trim search
 
 ``benches/iref_trim.py`` is a command bench, because each code it tries depends on the last one
 read. It writes one deck with the whole generator (the netlist that signoff gives it, the
-benches' loads and the kit inverters on TRIM0 to TRIM5) and keeps it loaded in one ngspice
-process in pipe mode. Each inverter input is strapped to the drivers' supply or to ground through
-1 ohm, with 1 Tohm to the other rail, and the bench moves the straps with ``alter`` between
-operating points. The inputs follow the supply through the sweep.
+benches' loads and the kit inverters on TRIM0 to TRIM5) and keeps it loaded in ngspice in pipe
+mode. Each inverter input is strapped to the drivers' supply or to ground through 1 ohm, with
+1 Tohm to the other rail, and the bench moves the straps with ``alter`` between operating points.
+The inputs follow the supply through the sweep.
+
+An operating point of the whole generator from the benches' usual nodesets takes over a thousand
+iterations of gmin stepping. The bench therefore finds the reset code's point once, writes every
+node voltage of it as a nodeset, and loads the deck again with them. A code change at 27 C then
+takes about a hundred iterations, and a mismatch sample, started from the nodesets of the code
+found, about ten.
 
 At 27 C and 1.8 V the bench bisects for the first code whose IREF is at or above 20 uA, then takes
 the nearest of that code and its two neighbours. That is at most nine operating points. At that
@@ -34,7 +40,9 @@ sigma the relative sigma of those samples, the margins in nominal steps (0.13 uA
 and ``trim_spare_steps`` is the smaller one. The row asks for at least one step at each end.
 
 At tt the bench also reads all 64 codes at 27 C and 1.8 V for the step rows, reusing the codes
-already read by the search.
+already read by the search. Figures repeat to about 0.03% of IREF between runs that start their
+operating points from different guesses, which is the reltol of 1e-4 at work, so a step ratio
+is good to about 0.04.
 
 .. list-table::
    :header-rows: 1
@@ -101,7 +109,7 @@ codes 0 and 63 is at 27 C and 1.8 V.
    * - ss
      - 54
      - +0.22%
-     - +0.80%
+     - +0.77%
      - 13.98
      - 21.05
      - 1.47%
@@ -117,11 +125,11 @@ codes 0 and 63 is at 27 C and 1.8 V.
    * - fs
      - 54
      - -0.18%
-     - -0.54%
+     - -0.53%
      - 13.90
      - 20.97
      - 1.33%
-     - 1.03
+     - 1.04
    * - sf
      - 55
      - -0.22%
@@ -131,10 +139,10 @@ codes 0 and 63 is at 27 C and 1.8 V.
      - 1.52%
      - -0.87, missed
 
-The code steps at tt lie between 0.979 and 0.987 of the nominal step, and every step rises. The
+The code steps at tt lie between 0.978 and 0.989 of the nominal step, and every step rises. The
 same bench in signoff/bias_iref.toml, run with ``--schematic`` before bias_iref is drawn (every
 block from its schematic), finds the same codes at tt, ss and ff, and its row iref_trimmed reads
-+0.48%, +0.70% and -0.64% there.
++0.48%, +0.72% and -0.64% there.
 
 .. list-table::
    :header-rows: 1
@@ -172,10 +180,9 @@ corners) gives the split of the sigma between the core and the two mirrors.
 Run time
 --------
 
-Each operating point of the whole generator goes through gmin stepping, and loading the deck
-takes about 1.5 s, so the bench costs about 1.2 s a point and 5 s a mismatch sample on this
-machine, which was shared by other jobs at a load of 6 to 10 on 8 cores during these runs. The
-times below are from the file times of the same runs.
+A load of the deck takes about 1.5 s, which is most of a mismatch sample's cost. The times
+below are from the file times of the runs above, on a machine shared by other jobs at a load of
+9 to 14 on 8 cores, two corners at a time.
 
 .. list-table::
    :header-rows: 1
@@ -185,26 +192,25 @@ times below are from the file times of the same runs.
      - 30 mismatch samples (s)
      - Whole corner (s)
    * - tt
-     - 239
-     - 127
-     - 366
-   * - ss
-     - 104
-     - 168
-     - 272
-   * - ff
-     - 85
-     - 164
-     - 249
-   * - fs
      - 66
-     - 152
-     - 218
+     - 79
+     - 145
+   * - ss
+     - 55
+     - 76
+     - 131
+   * - ff
+     - 31
+     - 87
+     - 118
+   * - fs
+     - 33
+     - 79
+     - 112
    * - sf
-     - 75
-     - 148
-     - 223
+     - 62
+     - 81
+     - 143
 
-Every corner is over three minutes on one core at this load, and the mismatch samples take about
-two thirds of the time outside tt. The bias_iref configuration, without samples or steps, took
-31 s at tt, and 66 s for tt, ss and ff two at a time.
+The five corners took 6 min 43 s, two at a time. The bias_iref configuration, without samples or
+steps, took 32 s for tt, ss and ff.
