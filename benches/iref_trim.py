@@ -160,7 +160,7 @@ class Session:
         self.code = None
         self.values = {}
         # gminsteps set explicitly takes less than half the iterations of the default here, with the
-        # same currents to ten digits
+        # same currents to nine digits
         try:
             self.exchange([f"source {path}", "option gminsteps=10"])
         except (OSError, BenchDataError):
