@@ -8,6 +8,9 @@ RSUP vsrc VDD 10
 .include loaded_generator.inc
 .include op_start.inc
 
+* CURRENT INJECTION
+IFBL 0 VFB dc 0 ac 0
+
 .control
 * OPERATING POINT
 op
@@ -18,11 +21,18 @@ if filter_gap > 1e-3
 end
 
 * LOOP GAIN
-* VFBL sits in series with the amplifier's input gate, which draws no current, so the voltage it
-* injects reads the loop gain itself: T = -v(vx) / v(vfb)
+* The pair's gate is no open circuit near the crossing: its capacitance against RC's 0.52 Mohm made
+* the voltage injection alone read 60 to 80 degrees too much on an earlier cut. T combines a voltage injection (VFBL) and
+* a current injection (IFBL) at the same break, T = (Tv Ti - 1) / (Tv + Ti + 2)
 alter @vfbl[acmag] = 1
 ac dec 40 1 1g
-let loop_t = -v(vx) / v(vfb)
+let tv = -v(vx) / v(vfb)
+set voltage_plot = $curplot
+alter @vfbl[acmag] = 0
+alter @ifbl[acmag] = 1
+ac dec 40 1 1g
+let ti = -i(vfbl) / (1 + i(vfbl))
+let loop_t = ({$voltage_plot}.tv * ti - 1) / ({$voltage_plot}.tv + ti + 2)
 let loop_db = db(loop_t)
 let loop_deg = 180 / pi * cph(loop_t)
 let dc_gain = real(loop_t[0])

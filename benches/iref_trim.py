@@ -128,7 +128,10 @@ def node_voltages(lines):
 
 
 def point(lines):
-    """IREF in A from one operating point's output, refused if the point is false."""
+    """IREF in A from one operating point's output, refused if the point is false or was reached
+    only by ngspice's transient fallback, which can stop before the reference loop settles."""
+    if any("Transient op" in line for line in lines):
+        raise BenchDataError("operating point reached only through a transient")
     values = printed(lines, ("iref_a", "filter_gap_v"))
     if values["filter_gap_v"] > FILTER_GAP:
         raise BenchDataError(f"false operating point, VGF - VGM = {values['filter_gap_v']:.4g} V")
@@ -159,10 +162,10 @@ class Session:
         self.count = 0
         self.code = None
         self.values = {}
-        # gminsteps set explicitly takes less than half the iterations of the default here, with the
-        # same currents to nine digits
+        # gminsteps=10 halved the iterations, but at ss, -20 C its gmin and source stepping failed and
+        # ngspice's transient fallback stopped with VX 16 mV off VE and IREF 6% low
         try:
-            self.exchange([f"source {path}", "option gminsteps=10"])
+            self.exchange([f"source {path}"])
         except (OSError, BenchDataError):
             self.close()
             raise

@@ -161,6 +161,13 @@ def test_point_reads_iref():
     assert iref_trim.point(lines) == pytest.approx(21.943240047e-6)
 
 
+def test_point_reached_through_the_transient_fallback_fails():
+    lines = ["Note: Transient op started", "Note: Transient op finished successfully",
+             "iref_a = 2.0e-05", "filter_gap_v = 1.0e-06"]
+    with pytest.raises(iref_trim.BenchDataError):
+        iref_trim.point(lines)
+
+
 def test_garbled_point_fails():
     lines = (CASES / "iref_point_garbled.txt").read_text().splitlines()
     with pytest.raises(iref_trim.BenchDataError, match="bad line"):
