@@ -15,7 +15,7 @@ RSUP vsrc VDD 10
 * PULSES
 .include pulses.inc
 
-.save i(vr1) i(vr2) i(vr3) i(vr4) v(t1) v(t2) v(t3) v(t4) v(xdut.vgf) v(xdut.vgm)
+.save i(vr1) i(vr2) i(vr3) i(vr4) i(viref) v(t1) v(t2) v(t3) v(t4) v(xdut.vgf) v(xdut.vgm)
 
 .control
 set wr_singlescale
@@ -41,5 +41,5 @@ end
 
 * The 1 ns step limit holds each 5 ns edge to at least five points
 tran 1n $&start 0 1n
-wrdata crosstalk.dat i(vr1) i(vr2) i(vr3) i(vr4) v(t1) v(t2) v(t3) v(t4)
+wrdata crosstalk.dat i(vr1) i(vr2) i(vr3) i(vr4) i(viref) v(t1) v(t2) v(t3) v(t4)
 .endc

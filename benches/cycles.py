@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from settle import BenchDataError, read_columns, read_named, within_pct
+from settle import BenchDataError, check_count, read_columns, read_named, within_pct
 
 WAVES = "startup.dat"
 SETTINGS = "finals.txt"
@@ -15,8 +15,9 @@ ENABLE = "v(ena)"
 def read_settings(path):
     """(cycles, check_s, final output currents) from the bench's settings file."""
     values, finals = read_named(path, ("cycles", "check_s"))
-    if None in values.values() or not len(finals):
-        raise BenchDataError(f"{path.name}: needs cycles, check_s and at least one final_a")
+    if None in values.values():
+        raise BenchDataError(f"{path.name}: needs cycles and check_s")
+    check_count(path, finals)
     if values["cycles"] < 1 or values["cycles"] != int(values["cycles"]):
         raise BenchDataError(f"{path.name}: cycles must be a whole number from 1")
     if values["check_s"] <= 0:

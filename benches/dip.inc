@@ -27,7 +27,7 @@ VCMD ncmd 0 pwl(0 {vdd} {toff} {vdd} {toff+1n} {vdd*(1-ena_dip)} {ton} {vdd*(1-e
 XCMD ncmd 0 0 VDRV_SUP VDRV_SUP ena_in sky130_fd_sc_hd__inv_1
 XENA ena_in 0 0 VDRV_SUP VDRV_SUP ENA sky130_fd_sc_hd__inv_1
 
-.save i(vr1) i(vr2) i(vr3) i(vr4) v(VDD) v(ENA) v(vbp) v(xdut.vgm) v(xdut.vgf) v(xdut.byp)
+.save i(vr1) i(vr2) i(vr3) i(vr4) i(viref) v(VDD) v(ENA) v(vbp) v(xdut.vgm) v(xdut.vgf) v(xdut.byp)
 + v(xdut.vcp) v(xdut.vbn)
 
 .control
@@ -45,10 +45,12 @@ let final1 = i(vr1)
 let final2 = i(vr2)
 let final3 = i(vr3)
 let final4 = i(vr4)
+let final5 = i(viref)
 echo "final_a = $&final1" > finals.txt
 echo "final_a = $&final2" >> finals.txt
 echo "final_a = $&final3" >> finals.txt
 echo "final_a = $&final4" >> finals.txt
+echo "final_a = $&final5" >> finals.txt
 echo "zero_start = 0" >> finals.txt
 
 * DIP FROM THE OPERATING POINT
@@ -63,7 +65,7 @@ let tstop = t0 + 200e-6
 echo "t0_s = $&t0" >> finals.txt
 echo "check_s = 20e-6" >> finals.txt
 tran 0.1u $&tstop 0 0.1u
-* outputs while ENA is low, from 10 us after the supply is back until ENA rises
+* outputs and IREF while ENA is low, from 10 us after the supply is back until ENA rises
 if ena_dip > 0
   let off = time ge (tdip + 2 * tedge + tlow + 10e-6) and time le ton
   let out = vector(4)
@@ -73,7 +75,9 @@ if ena_dip > 0
   let out[3] = vecmax(abs(i(vr4)) * off)
   let iout_off_na = 1e9 * vecmax(out)
   echo "iout_off_na = $&iout_off_na"
+  let iref_off_na = 1e9 * vecmax(abs(i(viref)) * off)
+  echo "iref_off_na = $&iref_off_na"
 end
-wrdata startup.dat i(vr1) i(vr2) i(vr3) i(vr4) v(VDD) v(ENA) v(vbp) v(xdut.vgm) v(xdut.vgf) v(xdut.byp)
-+ v(xdut.vcp) v(xdut.vbn)
+wrdata startup.dat i(vr1) i(vr2) i(vr3) i(vr4) i(viref) v(VDD) v(ENA) v(vbp) v(xdut.vgm) v(xdut.vgf)
++ v(xdut.byp) v(xdut.vcp) v(xdut.vbn)
 .endc

@@ -24,8 +24,8 @@ XENA ncmd 0 0 VDRV_SUP VDRV_SUP ena_drive sky130_fd_sc_hd__inv_1
 RENA ena_drive ENA {rena}
 CENA ENA 0 1n
 
-.save i(vsup) i(vdrv) i(vr1) i(vr2) i(vr3) i(vr4) v(VDD) v(ENA) v(xdut.eni) v(xdut.enab) v(vbp)
-+ v(xdut.vgm) v(xdut.vgf) v(xdut.byp)
+.save i(vsup) i(vdrv) i(vr1) i(vr2) i(vr3) i(vr4) i(viref) v(VDD) v(ENA) v(xdut.eni) v(xdut.enab)
++ v(vbp) v(xdut.vgm) v(xdut.vgf) v(xdut.byp)
 
 .control
 set wr_singlescale
@@ -42,10 +42,12 @@ let final1 = i(vr1)
 let final2 = i(vr2)
 let final3 = i(vr3)
 let final4 = i(vr4)
+let final5 = i(viref)
 echo "final_a = $&final1" > finals.txt
 echo "final_a = $&final2" >> finals.txt
 echo "final_a = $&final3" >> finals.txt
 echo "final_a = $&final4" >> finals.txt
+echo "final_a = $&final5" >> finals.txt
 echo "falling = $&falling" >> finals.txt
 
 * EDGE
@@ -94,5 +96,5 @@ if ena_trip < 0
 end
 echo "threshold_pct = $&threshold_pct"
 echo "crowbar_ua = $&crowbar_ua"
-wrdata startup.dat i(vr1) i(vr2) i(vr3) i(vr4) v(ENA) v(xdut.eni)
+wrdata startup.dat i(vr1) i(vr2) i(vr3) i(vr4) i(viref) v(ENA) v(xdut.eni)
 .endc

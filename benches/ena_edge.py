@@ -4,10 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from settle import (BAND, END_TOLERANCE, FINALS, LEAST_FINAL, WAVES, BenchDataError, read_columns, read_named,
-                    settle_time)
-
-OUTPUTS = 4
+from settle import (BAND, END_TOLERANCE, FINALS, LEAST_FINAL, WAVES, BenchDataError, check_count, read_columns,
+                    read_named, settle_time)
 
 
 # INPUT FILES
@@ -17,8 +15,7 @@ def read_edge_settings(path):
     missing = [name for name, value in values.items() if value is None]
     if missing:
         raise BenchDataError(f"{path.name}: needs {', '.join(missing)}")
-    if len(finals) != OUTPUTS:
-        raise BenchDataError(f"{path.name}: needs {OUTPUTS} final_a, has {len(finals)}")
+    check_count(path, finals)
     if values["falling"] not in (0.0, 1.0):
         raise BenchDataError(f"{path.name}: falling must be 0 or 1")
     return values, finals

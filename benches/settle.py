@@ -11,6 +11,8 @@ END_TOLERANCE = 0.01
 LEAST_FINAL = 10e-6  # half of the 20 uA output
 ZERO_TOLERANCE = 1e-3  # V, first sample of every node in a start from zero
 ZERO_NODES = ("v(vdd)", "v(vbp)")  # each start from zero must write these
+PROBES = ("i(vr1)", "i(vr2)", "i(vr3)", "i(vr4)", "i(viref)")  # IOUT1 to IOUT4, then IREF
+OUTPUTS = len(PROBES)
 
 
 class BenchDataError(Exception):
@@ -46,11 +48,17 @@ def read_named(path, names):
     return values, np.array(finals)
 
 
+def check_count(path, finals):
+    if len(finals) != OUTPUTS:
+        raise BenchDataError(f"{path.name}: needs {OUTPUTS} final_a (IOUT1 to IOUT4 and IREF), has {len(finals)}")
+
+
 def read_settings(path):
     """{t0_s, zero_start, check_s} (None where absent) and the final output currents."""
     values, finals = read_named(path, ("t0_s", "zero_start", "check_s"))
-    if values["t0_s"] is None or not len(finals):
-        raise BenchDataError(f"{path.name}: needs t0_s and at least one final_a")
+    if values["t0_s"] is None:
+        raise BenchDataError(f"{path.name}: needs t0_s")
+    check_count(path, finals)
     if values["check_s"] is not None and values["check_s"] <= 0:
         raise BenchDataError(f"{path.name}: check_s must be positive")
     return values, finals
@@ -62,14 +70,16 @@ def read_finals(path):
 
 
 def read_columns(path, outputs):
-    """Time, the output currents (one column each) and {node: voltage} from a wrdata file with names."""
+    """Time, the first outputs of PROBES (one column each) and {node: voltage} from a wrdata file with names."""
+    if not 1 <= outputs <= OUTPUTS:
+        raise BenchDataError(f"{outputs} outputs asked for, not 1 to {OUTPUTS}")
     try:
         with open(path) as file:
             names = file.readline().lower().split()
         data = np.loadtxt(path, skiprows=1, ndmin=2)
     except (OSError, ValueError) as err:
         raise BenchDataError(f"cannot read {path}: {err}")
-    currents = [f"i(vr{k + 1})" for k in range(outputs)]
+    currents = list(PROBES[:outputs])
     if not names or names[0] != "time" or names[1:outputs + 1] != currents:
         raise BenchDataError(f"{path.name}: header must start with time and {' '.join(currents)}")
     if any(not name.startswith("v(") for name in names[outputs + 1:]):

@@ -43,8 +43,8 @@ ITF 0 xdut.vgf dc 0 ac 1
 * TEMPERATURE PROBE
 RTEMP ntemp 0 1k
 
-.save i(vr1) i(vr2) i(vr3) i(vr4) v(VDD) v(ENA) v(vbp) v(xdut.vgm) v(xdut.vgf) v(xdut.byp) v(xdut.vcp)
-+ v(xdut.vbn)
+.save i(vr1) i(vr2) i(vr3) i(vr4) i(viref) v(VDD) v(ENA) v(vbp) v(xdut.vgm) v(xdut.vgf) v(xdut.byp)
++ v(xdut.vcp) v(xdut.vbn) v(xdut.xiref.vg) v(xdut.xiref.gp)
 
 .control
 set wr_singlescale
@@ -81,10 +81,12 @@ let final1 = i(vr1)
 let final2 = i(vr2)
 let final3 = i(vr3)
 let final4 = i(vr4)
+let final5 = i(viref)
 echo "final_a = $&final1" > finals.txt
 echo "final_a = $&final2" >> finals.txt
 echo "final_a = $&final3" >> finals.txt
 echo "final_a = $&final4" >> finals.txt
+echo "final_a = $&final5" >> finals.txt
 echo "zero_start = 1" >> finals.txt
 
 * FILTER
@@ -111,6 +113,6 @@ let vdd_t0_v = v(VDD)[0]
 let vbp_t0_v = v(vbp)[0]
 echo "vdd_t0_v = $&vdd_t0_v"
 echo "vbp_t0_v = $&vbp_t0_v"
-wrdata startup.dat i(vr1) i(vr2) i(vr3) i(vr4) v(VDD) v(ENA) v(vbp) v(xdut.vgm) v(xdut.vgf) v(xdut.byp)
-+ v(xdut.vcp) v(xdut.vbn)
+wrdata startup.dat i(vr1) i(vr2) i(vr3) i(vr4) i(viref) v(VDD) v(ENA) v(vbp) v(xdut.vgm) v(xdut.vgf)
++ v(xdut.byp) v(xdut.vcp) v(xdut.vbn) v(xdut.xiref.vg) v(xdut.xiref.gp)
 .endc

@@ -16,7 +16,7 @@ VENAIN ena_in 0 dc 0 pwl(0 {vdd} {twake} {vdd} {twake+1n} 0)
 RENAIN ena_in ena_drive 100
 XENA ena_drive 0 0 VDRV_SUP VDRV_SUP ENA sky130_fd_sc_hd__inv_1
 
-.save i(vr1) i(vr2) i(vr3) i(vr4) v(VDD) v(ENA) v(vbp) v(xdut.vgm) v(xdut.vgf) v(xdut.byp)
+.save i(vr1) i(vr2) i(vr3) i(vr4) i(viref) v(VDD) v(ENA) v(vbp) v(xdut.vgm) v(xdut.vgf) v(xdut.byp)
 + v(xdut.vcp) v(xdut.vbn)
 
 .control
@@ -34,10 +34,12 @@ let final1 = i(vr1)
 let final2 = i(vr2)
 let final3 = i(vr3)
 let final4 = i(vr4)
+let final5 = i(viref)
 echo "final_a = $&final1" > finals.txt
 echo "final_a = $&final2" >> finals.txt
 echo "final_a = $&final3" >> finals.txt
 echo "final_a = $&final4" >> finals.txt
+echo "final_a = $&final5" >> finals.txt
 echo "zero_start = 0" >> finals.txt
 
 * FROM POWER-DOWN
@@ -54,6 +56,8 @@ let iout_off[2] = abs(i(vr3)[0])
 let iout_off[3] = abs(i(vr4)[0])
 let start_off_na = 1e9 * vecmax(iout_off)
 echo "start_off_na = $&start_off_na"
-wrdata startup.dat i(vr1) i(vr2) i(vr3) i(vr4) v(VDD) v(ENA) v(vbp) v(xdut.vgm) v(xdut.vgf) v(xdut.byp)
-+ v(xdut.vcp) v(xdut.vbn)
+let start_iref_off_na = 1e9 * abs(i(viref)[0])
+echo "start_iref_off_na = $&start_iref_off_na"
+wrdata startup.dat i(vr1) i(vr2) i(vr3) i(vr4) i(viref) v(VDD) v(ENA) v(vbp) v(xdut.vgm) v(xdut.vgf)
++ v(xdut.byp) v(xdut.vcp) v(xdut.vbn)
 .endc

@@ -7,6 +7,7 @@ import pytest
 from benchpost import run_post_last
 
 CASES = Path(__file__).resolve().parent / "cases"
+DECK = Path(__file__).resolve().parent.parent / "benches" / "crosstalk.spice"
 PEAK = 20e-6
 OUTPUT = 20e-6
 TIME = np.arange(0.0, 5e-6, 1e-9)
@@ -19,16 +20,18 @@ def glitch(start, height, width=20e-9):
     return height * np.clip(rise, 0.0, None)
 
 
-def write_run(folder, glitches=(), pulses=PULSES, swing=0.1):
-    """Four outputs at 20 uA with the glitches [(output, start, height)] added, and each pulsed
-    input node moving by swing during its pulse."""
-    currents = [np.full_like(TIME, OUTPUT) for _ in range(4)]
+def write_run(folder, glitches=(), pulses=PULSES, swing=0.1, iref=True):
+    """Four outputs and IREF (output 5) at 20 uA with the glitches [(output, start, height)] added,
+    and each pulsed input node moving by swing during its pulse."""
+    count = 5 if iref else 4
+    currents = [np.full_like(TIME, OUTPUT) for _ in range(count)]
     for output, start, height in glitches:
         currents[output - 1] = currents[output - 1] + glitch(start, height)
     nodes = [np.full_like(TIME, 0.9) for _ in range(4)]
     for channel, sign, start in pulses:
         nodes[channel - 1] = nodes[channel - 1] + glitch(start, sign * swing, 55e-9)
-    names = " ".join([f"i(vr{k})" for k in range(1, 5)] + [f"v(t{k})" for k in range(1, 5)])
+    probes = [f"i(vr{k})" for k in range(1, 5)] + ["i(viref)"][:count - 4]
+    names = " ".join(probes + [f"v(t{k})" for k in range(1, 5)])
     np.savetxt(folder / "crosstalk.dat", np.column_stack([TIME] + currents + nodes), fmt="%.12e",
                header=f"time {names}", comments=" ")
     lines = [f"peak_a = {PEAK:g}"] + [f"pulse = {channel} {sign} {start:g}" for channel, sign, start in pulses]
@@ -75,7 +78,7 @@ def test_change_is_taken_from_the_value_before_the_pulse(tmp_path):
     write_run(tmp_path, [(3, 3e-6 + 5e-9, 7e-9)])
     data = np.loadtxt(tmp_path / "crosstalk.dat", skiprows=1)
     data[:, 3] += 40e-9
-    names = " ".join([f"i(vr{k})" for k in range(1, 5)] + [f"v(t{k})" for k in range(1, 5)])
+    names = " ".join([f"i(vr{k})" for k in range(1, 5)] + ["i(viref)"] + [f"v(t{k})" for k in range(1, 5)])
     np.savetxt(tmp_path / "crosstalk.dat", data, fmt="%.12e", header=f"time {names}", comments=" ")
     _, figures = run(tmp_path)
     assert figures["crosstalk_ch2_in_na"] == pytest.approx(7.0, rel=1e-3)
@@ -95,6 +98,39 @@ def test_own_output_in_a_later_pulse_is_left_out(tmp_path):
     write_run(tmp_path, [(1, 2e-6 + 5e-9, 50e-9)])
     _, figures = run(tmp_path)
     assert figures["crosstalk_na"] == pytest.approx(0.0, abs=1e-3)
+
+
+# IREF AMONG THE OTHER OUTPUTS
+@pytest.mark.parametrize("start", [1e-6, 2e-6, 3e-6, 4e-6])
+def test_glitch_on_iref_counts_for_any_pulse(tmp_path, start):
+    write_run(tmp_path, [(5, start + 5e-9, -14e-9)])
+    result, figures = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["crosstalk_na"] == pytest.approx(14.0, rel=1e-3)
+
+
+def test_macro_without_iref_reads_the_four_outputs(tmp_path):
+    write_run(tmp_path, [(2, 1e-6 + 5e-9, 9e-9)], iref=False)
+    result, figures = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["crosstalk_na"] == pytest.approx(9.0, rel=1e-3)
+
+
+def test_iref_after_the_nodes_fails(tmp_path):
+    write_run(tmp_path)
+    path = tmp_path / "crosstalk.dat"
+    lines = path.read_text().splitlines()
+    header = " time " + " ".join([f"i(vr{k})" for k in range(1, 5)] + [f"v(t{k})" for k in range(1, 5)] + ["i(viref)"])
+    path.write_text("\n".join([header] + lines[1:]) + "\n")
+    result, figures = run(tmp_path)
+    assert result.returncode != 0
+    assert "crosstalk_na" not in figures
+
+
+def test_generator_deck_writes_iref():
+    written = [line.split() for line in DECK.read_text().splitlines() if line.startswith("wrdata")]
+    assert len(written) == 1
+    assert written[0][2:8] == [f"i(vr{k})" for k in range(1, 5)] + ["i(viref)", "v(t1)"]
 
 
 # BAD INPUTS

@@ -1,7 +1,13 @@
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from benchpost import run_post_last
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+from settle import PROBES  # noqa: E402
 
 FINAL = 20e-6
 PERIOD = 26e-6
@@ -35,7 +41,7 @@ def write_run(folder, waves, cycles=3, check_s=CHECK, ena=None, finals=None):
     lines = [f"final_a = {value:.6e}" for value in finals] + [f"cycles = {cycles}", f"check_s = {check_s:.6e}"]
     (folder / "finals.txt").write_text("\n".join(lines) + "\n")
     ena = enable() if ena is None else ena
-    names = " ".join([f"i(vr{k + 1})" for k in range(len(waves))] + ["v(VDD)", "v(ENA)"])
+    names = " ".join(list(PROBES[:len(waves)]) + ["v(VDD)", "v(ENA)"])
     data = np.column_stack([TIME] + list(waves) + [np.full_like(TIME, 1.8), ena])
     np.savetxt(folder / "startup.dat", data, fmt="%.10e", header=f"time {names}", comments=" ")
 
@@ -46,7 +52,7 @@ def run(folder):
 
 # KNOWN ANSWERS
 def test_worst_cycle_sets_the_figure(tmp_path):
-    write_run(tmp_path, [recovering([0.02, 0.15, 0.05])] * 4)
+    write_run(tmp_path, [recovering([0.02, 0.15, 0.05])] * 5)
     result, figures = run(tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["within_pct"] == pytest.approx(85.0, abs=1e-6)
@@ -54,7 +60,7 @@ def test_worst_cycle_sets_the_figure(tmp_path):
 
 
 def test_output_above_final_counts(tmp_path):
-    write_run(tmp_path, [recovering([0.0, -0.3, 0.0])] * 4)
+    write_run(tmp_path, [recovering([0.0, -0.3, 0.0])] * 5)
     _, figures = run(tmp_path)
     assert figures["within_pct"] == pytest.approx(70.0, abs=1e-6)
 
@@ -62,7 +68,7 @@ def test_output_above_final_counts(tmp_path):
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_worst_output_wins_in_either_order(tmp_path, order):
     waves = [recovering([0.01, 0.01, 0.01]), recovering([0.01, 0.01, 0.2])]
-    write_run(tmp_path, [waves[order[0]], waves[order[1]]])
+    write_run(tmp_path, [waves[order[0]], waves[order[1]]] + [waves[0]] * 3)
     _, figures = run(tmp_path)
     assert figures["within_pct"] == pytest.approx(80.0, abs=1e-6)
     assert figures["worst_cycle"] == 3
@@ -71,7 +77,7 @@ def test_worst_output_wins_in_either_order(tmp_path, order):
 def test_output_stuck_off_reads_zero(tmp_path):
     wave = recovering([0.0, 0.0, 0.0])
     wave[TIME >= FIRST + PERIOD] = 0.0
-    write_run(tmp_path, [wave] * 4)
+    write_run(tmp_path, [wave] * 5)
     _, figures = run(tmp_path)
     assert figures["within_pct"] == pytest.approx(0.0, abs=1e-6)
     assert figures["worst_cycle"] == 2
@@ -83,33 +89,49 @@ def test_check_is_taken_after_the_rise_not_the_fall(tmp_path):
     for k in range(3):
         rise = FIRST + k * PERIOD + LOW
         wave[(TIME >= rise) & (TIME < rise + 5e-6)] = 0.0
-    write_run(tmp_path, [wave] * 4)
+    write_run(tmp_path, [wave] * 5)
     _, figures = run(tmp_path)
     assert figures["within_pct"] == pytest.approx(100.0, abs=1e-6)
 
 
+# IREF, THE FIFTH OUTPUT
+def test_iref_alone_short_sets_the_figure(tmp_path):
+    write_run(tmp_path, [recovering([0.01, 0.01, 0.01])] * 4 + [recovering([0.01, 0.12, 0.01])])
+    result, figures = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["within_pct"] == pytest.approx(88.0, abs=1e-6)
+    assert figures["worst_cycle"] == 2
+
+
+def test_run_without_iref_fails(tmp_path):
+    write_run(tmp_path, [recovering([0.0, 0.0, 0.0])] * 4)
+    result, figures = run(tmp_path)
+    assert result.returncode != 0 and not figures
+    assert "5 final_a" in result.stderr
+
+
 # MISSING OR GARBLED INPUT
 def test_fewer_rises_than_asked_fail(tmp_path):
-    write_run(tmp_path, [recovering([0.0, 0.0, 0.0])] * 4, ena=enable(2))
+    write_run(tmp_path, [recovering([0.0, 0.0, 0.0])] * 5, ena=enable(2))
     result, figures = run(tmp_path)
     assert result.returncode != 0 and "within_pct" not in figures
     assert "rises 2 times" in result.stderr
 
 
 def test_enable_that_never_falls_fails(tmp_path):
-    write_run(tmp_path, [recovering([0.0, 0.0, 0.0])] * 4, ena=np.full_like(TIME, 1.8))
+    write_run(tmp_path, [recovering([0.0, 0.0, 0.0])] * 5, ena=np.full_like(TIME, 1.8))
     result, figures = run(tmp_path)
     assert result.returncode != 0 and "within_pct" not in figures
 
 
 def test_check_after_the_run_fails(tmp_path):
-    write_run(tmp_path, [recovering([0.0, 0.0, 0.0])] * 4, check_s=60e-6)
+    write_run(tmp_path, [recovering([0.0, 0.0, 0.0])] * 5, check_s=60e-6)
     result, figures = run(tmp_path)
     assert result.returncode != 0 and "within_pct" not in figures
 
 
 def test_missing_enable_column_fails(tmp_path):
-    write_run(tmp_path, [recovering([0.0, 0.0, 0.0])] * 4)
+    write_run(tmp_path, [recovering([0.0, 0.0, 0.0])] * 5)
     text = (tmp_path / "startup.dat").read_text().replace("v(ENA)", "v(vbp)", 1)
     (tmp_path / "startup.dat").write_text(text)
     result, _ = run(tmp_path)
@@ -117,7 +139,7 @@ def test_missing_enable_column_fails(tmp_path):
 
 
 def test_missing_waves_fail(tmp_path):
-    write_run(tmp_path, [recovering([0.0, 0.0, 0.0])] * 4)
+    write_run(tmp_path, [recovering([0.0, 0.0, 0.0])] * 5)
     (tmp_path / "startup.dat").unlink()
     result, figures = run(tmp_path)
     assert result.returncode != 0 and not figures
@@ -132,7 +154,7 @@ def test_missing_waves_fail(tmp_path):
     lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("final_a")) + "\n",
 ])
 def test_bad_settings_fail(tmp_path, damage):
-    write_run(tmp_path, [recovering([0.0, 0.0, 0.0])] * 4)
+    write_run(tmp_path, [recovering([0.0, 0.0, 0.0])] * 5)
     path = tmp_path / "finals.txt"
     path.write_text(damage(path.read_text()))
     result, figures = run(tmp_path)
@@ -140,7 +162,7 @@ def test_bad_settings_fail(tmp_path, damage):
 
 
 def test_garbled_waves_fail(tmp_path):
-    write_run(tmp_path, [recovering([0.0, 0.0, 0.0])] * 4)
+    write_run(tmp_path, [recovering([0.0, 0.0, 0.0])] * 5)
     path = tmp_path / "startup.dat"
     lines = path.read_text().splitlines()
     lines[40] = lines[40].replace("e", "x", 1)
@@ -150,6 +172,6 @@ def test_garbled_waves_fail(tmp_path):
 
 
 def test_zero_final_fails(tmp_path):
-    write_run(tmp_path, [recovering([0.0, 0.0, 0.0])] * 4, finals=[FINAL, FINAL, 0.0, FINAL])
+    write_run(tmp_path, [recovering([0.0, 0.0, 0.0])] * 5, finals=[FINAL, FINAL, 0.0, FINAL, FINAL])
     result, figures = run(tmp_path)
     assert result.returncode != 0 and not figures

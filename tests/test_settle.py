@@ -33,7 +33,7 @@ def write_run(folder, waves, finals, t0=T0, nodes=None, zero_start=1, check_s=No
     (folder / "finals.txt").write_text("\n".join(lines) + "\n")
     if nodes is None:
         nodes = {"v(VDD)": ramp(), "v(vbp)": ramp(), "v(xdut.vgf)": ramp()}
-    names = " ".join([f"i(vr{k + 1})" for k in range(len(waves))] + list(nodes))
+    names = " ".join(list(settle.PROBES[:len(waves)]) + list(nodes))
     data = np.column_stack([TIME] + list(waves) + list(nodes.values()))
     np.savetxt(folder / "startup.dat", data, fmt="%.10e", header=f"time {names}", comments=" ")
 
@@ -45,7 +45,7 @@ def run(folder):
 # KNOWN ANSWERS
 def test_first_order_rise_settles_at_tau_ln10(tmp_path):
     tau = 2e-6
-    write_run(tmp_path, [first_order(tau)] * 4, [FINAL] * 4)
+    write_run(tmp_path, [first_order(tau)] * 5, [FINAL] * 5)
     result, figures = run(tmp_path)
     assert result.returncode == 0
     assert figures["t0_us"] == pytest.approx(1.0)
@@ -57,7 +57,7 @@ def test_fall_from_above_settles_and_reads_overshoot(tmp_path):
     # a step from 1.5 times final, starting at t0, peaks at 50% above final
     tau = 3e-6
     wave = first_order(tau, begin=1.5 * FINAL)
-    write_run(tmp_path, [wave] * 4, [FINAL] * 4)
+    write_run(tmp_path, [wave] * 5, [FINAL] * 5)
     result, figures = run(tmp_path)
     assert figures["settle_us"] == pytest.approx(tau * math.log(5) * 1e6, abs=0.01)
     assert figures["overshoot_pct"] == pytest.approx(50.0, abs=0.01)
@@ -65,14 +65,14 @@ def test_fall_from_above_settles_and_reads_overshoot(tmp_path):
 
 def test_start_delayed_after_t0(tmp_path):
     tau = 1e-6
-    write_run(tmp_path, [first_order(tau, start=6e-6)] * 4, [FINAL] * 4)
+    write_run(tmp_path, [first_order(tau, start=6e-6)] * 5, [FINAL] * 5)
     result, figures = run(tmp_path)
     assert figures["settle_us"] == pytest.approx(5.0 + tau * math.log(10) * 1e6, abs=0.01)
 
 
 def test_settled_before_t0_reads_zero(tmp_path):
     wave = first_order(1e-6, start=0.0)
-    write_run(tmp_path, [wave] * 4, [FINAL] * 4, t0=20e-6)
+    write_run(tmp_path, [wave] * 5, [FINAL] * 5, t0=20e-6)
     result, figures = run(tmp_path)
     assert figures["settle_us"] == 0.0
 
@@ -82,7 +82,7 @@ def test_overshoot_counts_only_after_t0(tmp_path):
     wave[TIME < T0] = 2 * FINAL
     bump = (TIME > 30e-6) & (TIME < 31e-6)
     wave[bump] = 1.04 * FINAL
-    write_run(tmp_path, [wave] * 4, [FINAL] * 4)
+    write_run(tmp_path, [wave] * 5, [FINAL] * 5)
     result, figures = run(tmp_path)
     assert figures["overshoot_pct"] == pytest.approx(4.0, abs=1e-6)
 
@@ -114,11 +114,11 @@ def test_outside_the_band_at_the_last_sample_fails():
 def test_repeated_last_time_point_keeps_the_later_sample(tmp_path):
     # the earlier copy of the last point sits outside the band; read as a sample of its own it
     # would move the settling time to the end of the run
-    write_run(tmp_path, [first_order(2e-6)] * 4, [FINAL] * 4)
+    write_run(tmp_path, [first_order(2e-6)] * 5, [FINAL] * 5)
     path = tmp_path / "startup.dat"
     lines = path.read_text().splitlines()
     words = lines[-1].split()
-    early = " ".join(words[:1] + [f"{0.5 * FINAL:.10e}"] * 4 + words[5:])
+    early = " ".join(words[:1] + [f"{0.5 * FINAL:.10e}"] * 5 + words[6:])
     path.write_text("\n".join(lines[:-1] + [" " + early] + lines[-1:]) + "\n")
     result, figures = run(tmp_path)
     assert result.returncode == 0
@@ -130,7 +130,7 @@ def test_repeated_last_time_point_keeps_the_later_sample(tmp_path):
 def test_slowest_output_sets_the_settling_time(tmp_path, order):
     taus = [1e-6, 4e-6]
     fast, slow = (first_order(taus[k]) for k in order)
-    write_run(tmp_path, [fast, slow, fast, fast], [FINAL] * 4)
+    write_run(tmp_path, [fast, slow, fast, fast, fast], [FINAL] * 5)
     result, figures = run(tmp_path)
     assert figures["settle_us"] == pytest.approx(4.0 * math.log(10), abs=0.01)
 
@@ -140,15 +140,62 @@ def test_largest_overshoot_wins(tmp_path, order):
     finals = [18e-6, 22e-6]
     peaks = [1.02, 1.07]
     waves = [first_order(1e-6, begin=peaks[k] * finals[k], final=finals[k]) for k in order]
-    write_run(tmp_path, waves + waves, [finals[k] for k in order] * 2)
+    write_run(tmp_path, waves + waves + waves[:1], [finals[k] for k in order] * 2 + [finals[order[0]]])
     result, figures = run(tmp_path)
     assert figures["overshoot_pct"] == pytest.approx(7.0, abs=0.01)
+
+
+# IREF, THE FIFTH OUTPUT
+def test_iref_alone_settling_late_sets_the_time(tmp_path):
+    write_run(tmp_path, [first_order(1e-6)] * 4 + [first_order(4e-6)], [FINAL] * 5)
+    result, figures = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["settle_us"] == pytest.approx(4.0 * math.log(10), abs=0.01)
+
+
+def test_iref_alone_overshooting_sets_the_overshoot(tmp_path):
+    waves = [first_order(1e-6)] * 4 + [first_order(1e-6, begin=1.06 * 25e-6, final=25e-6)]
+    write_run(tmp_path, waves, [FINAL] * 4 + [25e-6])
+    result, figures = run(tmp_path)
+    assert figures["overshoot_pct"] == pytest.approx(6.0, abs=0.01)
+
+
+def test_iref_alone_short_at_the_check_sets_within(tmp_path):
+    write_run(tmp_path, [first_order(1e-6)] * 4 + [first_order(10e-6)], [FINAL] * 5, check_s=10e-6)
+    result, figures = run(tmp_path)
+    assert figures["within_pct"] == pytest.approx(100 * (1 - math.exp(-1)), abs=0.05)
+
+
+def test_dead_iref_gives_no_settling_time(tmp_path):
+    write_run(tmp_path, [first_order(1e-6)] * 4 + [first_order(1e-6, final=2e-6)], [FINAL] * 4 + [2e-6])
+    result, figures = run(tmp_path)
+    assert result.returncode == 0
+    assert "settle_us" not in figures
+    assert "under 10 uA" in result.stdout
+
+
+def test_run_without_iref_fails(tmp_path):
+    write_run(tmp_path, [first_order(1e-6)] * 4, [FINAL] * 4)
+    result, figures = run(tmp_path)
+    assert result.returncode != 0
+    assert "5 final_a" in result.stderr
+    assert not figures
+
+
+def test_iref_final_without_its_column_fails(tmp_path):
+    write_run(tmp_path, [first_order(1e-6)] * 4, [FINAL] * 4)
+    with open(tmp_path / "finals.txt", "a") as file:
+        file.write(f"final_a = {FINAL:.6e}\n")
+    result, figures = run(tmp_path)
+    assert result.returncode != 0
+    assert "i(viref)" in result.stderr
+    assert not figures
 
 
 # NO FIGURE
 def test_dead_circuit_gives_no_settling_time(tmp_path):
     wave = first_order(1e-6, final=5e-6)
-    write_run(tmp_path, [wave, first_order(1e-6)] * 2, [5e-6, FINAL] * 2)
+    write_run(tmp_path, [wave, first_order(1e-6)] * 2 + [wave], [5e-6, FINAL] * 2 + [5e-6])
     result, figures = run(tmp_path)
     assert result.returncode == 0
     assert "settle_us" not in figures
@@ -159,7 +206,7 @@ def test_dead_circuit_gives_no_settling_time(tmp_path):
 def test_unsettled_run_gives_no_settling_time(tmp_path):
     # one output levels out 2% under its .op value, inside the 10% band
     short = first_order(1e-6, final=0.98 * FINAL)
-    write_run(tmp_path, [first_order(1e-6)] * 3 + [short], [FINAL] * 4)
+    write_run(tmp_path, [first_order(1e-6)] * 3 + [short, first_order(1e-6)], [FINAL] * 5)
     result, figures = run(tmp_path)
     assert result.returncode == 0
     assert "settle_us" not in figures
@@ -168,7 +215,7 @@ def test_unsettled_run_gives_no_settling_time(tmp_path):
 
 # BAD INPUT
 def test_missing_waves_fail(tmp_path):
-    write_run(tmp_path, [first_order(1e-6)] * 4, [FINAL] * 4)
+    write_run(tmp_path, [first_order(1e-6)] * 5, [FINAL] * 5)
     (tmp_path / "startup.dat").unlink()
     result, figures = run(tmp_path)
     assert result.returncode != 0
@@ -177,7 +224,7 @@ def test_missing_waves_fail(tmp_path):
 
 
 def test_missing_finals_fail(tmp_path):
-    write_run(tmp_path, [first_order(1e-6)] * 4, [FINAL] * 4)
+    write_run(tmp_path, [first_order(1e-6)] * 5, [FINAL] * 5)
     (tmp_path / "finals.txt").unlink()
     result, figures = run(tmp_path)
     assert result.returncode != 0
@@ -195,7 +242,7 @@ def test_missing_finals_fail(tmp_path):
     ids=["bad_number", "short_rows", "header_only", "nan_row"],
 )
 def test_garbled_waves_fail(tmp_path, damage):
-    write_run(tmp_path, [first_order(1e-6)] * 4, [FINAL] * 4)
+    write_run(tmp_path, [first_order(1e-6)] * 5, [FINAL] * 5)
     path = tmp_path / "startup.dat"
     path.write_text(damage(path.read_text()))
     result, figures = run(tmp_path)
@@ -204,7 +251,7 @@ def test_garbled_waves_fail(tmp_path, damage):
 
 
 def test_garbled_finals_fail(tmp_path):
-    write_run(tmp_path, [first_order(1e-6)] * 4, [FINAL] * 4)
+    write_run(tmp_path, [first_order(1e-6)] * 5, [FINAL] * 5)
     (tmp_path / "finals.txt").write_text("final_a = \nt0_s = 1e-6\n")
     result, figures = run(tmp_path)
     assert result.returncode != 0
@@ -212,7 +259,7 @@ def test_garbled_finals_fail(tmp_path):
 
 
 def test_run_ending_before_t0_fails(tmp_path):
-    write_run(tmp_path, [first_order(1e-6)] * 4, [FINAL] * 4, t0=100e-6)
+    write_run(tmp_path, [first_order(1e-6)] * 5, [FINAL] * 5, t0=100e-6)
     result, figures = run(tmp_path)
     assert result.returncode != 0
     assert "before t0" in result.stderr
@@ -223,7 +270,7 @@ def test_run_ending_before_t0_fails(tmp_path):
 def test_start_from_a_nodeset_fails(tmp_path, node):
     nodes = {"v(VDD)": ramp(), "v(vbp)": ramp(), "v(xdut.vgf)": ramp()}
     nodes[node] = ramp(start=0.9)
-    write_run(tmp_path, [first_order(1e-6)] * 4, [FINAL] * 4, nodes=nodes)
+    write_run(tmp_path, [first_order(1e-6)] * 5, [FINAL] * 5, nodes=nodes)
     result, figures = run(tmp_path)
     assert result.returncode != 0
     assert "not a start from zero" in result.stderr
@@ -233,7 +280,7 @@ def test_start_from_a_nodeset_fails(tmp_path, node):
 
 def test_first_sample_under_a_millivolt_passes(tmp_path):
     nodes = {"v(VDD)": ramp(start=0.9e-3), "v(vbp)": ramp(start=-0.9e-3)}
-    write_run(tmp_path, [first_order(1e-6)] * 4, [FINAL] * 4, nodes=nodes)
+    write_run(tmp_path, [first_order(1e-6)] * 5, [FINAL] * 5, nodes=nodes)
     result, figures = run(tmp_path)
     assert result.returncode == 0
     assert "settle_us" in figures
@@ -241,7 +288,7 @@ def test_first_sample_under_a_millivolt_passes(tmp_path):
 
 def test_first_sample_of_two_millivolts_fails(tmp_path):
     nodes = {"v(VDD)": ramp(start=2e-3), "v(vbp)": ramp()}
-    write_run(tmp_path, [first_order(1e-6)] * 4, [FINAL] * 4, nodes=nodes)
+    write_run(tmp_path, [first_order(1e-6)] * 5, [FINAL] * 5, nodes=nodes)
     result, figures = run(tmp_path)
     assert result.returncode != 0
 
@@ -250,7 +297,7 @@ def test_first_sample_of_two_millivolts_fails(tmp_path):
 def test_start_from_zero_needs_supply_and_vbp(tmp_path, missing):
     nodes = {"v(VDD)": ramp(), "v(vbp)": ramp()}
     del nodes[missing]
-    write_run(tmp_path, [first_order(1e-6)] * 4, [FINAL] * 4, nodes=nodes)
+    write_run(tmp_path, [first_order(1e-6)] * 5, [FINAL] * 5, nodes=nodes)
     result, figures = run(tmp_path)
     assert result.returncode != 0
     assert missing.lower() in result.stderr
@@ -258,7 +305,7 @@ def test_start_from_zero_needs_supply_and_vbp(tmp_path, missing):
 
 def test_run_from_the_operating_point_skips_the_zero_check(tmp_path):
     nodes = {"v(VDD)": ramp(start=1.8), "v(vbp)": ramp(start=1.1)}
-    write_run(tmp_path, [first_order(1e-6)] * 4, [FINAL] * 4, nodes=nodes, zero_start=0)
+    write_run(tmp_path, [first_order(1e-6)] * 5, [FINAL] * 5, nodes=nodes, zero_start=0)
     result, figures = run(tmp_path)
     assert result.returncode == 0
     assert "settle_us" in figures
@@ -267,7 +314,7 @@ def test_run_from_the_operating_point_skips_the_zero_check(tmp_path):
 # SHARE OF FINAL AT THE CHECK TIME
 def test_within_at_check_time_known_answer(tmp_path):
     # tau = 10 us, checked 10 us after t0: 1 - exp(-1) of the way, 36.8% short
-    write_run(tmp_path, [first_order(10e-6)] * 4, [FINAL] * 4, check_s=10e-6)
+    write_run(tmp_path, [first_order(10e-6)] * 5, [FINAL] * 5, check_s=10e-6)
     result, figures = run(tmp_path)
     assert result.returncode == 0
     assert figures["within_pct"] == pytest.approx(100 * (1 - math.exp(-1)), abs=0.05)
@@ -275,7 +322,7 @@ def test_within_at_check_time_known_answer(tmp_path):
 
 def test_within_counts_an_output_above_final(tmp_path):
     wave = first_order(10e-6, begin=1.5 * FINAL)
-    write_run(tmp_path, [wave] * 4, [FINAL] * 4, check_s=10e-6)
+    write_run(tmp_path, [wave] * 5, [FINAL] * 5, check_s=10e-6)
     result, figures = run(tmp_path)
     assert figures["within_pct"] == pytest.approx(100 - 50 * math.exp(-1), abs=0.05)
 
@@ -284,7 +331,7 @@ def test_within_counts_an_output_above_final(tmp_path):
 def test_within_takes_the_worst_output(tmp_path, order):
     taus = [2e-6, 10e-6]
     fast, slow = (first_order(taus[k]) for k in order)
-    write_run(tmp_path, [fast, slow, fast, fast], [FINAL] * 4, check_s=10e-6)
+    write_run(tmp_path, [fast, slow, fast, fast, fast], [FINAL] * 5, check_s=10e-6)
     result, figures = run(tmp_path)
     assert figures["within_pct"] == pytest.approx(100 * (1 - math.exp(-1)), abs=0.05)
 
@@ -292,7 +339,7 @@ def test_within_takes_the_worst_output(tmp_path, order):
 def test_within_printed_on_an_unsettled_run(tmp_path):
     # the judged figure stands even when the run ends off its .op value
     short = first_order(1e-6, final=0.95 * FINAL)
-    write_run(tmp_path, [short] * 4, [FINAL] * 4, check_s=20e-6)
+    write_run(tmp_path, [short] * 5, [FINAL] * 5, check_s=20e-6)
     result, figures = run(tmp_path)
     assert result.returncode == 0
     assert figures["within_pct"] == pytest.approx(95.0, abs=0.01)
@@ -300,7 +347,7 @@ def test_within_printed_on_an_unsettled_run(tmp_path):
 
 
 def test_check_after_the_run_fails(tmp_path):
-    write_run(tmp_path, [first_order(1e-6)] * 4, [FINAL] * 4, check_s=100e-6)
+    write_run(tmp_path, [first_order(1e-6)] * 5, [FINAL] * 5, check_s=100e-6)
     result, figures = run(tmp_path)
     assert result.returncode != 0
     assert "within_pct" not in figures
@@ -316,7 +363,7 @@ def test_check_after_the_run_fails(tmp_path):
     ids=["no_zero_start", "t0_twice", "negative_check"],
 )
 def test_bad_finals_fail(tmp_path, damage):
-    write_run(tmp_path, [first_order(1e-6)] * 4, [FINAL] * 4)
+    write_run(tmp_path, [first_order(1e-6)] * 5, [FINAL] * 5)
     path = tmp_path / "finals.txt"
     path.write_text(damage(path.read_text()))
     result, figures = run(tmp_path)
@@ -326,12 +373,14 @@ def test_bad_finals_fail(tmp_path, damage):
 
 @pytest.mark.parametrize(
     "header",
-    ["time i(vr2) i(vr1) i(vr3) i(vr4) v(vdd) v(vbp) v(xdut.vgf)",
-     "time i(vr1) i(vr2) i(vr3) i(vr4) v(vdd) i(vsup) v(xdut.vgf)"],
-    ids=["outputs_out_of_order", "current_among_nodes"],
+    ["time i(vr2) i(vr1) i(vr3) i(vr4) i(viref) v(vdd) v(vbp) v(xdut.vgf)",
+     "time i(vr1) i(vr2) i(vr3) i(vr4) i(viref) v(vdd) i(vsup) v(xdut.vgf)",
+     "time i(viref) i(vr1) i(vr2) i(vr3) i(vr4) v(vdd) v(vbp) v(xdut.vgf)",
+     "time i(vr1) i(vr2) i(vr3) i(vr4) v(vdd) v(vbp) v(xdut.vgf) i(viref)"],
+    ids=["outputs_out_of_order", "current_among_nodes", "iref_first", "iref_among_nodes"],
 )
 def test_wrong_header_fails(tmp_path, header):
-    write_run(tmp_path, [first_order(1e-6)] * 4, [FINAL] * 4)
+    write_run(tmp_path, [first_order(1e-6)] * 5, [FINAL] * 5)
     path = tmp_path / "startup.dat"
     lines = path.read_text().splitlines()
     path.write_text("\n".join([" " + header] + lines[1:]) + "\n")
@@ -340,7 +389,7 @@ def test_wrong_header_fails(tmp_path, header):
 
 
 def test_repeated_last_time_point_is_read_once(tmp_path):
-    write_run(tmp_path, [first_order(2e-6)] * 4, [FINAL] * 4)
+    write_run(tmp_path, [first_order(2e-6)] * 5, [FINAL] * 5)
     path = tmp_path / "startup.dat"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines + lines[-1:]) + "\n")
@@ -350,7 +399,7 @@ def test_repeated_last_time_point_is_read_once(tmp_path):
 
 
 def test_time_going_back_fails(tmp_path):
-    write_run(tmp_path, [first_order(2e-6)] * 4, [FINAL] * 4)
+    write_run(tmp_path, [first_order(2e-6)] * 5, [FINAL] * 5)
     path = tmp_path / "startup.dat"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:1] + lines[1:3][::-1] + lines[3:]) + "\n")
