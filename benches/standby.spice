@@ -14,16 +14,20 @@ XENA VDRV_SUP 0 0 VDRV_SUP VDRV_SUP ENA sky130_fd_sc_hd__inv_1
 * every node that the power-down holds start at the rail that turns something on: the sense node
 * (injectors on), the detector nodes (ready, and the low side's inverter at its threshold), the
 * hold node and BYP (bypass open). The mirror gates start at their off rails, and VGF at VSS, with
-* the outputs fully on
+* the outputs fully on. In bias_iref, the amplifier output (with the Miller cap's plate), the output
+* mirror's gate line GP, the sum and the cascode bias VNB start fully on, so IREF too
 .ic v(VDD)={vdd} v(vsrc)={vdd} v(ENA)=0 v(xdut.enab)={vdd} v(xdut.eni)=0
 + v(xdut.xstart.nsn)={vdd} v(xdut.xstart.nrm)={vdd} v(xdut.xstart.nrf)={vdd} v(xdut.xstart.nrl)={vdd}
 + v(xdut.xstart.nhd)=0 v(xdut.byp)=0 v(xdut.bypb)={vdd}
 + v(xdut.vbn)=0 v(xdut.xcore.vnc)=0 v(vbp)={vdd} v(xdut.vcp)={vdd} v(xdut.vgm)={vdd} v(xdut.vgf)=0
++ v(xdut.xiref.vg)=0 v(xdut.xiref.ncc)=0 v(xdut.xiref.gp)=0 v(xdut.xiref.sum)={vdd}
++ v(xdut.xiref.vnb)={vdd}
 
 .csparam vsupply={vdd}
 
-.save i(vsup) i(vdrv) i(vr1) i(vr2) i(vr3) i(vr4) v(ENA) v(xdut.vgf) v(xdut.xstart.nsn)
-+ v(xdut.xstart.nrm) v(xdut.xstart.nrl) v(xdut.xstart.nhd)
+.save i(vsup) i(vdrv) i(vr1) i(vr2) i(vr3) i(vr4) i(viref) v(ENA) v(xdut.vgf) v(xdut.xstart.nsn)
++ v(xdut.xstart.nrm) v(xdut.xstart.nrl) v(xdut.xstart.nhd) v(xdut.xiref.vg) v(xdut.xiref.gp)
++ v(xdut.xiref.sum) v(xdut.xiref.vnb)
 
 .control
 * SETTLED TRANSIENT
@@ -32,11 +36,15 @@ XENA VDRV_SUP 0 0 VDRV_SUP VDRV_SUP ENA sky130_fd_sc_hd__inv_1
 tran 0.5u 300u 0 0.5u uic
 meas tran isup_avg avg i(vsup) from=200u to=300u
 meas tran idrv_avg avg i(vdrv) from=200u to=300u
-let held = vector(4)
+let held = vector(8)
 let held[0] = abs(v(xdut.xstart.nsn)[length(time) - 1])
 let held[1] = abs(v(xdut.xstart.nrm)[length(time) - 1])
 let held[2] = abs(v(xdut.xstart.nrl)[length(time) - 1])
 let held[3] = abs(v(xdut.xstart.nhd)[length(time) - 1] - vsupply)
+let held[4] = abs(v(xdut.xiref.vg)[length(time) - 1] - vsupply)
+let held[5] = abs(v(xdut.xiref.gp)[length(time) - 1] - vsupply)
+let held[6] = abs(v(xdut.xiref.sum)[length(time) - 1])
+let held[7] = abs(v(xdut.xiref.vnb)[length(time) - 1])
 let held_error = vecmax(held)
 if held_error > 0.05
   echo "no standby figures: a held node is $&held_error V from its rail at 300 us"
@@ -61,4 +69,6 @@ let out[2] = vecmax(abs(i(vr3)) * last)
 let out[3] = vecmax(abs(i(vr4)) * last)
 let iout_off_na = 1e9 * vecmax(out)
 echo "iout_off_na = $&iout_off_na"
+let iref_off_na = 1e9 * vecmax(abs(i(viref)) * last)
+echo "iref_off_na = $&iref_off_na"
 .endc
