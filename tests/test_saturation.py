@@ -14,8 +14,9 @@ TOP = (CASES / "saturation_top.spice").read_text()
 # NETLIST
 def test_finds_every_judged_mos_and_no_other():
     found = {path: (model, nets) for path, model, nets in saturation.devices(CELLS, TOP)}
-    assert sorted(found) == ["xcore.x0", "xcore.x1", "xmirror.xc1", "xmirror.xc2", "xmirror.xm1", "xmirror.xo1_1",
-                           "xmirror.xo2_1"]
+    assert sorted(found) == ["xcore.x0", "xcore.x1", "xiref.xnb_1", "xiref.xnoc", "xiref.xnt0_1", "xiref.xnt1_1",
+                             "xiref.xnt1_2", "xmirror.xc1", "xmirror.xc2", "xmirror.xm1", "xmirror.xo1_1",
+                             "xmirror.xo2_1"]
     assert found["xcore.x1"] == ("sky130_fd_pr__pfet_01v8_lvt", ["VBP", "VBP", "VDD", "VDD"])
 
 
@@ -27,6 +28,39 @@ def test_power_down_switch_left_out_by_its_gate():
 def test_switch_name_on_another_gate_fails():
     with pytest.raises(saturation.BenchDataError, match="xpbn"):
         saturation.devices(CELLS.replace("XPBN VBN ENAB", "XPBN VBN VBP"), TOP)
+    with pytest.raises(saturation.BenchDataError, match="xns0"):
+        saturation.devices(CELLS.replace("XNS0 nt0 TRIM0", "XNS0 nt0 SUM"), TOP)
+
+
+def test_reference_switches_left_out_by_their_gates():
+    found = [path for path, _, _ in saturation.devices(CELLS, TOP)]
+    assert not {"xiref.xnbs", "xiref.xns0", "xiref.x7", "xiref.xss"} & set(found)
+
+
+# TRIM GROUPS
+def test_each_trim_switch_owns_the_units_on_its_net():
+    groups = saturation.trim_groups(CELLS, TOP)
+    assert groups == {"xiref.xns0": ("sky130_fd_pr__nfet_01v8", ["xiref.xnt0_1"]),
+                      "xiref.x7": ("sky130_fd_pr__nfet_01v8", ["xiref.xnt1_1", "xiref.xnt1_2"])}
+
+
+def test_trim_switches_without_a_shared_net_fail():
+    with pytest.raises(saturation.BenchDataError, match="share"):
+        saturation.trim_groups(CELLS.replace("X7 nsw TRIM1 nt1", "X7 nsx TRIM1 nt1"), TOP)
+
+
+def test_trim_switch_without_units_fails():
+    cells = CELLS.replace("XNT0_1 nt0 SUM", "XNT0_1 nt9 SUM")
+    with pytest.raises(saturation.BenchDataError, match="no units"):
+        saturation.trim_groups(cells, TOP)
+
+
+@pytest.mark.parametrize("gates, off", [
+    ({"xiref.xns0": (1.62, 0.48), "xiref.x7": (-0.15, 0.48)}, {"xiref.xnt1_1", "xiref.xnt1_2"}),
+    ({"xiref.xns0": (-0.15, 0.48), "xiref.x7": (1.62, 0.48)}, {"xiref.xnt0_1"}),
+])
+def test_units_of_a_switch_that_is_off_are_left_out(gates, off):
+    assert saturation.switched_off(saturation.trim_groups(CELLS, TOP), gates) == off
 
 
 def test_missing_judged_block_fails():
@@ -81,6 +115,23 @@ def test_worst_in_both_orders():
 def test_reads_each_device():
     values = saturation.read_output("x\nsat xcore.x0 1.5e-01 4.0e-02\nsat xs1.xc 0.2 0.09\n", ["xcore.x0", "xs1.xc"])
     assert values == {"xcore.x0": (0.15, 0.04), "xs1.xc": (0.2, 0.09)}
+
+
+def test_deck_probes_every_trim_switch():
+    deck = saturation.deck("header.spice", "netlist.spice", [], [("xiref.x7", "sky130_fd_pr__nfet_01v8")])
+    assert "@m.xdut.xiref.x7.msky130_fd_pr__nfet_01v8[vgs]" in deck
+    assert "@m.xdut.xiref.x7.msky130_fd_pr__nfet_01v8[vth]" in deck
+    assert 'echo "gate xiref.x7 $&vgs $&vth"' in deck
+
+
+def test_reads_each_switch_gate():
+    text = "sat xcore.x0 0.15 0.04\ngate xiref.x7 1.6 0.47\n"
+    assert saturation.read_output(text, ["xiref.x7"], "gate") == {"xiref.x7": (1.6, 0.47)}
+
+
+def test_missing_switch_gate_fails():
+    with pytest.raises(saturation.BenchDataError):
+        saturation.read_output("sat xiref.x7 1.6 0.47\n", ["xiref.x7"], "gate")
 
 
 def test_missing_device_fails():

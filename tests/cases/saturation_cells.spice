@@ -21,3 +21,17 @@ XC2 IOUT2 VCP n2 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4
 XSN nsn VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4
 XCH nhd VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends
+* The reference: two trim groups behind switches on one shared net (the second switch renumbered),
+* the base unit behind the enable switch, the output cascode on the shared net and a power-down
+* switch
+.subckt bias_iref VDD VSS ENI ENAB VBN TRIM0 TRIM1 IREF
+XNB_1 nb SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XNBS nb ENI nsw VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
+XNS0 nt0 TRIM0 nsw VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X7 nsw TRIM1 nt1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XNT0_1 nt0 SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XNT1_1 nt1 SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XNT1_2 VSS SUM nt1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XNOC GP VNB nsw VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
+XSS SUM ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5
+.ends
