@@ -674,3 +674,21 @@ generator is off, so its divider and its comparator's bias would run in standby,
 current reads 17.3 nA against the 100 nA stretch. A divider drawing 100 nA would by itself take
 the standby current past that stretch, and the comparator's offset would have to stay well inside
 the 26 mV band.
+
+IREF leaks through the reference's output units with ENA low
+------------------------------------------------------------
+
+- **Seen:** once the standby and ENA-dip benches read IREF, it carried 28.6 nA with ENA low at
+  fs, 85 C, 1.62 V against the 10 nA of the rows standby_iref and supply_dip_ena_iref_off, and
+  8.4 nA at ff, 85 C (``signoff sim signoff/bias.toml standby -j 2`` and the same for
+  supply_dip_ena, bias_iref from its schematic, the other blocks extracted). The four outputs read
+  0.23 nA at worst in the same runs.
+- **Cause:** XSP holds GP at VDD, so the sixteen output units of bias_iref sit at VSG = 0. They
+  are pfet_01v8_lvt (W = 10, L = 8 each), whose leakage at the fast PMOS corner and 85 C is 28.6 nA
+  in all, and the lvt cascodes on VCP pass it to IREF, since their sources sit at 1.47 V. The
+  mirror's outputs in bias_mirror use regular-Vt units, which leak far less behind the same kind of
+  cascode.
+- **Fix:** not made here, since it changes bias_iref. A short NMOS on ENAB from the units' drains
+  (nr) to VSS would turn the cascodes off by the whole supply and send the units' leakage to ground,
+  which leaves the standby supply current as it is. Regular-Vt output units would cut the leakage
+  itself, at the cost of the output mirror's headroom. Both rows stand in ``signoff/pending``.
