@@ -692,3 +692,26 @@ IREF leaks through the reference's output units with ENA low
   (nr) to VSS would turn the cascodes off by the whole supply and send the units' leakage to ground,
   which leaves the standby supply current as it is. Regular-Vt output units would cut the leakage
   itself, at the cost of the output mirror's headroom. Both rows stand in ``signoff/pending``.
+
+IREF overshoots when bias_iref starts from power-down
+------------------------------------------------------
+
+- **Seen:** with IREF judged as a fifth output, it peaked at 122 to 126% of its running value
+  about 2.5 to 3.5 us after ENA rose in the wake bench, at every corner and both temperatures,
+  while the four outputs peaked at 100.03% (``signoff sim signoff/bias.toml wake -j 2``, bias_iref
+  from its schematic, the other blocks extracted). From a true zero on the 1 us ramp it overshoots
+  far less, but still 5.19% at sf, 85 C against the 5% of the ringing row (startup_fast, same
+  set-up).
+- **Cause:** in power-down VX sits at 0 V and XSG holds VG, and with it the Miller cap's plate
+  ncc, at VDD, so XCC holds the whole supply. On wake the amplifier drives XPC until VX reaches
+  VBE, and the charge that XCC and RC's own capacitance take on the way flows through XPC. XPC2
+  copies XPC's current into the sum, so the CTAT share doubles for about a microsecond. A copy of
+  the wake bench at tt, 85 C with bias_iref's nodes saved showed XPC at 2.06 uA against its
+  settled 1.04 uA while VX rose, the core share steady at 1.37 uA, and IREF at 24.8 uA against
+  20.0 uA.
+- **Fix:** not made here, since it changes bias_iref. Two changes would keep the charge out of
+  the copied current: a switch on ENAB across XCC, so that the cap starts at 0 V, near its running
+  0.65 V, rather than at the supply, or compensation from VG to VSS in place of the Miller cap on
+  VX.
+  Neither was tried. The ringing row and the peak rows that IREF misses stand in
+  ``signoff/pending``.
