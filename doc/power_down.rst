@@ -535,3 +535,114 @@ the wake-up still misses its 5 us stretch. The supply current
 rose by the low-side detector's 0.35 uA and stays inside the 35 uA budget.
 ``signoff run signoff/bias_startup.toml -j 2`` ends SIGNOFF PASS (Magic and KLayout DRC clean,
 LVS matched, startup_zero_state 99.99%, 163.5 x 49.9 um, 8,162 um2).
+
+IREF with ENA low and on wake-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+bias_iref takes ENI and ENAB from the input stage like the core. With ENA low, XSG and XSP pull VG
+and the output mirror's gate line GP to VDD, and XSS and XSN pull the sum and VNB to VSS. The
+standby bench starts those four nodes, and the Miller cap's plate with VG, at the rail that turns
+IREF fully on, and fails if any of them is more than 50 mV from its off rail at 300 us. It prints
+iref_off_na, the largest IREF magnitude over the last 100 us, and supply_dip_ena prints the same
+over the window of its iout_off_na. The rows standby_iref and supply_dip_ena_iref_off hold both
+under 10 nA at every corner and both temperatures. The wake-up, wake-cycle, ENA and RC edge
+benches judge IREF as a fifth output (Start-up, section IREF in the start-up benches).
+
+We ran each of these benches with ``signoff sim signoff/bias.toml BENCH -j 2`` on 2026-12-23, with
+bias_iref from its schematic and the other four blocks extracted, at every corner and both
+temperatures (wake_cycles at tt and ss). The last column says what sets the worst value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Set by
+   * - standby_current
+     - 1 uA (stretch 100 nA)
+     - 62.7 nA
+     - fs, 85 C
+     - IREF's leakage into its load is part of it (17.3 nA before bias_iref)
+   * - standby_outputs
+     - 10 nA
+     - 0.23 nA
+     - ss, 85 C
+     - the outputs
+   * - standby_iref
+     - 10 nA
+     - 28.6 nA, missed (8.4 nA at ff, 85 C, 1.4 nA at most elsewhere)
+     - fs, 85 C
+     - IREF
+   * - wake_up
+     - 20 us (stretch 5 us)
+     - 7.53 us
+     - sf, -20 C
+     - the outputs (IREF 5.02 us)
+   * - wake_cycles
+     - at least 90%
+     - 99.80%
+     - tt, -20 C
+     - the outputs (IREF 99.93% at worst)
+   * - startup_ena_during
+     - 20 us
+     - 7.17 us
+     - sf, -20 C
+     - the outputs
+   * - startup_ena_after
+     - 20 us
+     - 7.53 us
+     - sf, -20 C
+     - the outputs
+   * - supply_dip_ena
+     - at least 90%
+     - 99.90%
+     - fs, -20 C
+     - the outputs (IREF 99.99%)
+   * - supply_dip_ena_off
+     - 10 nA
+     - 3.42 nA
+     - sf, 85 C
+     - the outputs
+   * - supply_dip_ena_iref_off
+     - 10 nA
+     - 28.6 nA, missed
+     - fs, 85 C
+     - IREF
+   * - ena_rc_rise_100us and _1ms, from mid-supply
+     - 20 us
+     - 0.92 us and 0 us
+     - fs, 85 C
+     - the outputs
+   * - ena_rc_rise_100us and _1ms, from the stage switching
+     - 20 us
+     - 7.52 us
+     - sf, -20 C
+     - the outputs (IREF 5.01 us)
+   * - ena_rc_rise_100us_peak and _1ms_peak
+     - 110%
+     - 125.9%, missed (121.7% at best)
+     - sf, 85 C
+     - IREF (the outputs 100.03%)
+   * - ena_rc_fall_100us and _1ms, from mid-supply
+     - 20 us
+     - 44.1 us and 411.8 us, missed as before
+     - sf, -20 C
+     - the outputs
+   * - ena_rc_fall_100us and _1ms, from the stage switching
+     - 20 us
+     - 0.44 us and 0.54 us
+     - sf, -20 C
+     - the outputs (IREF 0.20 us)
+   * - ena_rc_fall_100us_peak and _1ms_peak
+     - 110%
+     - 101.02% and 100.93%
+     - ff, -20 C and fs, 85 C
+     - IREF
+
+IREF needs a change to bias_iref in two places, and both stand in ``signoff/pending`` with their
+notes in Design failures. With ENA low the sixteen lvt output units leak 28.6 nA at fs, 85 C, and
+the cascodes pass it to IREF. On every wake-up IREF peaks at 122 to 126% of its running value
+about 3 us after ENA rises, because the Miller cap starts charged to the supply and its charge
+flows through the CTAT branch that XPC2 copies into the sum.

@@ -253,3 +253,110 @@ is 66.7% to 81.7%. The filter window runs from 3 mV, above junction leakage thro
 mismatch spreads the window by 1.2 to 1.4 mV a sigma. With the sink at 1.6 units the window's
 centre sat near 11.9 mV and reached 16.0 mV at ff once the power-down devices changed the draw
 (``doc/failures.rst``).
+
+IREF in the start-up benches
+----------------------------
+
+bias_iref rides on the core, so every start-up, dip, wake-up and ENA edge bench reads IREF
+through VIREF beside the four outputs. Each deck writes IREF's final value after the other four
+and its current as a fifth column. settle.py, cycles.py and ena_edge.py take it as a fifth output
+and refuse a run that lacks it, so settle_us, overshoot_pct, within_pct and peak_pct hold IREF to
+the same bars as the outputs. crosstalk.py counts IREF among the other outputs of every pulse. The
+start-up benches also save VG and GP of bias_iref, so the 1 mV check of a true zero covers them.
+
+The zero-state bench prints iref_ratio_pct from the ``.op`` and from the transient, as it does
+iout_ratio_pct. Its zero state puts every node of bias_iref at its off rail: VG, na, GP and every
+node above an off PMOS at VDD, and the sum, VNB, the tail, VE, VX, the RC string, the trim nodes
+and the outputs at VSS. The Miller cap's plate ncc and the nodes of RZ go to VDD with VG, because a
+plate left at 0 V would pull VG down through RZ in the first step and start the amplifier by
+itself. The bench refuses a run in which VG, ncc, na, GP, the sum, VNB, VE or VX is more than 50 mV
+from its rail at the first stored sample (2 ns), and ``tests/test_decks.py`` checks that the
+``.ic`` names every internal node of bias_iref.
+
+We ran each changed bench with ``signoff sim signoff/bias.toml BENCH -j 2`` on 2026-12-23, with
+bias_iref from its schematic and bias_core, bias_startup, bias_filter and bias_mirror extracted,
+at every corner and both temperatures unless the row says otherwise. The last column says what
+sets the worst value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Set by
+   * - iref_zero_state
+     - at least 90%
+     - 99.9997%
+     - tt, 85 C, 1.62 V (100.0% elsewhere)
+     - IREF
+   * - zero_state
+     - at least 90%
+     - 99.99%
+     - fs, -20 C, 1.98 V
+     - the outputs
+   * - startup_fast_ramp
+     - 20 us
+     - 7.17 us
+     - sf, -20 C
+     - the outputs (IREF 2.25 us at most)
+   * - ringing
+     - 5%
+     - 5.19%, missed
+     - sf, 85 C
+     - IREF (the outputs 0.03%)
+   * - startup_ramp_10us
+     - 20 us
+     - 5.78 us
+     - sf, -20 C
+     - the outputs (IREF 0.53 us at most)
+   * - supply_dip_0v9
+     - at least 90%
+     - 99.90%
+     - ff, -20 C
+     - the outputs (IREF 100.00%)
+   * - supply_dip_1v2
+     - at least 90%
+     - 99.08%
+     - fs, -20 C
+     - the outputs (IREF 100.00%)
+   * - crosstalk (tt, ss, ff, sf)
+     - 20 nA
+     - 16.46 nA
+     - sf
+     - the outputs (IREF 1.14 nA at most)
+
+IREF settles within 2.3 us of t0 in every start-up run, well before the outputs, because it
+takes the core's lines directly and does not wait for CF. On the 1 us ramp from a true zero it
+overshoots by 0.06 to 1.13%, except at ss and sf, 85 C (4.07% and 5.19%). The charge that VX and the Miller cap take as the
+amplifier starts flows through XPC, which XPC2 copies into the sum (Design failures, IREF
+overshoots when bias_iref starts from power-down). The ringing row stands in ``signoff/pending``.
+
+The command benches and the supply current carry bias_iref too. saturation.py judges every MOS
+of bias_iref but its power-down and trim switches, which it tells by their gates on ENI, ENAB and
+TRIM0 to TRIM5, and the units of every trim group whose switch is off at the bench's code, which
+carry no current. The idd bench leaves IREF out of the supply current like the outputs, and keeps
+the 5 uA of the IDAC stand-in diodes in, since the DACs' reference diodes will draw it from the
+macro's supply. The same runs gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Where
+   * - supply_current
+     - 70 uA (budget 35 uA)
+     - 51.35 uA, budget missed: 34.84 uA for the generator (the same bench on the commit before
+       bias_iref), 11.48 uA for bias_iref, 5.03 uA for the IDAC diodes
+     - tt
+   * - saturation
+     - at least 0 mV
+     - 34.9 mV at the core's M2 (bias_iref at least 45.1 mV, its sum diode units)
+     - ss
+   * - model_agreement
+     - 2%
+     - 0.144% and 0.093%
+     - tt and ss

@@ -13,9 +13,10 @@ the kit. The core, the start-up, the filter and the mirror (master and outputs) 
 gdstk script and signed off on their extracted layouts. A Verilog-A model, fitted at each corner from runs of the
 blocks, agrees with the whole transistor generator within 0.2% (model against the extracted
 blocks, `signoff run signoff/bias.toml` on 2026-12-22). `doc/datasheet.md` is the
-datasheet. `signoff/pending` lists what is still open: the supply rejection and wake-up stretch
-rows, two rows of ENA falling through a slow RC edge, and the parts of the third release that
-are not built yet.
+datasheet. `signoff/pending` lists what is still open: the supply rejection, wake-up and
+supply-current budget stretch rows, two rows of ENA falling through a slow RC edge, the rows that
+IREF misses now that the benches judge it (its overshoot as bias_iref starts and its leakage with
+ENA low, `doc/failures.rst`), and the parts of the third release that are not built yet.
 
 The two falling slow-ENA rows count from ENA crossing mid-supply, while the input stage falls at
 32 to 41% of VDD. Three recorded attempts on the stage (`doc/attempts/`) did not meet them without
