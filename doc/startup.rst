@@ -311,6 +311,16 @@ sets the worst value.
      - 5.78 us
      - sf, -20 C
      - the outputs (IREF 0.53 us at most)
+   * - startup_ramp_100us, startup_ramp_300us, startup_slow_ramp
+     - 20 us
+     - 0 us
+     - every corner
+     - within 10% at t0, IREF included
+   * - startup_slow_silicon_rf (ss and fs, -20 C)
+     - 20 us
+     - 0 us
+     - ss and fs
+     - within 10% at t0, IREF included
    * - supply_dip_0v9
      - at least 90%
      - 99.90%
@@ -332,6 +342,9 @@ takes the core's lines directly and does not wait for CF. On the 1 us ramp from 
 overshoots by 0.06 to 1.13%, except at ss and sf, 85 C (4.07% and 5.19%). The charge that VX and the Miller cap take as the
 amplifier starts flows through XPC, which XPC2 copies into the sum (Design failures, IREF
 overshoots when bias_iref starts from power-down). The ringing row stands in ``signoff/pending``.
+On the slower ramps IREF also peaks before t0, while the supply is still under 1.62 V: 111.8% on
+the 100 us ramp (ss, -20 C), 115.4% on the 300 us ramp (ff, 85 C) and 125.2% on the 1 ms ramp
+(tt, 85 C). No row judges this, because the overshoot counts from t0.
 
 The command benches and the supply current carry bias_iref too. saturation.py judges every MOS
 of bias_iref but its power-down and trim switches, which it tells by their gates on ENI, ENAB and
@@ -358,5 +371,5 @@ macro's supply. The same runs gave:
      - ss
    * - model_agreement
      - 2%
-     - 0.144% and 0.093%
-     - tt and ss
+     - 0.144%
+     - tt (0.062 to 0.131% at the other corners)
