@@ -20,13 +20,17 @@ Start-up from the zero-current state, by .op and by a transient at full supply
 .ic v(VDD)={vdd} v(xdut.vbn)=0 v(xdut.xcore.vnc)=0 v(vbp)={vdd} v(xdut.vcp)={vdd}
 + v(xdut.vgm)={vdd} v(xdut.vgf)={vdd}
 
+* ENA is high, so the enables start asserted: an ENI left at 0 V would let bias_iref's VX pull-up
+* lift VX in the first step
+.ic v(xdut.eni)={vdd} v(xdut.enab)=0
+
 * bias_iref at its off rails: PMOS gates, and every node above an off PMOS, at VDD, the rest at
 * VSS. The Miller cap's top plate and RZ go to VDD with VG, because a plate left at 0 V would pull
 * VG down through RZ in the first step and start the amplifier by itself
 .ic v(xdut.xiref.vg)={vdd} v(xdut.xiref.ncc)={vdd} v(xdut.xiref.z1)={vdd} v(xdut.xiref.z2)={vdd}
 + v(xdut.xiref.z3)={vdd} v(xdut.xiref.z4)={vdd} v(xdut.xiref.z5)={vdd} v(xdut.xiref.z6)={vdd}
 + v(xdut.xiref.z7)={vdd} v(xdut.xiref.z8)={vdd} v(xdut.xiref.z9)={vdd} v(xdut.xiref.z10)={vdd}
-+ v(xdut.xiref.z11)={vdd} v(xdut.xiref.z12)={vdd} v(xdut.xiref.z13)={vdd} v(xdut.xiref.na)={vdd}
++ v(xdut.xiref.z11)={vdd} v(xdut.xiref.na)={vdd}
 + v(xdut.xiref.gp)={vdd} v(xdut.xiref.ns)={vdd} v(xdut.xiref.ve0)={vdd} v(xdut.xiref.npc)={vdd}
 + v(xdut.xiref.npd)={vdd} v(xdut.xiref.nd1)={vdd} v(xdut.xiref.nr)={vdd} v(xdut.xiref.ni1)={vdd}
 + v(xdut.xiref.ni2)={vdd} v(xdut.xiref.ni3)={vdd} v(xdut.xiref.ni4)={vdd}
@@ -41,7 +45,7 @@ Start-up from the zero-current state, by .op and by a transient at full supply
 + v(xdut.xiref.r25)=0 v(xdut.xiref.r26)=0 v(xdut.xiref.r27)=0 v(xdut.xiref.r28)=0
 + v(xdut.xiref.r29)=0 v(xdut.xiref.r30)=0 v(xdut.xiref.r31)=0 v(xdut.xiref.r32)=0
 + v(xdut.xiref.r33)=0 v(xdut.xiref.r34)=0 v(xdut.xiref.r35)=0 v(xdut.xiref.r36)=0
-+ v(xdut.xiref.r37)=0 v(xdut.xiref.r38)=0 v(xdut.xiref.r39)=0 v(vx)=0 v(iref)=0 v(idac1)=0
++ v(xdut.xiref.r37)=0 v(xdut.xiref.r38)=0 v(xdut.xiref.r39)=0 v(xdut.xiref.nrc)=0 v(vx)=0 v(iref)=0 v(idac1)=0
 + v(idac2)=0 v(idac3)=0 v(idac4)=0
 
 * SUPPLY
