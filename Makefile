@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 
 .PHONY: all setup main gmid model layout lef antenna plots test pytest signoff corners crossings mismatch-wide temp-sweep \
 	model-runs model-mc fault-model budget comparison datasheet-runs datasheet-plots supply-rejection \
-	startup-plots ready-trip clean
+	startup-plots ready-trip iref-plot clean
 
 all: main
 
@@ -171,6 +171,15 @@ REJECTION := build/supply_rejection
 supply-rejection: layout
 	-$(SIGNOFF) sim $(CONFIG) supply_rejection supply_step -j $(JOBS) --out $(REJECTION)
 	$(PYTHON) tools/supply_rejection_plot.py $(REJECTION)/spec/supply_rejection doc/supply_rejection.png
+
+# REFERENCE TRIM
+# the trim bench at every corner, IREF against temperature before and after trim plotted in
+# doc/iref_temperature.png and recorded in doc/iref.rst
+IREF_RUN := build/records/iref
+
+iref-plot: layout
+	$(SIGNOFF) sim $(CONFIG) iref_trim -j $(JOBS) --out $(IREF_RUN)
+	$(PYTHON) tools/iref_plot.py $(IREF_RUN) doc/iref_temperature.png
 
 # DATASHEET
 # curves in doc/ds_*.png, recorded in doc/datasheet_runs.rst, and every bench at tt, 27 C, 1.8 V for

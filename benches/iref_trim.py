@@ -309,11 +309,12 @@ def nominal(folder, header, netlist, steps, samples):
         for temp in SWEEP_TEMPS:
             for supply in SWEEP_SUPPLIES:
                 sweep[temp, supply] = session.iref(code, temp, supply)
+        untrimmed = {temp: session.iref(RESET_CODE, temp, TRIM_SUPPLY) for temp in SWEEP_TEMPS}
         if samples:
             voltages = session.voltages(code, TRIM_TEMP, TRIM_SUPPLY)
     finally:
         session.close()
-    return code, currents, sweep, voltages
+    return code, currents, sweep, untrimmed, voltages
 
 
 def mismatch(folder, header, netlist, samples, code, voltages):
@@ -345,7 +346,7 @@ def main(argv=None):
     corner = os.environ["SIGNOFF_CORNER"]
     steps = args.steps and corner == "tt"
     try:
-        code, currents, sweep, voltages = nominal(folder, header, netlist, steps, args.samples)
+        code, currents, sweep, untrimmed, voltages = nominal(folder, header, netlist, steps, args.samples)
         if args.samples:
             sigma = relative_sigma(mismatch(folder, header, netlist, args.samples, code, voltages))
         if steps:
@@ -360,6 +361,9 @@ def main(argv=None):
     print(f"IREF at code {code} over temperature and supply:")
     for (temp, supply), current in sweep.items():
         print(f"  {temp:g} C, {supply:g} V: {1e6 * current:.4f} uA")
+    print(f"IREF at the reset code {RESET_CODE} over temperature, {TRIM_SUPPLY:g} V:")
+    for temp, current in untrimmed.items():
+        print(f"  {temp:g} C: {1e6 * current:.4f} uA")
     print(f"code = {code}")
     print(f"iref_trim_pct = {deviation_pct([currents[code]]):.6g}")
     print(f"iref_dev_pct = {deviation_pct(list(sweep.values())):.6g}")
