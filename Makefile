@@ -36,7 +36,7 @@ $(OSDI): model/bias_gen.va
 	openvaf $< -o $@
 
 # LAYOUT
-LEAVES := bias_core bias_startup bias_filter bias_mirror
+LEAVES := bias_core bias_startup bias_filter bias_mirror bias_iref
 DRAWN := $(LEAVES) bias_top
 
 GDS := $(patsubst %,build/gds/%.gds,$(DRAWN))
