@@ -54,7 +54,8 @@ TRIM_PAIRS = {"nd": 78, "nb": 61, "nt5": 16, "nt4": 8, "nt3": 4, "nt2": 2, "nt1"
 MIXED = ("nd", "nb")
 
 # OUTPUT MIRROR ARRAY
-# D diode, R IREF, 1 to 4 the IDAC units, x a dummy; the second row is the first turned through 180
+# D diode, R IREF, 1 to 4 the IDAC units, x a dummy. Each slot of the second row is paired with
+# the slot of the first turned through 180 degrees, with 1 against 2, 3 against 4 and x against D
 OUTPUT_ROWS = ["R1RRDRRxRR3R", "R4RRDRRDRR2R"]
 OUTPUT_DRAINS = {"D": "nd1", "R": "nr", "1": "ni1", "2": "ni2", "3": "ni3", "4": "ni4"}
 
@@ -64,7 +65,7 @@ RZ_SEGMENTS = 14
 STRIP_GAP = 0.5
 PNP_PITCH = 7.0
 
-PORTS = ["ENI", "ENAB", "VBN", "VBP", "VCP", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "TRIM5",
+PORTS = ["ENI", "ENAB", "VBP", "VCP", "VBN", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "TRIM5",
          "IREF", "IDAC1", "IDAC2", "IDAC3", "IDAC4", "VX", "VFB"]
 
 
@@ -179,7 +180,7 @@ def spread_trim():
     for row in range(rows // 2 + 1):
         order = range(columns) if row % 2 == 0 else reversed(range(columns))
         for column in order:
-            if (row, column) < centre and (row, column) not in ((centre[0], 0),):
+            if (row, column) < centre and (row, column) != (centre[0], 0):
                 slots.append((row, column))
     counts = dict(TRIM_PAIRS, mixed=1)
     total = sum(counts.values())
@@ -438,13 +439,25 @@ def build():
             rect(cell, "m2", min(xs) - 0.3, y - TRACK / 2, max(xs) + 0.3, y + TRACK / 2)
 
     # LINES AND PORTS
-    # every port line runs up to the top edge, where the macro takes it
+    # every port line runs up to the top edge, where the macro takes it, and the lines from the core
+    # and the start-up down to the bottom edge too
     for net, x in lines.items():
         if not reach[net]:
             raise ValueError(f"channel line {net} reaches nothing")
         low, high = min(reach[net]) - 0.3, max(reach[net]) + 0.3
         if net in PORTS:
             high = p_box[3]
+        if net in ("VBN", "VCP", "VBP", "ENI", "ENAB"):
+            low = n_box[1] + 0.3
+        if net.startswith("TRIM"):
+            # A TRIM line reaches only a switch gate of 0.15 um2, so it is broken by an m4 bridge just
+            # above its track, to keep the line's m3 off the gate while m3 is etched
+            y = reach[net][0]
+            rect(cell, "m3", x - LINE / 2, low, x + LINE / 2, y + 1.2)
+            rect(cell, "m4", x - LINE / 2, y + 0.65, x + LINE / 2, y + 3.35)
+            for cut in (y + 0.9, y + 3.1):
+                rect(cell, "via3", x - 0.1, cut - 0.1, x + 0.1, cut + 0.1)
+            low = y + 2.8
         rect(cell, "m3", x - LINE / 2, low, x + LINE / 2, high)
         if net in PORTS:
             label(cell, "m3", net, x, high - 0.2)
