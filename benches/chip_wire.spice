@@ -13,7 +13,7 @@ RSUP vsrc VDD 10
 * AGG is one net drawn on m1 to m5 just outside every side of the macro where its LEF lets a chip
 * route, so its coupling to the macro's nets comes from the extraction of bias_top_edge
 .include replica_pair.spice
-XDUT VDD 0 ENA IOUT1 IOUT2 IOUT3 IOUT4 AGG bias_top_edge
+XDUT VDD 0 ENA IOUT1 IOUT2 IOUT3 IOUT4 IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 AGG bias_top_edge
 
 CWO1 IOUT1 0 200f
 CWO2 IOUT2 0 200f
@@ -33,6 +33,23 @@ XR4 T4 X4 0 replica_pair
 * held high by a kit inverter on the macro's supply, its input on ground
 XENA 0 0 0 VDD VDD ENA sky130_fd_sc_hd__inv_1
 
+* TRIM
+* code 32, the register's reset value, from six kit inverters on the macro's supply: an inverter
+* whose input is tied to VDD drives its bit low
+XTR0 VDD 0 0 VDD VDD TRIM0 sky130_fd_sc_hd__inv_1
+XTR1 VDD 0 0 VDD VDD TRIM1 sky130_fd_sc_hd__inv_1
+XTR2 VDD 0 0 VDD VDD TRIM2 sky130_fd_sc_hd__inv_1
+XTR3 VDD 0 0 VDD VDD TRIM3 sky130_fd_sc_hd__inv_1
+XTR4 VDD 0 0 VDD VDD TRIM4 sky130_fd_sc_hd__inv_1
+XTR5 0 0 0 VDD VDD TRIM5 sky130_fd_sc_hd__inv_1
+
+* REFERENCE LOAD
+* IREF into 200 fF of wire and an NMOS diode, as in the main bench of the macro. Its probe is VR5,
+* so that IREF is read and judged as a fifth output
+CWIR IREF 0 200f
+VR5 IREF TIREF 0
+XIRL TIREF TIREF 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * CHIP WIRE DRIVER
 * a kit inverter on the chip's own 1.8 V logic rail drives the wire from low to high at trise and
 * back at tfall; its input is squared by a first kit inverter
@@ -48,7 +65,7 @@ XAGG2 agg_mid 0 0 VLOGIC VLOGIC AGG sky130_fd_sc_hd__inv_4
 + v(xdut.xtop.xopen.vcp)={vdd-0.79} v(xdut.xtop.xopen.vgm)={vdd-1.1} v(xdut.xtop.xopen.vgf)={vdd-1.1}
 + v(xdut.xtop.xopen.byp)=0 v(xdut.xtop.xopen.bypb)={vdd}
 
-.save i(vr1) i(vr2) i(vr3) i(vr4) v(AGG) v(VDD) v(xdut.xtop.xopen.vgf) v(xdut.xtop.xopen.vgm)
+.save i(vr1) i(vr2) i(vr3) i(vr4) i(vr5) v(AGG) v(VDD) v(xdut.xtop.xopen.vgf) v(xdut.xtop.xopen.vgm)
 
 .control
 op
@@ -77,7 +94,11 @@ foreach edge rise fall
   let tbefore = edges[index] - 100e-9
   let tafter = edges[index] + settle
   let index = index + 1
-  foreach out 1 2 3 4
+  foreach out 1 2 3 4 5
+    set name = iout{$out}
+    if $out = 5
+      set name = iref
+    end
     let before = -1
     let after = -1
     meas tran before find i(vr{$out}) at=$&tbefore
@@ -91,7 +112,7 @@ foreach edge rise fall
       quit 1
     end
     let change = 100 * abs(after / before - 1)
-    echo "{$edge}_iout{$out}_change_pct = $&change"
+    echo "{$edge}_{$name}_change_pct = $&change"
 
     * largest excursion on the way, printed for the record only
     let highest = -1
@@ -103,7 +124,7 @@ foreach edge rise fall
       quit 1
     end
     let swing = 100 * max(abs(highest / before - 1), abs(lowest / before - 1))
-    echo "{$edge}_iout{$out}_peak_pct = $&swing"
+    echo "{$edge}_{$name}_peak_pct = $&swing"
     if change > worst
       let worst = change
     end

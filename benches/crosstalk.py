@@ -8,7 +8,7 @@ from settle import BenchDataError, read_columns
 
 WAVES = "crosstalk.dat"
 SCHEDULE = "pulses.txt"
-OUTPUTS = 4
+CHANNELS = 4
 LEAST_SWING = 10e-3  # V, least move of a pulsed input node, to show that the pulse arrived
 BEFORE = 10e-9       # s, the baseline is the mean output over this time before the pulse
 
@@ -31,7 +31,7 @@ def read_schedule(path):
                 peak = float(fields[0])
             elif name == "pulse" and len(fields) == 3:
                 channel, sign, start = int(fields[0]), int(fields[1]), float(fields[2])
-                if not 1 <= channel <= OUTPUTS or sign not in (-1, 1) or start <= BEFORE:
+                if not 1 <= channel <= CHANNELS or sign not in (-1, 1) or start <= BEFORE:
                     raise ValueError
                 pulses.append((channel, sign, start))
             else:
@@ -46,10 +46,24 @@ def read_schedule(path):
     return peak, pulses
 
 
+def current_columns(path):
+    """How many output currents the file holds: the channels' four and any after them, such as
+    IREF on the macro, which no pulse drives."""
+    try:
+        with open(path) as file:
+            names = file.readline().lower().split()
+    except OSError as err:
+        raise BenchDataError(f"cannot read {path}: {err}")
+    count = 0
+    while count + 1 < len(names) and names[count + 1] == f"i(vr{count + 1})":
+        count += 1
+    return max(count, CHANNELS)
+
+
 def read_waves(path):
     """Time, the output currents and the input node voltages, one column each."""
-    time, currents, nodes = read_columns(path, OUTPUTS)
-    names = [f"v(t{k + 1})" for k in range(OUTPUTS)]
+    time, currents, nodes = read_columns(path, current_columns(path))
+    names = [f"v(t{k + 1})" for k in range(CHANNELS)]
     if list(nodes) != names:
         raise BenchDataError(f"{path.name}: the currents must be followed by {' '.join(names)}")
     return time, currents, np.column_stack([nodes[name] for name in names])

@@ -11,8 +11,25 @@ RSUP vsrc VDD 10
 * MACRO AND REPLICA LOADS
 * the macro extracted whole, so the output wires to its edge and their shields take part
 .include replica_pair.spice
-XDUT VDD 0 ENA IOUT1 IOUT2 IOUT3 IOUT4 bias_top
+XDUT VDD 0 ENA IOUT1 IOUT2 IOUT3 IOUT4 IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 bias_top
 XENA 0 0 0 VDD VDD ENA sky130_fd_sc_hd__inv_1
+
+* TRIM
+* code 32, the register's reset value, from six kit inverters on the macro's supply: an inverter
+* whose input is tied to VDD drives its bit low
+XTR0 VDD 0 0 VDD VDD TRIM0 sky130_fd_sc_hd__inv_1
+XTR1 VDD 0 0 VDD VDD TRIM1 sky130_fd_sc_hd__inv_1
+XTR2 VDD 0 0 VDD VDD TRIM2 sky130_fd_sc_hd__inv_1
+XTR3 VDD 0 0 VDD VDD TRIM3 sky130_fd_sc_hd__inv_1
+XTR4 VDD 0 0 VDD VDD TRIM4 sky130_fd_sc_hd__inv_1
+XTR5 0 0 0 VDD VDD TRIM5 sky130_fd_sc_hd__inv_1
+
+* REFERENCE LOAD
+* IREF into 200 fF of wire and an NMOS diode, as in the main bench of the macro. Its probe is VR5,
+* so that IREF is read and judged as a fifth output
+CWIR IREF 0 200f
+VR5 IREF TIREF 0
+XIRL TIREF TIREF 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 CWO1 IOUT1 0 200f
 CWO2 IOUT2 0 200f
@@ -37,7 +54,7 @@ XR4 T4 X4 0 replica_pair
 * PULSES
 .include pulses.inc
 
-.save i(vr1) i(vr2) i(vr3) i(vr4) v(t1) v(t2) v(t3) v(t4) v(xdut.xopen.vgf) v(xdut.xopen.vgm)
+.save i(vr1) i(vr2) i(vr3) i(vr4) i(vr5) v(t1) v(t2) v(t3) v(t4) v(xdut.xopen.vgf) v(xdut.xopen.vgm)
 
 .control
 set wr_singlescale
@@ -63,5 +80,5 @@ end
 
 * The 1 ns step limit holds each 5 ns edge to at least five points
 tran 1n $&start 0 1n
-wrdata crosstalk.dat i(vr1) i(vr2) i(vr3) i(vr4) v(t1) v(t2) v(t3) v(t4)
+wrdata crosstalk.dat i(vr1) i(vr2) i(vr3) i(vr4) i(vr5) v(t1) v(t2) v(t3) v(t4)
 .endc

@@ -11,11 +11,28 @@ RSUP vsrc VDD 10
 .include replica_pair.spice
 .include typical.inc
 
-XDUT VDD 0 ENA IOUT1 IOUT2 IOUT3 IOUT4 bias_top
+XDUT VDD 0 ENA IOUT1 IOUT2 IOUT3 IOUT4 IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 bias_top
 
 * ENABLE
 * held high by a kit inverter on the same supply, its input on ground
 XENA 0 0 0 VDD VDD ENA sky130_fd_sc_hd__inv_1
+
+* TRIM
+* code 32, the register's reset value, from six kit inverters on the same supply: an inverter whose
+* input is tied to VDD drives its bit low
+XTR0 VDD 0 0 VDD VDD TRIM0 sky130_fd_sc_hd__inv_1
+XTR1 VDD 0 0 VDD VDD TRIM1 sky130_fd_sc_hd__inv_1
+XTR2 VDD 0 0 VDD VDD TRIM2 sky130_fd_sc_hd__inv_1
+XTR3 VDD 0 0 VDD VDD TRIM3 sky130_fd_sc_hd__inv_1
+XTR4 VDD 0 0 VDD VDD TRIM4 sky130_fd_sc_hd__inv_1
+XTR5 0 0 0 VDD VDD TRIM5 sky130_fd_sc_hd__inv_1
+
+* REFERENCE LOAD
+* IREF runs about 1 mm to its user (200 fF) and into an NMOS diode there, as in the generator's
+* benches
+CWIR IREF 0 200f
+VIREF IREF TIREF 0
+XIRL TIREF TIREF 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 CWO1 IOUT1 0 200f
 CWO2 IOUT2 0 200f
@@ -63,6 +80,7 @@ let iout[3] = i(vr4)
 let err = 100 * abs(iout / 20e-6 - 1)
 let iout_error_pct = vecmax(err)
 let rs_ohm = rs
+let iref = i(viref)
 
 if filter_gap > 1e-3
   echo "no main figures: a false operating point, VGF - VGM = $&filter_gap V"
@@ -88,4 +106,6 @@ let iout1 = 1e6 * op1.iout[0]
 echo "iout1_ua = $&iout1"
 echo "iout_error_pct = $&iout_error_pct"
 echo "rs_ohm = $&rs_ohm"
+let iref_ua = 1e6 * op1.iref
+echo "iref_ua = $&iref_ua"
 .endc

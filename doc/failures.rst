@@ -674,3 +674,26 @@ generator is off, so its divider and its comparator's bias would run in standby,
 current reads 17.3 nA against the 100 nA stretch. A divider drawing 100 nA would by itself take
 the standby current past that stretch, and the comparator's offset would have to stay well inside
 the 26 mV band.
+
+Reference's supplies shorted on its first draw
+----------------------------------------------
+
+- **Seen:** ``signoff extract signoff/bias_iref.toml bias_iref`` reported VDD and VSS shorted
+  through the substrate on the first layout of the reference, with every PMOS on a well of its own.
+- **Cause:** the script drew the NMOS rows inside an n+ ring with an n-well over the whole area,
+  and the PMOS rows inside a p+ ring, because it passed the rows' device type where the ring
+  helper takes the tap type.
+- **Fix:** the ring's tap type now follows from the rows it holds. The block matched at the next
+  extraction, and Magic and KLayout DRC found nothing.
+
+Reference bias lines through the core's runs
+--------------------------------------------
+
+- **Seen:** LVS of the macro found VBN, VCP and VBP as one net once the reference took them from
+  the core's m5 columns, carried on up to the reference.
+- **Cause:** VCP's and VBP's m5 runs from the core cross the inner columns just above the tops of
+  those columns (VBN at 214.6 um, VCP at 252.2 um, VBP at 257.0 um from the bottom). A column
+  carried on past its top meets every run from the core that passes over it.
+- **Fix:** the columns keep their tops. Each line leaves its column top on m4 across the channel
+  and rises to the reference, the highest first, so that no m4 run crosses another's rise. The
+  macro then matched.

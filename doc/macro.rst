@@ -1,7 +1,7 @@
 Macro
 =====
 
-``bias_top`` is the whole generator drawn as one macro. ``layout/bias_top.py`` places the four
+``bias_top`` is the whole generator drawn as one macro. ``layout/bias_top.py`` places the five
 leaf blocks as references to their own GDS in ``build/gds/`` and joins them with straight wires on
 fixed tracks, so the leaves inside the macro are exactly the ones signed off by their own
 configurations. ``make layout`` writes ``build/gds/bias_top.gds`` after the leaves, and ``make lef``
@@ -14,7 +14,7 @@ whole rings.
 Placement
 ---------
 
-The macro is 330.25 x 319.50 um (105,515 um2). The leaves are placed 15 um inside the edge:
+The macro is 330.25 x 552.10 um (182,331 um2). The leaves are placed 15 um inside the edge:
 
 - bias_filter lies along the bottom edge, turned by 90 degrees, with its pins at the right-hand
   end.
@@ -23,9 +23,13 @@ The macro is 330.25 x 319.50 um (105,515 um2). The leaves are placed 15 um insid
   output tracks run straight out of that edge.
 - bias_core stands at the left, above the filter, with a channel of about 55 um between it and
   the mirror.
+- bias_iref (289.19 x 218.60 um) lies across the top, 14 um above the core and the mirror, against
+  the left-hand margin. Its port lines run in its own channel, about 135 um from its left edge,
+  and reach its top edge, so its pins leave the macro straight through the top.
 
-The strip above the mirror, about 150 um wide and 55 um high on the top edge, is left free for
-the trimmed reference block.
+The reference made the macro 232.6 um taller. It did not fit the 150 x 55 um strip that the
+second release left free above the mirror, because its trim mirror alone holds 425 unit
+transistors with their dummies.
 
 Wiring
 ------
@@ -65,10 +69,28 @@ ENI         from the start-up's ENI track down a second m5 drop, back along the 
 ENAB        from the start-up's ENAB track down a third m5 drop, back along the channel
             9 um above the filter and up the left margin inside ENI (x = 12 um) to the
             core's ENAB gate line
+VBN, VCP,   from the top of each core column on m4 across the channel to below the
+VBP (iref)  reference's own line and straight up to it (0.5 um wide, 1 um pitch). VBP,
+            whose column top is highest, turns up first and VBN last, so no m4 run
+            crosses another's rise
+ENI, ENAB   on up the left margin past the core (ENI on m2, ENAB on m4 from its core
+(iref)      gate line) and across the reference on m4, 40 um (ENI) and 30 um (ENAB)
+            above its bottom, to their lines
+IREF,       straight m2 from the tops of the reference's lines to the top edge (15.3 um,
+TRIM0-5     1 um pitch)
+VX, VFB     an m2 bridge at the tops of the two lines closes the reference's loop
+IDAC1-4     not connected, until the DACs are placed
 ==========  ==========================================================================
 
 The columns beside the core are in the order VBN, VCP, VBP, VGM from the core outwards, and each
-m5 run leaves the core above the one before it, so no m5 run crosses another.
+m5 run leaves the core above the one before it, so no m5 run crosses another. The reference
+cannot take these three lines from further up the columns on m5, because VCP's and VBP's runs
+from the core cross the inner columns just above their tops, so its connections leave on m4
+(Design failures, Reference bias lines through the core's runs).
+
+Each TRIM line of the reference reaches one switch gate of 0.15 um2, so the reference breaks it
+with an m4 bridge just above its track. The rest of the line and the pin then join the gate only
+when m4 is etched.
 
 Shield
 ------
@@ -91,9 +113,10 @@ The VDD ring is m3, 3 um wide, at the macro's edge. The VSS ring is m3, 3 um wid
 it, over a 1.2 um p+ substrate ring that is stacked to it every 20 um on the bottom and left
 sides. Every leaf's outer p+ ring is strapped on m1 to the substrate ring (the core on its left
 side, the filter on its bottom and right-hand end, the start-up and the mirror on their right
-sides), so every leaf's VSS and the substrate are one net. VDD reaches the ring on m4 from the
-mirror's plate and the filter's pin, on m1 and then m4 from the core's n-well ring, and the
-start-up's n-well ring joins the mirror's plate on m5.
+sides, the reference on its left side), so every leaf's VSS and the substrate are one net. VDD
+reaches the ring on m4 from the mirror's plate and the filter's pin, on m1 and then m4 from the
+n-well rings of the core and the reference, and the start-up's n-well ring joins the mirror's
+plate on m5. The reference's straps keep clear of the heights where ENI and ENAB cross it.
 
 Ports
 -----
@@ -105,6 +128,8 @@ VDD      inout      power   m3     ring at the edge, all four sides
 VSS      inout      ground  m3     ring 1 um inside the VDD ring, all four sides
 ENA      input      signal  m2     left-hand edge, 57.25 um from the bottom
 IOUT1-4  output     analog  m2     right-hand edge, 247.62 to 250.62 um from the bottom
+TRIM0-5  input      signal  m2     top edge, 154.78 to 159.78 um from the left
+IREF     output     analog  m2     top edge, 160.78 um from the left
 =======  =========  ======  =====  ================================================
 
 ENA, ENI and ENAB run on m2 in the channel, ENA lowest. ENI passes below ENAB's channel run and
@@ -158,32 +183,35 @@ Chip wire
 
 ``layout/bias_top_edge.py`` draws ``bias_top_edge``: the macro and one chip wire (AGG) just outside
 its boundary, on m1 to m5 at each metal's minimum width and spacing from the boundary, on every
-side. On a side where a signal pin leaves, the wire leaves out that pin's metal (m2 on the left
-and right), because a chip wire there would cut the pin off. The wire's layers join in a via stack
+side. On a side where a signal pin leaves, the wire leaves out that pin's metal (m2 on the left,
+right and top), because a chip wire there would cut the pin off. The wire's layers join in a via stack
 6 um out from the middle of each side. ``bias_top.toml`` lists the cell with its own schematic
 (``cells/bias_top_edge.spice``), so signoff checks it by DRC and LVS and extracts the macro and the
-wire together. The extraction gives AGG 291 fF to VDD, 397 fF to VSS and the substrate, and
-0.02 fF to ENA and to each IOUT pin, and nothing to any inner net.
+wire together. With the reference in the macro, the extraction gives AGG 365 fF to VDD, 496 fF to
+VSS and the substrate, 0.02 fF to ENA and to each IOUT, IREF and TRIM pin, and nothing to any inner
+net.
 
 The bench ``chip_wire`` runs the extracted cell with the loads of ``main_top``. A kit inverter
 (``sky130_fd_sc_hd__inv_4``) on its own 1.8 V logic rail drives AGG up at 2 us and down at
-32 us, and every output just before each edge is compared with the same output 20 us later,
-with gear integration. The row top_chip_wire holds the largest change to 0.1% at tt and ss, both
-at -20 C and 85 C.
+32 us, and every output and IREF just before each edge is compared with the same current 20 us
+later, with gear integration. IREF runs into 200 fF and an NMOS diode behind its probe VR5, as in
+the main bench, and TRIM0 to TRIM5 are held at code 32 by six kit inverters on the macro's supply.
+The row top_chip_wire holds the largest change to 0.1% at tt and ss, both at -20 C and 85 C.
 
-======  =====  ===========================  ================================
-Corner  Temp   Change 20 us after the edge  Largest excursion on the way
-======  =====  ===========================  ================================
-tt      -20 C  0.0000%                      5.47% (falling edge, IOUT3)
-tt      85 C   0.0000%                      3.97% (falling edge, IOUT3)
-ss      -20 C  0.0000%                      5.25% (falling edge, IOUT3)
-ss      85 C   0.0000%                      3.76% (falling edge, IOUT3)
-======  =====  ===========================  ================================
+======  =====  ===========================  ================================  ===================
+Corner  Temp   Change 20 us after the edge  Largest excursion on the way      Largest on IREF
+======  =====  ===========================  ================================  ===================
+tt      -20 C  0.0000%                      3.26% (falling edge, IOUT1)       1.35% (falling)
+tt      85 C   0.0000%                      2.41% (falling edge, IOUT1)       1.13% (falling)
+ss      -20 C  0.0000%                      3.29% (falling edge, IOUT1)       1.27% (falling)
+ss      85 C   0.0000%                      2.35% (falling edge, IOUT1)       1.07% (falling)
+======  =====  ===========================  ================================  ===================
 
-Extracted macro and wire, ``signoff sim signoff/bias_top.toml chip_wire -j 2``. The excursion is
-the edge's charge through the rings and is printed for the record only. At ss, -20 C every output
-was back within 0.1% 2.1 ns after the falling edge (the waveform of the same deck, written out
-once by hand).
+Extracted macro and wire, from ``signoff run signoff/bias_top.toml -j 2`` with the reference in
+place. The excursion is the edge's charge through the rings and is printed for the record only.
+Before the reference was placed, the largest excursion was 5.47% (tt, -20 C, IOUT3), and at ss,
+-20 C every output was back within 0.1% 2.1 ns after the falling edge (the waveform of the same
+deck, written out once by hand).
 The second release's LEF let the same 1.8 V edge reach VGF through an m5 wire over the filter,
 which left every output 3.35% off at tt and 3.76% at ss 20 us later (Design failures, Chip wire
 over the filter).

@@ -40,6 +40,15 @@ ENAB_TRACK = 9.0
 ENI_MARGIN_X = 10.5
 ENAB_MARGIN_X = 12.0
 
+# REFERENCE
+# ENI and ENAB reach the reference on m4 across its NMOS area at these heights above its bottom,
+# ENI above ENAB, so that ENI's run passes over the top of ENAB's margin run
+IREF_ENABLE = {"ENAB": 30.0, "ENI": 40.0}
+# VBN, VCP and VBP rise to the reference on m4 at this width and spacing
+RISE = 0.5
+RISE_SPACE = 0.3
+IREF_PINS = ["IREF", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "TRIM5"]
+
 
 class Leaf:
     """A leaf placed by reference, with its metal and port labels in macro coordinates."""
@@ -247,16 +256,20 @@ def build():
 
     # PLACEMENT
     # the filter lies along the bottom with its pins at the right-hand end; the start-up sits over
-    # that end and the mirror over the start-up, so that VGM and VGF run straight down one column
+    # that end and the mirror over the start-up, so that VGM and VGF run straight down one column.
+    # The reference lies across the top, with its port lines at the top edge
     filter_ = Leaf("bias_filter", numpy.pi / 2)
-    core, startup, mirror = Leaf("bias_core"), Leaf("bias_startup"), Leaf("bias_mirror")
+    core, startup, mirror, iref = Leaf("bias_core"), Leaf("bias_startup"), Leaf("bias_mirror"), Leaf("bias_iref")
     width = snap(MARGIN + (filter_.x1 - filter_.x0) + MARGIN)
     filter_.place(MARGIN, MARGIN)
     startup.place(width - MARGIN - (startup.x1 - startup.x0), filter_.y1 + CHANNEL)
     mirror.place(width - MARGIN - (mirror.x1 - mirror.x0), startup.y1 + CHANNEL)
     core.place(MARGIN, filter_.y1 + CHANNEL)
-    height = snap(max(core.y1, mirror.y1) + MARGIN)
-    for leaf in (core, startup, filter_, mirror):
+    iref.place(MARGIN, snap(max(core.y1, mirror.y1) + CHANNEL))
+    if iref.x1 > width - MARGIN:
+        raise ValueError("bias_iref is wider than the space between the margins")
+    height = snap(iref.y1 + MARGIN)
+    for leaf in (core, startup, filter_, mirror, iref):
         cell.add(leaf.reference)
 
     # RINGS
@@ -372,6 +385,26 @@ def build():
         ys = [y for _, y in points]
         path(cell, "m5", [(columns[net], min(ys)), (columns[net], max(ys))])
 
+    # The reference takes the three lines from the tops of the columns on m4, out across the
+    # channel to below its own lines and straight up to them. The highest run turns up first, so no
+    # run crosses another's rise. The rises are narrower than the other m4 wires and land on their
+    # lines with no m4 pad, because the lines lie on a 1 um pitch
+    rises = {}
+    for net in sorted(ends, key=lambda name: -max(y for _, y in ends[name])):
+        start = (columns[net], max(y for _, y in ends[net]))
+        line = (iref.ports[net][1][0], iref.y0 + 2.0)
+        if rises and line[0] <= max(rises.values()):
+            raise ValueError("the reference's VBP, VCP and VBN lines lie out of order for the m4 rises")
+        # the run leaves the pad of the column's own tower, which may already hold m4
+        for box in ((start[0] + PAD["m4"] + SPACE["m4"], start[1], line[0], start[1]), (line[0], start[1], line[0], line[1])):
+            if not own_clear(cell, "m4", grow_box(box, RISE / 2), RISE_SPACE):
+                raise ValueError(f"the reference's {net} rise meets other m4 of the macro")
+        tower(cell, *start, "m4", "m5")
+        wire(cell, "m4", [start, (line[0], start[1]), line], RISE)
+        rect(cell, "via3", *square(*line, CUTS[("m3", "m4")][1]))
+        rect(cell, "m3", *square(*line, PAD["m3"]))
+        rises[net] = line[0]
+
     vgm_core = escape(cell, core, "VGM", "m2", "right", columns["VGM"])
     tower(cell, *vgm_core, "m2", "m5")
     path(cell, "m5", [vgm_core, (columns["VGM"], vgm_top[1]), vgm_top])
@@ -395,6 +428,18 @@ def build():
         core_end = escape(cell, core, port, "m2", "left", margin_x)
         path(cell, "m2", [(drops[net][0], channel_y), (margin_x, channel_y), core_end])
 
+        # on up the margin to the reference, then across it on m4 to its line
+        reach = (margin_x, iref.y0 + IREF_ENABLE[net])
+        if net == "ENI":
+            path(cell, "m2", [core_end, reach])
+            tower(cell, *reach, "m2", "m4")
+        else:
+            tower(cell, *core_end, "m2", "m4")
+            path(cell, "m4", [core_end, reach])
+        line = (iref.ports[net][1][0], reach[1])
+        path(cell, "m4", [reach, line])
+        tower(cell, *line, "m3", "m4")
+
     # POWER
     # filter VDD jogs right to the VDD ring; the mirror's plate runs out on m4 to it; the start-up's
     # n-well ring comes up to m5 and joins the mirror's plate; the core's n-well ring joins it on m1
@@ -415,9 +460,16 @@ def build():
         path(cell, "m4", [(step, y), (vdd_middle, y)])
         tower(cell, vdd_middle, y, "m3", "m4")
 
+    enables = [iref.y0 + y for y in IREF_ENABLE.values()]
+    for _, y in straps(cell, iref, "VDD", "left", step, avoid=enables, every=8.0):
+        tower(cell, step, y, "m1", "m4")
+        path(cell, "m4", [(step, y), (vdd_middle, y)])
+        tower(cell, vdd_middle, y, "m3", "m4")
+
     # substrate and VSS: every leaf's outer p+ ring strapped on m1 to the substrate ring
     outputs = [mirror.ports[f"IOUT{n}"][1][1] for n in range(1, 5)]
     straps(cell, core, "VSS", "left", outer)
+    straps(cell, iref, "VSS", "left", outer, avoid=enables)
     straps(cell, filter_, "VSS", "down", outer)
     straps(cell, filter_, "VSS", "right", width - outer)
     straps(cell, startup, "VSS", "right", width - outer)
@@ -434,6 +486,24 @@ def build():
     rect(cell, "m5", filter_.x0, vdd_middle - PAD["m5"] / 2, filter_.x1, top)
     for x in numpy.arange(filter_.x0 + PAD["m5"] / 2, filter_.x1, SHIELD_FEEDS):
         tower(cell, x, vdd_middle, "m3", "m5")
+
+    # REFERENCE PINS AND LOOP
+    # IREF and TRIM0 to TRIM5 go straight up from the tops of their lines to the top edge on m2, and
+    # an m2 bridge at the tops of VX and VFB closes the reference's loop
+    def line_top(net):
+        _, own = iref.own(net)
+        x = iref.ports[net][1][0]
+        y = snap(own.bounding_box()[1][1] - 0.3)
+        rect(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        rect(cell, "m2", *square(x, y, PAD["m2"]))
+        return x, y
+
+    for port in IREF_PINS:
+        x, y = line_top(port)
+        path(cell, "m2", [(x, y), (x, height - WIDTH["m2"] / 2)])
+        label(cell, "m2", port, x, height - 0.5)
+    loop = [line_top(net) for net in ("VX", "VFB")]
+    path(cell, "m2", loop)
 
     # PORTS
     label(cell, "m2", "ENA", 0.5, filter_.y1 + ENA_TRACK)

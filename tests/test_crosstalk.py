@@ -19,16 +19,16 @@ def glitch(start, height, width=20e-9):
     return height * np.clip(rise, 0.0, None)
 
 
-def write_run(folder, glitches=(), pulses=PULSES, swing=0.1):
-    """Four outputs at 20 uA with the glitches [(output, start, height)] added, and each pulsed
-    input node moving by swing during its pulse."""
-    currents = [np.full_like(TIME, OUTPUT) for _ in range(4)]
+def write_run(folder, glitches=(), pulses=PULSES, swing=0.1, outputs=4):
+    """Outputs at 20 uA (the four channels' and any more) with the glitches [(output, start,
+    height)] added, and each pulsed input node moving by swing during its pulse."""
+    currents = [np.full_like(TIME, OUTPUT) for _ in range(outputs)]
     for output, start, height in glitches:
         currents[output - 1] = currents[output - 1] + glitch(start, height)
     nodes = [np.full_like(TIME, 0.9) for _ in range(4)]
     for channel, sign, start in pulses:
         nodes[channel - 1] = nodes[channel - 1] + glitch(start, sign * swing, 55e-9)
-    names = " ".join([f"i(vr{k})" for k in range(1, 5)] + [f"v(t{k})" for k in range(1, 5)])
+    names = " ".join([f"i(vr{k})" for k in range(1, outputs + 1)] + [f"v(t{k})" for k in range(1, 5)])
     np.savetxt(folder / "crosstalk.dat", np.column_stack([TIME] + currents + nodes), fmt="%.12e",
                header=f"time {names}", comments=" ")
     lines = [f"peak_a = {PEAK:g}"] + [f"pulse = {channel} {sign} {start:g}" for channel, sign, start in pulses]
@@ -95,6 +95,34 @@ def test_own_output_in_a_later_pulse_is_left_out(tmp_path):
     write_run(tmp_path, [(1, 2e-6 + 5e-9, 50e-9)])
     _, figures = run(tmp_path)
     assert figures["crosstalk_na"] == pytest.approx(0.0, abs=1e-3)
+
+
+# FIFTH OUTPUT
+# the macro's bench writes IREF as i(vr5), an output that no pulse drives
+def test_fifth_output_is_read_for_every_pulse(tmp_path):
+    write_run(tmp_path, [(5, 4e-6 + 5e-9, -11e-9)], outputs=5)
+    result, figures = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["crosstalk_ch2_out_na"] == pytest.approx(11.0, rel=1e-3)
+    assert figures["crosstalk_ch1_in_na"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["crosstalk_na"] == pytest.approx(11.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("fifth, second", [(6e-9, 14e-9), (14e-9, 6e-9)])
+def test_worst_takes_the_fifth_output_in_either_order(tmp_path, fifth, second):
+    write_run(tmp_path, [(5, 1e-6 + 5e-9, fifth), (2, 1e-6 + 5e-9, second)], outputs=5)
+    _, figures = run(tmp_path)
+    assert figures["crosstalk_ch1_in_na"] == pytest.approx(max(fifth, second) * 1e9, rel=1e-3)
+    assert figures["crosstalk_na"] == pytest.approx(14.0, rel=1e-3)
+
+
+def test_fifth_current_under_another_name_fails(tmp_path):
+    write_run(tmp_path, outputs=5)
+    path = tmp_path / "crosstalk.dat"
+    path.write_text(path.read_text().replace("i(vr5)", "i(viref)", 1))
+    result, figures = run(tmp_path)
+    assert result.returncode != 0
+    assert "crosstalk_na" not in figures
 
 
 # BAD INPUTS

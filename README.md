@@ -170,9 +170,9 @@ Longer records, outside CI:
 
 ## Layout
 
-`make layout` runs `layout/draw.py`, which writes `build/gds/CELL.gds` for the four drawn blocks
+`make layout` runs `layout/draw.py`, which writes `build/gds/CELL.gds` for the five drawn blocks
 from one gdstk module a block and the shared device helpers in `layout/parts.py`, then the macro
-`bias_top`, which places the four blocks' GDS and wires them (`layout/bias_top.py`), and last
+`bias_top`, which places the five blocks' GDS and wires them (`layout/bias_top.py`), and last
 `bias_top_edge`, the macro with a chip wire drawn round it for the chip-wire bench
 (`layout/bias_top_edge.py`). `make lef` has Magic write the macro's LEF into `build/lef/`. `make plots`
 redraws the pictures below from those files (`layout/plot.py`, with KLayout's Python module).
@@ -183,7 +183,8 @@ redraws the pictures below from those files (`layout/plot.py`, with KLayout's Py
 | bias_startup | ![bias_startup](doc/layout_bias_startup.png) |
 | bias_filter: RF strip with dummies beside the eight MIM units of CF, bypass gate at the end | ![bias_filter](doc/layout_bias_filter.png) |
 | bias_mirror: master and four outputs in one common-centroid array of single fingers with end dummies, cascodes above, VDD plate on m4, ripple return caps below, substrate ring on VSS | ![bias_mirror](doc/layout_bias_mirror.png) |
-| bias_top: the macro, 330.25 x 319.50 um, filter along the bottom under a VDD shield on m5, core at the left, start-up and mirror at the right, VDD and VSS rings, outputs on the right-hand edge | ![bias_top](doc/layout_bias_top.png) |
+| bias_iref: trim mirror of 343 units in one point-symmetric array with dummy rows and columns (lower left), output mirror, cascodes and interdigitated amplifier loads in an n-well above it, a channel of m3 port lines, RC and RZ in one strip array with end dummies (lower right), the PNP among eight dummies and the compensation MIM above | ![bias_iref](doc/layout_bias_iref.png) |
+| bias_top: the macro, 330.25 x 552.10 um, filter along the bottom under a VDD shield on m5, core at the left, start-up and mirror at the right, the reference across the top, VDD and VSS rings, outputs on the right-hand edge, IREF and TRIM on the top edge | ![bias_top](doc/layout_bias_top.png) |
 
 bias_mirror holds its PMOS in one n-well inside its VDD ring, and that inside a substrate ring on
 VSS. The VSS pin carries the four ripple return caps and the shields of the output tracks
