@@ -219,35 +219,49 @@ over the filter).
 Sign-off
 --------
 
-``signoff/bias_top.toml`` lists ``bias_top``, with the four leaf schematics under it, its layout
-and its LEF, and ``bias_top_edge`` for the chip-wire bench, with no LEF. The macro's schematic holds no ideal element: the four 200 fF wire loads of
-the IOUT lines to the channels are in the benches (``benches/loaded_generator.inc`` and
-``benches/main_top.spice``). The bench ``main_top`` instantiates the extracted macro with the four
-channel replicas. RS is inside the core and has no pin, so the bench reads an identical
-res_high_po pair (W = 1.41 um, L = 9.15 um, two in series) fed with half of output 1's current,
-which is the core's branch current.
+``signoff/bias_top.toml`` lists ``bias_top``, with the five leaf schematics under it, its layout
+and its LEF, and ``bias_top_edge`` for the chip-wire bench, with no LEF. The macro's schematic
+holds no ideal element: the four 200 fF wire loads of the IOUT lines to the channels and IREF's
+load are in the benches (``benches/loaded_generator.inc`` and ``benches/main_top.spice``). The
+bench ``main_top`` instantiates the extracted macro with the four channel replicas, holds TRIM0
+to TRIM5 at code 32 with six kit inverters (``sky130_fd_sc_hd__inv_1``) on the bench's supply,
+and loads IREF with 200 fF and an NMOS diode (W = 4 um, L = 2 um) behind the probe VIREF. RS is
+inside the core and has no pin, so the bench reads an identical res_high_po pair (W = 1.41 um,
+L = 9.15 um, two in series) fed with half of output 1's current, which is the core's branch
+current.
 
-``signoff run signoff/bias_top.toml -j 2`` on 2026-12-23, with the shield, the bridges and the new
-LEF, ended SIGNOFF PASS: Magic and KLayout DRC and netgen LVS of both cells, extraction, the LEF
-check, the locked row top_gmr_spread and the row top_chip_wire, with the whole macro extracted and
-ENA held high by a kit inverter (``sky130_fd_sc_hd__inv_1``) on the bench's supply. The gm times R
-figures below are the same in every printed digit as before the shield.
+``signoff run signoff/bias_top.toml -j 2`` on 2026-12-23, with the reference placed, ended
+SIGNOFF PASS: Magic and KLayout DRC and netgen LVS of both cells, extraction, the LEF check, the
+locked row top_gmr_spread and the rows top_chip_wire and top_crosstalk, with the whole macro
+extracted and ENA held high by a kit inverter on the bench's supply. The gm times R figures
+agree with those of the macro without the reference in every printed digit but one (ss, -20 C,
+1.98 V: +1.35% against +1.36%).
 
 ======  ============  ============  ============  ============
 Corner  -20 C 1.62 V  -20 C 1.98 V  85 C 1.62 V   85 C 1.98 V
 ======  ============  ============  ============  ============
 tt      +0.41%        +0.98%        +0.58%        +0.94%
-ss      +0.68%        +1.36%        +1.52%        +1.92%
+ss      +0.68%        +1.35%        +1.52%        +1.92%
 ff      -0.35%        +0.12%        -0.70%        -0.39%
+sf      +0.79%        +1.53%        +1.90%        +2.34%
 ======  ============  ============  ============  ============
 
-Gm times R deviation from typical, extracted macro, limit within 12%. At tt the macro reads within
-0.005 points of the whole generator with its blocks extracted one by one (``signoff sim
-signoff/bias.toml main --corner tt``). Moving the IOUT wire loads from the schematic to the
-benches left the main figures at tt and the supply rejection at sf unchanged in every printed
-digit. No other row of the whole generator has been run on the macro.
+Gm times R deviation from typical, extracted macro, limit within 12%. The same bench prints IREF
+at code 32, untrimmed, for the record:
 
-The chip-wire cell costs CI little. On this machine, shared with other work, the configuration ran
-in 62 s at ``-j 2`` against 33 s for the same run before the cell was added (Magic and KLayout DRC
-39 s against 18 s, LVS and extraction of both cells 48 s against 24 s, and four chip-wire runs of
-about 14 s each). ``make antenna`` adds about 5 minutes on one core.
+======  ============  ============  ============  ============
+Corner  -20 C 1.62 V  -20 C 1.98 V  85 C 1.62 V   85 C 1.98 V
+======  ============  ============  ============  ============
+tt      19.96 uA      20.09 uA      19.98 uA      20.08 uA
+ss      17.52 uA      17.66 uA      17.54 uA      17.63 uA
+ff      23.45 uA      23.60 uA      23.52 uA      23.63 uA
+sf      17.36 uA      17.50 uA      17.37 uA      17.46 uA
+======  ============  ============  ============  ============
+
+top_crosstalk reads 5.82 nA at tt, 14.16 nA at ss, 3.28 nA at ff and 16.20 nA at sf (limit
+20 nA), each on IOUT3. IREF moves by 1.50 to 1.65 nA at most for any pulse, at every corner.
+
+On this machine, shared with other work, the configuration spent 79 s on Magic and KLayout DRC,
+about 100 s on LVS and extraction of both cells and 854 s on the benches at ``-j 2``, most of it
+in the crosstalk runs at four corners. The macro with the reference has 1.7 times the area it
+had.

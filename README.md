@@ -56,10 +56,10 @@ these blocks is built yet, so their rows, cells and the register's planted fault
 ```
 
 Cells (`cells/`, one subcircuit a file): `bias_core`, `bias_startup`, `bias_filter`,
-`bias_mirror`, and `bias_top` above them (`bias_open` brings the core's SINK out for benches that
-read or open the loop). The pins of `bias_top` are VDD, VSS, ENA and IOUT1 to IOUT4. ENA reaches
-the start-up alone, whose input stage with hysteresis makes the internal enables ENI and ENAB, and
-the core holds the power-down switches. The master sink MS sits in the core, so that M1, M2 and MS share one common-centroid array. bias_mirror holds the diode-connected master, which sinks into MS through
+`bias_mirror`, `bias_iref`, and `bias_top` above them (`bias_open` brings the core's SINK out for benches that
+read or open the loop). The pins of `bias_top` are VDD, VSS, ENA, IOUT1 to IOUT4, IREF and TRIM0 to
+TRIM5. ENA reaches the start-up alone, whose input stage with hysteresis makes the internal
+enables ENI and ENAB, and the core holds the power-down switches. The master sink MS sits in the core, so that M1, M2 and MS share one common-centroid array. bias_mirror holds the diode-connected master, which sinks into MS through
 VGM, and the four outputs in one array, so only IOUT1 to IOUT4 leave the macro
 (`doc/mirror.rst`).
 
@@ -136,7 +136,7 @@ ten corner points, 7.63 us at worst (`doc/power_down.rst`).
 
 Each drawn block also has a configuration of its own, which passes Magic and KLayout DRC, netgen
 LVS and extraction, and meets its one row with that block alone extracted. The macro bias_top
-places and wires the four blocks, and its configuration checks its LEF too and meets its row on
+places and wires the drawn blocks, and its configuration checks its LEF too and meets its row on
 the whole macro extracted, with rows of its own for a chip wire round it and for crosstalk
 (`doc/macro.rst`). All from the same CI run, each SIGNOFF PASS:
 

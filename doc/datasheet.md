@@ -19,11 +19,13 @@ to 1 ms, and recovers from supply dips to 0.9 V.
 | VSS | ground | ground and substrate |
 | ENA | digital input, 1.8 V CMOS on VDD | high: the generator runs; low: every branch off, IOUT1 to IOUT4 carry no current |
 | IOUT1 to IOUT4 | analog output | 20 uA sourced into the PMOS source of a channel's input pair |
+| IREF | analog output | trimmed reference current, 20 uA sourced at code 32 and typical |
+| TRIM0 to TRIM5 | digital inputs, 1.8 V CMOS on VDD | trim code of IREF, binary, TRIM0 least significant |
 
 The top cell is `bias_top` in `cells/bias_top.spice`, drawn as one macro with its LEF
 (`layout/bias_top.py`, `build/lef/bias_top.lef`, `doc/macro.rst`). VDD and VSS are rings on m3
-round the macro, and their LEF pins take in every side. ENA is on m2 at the left-hand edge and
-IOUT1 to IOUT4 on m2 at the right-hand edge. The LEF obstructs li1 and m1 to m5 over the whole
+round the macro, and their LEF pins take in every side. ENA is on m2 at the left-hand edge,
+IOUT1 to IOUT4 on m2 at the right-hand edge, and TRIM0 to TRIM5 and IREF on m2 at the top edge. The LEF obstructs li1 and m1 to m5 over the whole
 macro apart from the pins, so no chip wire may cross it. Benches use `bias_open`, which also brings out the core's VBP and SINK nodes.
 
 The chip must route IOUT1 to IOUT4 to the channels as shielded lines, with a VSS line or plane
@@ -252,11 +254,12 @@ to hold gm R.
 | bias_startup | 8,162 | 163.5 x 49.9 |
 | bias_filter | 11,785 | 39.3 x 300.3 |
 | bias_mirror | 18,448 | 150.0 x 123.0 |
-| drawn blocks in all | 60,829 | |
-| bias_top, the macro | 105,513 | 330.25 x 319.50 |
+| bias_iref | 63,217 | 289.19 x 218.60 |
+| drawn blocks in all | 124,046 | |
+| bias_top, the macro | 182,331 | 330.25 x 552.10 |
 
-The four blocks placed and wired as the macro bias_top take 330.25 x 319.50 um (105,513 um2,
-`doc/macro.rst`), with a strip on the top edge left for a later block. The generator draws 34.8 uA
+The five blocks placed and wired as the macro bias_top take 330.25 x 552.10 um (182,331 um2,
+`doc/macro.rst`), with the reference across the top. The generator draws 34.8 uA
 from VDD at typical besides the 80 uA that it delivers, 207 uW in all at 1.8 V (run W).
 
 | Layout | |
@@ -265,6 +268,7 @@ from VDD at typical besides the 80 uA that it delivers, 207 uW in all at 1.8 V (
 | bias_startup | ![bias_startup](layout_bias_startup.png) |
 | bias_filter | ![bias_filter](layout_bias_filter.png) |
 | bias_mirror | ![bias_mirror](layout_bias_mirror.png) |
+| bias_iref | ![bias_iref](layout_bias_iref.png) |
 | bias_top, the macro | ![bias_top](layout_bias_top.png) |
 
 ## Error budget
