@@ -697,3 +697,14 @@ Reference bias lines through the core's runs
 - **Fix:** the columns keep their tops. Each line leaves its column top on m4 across the channel
   and rises to the reference, the highest first, so that no m4 run crosses another's rise. The
   macro then matched.
+
+ENAB line over the antenna limit
+--------------------------------
+
+- **Seen:** ``make antenna`` on the macro with the reference found ENAB's gates in the reference
+  (XSS and XSN, 1 um2 together) at a metal3 ratio of 401.9 against Magic's limit of 400.
+- **Cause:** the reference's ENAB line ran the whole height of the block (218 um), and the line
+  joins the core's ENAB gates and the start-up's driver only on m4 and m5, so while m3 is etched it
+  carries those two small gates alone.
+- **Fix:** ENAB's and ENI's lines run from the bottom edge, where the macro reaches them, to their
+  tracks only, about half the length.

@@ -24,8 +24,8 @@ The macro is 330.25 x 552.10 um (182,331 um2). The leaves are placed 15 um insid
 - bias_core stands at the left, above the filter, with a channel of about 55 um between it and
   the mirror.
 - bias_iref (289.19 x 218.60 um) lies across the top, 14 um above the core and the mirror, against
-  the left-hand margin. Its port lines run in its own channel, about 135 um from its left edge,
-  and reach its top edge, so its pins leave the macro straight through the top.
+  the left-hand margin. Its port lines run in its own channel, about 135 um from its left edge.
+  All but ENI and ENAB reach its top edge, so its pins leave the macro straight through the top.
 
 The reference made the macro 232.6 um taller. It did not fit the 150 x 55 um strip that the
 second release left free above the mirror, because its trim mirror alone holds 425 unit
@@ -173,6 +173,11 @@ violation while Magic left feedback. It takes about 5 minutes on one core. A tri
 extraction alone (``extract no all``) and debug mode found the same violation on the old layout in
 3 min 9 s against 4 min 53 s. The full extraction stays, because the cheaper one has been tried on
 that one layout only.
+
+With the reference placed, the check found one violation: ENAB's two gates in the reference (1 um2)
+at a metal3 ratio of 401.9 against 400, from ENAB's line of the reference's full height, which
+joins no other gate until m4. The line now stops at ENAB's track (Design failures, ENAB line over
+the antenna limit).
 
 Before the bridges, the check found BYP's gate (XSN, 0.3 um2) at a metal 4 ratio of 458 against 400,
 from the 78 um m4 jog that reached the gate through m2 alone, and ``tools/antenna.py`` failed on

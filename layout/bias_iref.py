@@ -439,13 +439,14 @@ def build():
             rect(cell, "m2", min(xs) - 0.3, y - TRACK / 2, max(xs) + 0.3, y + TRACK / 2)
 
     # LINES AND PORTS
-    # every port line runs up to the top edge, where the macro takes it, and the lines from the core
-    # and the start-up down to the bottom edge too
+    # Port lines run up to the top edge, where the macro takes them, and the core's lines down to the
+    # bottom edge too. ENI and ENAB run down to the bottom edge only: ENAB's two gates (1 um2) took
+    # 402 against Magic's metal3 antenna limit of 400 from a line of the block's full height
     for net, x in lines.items():
         if not reach[net]:
             raise ValueError(f"channel line {net} reaches nothing")
         low, high = min(reach[net]) - 0.3, max(reach[net]) + 0.3
-        if net in PORTS:
+        if net in PORTS and net not in ("ENI", "ENAB"):
             high = p_box[3]
         if net in ("VBN", "VCP", "VBP", "ENI", "ENAB"):
             low = n_box[1] + 0.3
