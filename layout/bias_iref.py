@@ -1,3 +1,4 @@
+import math
 import os
 import warnings
 from fractions import Fraction
@@ -6,27 +7,28 @@ from pathlib import Path
 import gdstk
 
 from bias_core import TAP, gate_stack, tap_row
-from parts import guard_ring, label, mim, mos, rect, resistor_array, stack
+from parts import guard_ring, label, mim, mos, rect, resistor_array, snap, stack, wire
 
 KIT_GDS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds"
 PNP_CELL = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
 
 # SIZES
-UNIT_N = ("nfet_01v8", 1.0, 4.0)            # sum diode, base and bit units
-UNIT_P = ("pfet_01v8_lvt", 10.0, 8.0)       # core-share, CTAT and output mirror units
-PAIR = ("nfet_01v8_lvt", 4.0, 8.0)          # each half of XA1 and XA2
-LOAD = ("pfet_01v8_lvt", 2.5, 8.0)          # each half of XAL1 and XAL2
+UNIT_N = ("nfet_01v8", 1.0, 16.0)           # sum diode, base and bit units
+UNIT_P = ("pfet_01v8_lvt", 10.0, 8.0)       # core-share and output mirror units
+CTAT = ("pfet_01v8_lvt", 10.0, 16.0)        # each finger of XPC and XPC2
+PAIR = ("nfet_01v8_lvt", 12.0, 16.0)        # each half of XA1 and XA2
+LOAD = ("pfet_01v8_lvt", 5.0, 16.0)         # each half of XAL1 and XAL2
 TAIL = ("nfet_01v8_lvt", 10.0, 4.0)
 NCASCODE = ("nfet_01v8_lvt", 4.0, 1.0)
 BIAS_P = ("pfet_01v8_lvt", 1.0, 8.0)
-BIAS_N = ("nfet_01v8", 0.42, 8.0)
+BIAS_N = ("nfet_01v8", 0.42, 16.0)
 GATE_SWITCH = ("nfet_01v8", 4.0, 0.15)
 BIT_SWITCH = ("nfet_01v8", 1.0, 0.15)
 OFF_N = ("nfet_01v8", 1.0, 0.5)
 OFF_P = ("pfet_01v8", 1.0, 0.5)
 RES_W = 1.41
 RES_L = 57.0
-CAP = 32.0
+CAP = 48.0
 
 # ROW GEOMETRY
 DIFF_GAP = 0.62
@@ -41,27 +43,27 @@ AREA_GAP = 1.5
 
 # CHANNEL
 LINE = 0.4
-LINE_PITCH = 1.0
+LINE_PITCH = 0.8
 CHANNEL_GAP = 2.0
 LINK = 0.6           # m4 links from the resistors, PNP and MIM into the channel
 
 # TRIM ARRAY
-TRIM_ROWS = 15
-TRIM_COLUMNS = 23
+TRIM_ROWS = 49
+TRIM_COLUMNS = 7
 TRIM_PAIRS = {"nd": 78, "nb": 61, "nt5": 16, "nt4": 8, "nt3": 4, "nt2": 2, "nt1": 1}
 # nd and nb have one unit over their pairs, and take one reflected pair between them; nt0 sits
-# at the centre, and the two slots left at the ends of the middle row are dummies
+# at the centre. 7 x 49 slots hold the 343 units exactly
 MIXED = ("nd", "nb")
 
 # OUTPUT MIRROR ARRAY
-# D diode, R IREF, 1 to 4 the IDAC units, x a dummy. Each slot of the second row is paired with
-# the slot of the first turned through 180 degrees, with 1 against 2, 3 against 4 and x against D
-OUTPUT_ROWS = ["R1RRDRRxRR3R", "R4RRDRRDRR2R"]
+# D diode, R IREF, 1 to 4 the IDAC units, x a dummy. Each slot is paired with the slot opposite it
+# through the array's centre, holding the same group, or 1 against 2, 3 against 4 and x against D
+OUTPUT_ROWS = ["R1RDRR3R", "RRRDxRRR", "R4RRDR2R"]
 OUTPUT_DRAINS = {"D": "nd1", "R": "nr", "1": "ni1", "2": "ni2", "3": "ni3", "4": "ni4"}
 
 # RESISTOR STRIPS
 RC_SEGMENTS = 40
-RZ_SEGMENTS = 14
+RZ_SEGMENTS = 20
 STRIP_GAP = 0.5
 PNP_PITCH = 7.0
 
@@ -180,7 +182,7 @@ def spread_trim():
     for row in range(rows // 2 + 1):
         order = range(columns) if row % 2 == 0 else reversed(range(columns))
         for column in order:
-            if (row, column) < centre and (row, column) != (centre[0], 0):
+            if (row, column) < centre:
                 slots.append((row, column))
     counts = dict(TRIM_PAIRS, mixed=1)
     total = sum(counts.values())
@@ -227,15 +229,16 @@ def amplifier_row():
     return Row("n", specs)
 
 
-def share_row():
+def share_rows():
     unit_dummy = dummy(UNIT_P, "VDD")
-    specs = [unit_dummy, device(BIAS_P, "VBP", "VDD", "VNB"), device(UNIT_P, "VBP", "VDD", "VE0"),
-             device(UNIT_P, "VBP", "VDD", "ns"), device(UNIT_P, "VBP", "VDD", "ns"),
-             device(UNIT_P, "VG", "VDD", "npc"), device(UNIT_P, "VG", "VDD", "npd"), unit_dummy]
-    specs += [device(LOAD, "na", "VDD", "na"), device(LOAD, "na", "VDD", "VG"),
-              device(LOAD, "na", "VDD", "VG"), device(LOAD, "na", "VDD", "na"), unit_dummy]
-    specs += [device(OFF_P, "ENI", "VDD", "VG"), device(OFF_P, "ENI", "VDD", "GP")]
-    return Row("p", specs)
+    share = [unit_dummy, device(BIAS_P, "VBP", "VDD", "VNB"), device(UNIT_P, "VBP", "VDD", "VE0"),
+             device(UNIT_P, "VBP", "VDD", "ns"), device(UNIT_P, "VBP", "VDD", "ns"), unit_dummy,
+             device(OFF_P, "ENI", "VDD", "VG"), device(OFF_P, "ENI", "VDD", "GP")]
+    ctat = [unit_dummy, device(CTAT, "VG", "VDD", "npc"), device(CTAT, "VG", "VDD", "npd"),
+            device(CTAT, "VG", "VDD", "npd"), device(CTAT, "VG", "VDD", "npc"), unit_dummy]
+    loads = [unit_dummy, device(LOAD, "na", "VDD", "na"), device(LOAD, "na", "VDD", "VG"),
+             device(LOAD, "na", "VDD", "VG"), device(LOAD, "na", "VDD", "na"), unit_dummy]
+    return [Row("p", share), Row("p", ctat), Row("p", loads)]
 
 
 def cascode_row():
@@ -371,15 +374,21 @@ def link(cell, point, line_x, bottom="m1"):
     rect(cell, "via3", line_x - 0.1, y - 0.1, line_x + 0.1, y + 0.1)
 
 
+def turned(box, origin):
+    """A box of the strip block turned a quarter turn anticlockwise about its own origin, which is
+    then placed at origin."""
+    x0, y0, x1, y1 = box
+    return (origin[0] - y1, origin[1] + x0, origin[0] - y0, origin[1] + x1)
+
+
 def build():
     cell = gdstk.Cell("bias_iref")
 
-    # TRANSISTOR AREAS
+    # NMOS AREA
     nmos = trim_rows() + [switch_row(), amplifier_row()]
-    pmos = [share_row(), cascode_row()] + output_rows()
-    n_box = area(cell, nmos, 0.0, 0.0)
-    p_box = area(cell, pmos, 0.0, n_box[3] + AREA_GAP)
+    pmos = share_rows() + [cascode_row()] + output_rows()
     rows = nmos + pmos
+    n_box = area(cell, nmos, 0.0, 0.0)
 
     # CHANNEL NETS
     places = {}
@@ -389,22 +398,35 @@ def build():
     for net in ("VX", "VG", "VE", "VSS"):
         places[net] = places.get(net, 0) + 1
     nets = PORTS + ["VSS"] + sorted(net for net, count in places.items() if count > 1 and net not in PORTS + ["VSS"])
-    channel = max(n_box[2], p_box[2]) + CHANNEL_GAP
+    channel = n_box[2] + CHANNEL_GAP
     lines = {net: channel + index * LINE_PITCH for index, net in enumerate(nets)}
     reach = {net: [] for net in nets}
+    right = snap(channel + (len(nets) - 1) * LINE_PITCH + 2 * CHANNEL_GAP)
 
-    # RESISTORS, PNP AND MIM
-    right = channel + (len(nets) - 1) * LINE_PITCH + CHANNEL_GAP
-    r_box, heads = resistors(cell, right, 0.0)
-    q_box, emitter = pnp_group(cell, right, r_box[3] + 2.0)
-    x = (q_box[0] + q_box[2]) / 2
-    rect(cell, "m1", x - 0.3, r_box[3] - 0.3, x + 0.3, q_box[1] + 0.3)
+    # RESISTORS AND PNP
+    # The strips are drawn upright in a block of their own and turned a quarter turn into place,
+    # so that the array fits beside the channel
+    strips = gdstk.Cell("bias_iref_strips")
+    local_box, local_heads = resistors(strips, 0.0, 0.0)
+    origin = (snap(right + local_box[3]), 0.0)
+    cell.add(gdstk.Reference(strips, origin, rotation=math.pi / 2))
+    r_box = turned(local_box, origin)
+    heads = {net: turned(box, origin) for net, box in local_heads.items()}
+    q_box, emitter = pnp_group(cell, r_box[2] + 2.0, 0.0)
+    y = (q_box[1] + q_box[3]) / 2
+    rect(cell, "m1", r_box[2] - 0.3, y - 0.3, q_box[0] + 0.3, y + 0.3)
 
-    ncc = middle(heads["ncc"])
-    corner = (ncc[0] + 3.0 - CAP, r_box[3] + 3.0)
+    # MIM over the strips, its top plate reached from RZ's far end by an m4 jog
+    corner = (right + 6.0, r_box[3] + 3.0)
     top_plate, plate = mim(cell, CAP, CAP, *corner)
+    ncc = middle(heads["ncc"])
     stack(cell, ncc[0] - 0.3, ncc[1] - 0.6, ncc[0] + 0.3, ncc[1] + 0.6, "m1", "m4")
-    rect(cell, "m4", ncc[0] - 0.5, ncc[1], ncc[0] + 0.5, top_plate[1] + 1.0)
+    jog_y = r_box[3] + 1.0
+    wire(cell, "m4", [ncc, (ncc[0], jog_y), (corner[0] + 3.0, jog_y), (corner[0] + 3.0, top_plate[1] + 1.0)], 1.0)
+
+    # PMOS AREA
+    p_box = area(cell, pmos, right, plate[3] + AREA_GAP)
+    top = max(n_box[3], p_box[3])
 
     # links into the channel, each on m4 at its own height
     tab_y = (plate[1] + plate[3]) / 2
@@ -412,13 +434,14 @@ def build():
     link(cell, (plate[0] - 2.0, tab_y), lines["VX"], "m3")
     link(cell, middle(heads["VX"]), lines["VX"])
     link(cell, middle(heads["VG"]), lines["VG"])
-    link(cell, (r_box[0] + 0.2, r_box[1] + 10.0), lines["VSS"])
+    vss_y = r_box[1] + 10.0
+    link(cell, (r_box[0] + 0.2, vss_y), lines["VSS"])
     rise = q_box[3] + 1.5
     rect(cell, "via", emitter[0] - 0.075, emitter[1] - 0.075, emitter[0] + 0.075, emitter[1] + 0.075)
     rect(cell, "m2", emitter[0] - 0.3, emitter[1] - 0.3, emitter[0] + 0.3, rise)
     link(cell, (emitter[0], rise), lines["VE"], "m2")
     for net, y in (("VX", tab_y), ("VX", middle(heads["VX"])[1]), ("VG", middle(heads["VG"])[1]),
-                   ("VSS", r_box[1] + 10.0), ("VE", rise)):
+                   ("VSS", vss_y), ("VE", rise)):
         reach[net].append(y)
 
     # substrate ring of the NMOS area to the VSS line
@@ -429,7 +452,10 @@ def build():
     reach["VSS"].append(y)
 
     # TRACKS
-    for row in rows:
+    # The NMOS rows reach the channel on m2 from the left. The PMOS rows share heights with them, so
+    # their tracks climb to m4 just outside their ring and cross the channel on m4, each step of
+    # the climb staggered from its neighbour's
+    for row in nmos:
         for net, y in row.tracks.items():
             xs = row.vias[net]
             if net in lines:
@@ -437,6 +463,20 @@ def build():
                 rect(cell, "via2", lines[net] - 0.1, y - 0.1, lines[net] + 0.1, y + 0.1)
                 reach[net].append(y)
             rect(cell, "m2", min(xs) - 0.3, y - TRACK / 2, max(xs) + 0.3, y + TRACK / 2)
+    for row in pmos:
+        for index, (net, y) in enumerate(row.tracks.items()):
+            xs = row.vias[net]
+            if net not in lines:
+                rect(cell, "m2", min(xs) - 0.3, y - TRACK / 2, max(xs) + 0.3, y + TRACK / 2)
+                continue
+            step = p_box[0] - 1.0 - (index % 2) * 1.0
+            rect(cell, "m2", step - 0.3, y - TRACK / 2, max(xs) + 0.3, y + TRACK / 2)
+            rect(cell, "via2", step - 0.1, y - 0.1, step + 0.1, y + 0.1)
+            rect(cell, "m3", step - 0.25, y - 0.3, step + 0.25, y + 0.3)
+            rect(cell, "via3", step - 0.1, y - 0.1, step + 0.1, y + 0.1)
+            rect(cell, "m4", lines[net] - 0.3, y - 0.2, step + 0.3, y + 0.2)
+            rect(cell, "via3", lines[net] - 0.1, y - 0.1, lines[net] + 0.1, y + 0.1)
+            reach[net].append(y)
 
     # LINES AND PORTS
     # Port lines run up to the top edge, where the macro takes them, and the core's lines down to the
@@ -447,7 +487,7 @@ def build():
             raise ValueError(f"channel line {net} reaches nothing")
         low, high = min(reach[net]) - 0.3, max(reach[net]) + 0.3
         if net in PORTS and net not in ("ENI", "ENAB"):
-            high = p_box[3]
+            high = top
         if net in ("VBN", "VCP", "VBP", "ENI", "ENAB"):
             low = n_box[1] + 0.3
         if net.startswith("TRIM"):
@@ -464,4 +504,5 @@ def build():
             label(cell, "m3", net, x, high - 0.2)
     label(cell, "m1", "VSS", *middle((n_box[0], n_box[1], n_box[2], n_box[1] + TAP)))
     label(cell, "m1", "VDD", *middle((p_box[0], p_box[3] - TAP, p_box[2], p_box[3])))
+    cell.flatten()
     return cell

@@ -44,9 +44,13 @@ ENAB_MARGIN_X = 12.0
 # ENI and ENAB reach the reference on m4 across its NMOS area at these heights above its bottom,
 # ENI above ENAB, so that ENI's run passes over the top of ENAB's margin run
 IREF_ENABLE = {"ENAB": 30.0, "ENI": 40.0}
-# VBN, VCP and VBP rise to the reference on m4 at this width and spacing
+# VBN, VCP and VBP rise to the reference on m4 at this width and spacing, beside the VGM column and
+# through the gap under the reference
 RISE = 0.5
 RISE_SPACE = 0.3
+RISE_PITCH = 1.0
+RISE_CHANNEL = 4.0
+RISE_GAP = 4.0
 IREF_PINS = ["IREF", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "TRIM5"]
 
 
@@ -385,25 +389,29 @@ def build():
         ys = [y for _, y in points]
         path(cell, "m5", [(columns[net], min(ys)), (columns[net], max(ys))])
 
-    # The reference takes the three lines from the tops of the columns on m4, out across the
-    # channel to below its own lines and straight up to them. The highest run turns up first, so no
-    # run crosses another's rise. The rises are narrower than the other m4 wires and land on their
-    # lines with no m4 pad, because the lines lie on a 1 um pitch
-    rises = {}
-    for net in sorted(ends, key=lambda name: -max(y for _, y in ends[name])):
+    # The reference takes the three lines from the tops of the columns on m4: across to a rise of its
+    # own in the channel beside the core, up to the gap under the reference, across over the
+    # mirror's top and up to its line. The line whose column top is highest turns first and
+    # crosses highest, so no m4 run meets another's rise
+    leaves = (core, startup, mirror, filter_)
+    order = sorted(ends, key=lambda name: -max(y for _, y in ends[name]))
+    for index, net in enumerate(order):
         start = (columns[net], max(y for _, y in ends[net]))
+        rise_x = columns["VGM"] + RISE_CHANNEL + index * RISE_PITCH
+        cross_y = iref.y0 - RISE_GAP - index * RISE_PITCH
         line = (iref.ports[net][1][0], iref.y0 + 2.0)
-        if rises and line[0] <= max(rises.values()):
-            raise ValueError("the reference's VBP, VCP and VBN lines lie out of order for the m4 rises")
-        # the run leaves the pad of the column's own tower, which may already hold m4
-        for box in ((start[0] + PAD["m4"] + SPACE["m4"], start[1], line[0], start[1]), (line[0], start[1], line[0], line[1])):
-            if not own_clear(cell, "m4", grow_box(box, RISE / 2), RISE_SPACE):
-                raise ValueError(f"the reference's {net} rise meets other m4 of the macro")
+        points = [start, (rise_x, start[1]), (rise_x, cross_y), (line[0], cross_y), line]
+        for (xa, ya), (xb, yb) in zip(points, points[1:]):
+            box = (min(xa, xb), min(ya, yb), max(xa, xb), max(ya, yb))
+            if (xa, ya) == start:
+                box = (box[0] + PAD["m4"] + SPACE["m4"], box[1], box[2], box[3])
+            grown = grow_box(box, RISE / 2)
+            if not own_clear(cell, "m4", grown, RISE_SPACE) or not all(leaf.clear("m4", grown) for leaf in leaves):
+                raise ValueError(f"the reference's {net} rise meets other m4")
         tower(cell, *start, "m4", "m5")
-        wire(cell, "m4", [start, (line[0], start[1]), line], RISE)
+        wire(cell, "m4", points, RISE)
         rect(cell, "via3", *square(*line, CUTS[("m3", "m4")][1]))
         rect(cell, "m3", *square(*line, PAD["m3"]))
-        rises[net] = line[0]
 
     vgm_core = escape(cell, core, "VGM", "m2", "right", columns["VGM"])
     tower(cell, *vgm_core, "m2", "m5")
@@ -460,16 +468,16 @@ def build():
         path(cell, "m4", [(step, y), (vdd_middle, y)])
         tower(cell, vdd_middle, y, "m3", "m4")
 
-    enables = [iref.y0 + y for y in IREF_ENABLE.values()]
-    for _, y in straps(cell, iref, "VDD", "left", step, avoid=enables, every=8.0):
-        tower(cell, step, y, "m1", "m4")
-        path(cell, "m4", [(step, y), (vdd_middle, y)])
-        tower(cell, vdd_middle, y, "m3", "m4")
+    # the reference's n-well ring, at its upper right, joins the right-hand side of the ring the same way
+    for _, y in straps(cell, iref, "VDD", "right", width - step, every=8.0):
+        tower(cell, width - step, y, "m1", "m4")
+        path(cell, "m4", [(width - step, y), (width - vdd_middle, y)])
+        tower(cell, width - vdd_middle, y, "m3", "m4")
 
     # substrate and VSS: every leaf's outer p+ ring strapped on m1 to the substrate ring
     outputs = [mirror.ports[f"IOUT{n}"][1][1] for n in range(1, 5)]
     straps(cell, core, "VSS", "left", outer)
-    straps(cell, iref, "VSS", "left", outer, avoid=enables)
+    straps(cell, iref, "VSS", "left", outer, avoid=[iref.y0 + y for y in IREF_ENABLE.values()])
     straps(cell, filter_, "VSS", "down", outer)
     straps(cell, filter_, "VSS", "right", width - outer)
     straps(cell, startup, "VSS", "right", width - outer)
