@@ -743,3 +743,23 @@ Reference mismatch against the trim range
 - **Fix:** XPC and XPC2 are two core units long, the trim units are 16 um long, and the pair is
   384 um2 a device. IREF sigma is now 0.76 to 0.97% and the offset sigma 0.61 mV. The output
   mirror (16 units against 3) now gives the largest share after the core, 0.61%.
+
+Reference tracks crossing in its channel
+----------------------------------------
+
+- **Seen:** LVS of the reference redrawn at its second sizes found VBP shorted to IREF and VX.
+- **Cause:** the PMOS rows moved to the right of the channel, beside the trim mirror's rows, and
+  both reached the channel on m2. A track from the left and one from the right at the same height
+  overlapped between their lines.
+- **Fix:** the PMOS rows' tracks climb to m4 outside their ring and cross the channel on m4.
+
+Reference bias lines over the mirror's plate
+--------------------------------------------
+
+- **Seen:** LVS of the macro found VBN and VCP shorted to VDD once the reference's channel moved
+  to about 175 um from the macro's left edge.
+- **Cause:** the m4 runs from the core columns to the reference's lines passed over the mirror,
+  whose VDD plate is on m4. The script checked the runs against the macro's own m4 only.
+- **Fix:** the runs rise beside the VGM column and cross over in the gap under the reference, and
+  the script checks them against every leaf's m4 too.
+

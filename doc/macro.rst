@@ -14,7 +14,7 @@ whole rings.
 Placement
 ---------
 
-The macro is 330.25 x 552.10 um (182,331 um2). The leaves are placed 15 um inside the edge:
+The macro is 330.25 x 649.635 um (214,542 um2). The leaves are placed 15 um inside the edge:
 
 - bias_filter lies along the bottom edge, turned by 90 degrees, with its pins at the right-hand
   end.
@@ -23,13 +23,14 @@ The macro is 330.25 x 552.10 um (182,331 um2). The leaves are placed 15 um insid
   output tracks run straight out of that edge.
 - bias_core stands at the left, above the filter, with a channel of about 55 um between it and
   the mirror.
-- bias_iref (289.19 x 218.60 um) lies across the top, 14 um above the core and the mirror, against
-  the left-hand margin. Its port lines run in its own channel, about 135 um from its left edge.
-  All but ENI and ENAB reach its top edge, so its pins leave the macro straight through the top.
+- bias_iref (291.90 x 316.14 um) lies across the top, 14 um above the core and the mirror, against
+  the left-hand margin. Its trim mirror fills its left-hand side, and its port lines run in its
+  own channel, about 160 um from its left edge, over the top of the mirror. All but ENI and ENAB
+  reach its top edge, so its pins leave the macro straight through the top.
 
-The reference made the macro 232.6 um taller. It did not fit the 150 x 55 um strip that the
-second release left free above the mirror, because its trim mirror alone holds 425 unit
-transistors with their dummies.
+The reference made the macro 330.1 um taller. It did not fit the 150 x 55 um strip that the
+second release left free above the mirror, because its trim mirror alone holds 459 unit
+transistors of L = 16 um with their dummies.
 
 Wiring
 ------
@@ -69,15 +70,17 @@ ENI         from the start-up's ENI track down a second m5 drop, back along the 
 ENAB        from the start-up's ENAB track down a third m5 drop, back along the channel
             9 um above the filter and up the left margin inside ENI (x = 12 um) to the
             core's ENAB gate line
-VBN, VCP,   from the top of each core column on m4 across the channel to below the
-VBP (iref)  reference's own line and straight up to it (0.5 um wide, 1 um pitch). VBP,
-            whose column top is highest, turns up first and VBN last, so no m4 run
-            crosses another's rise
+VBN, VCP,   from the top of each core column on m4 to a rise of its own 4 to 6 um
+VBP (iref)  beyond the VGM column, up to the gap under the reference, across it over
+            the mirror's top and up to the reference's own line (0.5 um wide, 1 um
+            apart in the channel). VBP, whose column top is highest, turns first and
+            crosses highest,
+            so no m4 run meets another's rise
 ENI, ENAB   on up the left margin past the core (ENI on m2, ENAB on m4 from its core
 (iref)      gate line) and across the reference on m4, 40 um (ENI) and 30 um (ENAB)
             above its bottom, to their lines
 IREF,       straight m2 from the tops of the reference's lines to the top edge (15.3 um,
-TRIM0-5     1 um pitch)
+TRIM0-5     0.8 um pitch)
 VX, VFB     an m2 bridge at the tops of the two lines closes the reference's loop
 IDAC1-4     not connected, until the DACs are placed
 ==========  ==========================================================================
@@ -86,7 +89,8 @@ The columns beside the core are in the order VBN, VCP, VBP, VGM from the core ou
 m5 run leaves the core above the one before it, so no m5 run crosses another. The reference
 cannot take these three lines from further up the columns on m5, because VCP's and VBP's runs
 from the core cross the inner columns just above their tops, so its connections leave on m4
-(Design failures, Reference bias lines through the core's runs).
+(Design failures, Reference bias lines through the core's runs). They cross to the reference's
+lines in the gap above the mirror, because the mirror's VDD plate covers it on m4.
 
 Each TRIM line of the reference reaches one switch gate of 0.15 um2, so the reference breaks it
 with an m4 bridge just above its track. The rest of the line and the pin then join the gate only
@@ -115,8 +119,9 @@ sides. Every leaf's outer p+ ring is strapped on m1 to the substrate ring (the c
 side, the filter on its bottom and right-hand end, the start-up and the mirror on their right
 sides, the reference on its left side), so every leaf's VSS and the substrate are one net. VDD
 reaches the ring on m4 from the mirror's plate and the filter's pin, on m1 and then m4 from the
-n-well rings of the core and the reference, and the start-up's n-well ring joins the mirror's
-plate on m5. The reference's straps keep clear of the heights where ENI and ENAB cross it.
+n-well rings of the core (left-hand side) and the reference (right-hand side), and the start-up's
+n-well ring joins the mirror's plate on m5. The reference's VSS straps keep clear of the heights
+where ENI and ENAB cross it.
 
 Ports
 -----
@@ -128,8 +133,8 @@ VDD      inout      power   m3     ring at the edge, all four sides
 VSS      inout      ground  m3     ring 1 um inside the VDD ring, all four sides
 ENA      input      signal  m2     left-hand edge, 57.25 um from the bottom
 IOUT1-4  output     analog  m2     right-hand edge, 247.62 to 250.62 um from the bottom
-TRIM0-5  input      signal  m2     top edge, 154.78 to 159.78 um from the left
-IREF     output     analog  m2     top edge, 160.78 um from the left
+TRIM0-5  input      signal  m2     top edge, 178.53 to 182.53 um from the left
+IREF     output     analog  m2     top edge, 183.33 um from the left
 =======  =========  ======  =====  ================================================
 
 ENA, ENI and ENAB run on m2 in the channel, ENA lowest. ENI passes below ENAB's channel run and

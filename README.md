@@ -183,8 +183,8 @@ redraws the pictures below from those files (`layout/plot.py`, with KLayout's Py
 | bias_startup | ![bias_startup](doc/layout_bias_startup.png) |
 | bias_filter: RF strip with dummies beside the eight MIM units of CF, bypass gate at the end | ![bias_filter](doc/layout_bias_filter.png) |
 | bias_mirror: master and four outputs in one common-centroid array of single fingers with end dummies, cascodes above, VDD plate on m4, ripple return caps below, substrate ring on VSS | ![bias_mirror](doc/layout_bias_mirror.png) |
-| bias_iref: trim mirror of 343 units in one point-symmetric array with dummy rows and columns (lower left), output mirror, cascodes and interdigitated amplifier loads in an n-well above it, a channel of m3 port lines, RC and RZ in one strip array with end dummies (lower right), the PNP among eight dummies and the compensation MIM above | ![bias_iref](doc/layout_bias_iref.png) |
-| bias_top: the macro, 330.25 x 552.10 um, filter along the bottom under a VDD shield on m5, core at the left, start-up and mirror at the right, the reference across the top, VDD and VSS rings, outputs on the right-hand edge, IREF and TRIM on the top edge | ![bias_top](doc/layout_bias_top.png) |
+| bias_iref: trim mirror of 343 units in one point-symmetric array with dummy rows and columns, with the switches and the interdigitated amplifier pair above it (left), a channel of m3 port lines, RC and RZ in one strip array with end dummies beside the PNP among eight dummies, the compensation MIM over them, and the PMOS rows in an n-well at the top right | ![bias_iref](doc/layout_bias_iref.png) |
+| bias_top: the macro, 330.25 x 649.635 um, filter along the bottom under a VDD shield on m5, core at the left, start-up and mirror at the right, the reference across the top, VDD and VSS rings, outputs on the right-hand edge, IREF and TRIM on the top edge | ![bias_top](doc/layout_bias_top.png) |
 
 bias_mirror holds its PMOS in one n-well inside its VDD ring, and that inside a substrate ring on
 VSS. The VSS pin carries the four ripple return caps and the shields of the output tracks
