@@ -197,7 +197,7 @@ side. On a side where a signal pin leaves, the wire leaves out that pin's metal 
 right and top), because a chip wire there would cut the pin off. The wire's layers join in a via stack
 6 um out from the middle of each side. ``bias_top.toml`` lists the cell with its own schematic
 (``cells/bias_top_edge.spice``), so signoff checks it by DRC and LVS and extracts the macro and the
-wire together. With the reference in the macro, the extraction gives AGG 365 fF to VDD, 496 fF to
+wire together. With the reference in the macro, the extraction gives AGG 402 fF to VDD, 547 fF to
 VSS and the substrate, 0.02 fF to ENA and to each IOUT, IREF and TRIM pin, and nothing to any inner
 net.
 
@@ -211,10 +211,10 @@ The row top_chip_wire holds the largest change to 0.1% at tt and ss, both at -20
 ======  =====  ===========================  ================================  ===================
 Corner  Temp   Change 20 us after the edge  Largest excursion on the way      Largest on IREF
 ======  =====  ===========================  ================================  ===================
-tt      -20 C  0.0000%                      3.26% (falling edge, IOUT1)       1.35% (falling)
-tt      85 C   0.0000%                      2.41% (falling edge, IOUT1)       1.13% (falling)
-ss      -20 C  0.0000%                      3.29% (falling edge, IOUT1)       1.27% (falling)
-ss      85 C   0.0000%                      2.35% (falling edge, IOUT1)       1.07% (falling)
+tt      -20 C  0.0000%                      3.18% (falling edge, IOUT1)       1.31% (falling)
+tt      85 C   0.0000%                      2.35% (falling edge, IOUT1)       1.10% (falling)
+ss      -20 C  0.0000%                      3.23% (falling edge, IOUT1)       1.24% (falling)
+ss      85 C   0.0000%                      2.30% (falling edge, IOUT1)       1.03% (falling)
 ======  =====  ===========================  ================================  ===================
 
 Extracted macro and wire, from ``signoff run signoff/bias_top.toml -j 2`` with the reference in
@@ -262,16 +262,15 @@ at code 32, untrimmed, for the record:
 ======  ============  ============  ============  ============
 Corner  -20 C 1.62 V  -20 C 1.98 V  85 C 1.62 V   85 C 1.98 V
 ======  ============  ============  ============  ============
-tt      19.96 uA      20.09 uA      19.98 uA      20.08 uA
-ss      17.52 uA      17.66 uA      17.54 uA      17.63 uA
-ff      23.45 uA      23.60 uA      23.52 uA      23.63 uA
-sf      17.36 uA      17.50 uA      17.37 uA      17.46 uA
+tt      19.94 uA      20.07 uA      19.96 uA      20.05 uA
+ss      17.51 uA      17.64 uA      17.52 uA      17.60 uA
+ff      23.43 uA      23.56 uA      23.49 uA      23.59 uA
+sf      17.34 uA      17.47 uA      17.34 uA      17.43 uA
 ======  ============  ============  ============  ============
 
-top_crosstalk reads 5.82 nA at tt, 14.16 nA at ss, 3.28 nA at ff and 16.20 nA at sf (limit
-20 nA), each on IOUT3. IREF moves by 1.50 to 1.65 nA at most for any pulse, at every corner.
+top_crosstalk reads 5.82 nA at tt, 14.17 nA at ss, 3.29 nA at ff and 16.21 nA at sf (limit
+20 nA), each on IOUT3. IREF moves by 1.40 to 1.55 nA at most for any pulse, at every corner.
 
-On this machine, shared with other work, the configuration spent 79 s on Magic and KLayout DRC,
-about 100 s on LVS and extraction of both cells and 854 s on the benches at ``-j 2``, most of it
-in the crosstalk runs at four corners. The macro with the reference has 1.7 times the area it
-had.
+On this machine, shared with other work, the configuration spent 162 s on Magic and KLayout DRC,
+50 s on LVS and extraction of both cells and 860 s on the benches at ``-j 2``, most of it in the
+crosstalk runs at four corners. The macro with the reference has twice the area it had.
