@@ -707,7 +707,9 @@ ENAB line over the antenna limit
   joins the core's ENAB gates and the start-up's driver only on m4 and m5, so while m3 is etched it
   carries those two small gates alone.
 - **Fix:** ENAB's and ENI's lines run from the bottom edge, where the macro reaches them, to their
-  tracks only, about half the length.
+  tracks only, about half the length. The reference redrawn at its second sizes is taller, and a
+  quick check (local extraction alone) then found ENAB at 505.2 from a line of 295 um. The two
+  lines are now broken by an m4 bridge just below their tracks, as the TRIM lines are above theirs.
 
 Reference loop without phase margin
 -----------------------------------

@@ -94,7 +94,8 @@ lines in the gap above the mirror, because the mirror's VDD plate covers it on m
 
 Each TRIM line of the reference reaches one switch gate of 0.15 um2, so the reference breaks it
 with an m4 bridge just above its track. The rest of the line and the pin then join the gate only
-when m4 is etched.
+when m4 is etched. ENI's and ENAB's lines, which reach 1 um2 of gates at most in the reference and
+join the rest of their nets only on m4, are broken the same way just below their tracks.
 
 Shield
 ------
@@ -181,8 +182,8 @@ that one layout only.
 
 With the reference placed, the check found one violation: ENAB's two gates in the reference (1 um2)
 at a metal3 ratio of 401.9 against 400, from ENAB's line of the reference's full height, which
-joins no other gate until m4. The line now stops at ENAB's track (Design failures, ENAB line over
-the antenna limit).
+joins no other gate until m4. The line now stops at ENAB's track and is bridged on m4 below it
+(Design failures, ENAB line over the antenna limit).
 
 Before the bridges, the check found BYP's gate (XSN, 0.3 um2) at a metal 4 ratio of 458 against 400,
 from the 78 um m4 jog that reached the gate through m2 alone, and ``tools/antenna.py`` failed on

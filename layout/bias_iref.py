@@ -480,8 +480,7 @@ def build():
 
     # LINES AND PORTS
     # Port lines run up to the top edge, where the macro takes them, and the core's lines down to the
-    # bottom edge too. ENI and ENAB run down to the bottom edge only: ENAB's two gates (1 um2) took
-    # 402 against Magic's metal3 antenna limit of 400 from a line of the block's full height
+    # bottom edge too. ENI and ENAB run down to the bottom edge only
     for net, x in lines.items():
         if not reach[net]:
             raise ValueError(f"channel line {net} reaches nothing")
@@ -490,15 +489,18 @@ def build():
             high = top
         if net in ("VBN", "VCP", "VBP", "ENI", "ENAB"):
             low = n_box[1] + 0.3
-        if net.startswith("TRIM"):
-            # A TRIM line reaches only a switch gate of 0.15 um2, so it is broken by an m4 bridge just
-            # above its track, to keep the line's m3 off the gate while m3 is etched
-            y = reach[net][0]
-            rect(cell, "m3", x - LINE / 2, low, x + LINE / 2, y + 1.2)
-            rect(cell, "m4", x - LINE / 2, y + 0.65, x + LINE / 2, y + 3.35)
-            for cut in (y + 0.9, y + 3.1):
+        if net.startswith("TRIM") or net in ("ENI", "ENAB"):
+            # TRIM, ENI and ENAB reach only small switch gates here (1 um2 at most), so each line is
+            # broken by an m4 bridge beside the track in the switch row, to keep the rest of its m3
+            # off the gates while m3 is etched. TRIM lines run up from that track, ENI and ENAB down
+            y = max(reach[net])
+            side = 1 if net.startswith("TRIM") else -1
+            near, far = sorted((low, high), key=lambda end: abs(end - y))
+            rect(cell, "m3", x - LINE / 2, near, x + LINE / 2, y + side * 1.2)
+            rect(cell, "m4", x - LINE / 2, y + side * 0.65, x + LINE / 2, y + side * 3.35)
+            for cut in (y + side * 0.9, y + side * 3.1):
                 rect(cell, "via3", x - 0.1, cut - 0.1, x + 0.1, cut + 0.1)
-            low = y + 2.8
+            low, high = sorted((y + side * 2.8, far))
         rect(cell, "m3", x - LINE / 2, low, x + LINE / 2, high)
         if net in PORTS:
             label(cell, "m3", net, x, high - 0.2)
