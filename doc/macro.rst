@@ -272,6 +272,6 @@ sf      17.34 uA      17.47 uA      17.34 uA      17.43 uA
 top_crosstalk reads 5.82 nA at tt, 14.17 nA at ss, 3.29 nA at ff and 16.21 nA at sf (limit
 20 nA), each on IOUT3. IREF moves by 1.40 to 1.55 nA at most for any pulse, at every corner.
 
-On this machine, shared with other work, the configuration spent 162 s on Magic and KLayout DRC,
-50 s on LVS and extraction of both cells and 860 s on the benches at ``-j 2``, most of it in the
+On this machine, shared with other work, the configuration spent 104 s on Magic and KLayout DRC,
+130 s on LVS and extraction of both cells and 596 s on the benches at ``-j 2``, most of it in the
 crosstalk runs at four corners. The macro with the reference has twice the area it had.
