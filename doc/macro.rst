@@ -175,7 +175,9 @@ check's debug mode, on standard error, and otherwise leaves them as feedback are
 script turns debug mode on and also prints how many feedback areas the check left.
 ``tools/antenna.py`` prints each violation and fails on any. It also fails when the log does not
 show the check starting and finishing, holds a violation line it cannot read, or shows no
-violation while Magic left feedback. It takes about 5 minutes on one core. A trial with local
+violation while Magic left feedback. On the macro with the reference it takes about 50 minutes
+on one core (49 min 42 s here, against about 5 minutes before), most of it in the resistance
+extraction, which leaves little room under the script's one-hour time-out. A trial with local
 extraction alone (``extract no all``) and debug mode found the same violation on the old layout in
 3 min 9 s against 4 min 53 s. The full extraction stays, because the cheaper one has been tried on
 that one layout only.
@@ -183,7 +185,8 @@ that one layout only.
 With the reference placed, the check found one violation: ENAB's two gates in the reference (1 um2)
 at a metal3 ratio of 401.9 against 400, from ENAB's line of the reference's full height, which
 joins no other gate until m4. The line now stops at ENAB's track and is bridged on m4 below it
-(Design failures, ENAB line over the antenna limit).
+(Design failures, ENAB line over the antenna limit). ``make antenna`` on the final layout found
+no violation and left no feedback.
 
 Before the bridges, the check found BYP's gate (XSN, 0.3 um2) at a metal 4 ratio of 458 against 400,
 from the 78 um m4 jog that reached the gate through m2 alone, and ``tools/antenna.py`` failed on
