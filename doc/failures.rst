@@ -675,6 +675,42 @@ current reads 17.3 nA against the 100 nA stretch. A divider drawing 100 nA would
 the standby current past that stretch, and the comparator's offset would have to stay well inside
 the 26 mV band.
 
+Reference's supplies shorted on its first draw
+----------------------------------------------
+
+- **Seen:** ``signoff extract signoff/bias_iref.toml bias_iref`` reported VDD and VSS shorted
+  through the substrate on the first layout of the reference, with every PMOS on a well of its own.
+- **Cause:** the script drew the NMOS rows inside an n+ ring with an n-well over the whole area,
+  and the PMOS rows inside a p+ ring, because it passed the rows' device type where the ring
+  helper takes the tap type.
+- **Fix:** the ring's tap type now follows from the rows it holds. The block matched at the next
+  extraction, and Magic and KLayout DRC found nothing.
+
+Reference bias lines through the core's runs
+--------------------------------------------
+
+- **Seen:** LVS of the macro found VBN, VCP and VBP as one net once the reference took them from
+  the core's m5 columns, carried on up to the reference.
+- **Cause:** VCP's and VBP's m5 runs from the core cross the inner columns just above the tops of
+  those columns (VBN at 214.6 um, VCP at 252.2 um, VBP at 257.0 um from the bottom). A column
+  carried on past its top meets every run from the core that passes over it.
+- **Fix:** the columns keep their tops. Each line leaves its column top on m4 across the channel
+  and rises to the reference, the highest first, so that no m4 run crosses another's rise. The
+  macro then matched.
+
+ENAB line over the antenna limit
+--------------------------------
+
+- **Seen:** ``make antenna`` on the macro with the reference found ENAB's gates in the reference
+  (XSS and XSN, 1 um2 together) at a metal3 ratio of 401.9 against Magic's limit of 400.
+- **Cause:** the reference's ENAB line ran the whole height of the block (218 um), and the line
+  joins the core's ENAB gates and the start-up's driver only on m4 and m5, so while m3 is etched it
+  carries those two small gates alone.
+- **Fix:** ENAB's and ENI's lines run from the bottom edge, where the macro reaches them, to their
+  tracks only, about half the length. The reference redrawn at its second sizes is taller, and a
+  quick check (local extraction alone) then found ENAB at 505.2 from a line of 295 um. The two
+  lines are now broken by an m4 bridge just below their tracks, as the TRIM lines are above theirs.
+
 Reference loop without phase margin
 -----------------------------------
 
@@ -766,3 +802,23 @@ IREF overshoots when bias_iref starts from power-down
   VX.
   Neither was tried. The ringing row and the peak rows that IREF misses stand in
   ``signoff/pending``.
+
+Reference tracks crossing in its channel
+----------------------------------------
+
+- **Seen:** LVS of the reference redrawn at its second sizes found VBP shorted to IREF and VX.
+- **Cause:** the PMOS rows moved to the right of the channel, beside the trim mirror's rows, and
+  both reached the channel on m2. A track from the left and one from the right at the same height
+  overlapped between their lines.
+- **Fix:** the PMOS rows' tracks climb to m4 outside their ring and cross the channel on m4.
+
+Reference bias lines over the mirror's plate
+--------------------------------------------
+
+- **Seen:** LVS of the macro found VBN and VCP shorted to VDD once the reference's channel moved
+  to about 175 um from the macro's left edge.
+- **Cause:** the m4 runs from the core columns to the reference's lines passed over the mirror,
+  whose VDD plate is on m4. The script checked the runs against the macro's own m4 only.
+- **Fix:** the runs rise beside the VGM column and cross over in the gap under the reference, and
+  the script checks them against every leaf's m4 too.
+

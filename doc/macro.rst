@@ -1,7 +1,7 @@
 Macro
 =====
 
-``bias_top`` is the whole generator drawn as one macro. ``layout/bias_top.py`` places the four
+``bias_top`` is the whole generator drawn as one macro. ``layout/bias_top.py`` places the five
 leaf blocks as references to their own GDS in ``build/gds/`` and joins them with straight wires on
 fixed tracks, so the leaves inside the macro are exactly the ones signed off by their own
 configurations. ``make layout`` writes ``build/gds/bias_top.gds`` after the leaves, and ``make lef``
@@ -14,7 +14,7 @@ whole rings.
 Placement
 ---------
 
-The macro is 330.25 x 319.50 um (105,515 um2). The leaves are placed 15 um inside the edge:
+The macro is 330.25 x 649.635 um (214,542 um2). The leaves are placed 15 um inside the edge:
 
 - bias_filter lies along the bottom edge, turned by 90 degrees, with its pins at the right-hand
   end.
@@ -23,9 +23,14 @@ The macro is 330.25 x 319.50 um (105,515 um2). The leaves are placed 15 um insid
   output tracks run straight out of that edge.
 - bias_core stands at the left, above the filter, with a channel of about 55 um between it and
   the mirror.
+- bias_iref (291.90 x 316.14 um) lies across the top, 14 um above the core and the mirror, against
+  the left-hand margin. Its trim mirror fills its left-hand side, and its port lines run in its
+  own channel, about 160 um from its left edge, over the top of the mirror. All but ENI and ENAB
+  reach its top edge, so its pins leave the macro straight through the top.
 
-The strip above the mirror, about 150 um wide and 55 um high on the top edge, is left free for
-the trimmed reference block.
+The reference made the macro 330.1 um taller. It did not fit the 150 x 55 um strip that the
+second release left free above the mirror, because its trim mirror alone holds 459 unit
+transistors of L = 16 um with their dummies.
 
 Wiring
 ------
@@ -65,10 +70,32 @@ ENI         from the start-up's ENI track down a second m5 drop, back along the 
 ENAB        from the start-up's ENAB track down a third m5 drop, back along the channel
             9 um above the filter and up the left margin inside ENI (x = 12 um) to the
             core's ENAB gate line
+VBN, VCP,   from the top of each core column on m4 to a rise of its own 4 to 6 um
+VBP (iref)  beyond the VGM column, up to the gap under the reference, across it over
+            the mirror's top and up to the reference's own line (0.5 um wide, 1 um
+            apart in the channel). VBP, whose column top is highest, turns first and
+            crosses highest,
+            so no m4 run meets another's rise
+ENI, ENAB   on up the left margin past the core (ENI on m2, ENAB on m4 from its core
+(iref)      gate line) and across the reference on m4, 40 um (ENI) and 30 um (ENAB)
+            above its bottom, to their lines
+IREF,       straight m2 from the tops of the reference's lines to the top edge (15.3 um,
+TRIM0-5     0.8 um pitch)
+VX, VFB     an m2 bridge at the tops of the two lines closes the reference's loop
+IDAC1-4     not connected, until the DACs are placed
 ==========  ==========================================================================
 
 The columns beside the core are in the order VBN, VCP, VBP, VGM from the core outwards, and each
-m5 run leaves the core above the one before it, so no m5 run crosses another.
+m5 run leaves the core above the one before it, so no m5 run crosses another. The reference
+cannot take these three lines from further up the columns on m5, because VCP's and VBP's runs
+from the core cross the inner columns just above their tops, so its connections leave on m4
+(Design failures, Reference bias lines through the core's runs). They cross to the reference's
+lines in the gap above the mirror, because the mirror's VDD plate covers it on m4.
+
+Each TRIM line of the reference reaches one switch gate of 0.15 um2, so the reference breaks it
+with an m4 bridge just above its track. The rest of the line and the pin then join the gate only
+when m4 is etched. ENI's and ENAB's lines, which reach 1 um2 of gates at most in the reference and
+join the rest of their nets only on m4, are broken the same way just below their tracks.
 
 Shield
 ------
@@ -91,9 +118,11 @@ The VDD ring is m3, 3 um wide, at the macro's edge. The VSS ring is m3, 3 um wid
 it, over a 1.2 um p+ substrate ring that is stacked to it every 20 um on the bottom and left
 sides. Every leaf's outer p+ ring is strapped on m1 to the substrate ring (the core on its left
 side, the filter on its bottom and right-hand end, the start-up and the mirror on their right
-sides), so every leaf's VSS and the substrate are one net. VDD reaches the ring on m4 from the
-mirror's plate and the filter's pin, on m1 and then m4 from the core's n-well ring, and the
-start-up's n-well ring joins the mirror's plate on m5.
+sides, the reference on its left side), so every leaf's VSS and the substrate are one net. VDD
+reaches the ring on m4 from the mirror's plate and the filter's pin, on m1 and then m4 from the
+n-well rings of the core (left-hand side) and the reference (right-hand side), and the start-up's
+n-well ring joins the mirror's plate on m5. The reference's VSS straps keep clear of the heights
+where ENI and ENAB cross it.
 
 Ports
 -----
@@ -105,6 +134,8 @@ VDD      inout      power   m3     ring at the edge, all four sides
 VSS      inout      ground  m3     ring 1 um inside the VDD ring, all four sides
 ENA      input      signal  m2     left-hand edge, 57.25 um from the bottom
 IOUT1-4  output     analog  m2     right-hand edge, 247.62 to 250.62 um from the bottom
+TRIM0-5  input      signal  m2     top edge, 178.53 to 182.53 um from the left
+IREF     output     analog  m2     top edge, 183.33 um from the left
 =======  =========  ======  =====  ================================================
 
 ENA, ENI and ENAB run on m2 in the channel, ENA lowest. ENI passes below ENAB's channel run and
@@ -144,10 +175,18 @@ check's debug mode, on standard error, and otherwise leaves them as feedback are
 script turns debug mode on and also prints how many feedback areas the check left.
 ``tools/antenna.py`` prints each violation and fails on any. It also fails when the log does not
 show the check starting and finishing, holds a violation line it cannot read, or shows no
-violation while Magic left feedback. It takes about 5 minutes on one core. A trial with local
+violation while Magic left feedback. On the macro with the reference it takes about 50 minutes
+on one core (49 min 42 s here, against about 5 minutes before), most of it in the resistance
+extraction, which leaves little room under the script's one-hour time-out. A trial with local
 extraction alone (``extract no all``) and debug mode found the same violation on the old layout in
 3 min 9 s against 4 min 53 s. The full extraction stays, because the cheaper one has been tried on
 that one layout only.
+
+With the reference placed, the check found one violation: ENAB's two gates in the reference (1 um2)
+at a metal3 ratio of 401.9 against 400, from ENAB's line of the reference's full height, which
+joins no other gate until m4. The line now stops at ENAB's track and is bridged on m4 below it
+(Design failures, ENAB line over the antenna limit). ``make antenna`` on the final layout found
+no violation and left no feedback.
 
 Before the bridges, the check found BYP's gate (XSN, 0.3 um2) at a metal 4 ratio of 458 against 400,
 from the 78 um m4 jog that reached the gate through m2 alone, and ``tools/antenna.py`` failed on
@@ -158,32 +197,35 @@ Chip wire
 
 ``layout/bias_top_edge.py`` draws ``bias_top_edge``: the macro and one chip wire (AGG) just outside
 its boundary, on m1 to m5 at each metal's minimum width and spacing from the boundary, on every
-side. On a side where a signal pin leaves, the wire leaves out that pin's metal (m2 on the left
-and right), because a chip wire there would cut the pin off. The wire's layers join in a via stack
+side. On a side where a signal pin leaves, the wire leaves out that pin's metal (m2 on the left,
+right and top), because a chip wire there would cut the pin off. The wire's layers join in a via stack
 6 um out from the middle of each side. ``bias_top.toml`` lists the cell with its own schematic
 (``cells/bias_top_edge.spice``), so signoff checks it by DRC and LVS and extracts the macro and the
-wire together. The extraction gives AGG 291 fF to VDD, 397 fF to VSS and the substrate, and
-0.02 fF to ENA and to each IOUT pin, and nothing to any inner net.
+wire together. With the reference in the macro, the extraction gives AGG 402 fF to VDD, 547 fF to
+VSS and the substrate, 0.02 fF to ENA and to each IOUT, IREF and TRIM pin, and nothing to any inner
+net.
 
 The bench ``chip_wire`` runs the extracted cell with the loads of ``main_top``. A kit inverter
 (``sky130_fd_sc_hd__inv_4``) on its own 1.8 V logic rail drives AGG up at 2 us and down at
-32 us, and every output just before each edge is compared with the same output 20 us later,
-with gear integration. The row top_chip_wire holds the largest change to 0.1% at tt and ss, both
-at -20 C and 85 C.
+32 us, and every output and IREF just before each edge is compared with the same current 20 us
+later, with gear integration. IREF runs into 200 fF and an NMOS diode behind its probe VR5, as in
+the main bench, and TRIM0 to TRIM5 are held at code 32 by six kit inverters on the macro's supply.
+The row top_chip_wire holds the largest change to 0.1% at tt and ss, both at -20 C and 85 C.
 
-======  =====  ===========================  ================================
-Corner  Temp   Change 20 us after the edge  Largest excursion on the way
-======  =====  ===========================  ================================
-tt      -20 C  0.0000%                      5.47% (falling edge, IOUT3)
-tt      85 C   0.0000%                      3.97% (falling edge, IOUT3)
-ss      -20 C  0.0000%                      5.25% (falling edge, IOUT3)
-ss      85 C   0.0000%                      3.76% (falling edge, IOUT3)
-======  =====  ===========================  ================================
+======  =====  ===========================  ================================  ===================
+Corner  Temp   Change 20 us after the edge  Largest excursion on the way      Largest on IREF
+======  =====  ===========================  ================================  ===================
+tt      -20 C  0.0000%                      3.18% (falling edge, IOUT1)       1.31% (falling)
+tt      85 C   0.0000%                      2.35% (falling edge, IOUT1)       1.10% (falling)
+ss      -20 C  0.0000%                      3.23% (falling edge, IOUT1)       1.24% (falling)
+ss      85 C   0.0000%                      2.30% (falling edge, IOUT1)       1.03% (falling)
+======  =====  ===========================  ================================  ===================
 
-Extracted macro and wire, ``signoff sim signoff/bias_top.toml chip_wire -j 2``. The excursion is
-the edge's charge through the rings and is printed for the record only. At ss, -20 C every output
-was back within 0.1% 2.1 ns after the falling edge (the waveform of the same deck, written out
-once by hand).
+Extracted macro and wire, from ``signoff run signoff/bias_top.toml -j 2`` with the reference in
+place. The excursion is the edge's charge through the rings and is printed for the record only.
+Before the reference was placed, the largest excursion was 5.47% (tt, -20 C, IOUT3), and at ss,
+-20 C every output was back within 0.1% 2.1 ns after the falling edge (the waveform of the same
+deck, written out once by hand).
 The second release's LEF let the same 1.8 V edge reach VGF through an m5 wire over the filter,
 which left every output 3.35% off at tt and 3.76% at ss 20 us later (Design failures, Chip wire
 over the filter).
@@ -191,35 +233,48 @@ over the filter).
 Sign-off
 --------
 
-``signoff/bias_top.toml`` lists ``bias_top``, with the four leaf schematics under it, its layout
-and its LEF, and ``bias_top_edge`` for the chip-wire bench, with no LEF. The macro's schematic holds no ideal element: the four 200 fF wire loads of
-the IOUT lines to the channels are in the benches (``benches/loaded_generator.inc`` and
-``benches/main_top.spice``). The bench ``main_top`` instantiates the extracted macro with the four
-channel replicas. RS is inside the core and has no pin, so the bench reads an identical
-res_high_po pair (W = 1.41 um, L = 9.15 um, two in series) fed with half of output 1's current,
-which is the core's branch current.
+``signoff/bias_top.toml`` lists ``bias_top``, with the five leaf schematics under it, its layout
+and its LEF, and ``bias_top_edge`` for the chip-wire bench, with no LEF. The macro's schematic
+holds no ideal element: the four 200 fF wire loads of the IOUT lines to the channels and IREF's
+load are in the benches (``benches/loaded_generator.inc`` and ``benches/main_top.spice``). The
+bench ``main_top`` instantiates the extracted macro with the four channel replicas, holds TRIM0
+to TRIM5 at code 32 with six kit inverters (``sky130_fd_sc_hd__inv_1``) on the bench's supply,
+and loads IREF with 200 fF and an NMOS diode (W = 4 um, L = 2 um) behind the probe VIREF. RS is
+inside the core and has no pin, so the bench reads an identical res_high_po pair (W = 1.41 um,
+L = 9.15 um, two in series) fed with half of output 1's current, which is the core's branch
+current.
 
-``signoff run signoff/bias_top.toml -j 2`` on 2026-12-23, with the shield, the bridges and the new
-LEF, ended SIGNOFF PASS: Magic and KLayout DRC and netgen LVS of both cells, extraction, the LEF
-check, the locked row top_gmr_spread and the row top_chip_wire, with the whole macro extracted and
-ENA held high by a kit inverter (``sky130_fd_sc_hd__inv_1``) on the bench's supply. The gm times R
-figures below are the same in every printed digit as before the shield.
+``signoff run signoff/bias_top.toml -j 2`` on 2026-12-23, with the reference placed, ended
+SIGNOFF PASS: Magic and KLayout DRC and netgen LVS of both cells, extraction, the LEF check, the
+locked row top_gmr_spread and the rows top_chip_wire and top_crosstalk, with the whole macro
+extracted and ENA held high by a kit inverter on the bench's supply. The gm times R figures
+agree with those of the macro without the reference in every printed digit but one (ss, -20 C,
+1.98 V: +1.35% against +1.36%).
 
 ======  ============  ============  ============  ============
 Corner  -20 C 1.62 V  -20 C 1.98 V  85 C 1.62 V   85 C 1.98 V
 ======  ============  ============  ============  ============
 tt      +0.41%        +0.98%        +0.58%        +0.94%
-ss      +0.68%        +1.36%        +1.52%        +1.92%
+ss      +0.68%        +1.35%        +1.52%        +1.92%
 ff      -0.35%        +0.12%        -0.70%        -0.39%
+sf      +0.79%        +1.53%        +1.90%        +2.34%
 ======  ============  ============  ============  ============
 
-Gm times R deviation from typical, extracted macro, limit within 12%. At tt the macro reads within
-0.005 points of the whole generator with its blocks extracted one by one (``signoff sim
-signoff/bias.toml main --corner tt``). Moving the IOUT wire loads from the schematic to the
-benches left the main figures at tt and the supply rejection at sf unchanged in every printed
-digit. No other row of the whole generator has been run on the macro.
+Gm times R deviation from typical, extracted macro, limit within 12%. The same bench prints IREF
+at code 32, untrimmed, for the record:
 
-The chip-wire cell costs CI little. On this machine, shared with other work, the configuration ran
-in 62 s at ``-j 2`` against 33 s for the same run before the cell was added (Magic and KLayout DRC
-39 s against 18 s, LVS and extraction of both cells 48 s against 24 s, and four chip-wire runs of
-about 14 s each). ``make antenna`` adds about 5 minutes on one core.
+======  ============  ============  ============  ============
+Corner  -20 C 1.62 V  -20 C 1.98 V  85 C 1.62 V   85 C 1.98 V
+======  ============  ============  ============  ============
+tt      19.94 uA      20.07 uA      19.96 uA      20.05 uA
+ss      17.51 uA      17.64 uA      17.52 uA      17.60 uA
+ff      23.43 uA      23.56 uA      23.49 uA      23.59 uA
+sf      17.34 uA      17.47 uA      17.34 uA      17.43 uA
+======  ============  ============  ============  ============
+
+top_crosstalk reads 5.82 nA at tt, 14.17 nA at ss, 3.29 nA at ff and 16.21 nA at sf (limit
+20 nA), each on IOUT3. IREF moves by 1.40 to 1.55 nA at most for any pulse, at every corner.
+
+On this machine, shared with other work, the configuration spent 104 s on Magic and KLayout DRC,
+130 s on LVS and extraction of both cells and 596 s on the benches at ``-j 2``, most of it in the
+crosstalk runs at four corners. The macro with the reference has twice the area it had.

@@ -56,10 +56,10 @@ these blocks is built yet, so their rows, cells and the register's planted fault
 ```
 
 Cells (`cells/`, one subcircuit a file): `bias_core`, `bias_startup`, `bias_filter`,
-`bias_mirror`, and `bias_top` above them (`bias_open` brings the core's SINK out for benches that
-read or open the loop). The pins of `bias_top` are VDD, VSS, ENA and IOUT1 to IOUT4. ENA reaches
-the start-up alone, whose input stage with hysteresis makes the internal enables ENI and ENAB, and
-the core holds the power-down switches. The master sink MS sits in the core, so that M1, M2 and MS share one common-centroid array. bias_mirror holds the diode-connected master, which sinks into MS through
+`bias_mirror`, `bias_iref`, and `bias_top` above them (`bias_open` brings the core's SINK out for benches that
+read or open the loop). The pins of `bias_top` are VDD, VSS, ENA, IOUT1 to IOUT4, IREF and TRIM0 to
+TRIM5. ENA reaches the start-up alone, whose input stage with hysteresis makes the internal
+enables ENI and ENAB, and the core holds the power-down switches. The master sink MS sits in the core, so that M1, M2 and MS share one common-centroid array. bias_mirror holds the diode-connected master, which sinks into MS through
 VGM, and the four outputs in one array, so only IOUT1 to IOUT4 leave the macro
 (`doc/mirror.rst`).
 
@@ -136,7 +136,7 @@ ten corner points, 7.63 us at worst (`doc/power_down.rst`).
 
 Each drawn block also has a configuration of its own, which passes Magic and KLayout DRC, netgen
 LVS and extraction, and meets its one row with that block alone extracted. The macro bias_top
-places and wires the four blocks, and its configuration checks its LEF too and meets its row on
+places and wires the drawn blocks, and its configuration checks its LEF too and meets its row on
 the whole macro extracted, with rows of its own for a chip wire round it and for crosstalk
 (`doc/macro.rst`). All from the same CI run, each SIGNOFF PASS:
 
@@ -170,9 +170,9 @@ Longer records, outside CI:
 
 ## Layout
 
-`make layout` runs `layout/draw.py`, which writes `build/gds/CELL.gds` for the four drawn blocks
+`make layout` runs `layout/draw.py`, which writes `build/gds/CELL.gds` for the five drawn blocks
 from one gdstk module a block and the shared device helpers in `layout/parts.py`, then the macro
-`bias_top`, which places the four blocks' GDS and wires them (`layout/bias_top.py`), and last
+`bias_top`, which places the five blocks' GDS and wires them (`layout/bias_top.py`), and last
 `bias_top_edge`, the macro with a chip wire drawn round it for the chip-wire bench
 (`layout/bias_top_edge.py`). `make lef` has Magic write the macro's LEF into `build/lef/`. `make plots`
 redraws the pictures below from those files (`layout/plot.py`, with KLayout's Python module).
@@ -183,7 +183,8 @@ redraws the pictures below from those files (`layout/plot.py`, with KLayout's Py
 | bias_startup | ![bias_startup](doc/layout_bias_startup.png) |
 | bias_filter: RF strip with dummies beside the eight MIM units of CF, bypass gate at the end | ![bias_filter](doc/layout_bias_filter.png) |
 | bias_mirror: master and four outputs in one common-centroid array of single fingers with end dummies, cascodes above, VDD plate on m4, ripple return caps below, substrate ring on VSS | ![bias_mirror](doc/layout_bias_mirror.png) |
-| bias_top: the macro, 330.25 x 319.50 um, filter along the bottom under a VDD shield on m5, core at the left, start-up and mirror at the right, VDD and VSS rings, outputs on the right-hand edge | ![bias_top](doc/layout_bias_top.png) |
+| bias_iref: trim mirror of 343 units in one point-symmetric array with dummy rows and columns, with the switches and the interdigitated amplifier pair above it (left), a channel of m3 port lines, RC and RZ in one strip array with end dummies beside the PNP among eight dummies, the compensation MIM over them, and the PMOS rows in an n-well at the top right | ![bias_iref](doc/layout_bias_iref.png) |
+| bias_top: the macro, 330.25 x 649.635 um, filter along the bottom under a VDD shield on m5, core at the left, start-up and mirror at the right, the reference across the top, VDD and VSS rings, outputs on the right-hand edge, IREF and TRIM on the top edge | ![bias_top](doc/layout_bias_top.png) |
 
 bias_mirror holds its PMOS in one n-well inside its VDD ring, and that inside a substrate ring on
 VSS. The VSS pin carries the four ripple return caps and the shields of the output tracks
