@@ -716,13 +716,26 @@ Reference loop without phase margin
 
 - **Seen:** the first cut of bias_iref had 0.8 pF of Miller capacitance from VG to VX and 14 kohm
   in series. Its loop gain crossed unity near 1.5 MHz at -180 to -200 degrees at tt, -20 C to 85 C
-  (loop opened at VFB, schematic).
+  (loop opened at VFB by a voltage injection, schematic).
 - **Cause:** 1/gm of XPC is near 90 kohm, so 14 kohm left the zero in the right half-plane, close to
   the crossing. The pole at VX, from RC's 0.52 Mohm and its own distributed capacitance, sits near
   1 MHz.
-- **Fix:** RZ is now 20 segments of RC's resistor (0.26 Mohm) and XCC 4.6 pF. The margin is 62 to
-  82 degrees at tt, ss, ff, sf and fs from -20 C to 85 C. The larger pair and CTAT devices below
-  each took margin away again (down to 31 degrees with 2 pF) until XCC grew.
+- **Fix:** a larger RZ and XCC. See the next note, since the voltage injection overstated the
+  margin of the second cut.
+
+Reference loop read too well by a voltage injection
+---------------------------------------------------
+
+- **Seen:** with RZ of 20 segments (0.26 Mohm) and 4.6 pF, the loop bench read 73 to 100 degrees of
+  phase margin at every corner, while a start from a true zero rang for 5 us at sf, -20 C, with VX
+  swinging 20 mV about VE at 0.7 MHz and IREF 5.2% over its final value (startup_fast, schematic).
+- **Cause:** the bench took T = -v(vx) / v(vfb) with a voltage source in series with the pair's gate.
+  Near the crossing, the gate's capacitance is comparable with RC's impedance, so the injection no
+  longer sees an open circuit. Combining it with a current injection at the same break (T =
+  (Tv Ti - 1) / (Tv + Ti + 2)) read 14 to 20 degrees. RZ times the 4 pF gate load of XPC and XPC2
+  made a pole below the crossing.
+- **Fix:** the loop bench injects both. RZ is 12 segments (0.16 Mohm), XCC 6.3 pF and the tail one
+  core unit, for 58 to 91 degrees at every corner from -20 C to 85 C.
 
 Trim mirror units without drain voltage
 ---------------------------------------
@@ -738,70 +751,61 @@ Reference mismatch against the trim range
 -----------------------------------------
 
 - **Seen:** over 30 fixed-seed mismatch samples at tt (schematic), IREF had 1.25% sigma and the
-  amplifier 1.40 mV of offset sigma. Three sigma of IREF (3.8%) would have left the range of the sf
-  corner without its spare step, and the offset was over its 2 mV budget at three sigma.
+  amplifier 1.40 mV of offset sigma. The offset was over its 2 mV budget at three sigma, and the
+  trim range bench later found the range short at the high-resistance corners (next note).
 - **Cause:** beyond the core's own 0.70%, the largest parts were the CTAT copy (XPC to XPC2, one
   core unit each: 1.34%), the trim units (W = 1, L = 4 um) and the 64 um2 pair.
 - **Fix:** XPC and XPC2 are two core units long, the trim units are 16 um long, and the pair is
-  384 um2 a device. IREF sigma is now 0.76 to 0.97% and the offset sigma 0.61 mV. The output
-  mirror (16 units against 3) now gives the largest share after the core, 0.61%.
+  384 um2 a device. The offset sigma is now 0.61 mV. The output mirror (16 units against 3) gives
+  the largest share after the core, 0.61%.
+
 Trim range short at the top on the high-resistance corners
 ------------------------------------------------------------
 
-- **Seen:** the trim range row reads -0.87 steps at sf, 0.95 at ss and 1.04 at fs against at least
+- **Seen:** the trim range row read -0.87 steps at sf, 0.95 at ss and 1.04 at fs against at least
   one step (``signoff sim signoff/bias.toml iref_trim``, bias_iref from its schematic, the other
-  blocks extracted). Code 63 gives 20.84 uA at sf, 21.05 uA at ss and 20.97 uA at fs at 27 C and
-  1.8 V, while three sigma of IREF over 30 fixed-seed mismatch samples is 4.6%, 4.4% and 4.0% at
-  those corners. The low end keeps 4.0 steps at ff and over 26 steps elsewhere.
-- **Cause:** the plan sized the range for the core's mismatch alone, about 0.8% sigma of IREF. We
-  ran the same 30 seeds once more at tt with every block from its schematic, outside the benches,
-  and read the currents block by block at code 32: 0.79% sigma of the core current, 0.82% of the
-  sum current, 0.55% of the trim mirror's ratio (units of W = 1, L = 4) and 0.45% of the output
-  mirror's 16 to 3 ratio, which makes 1.29% sigma of IREF in all. The amplifier's offset (0.98 mV
-  sigma) moves IREF by under 0.2%.
-- **Fix:** none yet, since the cell is unchanged here. At sf, code 63 would need 21.09 uA to keep
-  one step with the measured sigma, which is 1.2% more range at the top, or the mirrors' share of
-  the sigma cut by larger units. The row stands in ``signoff/pending``.
+  blocks extracted). Code 63 gave 20.84 uA at sf, 21.05 uA at ss and 20.97 uA at fs at 27 C and
+  1.8 V, while three sigma of IREF over 30 fixed-seed mismatch samples was 4.6%, 4.4% and 4.0%.
+- **Cause:** the plan sized the range for the core's mismatch alone, about 0.8% sigma of IREF. The
+  same 30 seeds at tt, every block from its schematic, read 0.79% sigma of the core current, 0.82%
+  of the sum, 0.55% of the trim mirror's ratio (units of W = 1, L = 4) and 0.45% of the output
+  mirror's 16 to 3 ratio, 1.29% of IREF in all.
+- **Fix:** the range is 0.75 to 1.24 of the reset code's value (96 base units and a diode of 130,
+  steps of 0.78%), and the trim units are longer. The row now keeps 5.1 steps at sf with 1.32%
+  sigma.
+
 IREF leaks through the reference's output units with ENA low
 ------------------------------------------------------------
 
 - **Seen:** once the standby and ENA-dip benches read IREF, it carried 28.6 nA with ENA low at
   fs, 85 C, 1.62 V against the 10 nA of the rows standby_iref and supply_dip_ena_iref_off, and
   8.4 nA at ff, 85 C (``signoff sim signoff/bias.toml standby -j 2`` and the same for
-  supply_dip_ena, bias_iref from its schematic, the other blocks extracted). The four outputs read
-  0.23 nA at worst in the same runs.
+  supply_dip_ena, bias_iref from its schematic, the other blocks extracted).
 - **Cause:** XSP holds GP at VDD, so the sixteen output units of bias_iref sit at VSG = 0. They
-  are pfet_01v8_lvt (W = 10, L = 8 each), whose leakage at the fast PMOS corner and 85 C is 28.6 nA
-  in all, and the lvt cascodes on VCP pass it to IREF, since their sources sit at 1.47 V. The
-  mirror's outputs in bias_mirror use regular-Vt units, which leak far less behind the same kind of
-  cascode.
-- **Fix:** not made here, since it changes bias_iref. A short NMOS on ENAB from the units' drains
-  (nr) to VSS would turn the cascodes off by the whole supply and send the units' leakage to ground,
-  which leaves the standby supply current as it is. Regular-Vt output units would cut the leakage
-  itself, at the cost of the output mirror's headroom. Both rows stand in ``signoff/pending``.
+  are pfet_01v8_lvt, whose leakage at the fast PMOS corner and 85 C is 28.6 nA in all, and the lvt
+  cascodes on VCP pass it to IREF, since their sources sit at 1.47 V.
+- **Fix:** XSR and XSI1 to XSI4, short NMOS switches on ENAB, take the output units' drains to VSS.
+  IREF now reads 0.024 nA with ENA low at fs, 85 C, and the standby supply current 64.4 nA there
+  (17.3 nA before bias_iref, against the 100 nA stretch).
 
-IREF overshoots when bias_iref starts from power-down
-------------------------------------------------------
+IREF overshoots when bias_iref starts
+-------------------------------------
 
 - **Seen:** with IREF judged as a fifth output, it peaked at 122 to 126% of its running value
   about 2.5 to 3.5 us after ENA rose in the wake bench, at every corner and both temperatures,
   while the four outputs peaked at 100.03% (``signoff sim signoff/bias.toml wake -j 2``, bias_iref
-  from its schematic, the other blocks extracted). From a true zero on the 1 us ramp it overshoots
-  far less, but still 5.19% at sf, 85 C against the 5% of the ringing row (startup_fast, same
-  set-up).
-- **Cause:** in power-down VX sits at 0 V and XSG holds VG, and with it the Miller cap's plate
-  ncc, at VDD, so XCC holds the whole supply. On wake the amplifier drives XPC until VX reaches
-  VBE, and the charge that XCC and RC's own capacitance take on the way flows through XPC. XPC2
-  copies XPC's current into the sum, so the CTAT share doubles for about a microsecond. A copy of
-  the wake bench at tt, 85 C with bias_iref's nodes saved showed XPC at 2.06 uA against its
-  settled 1.04 uA while VX rose, the core share steady at 1.37 uA, and IREF at 24.8 uA against
-  20.0 uA.
-- **Fix:** not made here, since it changes bias_iref. Two changes would keep the charge out of
-  the copied current: a switch on ENAB across XCC, so that the cap starts at 0 V, near its running
-  0.65 V, rather than at the supply, or compensation from VG to VSS in place of the Miller cap on
-  VX.
-  Neither was tried. The ringing row and the peak rows that IREF misses stand in
-  ``signoff/pending``.
+  from its schematic, the other blocks extracted).
+- **Cause:** in power-down VX sits at 0 V and VG, with the Miller cap's plate, at VDD, so XCC
+  holds the whole supply. On wake the charge that XCC and VX's node take passes through XPC, and
+  XPC2 copies it into the sum. A copy of the wake bench at tt, 85 C showed XPC at 2.06 uA against
+  its settled 1.04 uA while VX rose, and IREF at 24.8 uA.
+- **Fix:** XSRC opens RC and XSX lifts VX to VDD with ENI low, so XCC sits near 0 V as it does
+  when running. That alone left 9.3 to 10.2% at sf, -20 C or at the hot corners, depending on the
+  loop's speed, because VX still has to reach VBE through XPC. Holding XPC2 off until the
+  start-up's bypass opened left 11 to 13% and IREF settled up to 27 us after a wake-up, and a
+  low-pass in XPC2's gate left 17%. XCG, 10 pF on GP, slows the output mirror so that IREF rises
+  after the loop has settled: overshoot now at most 0.4% on startup_fast and wake at every corner
+  and both temperatures (schematic).
 
 Reference tracks crossing in its channel
 ----------------------------------------
