@@ -130,7 +130,64 @@ found and takes sigma, the relative sigma of IREF. The margins, in nominal steps
 Results
 -------
 
-RESULTS_TABLE
+``signoff sim signoff/bias.toml iref_trim -j 5`` on 2026-12-23, bias_iref from its schematic and
+the other four blocks extracted. IREF at codes 0 and 63 is at 27 C and 1.8 V, the drift is the
+worst of the sweep from 20 uA at the code found, and sigma is over the 30 mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - After trim
+     - Drift, worst
+     - Code 0 (uA)
+     - Code 63 (uA)
+     - Sigma
+     - Spare steps
+   * - tt
+     - 32
+     - -0.30%
+     - -0.62%
+     - 14.97
+     - 24.75
+     - 1.22%
+     - 29.6
+   * - ss
+     - 50
+     - -0.21%
+     - -0.65%
+     - 13.15
+     - 21.73
+     - 1.29%
+     - 6.8
+   * - ff
+     - 13
+     - -0.13%
+     - -0.44%
+     - 17.60
+     - 29.11
+     - 1.12%
+     - 13.9
+   * - fs
+     - 51
+     - +0.04%
+     - +0.55%
+     - 13.07
+     - 21.65
+     - 1.16%
+     - 6.9
+   * - sf
+     - 52
+     - +0.15%
+     - +0.64%
+     - 13.02
+     - 21.51
+     - 1.32%
+     - 5.1
+
+Every code step at tt rises, by 1.19 to 1.20 of the nominal step. The drift stays inside the
+1.5% stretch at every corner.
 
 .. image:: iref_temperature.png
 
@@ -144,13 +201,43 @@ therefore injects a voltage (VFBL) and a current (IFBL) at the same break and co
 T = (Tv Ti - 1) / (Tv + Ti + 2). XCC (6.3 pF) with RZ (12 RC segments, 0.16 Mohm) compensates
 the loop.
 
-LOOP_TABLE
+``signoff sim signoff/bias.toml iref_loop -j 5``, same set-up:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase margin, -20 C / 85 C (degrees)
+     - Unity gain, -20 C / 85 C (kHz)
+     - Loop gain at 1 Hz (dB)
+   * - tt
+     - 81.3 / 67.3
+     - 168 / 130
+     - 60.7 / 58.3
+   * - ss
+     - 89.5 / 75.4
+     - 143 / 109
+     - 60.9 / 58.8
+   * - ff
+     - 71.2 / 57.9
+     - 200 / 157
+     - 60.3 / 57.6
+   * - fs
+     - 82.1 / 68.8
+     - 130 / 102
+     - 60.1 / 57.2
+   * - sf
+     - 91.2 / 76.9
+     - 146 / 111
+     - 61.0 / 59.0
 
 Mismatch
 --------
 
-Over 30 fixed-seed samples at tt (schematic of bias_iref, the rest from schematics too), the
-parts of IREF's sigma were the core current 0.70% (65.5% of it reaches IREF), the core share's
-copy 0.55%, the CTAT copy 0.67%, the trim mirror 0.25% and the output mirror 0.61%. The
-amplifier's offset sigma is 0.61 mV (1.8 mV at three sigma, against its 2 mV budget), 0.09% of
-IREF, and it is trimmed out at 27 C. Its drift from -20 C to 85 C is 0.3 mV.
+We split IREF's sigma once, over 30 fixed-seed samples at tt with every block from its schematic,
+on the cell before its trim range was widened. The core current had 0.70% (65.5% of it reaches
+IREF), the core share's copy 0.55%, the CTAT copy 0.67%, the trim mirror 0.25% and the output
+mirror 0.61%. The amplifier's offset sigma was 0.61 mV (1.8 mV at three sigma, against its 2 mV
+budget), about 0.1% of IREF, which the trim takes out at 27 C. It moves by 0.3 mV from -20 C to
+85 C. These splits came from scratch decks of the whole generator, not from a bench of the
+project.

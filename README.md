@@ -15,7 +15,7 @@ blocks, agrees with the whole transistor generator within 0.2% (model against th
 blocks, `signoff run signoff/bias.toml` on 2026-12-22). `doc/datasheet.md` is the
 datasheet. `signoff/pending` lists what is still open: the supply rejection and wake-up stretch
 rows, two rows of ENA falling through a slow RC edge, the trim range of bias_iref at sf and ss
-(`doc/trim.rst`), and the parts of the third release that are not built yet.
+(`doc/iref.rst`), and the parts of the third release that are not built yet.
 
 The two falling slow-ENA rows count from ENA crossing mid-supply, while the input stage falls at
 32 to 41% of VDD. Three recorded attempts on the stage (`doc/attempts/`) did not meet them without
@@ -265,7 +265,7 @@ back for pin directions and uses, whole supply rings and obstructions over every
 - `doc/macro.rst`: the macro bias_top, its placement, wiring, rings, ports and sign-off.
 - `doc/power_down.rst`: the ENA pin, the power-down switches and holds, and the standby and wake-up
   benches.
-- `doc/trim.rst`: the trim search, the trim range over mismatch and the reference amplifier's loop
+- `doc/iref.rst`: the trimmed reference, its trim search, drift, trim range and loop
   bench, with their figures.
 - `doc/mirror.rst`: the master and outputs in one array, the supply offset that moved the first
   release's outputs, the array pattern, the tracks and shields that keep one channel's pulse out
