@@ -8,7 +8,9 @@ which found a gap in the gm times R budget. D1 to D9 come from a review of the f
 whole generator on the schematic), which ran its benches at crossed corners and 300 mismatch
 samples. E1 to E10 come from a review of the first release (the whole generator with its four
 blocks extracted), and P1 to P5 from a review of the plan for the second release. F1 to F6
-come from a review of the second release, the macro with its power-down.
+come from a review of the second release, the macro with its power-down. Q3 comes from the review
+of the plan for the third release; Q1, Q2 and Q4 concern the threshold DACs and the register,
+which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -440,6 +442,18 @@ the bench named, on the same day, with every block extracted unless a row says o
        ``layout/lef.tcl``, and the rings are drawn as pins on every side
      - ``tests/test_lef.py``, which reads the built LEF back; the LEF check of
        ``signoff/bias_top.toml``
+   * - Q3
+     - the plan's trim range, 0.83 to 1.16 and then 0.80 to 1.21 of the untrimmed value, was sized
+       for the core's mismatch alone. Built at 0.80 to 1.21, it left -0.87 steps at sf and 0.95 at
+       ss, since three sigma of IREF over 30 samples read 4.0 to 4.6% with the trim and output
+       mirrors' share
+     - serious
+     - fixed. The range is 0.75 to 1.24 of the reset code's value in steps of 0.78%, and longer
+       trim units, a larger amplifier pair and longer CTAT devices cut the sigma. The row keeps
+       5.1 steps at sf (``doc/iref.rst``)
+     - row iref_trim_range, at every corner: the bench adds three sigma of its own 30-sample
+       fixed-seed mismatch run at that corner to IREF at codes 0 and 63, and needs one step to
+       spare at each end
 
 Die budget for gm times R
 -------------------------
