@@ -9,13 +9,13 @@ generator when high and turns every branch off when low, through one input stage
 (`doc/power_down.rst`).
 
 Every block is transistors, written by hand in ngspice SPICE and sized from gm/ID tables swept from
-the kit. The core, the start-up, the filter and the mirror (master and outputs) are drawn by a
-gdstk script and signed off on their extracted layouts. A Verilog-A model, fitted at each corner from runs of the
+the kit. The core, the start-up, the filter, the mirror (master and outputs) and the trimmed
+reference are drawn by a gdstk script and signed off on their extracted layouts. A Verilog-A model, fitted at each corner from runs of the
 blocks, agrees with the whole transistor generator within 0.2% (model against the extracted
 blocks, `signoff run signoff/bias.toml` on 2026-12-22). `doc/datasheet.md` is the
-datasheet. `signoff/pending` lists what is still open: the supply rejection and wake-up stretch
-rows, two rows of ENA falling through a slow RC edge, the trim range of bias_iref at sf and ss
-(`doc/iref.rst`), and the parts of the third release that are not built yet.
+datasheet. `signoff/pending` lists what is still open: the supply rejection, wake-up and
+supply-current budget stretch rows, two rows of ENA falling through a slow RC edge, and the parts
+of the third release that are not built yet.
 
 The two falling slow-ENA rows count from ENA crossing mid-supply, while the input stage falls at
 32 to 41% of VDD. Three recorded attempts on the stage (`doc/attempts/`) did not meet them without
@@ -26,9 +26,13 @@ edges).
 The third release adds a trimmed absolute reference (bias_iref), a 6-bit threshold DAC for each
 channel (bias_dac), RDY, and a serial register (bias_ctrl, SystemVerilog through the kit's stock
 OpenROAD flow). Their locked limits are in `signoff/` (`bias_iref.limits.toml`,
-`bias_dac.limits.toml`, and `bias_modes.limits.toml`, which `signoff/bias.toml` includes). None of
-these blocks is built yet, so their rows, cells and the register's planted fault stand in
-`signoff/pending` as not built, and the project has no logic, flow or logic bench yet.
+`bias_dac.limits.toml`, and `bias_modes.limits.toml`, which `signoff/bias.toml` includes).
+bias_iref is built, drawn and placed in the macro: IREF is 20 uA within 0.3% after one trim at
+27 C and 1.8 V, and within 0.7% from -20 C to 85 C and 1.62 to 1.98 V at every corner
+(`doc/iref.rst`). Until the register exists, TRIM0 to TRIM5 are pins of the macro, and IDAC1 to
+IDAC4 stay inside it for the DACs. bias_dac and bias_ctrl are not built yet, so their rows, cells
+and the register's planted fault stand in `signoff/pending` as not built, and the project has no
+logic, flow or logic bench yet.
 
 ## Block diagram
 

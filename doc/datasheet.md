@@ -7,8 +7,9 @@ RS constant, and a master mirror copies the core current to four cascoded 20 uA 
 With the channel pair given below, (gm_n1 + gm_p1) times RS stays within 2.4% of typical at the
 five corners over supply and temperature, where the specification allows 12%.
 
-The generator is a single 1.8 V macro with no logic and no trim. ENA turns it off, down to tens of
-nanoamperes, and back on in under 10 us. It starts by itself from zero on supply ramps from 1 us
+The generator is a single 1.8 V macro with no logic. Beside the outputs it delivers IREF, an
+absolute 20 uA reference that one six-bit trim at 27 C holds within 1% over temperature and
+supply. ENA turns it off, down to tens of nanoamperes, and back on in under 10 us. It starts by itself from zero on supply ramps from 1 us
 to 1 ms, and recovers from supply dips to 0.9 V.
 
 ## Pins
@@ -139,6 +140,28 @@ configuration, with that block alone extracted, in run W:
 | bias_startup | output from the zero-current state | at least 90% | 99.99% at every corner |
 | bias_filter | output noise | 20 nA | 7.49 nA at ff, 85 C |
 | bias_mirror | output change over supply | 1.5% | 0.75% at ss, -20 C |
+
+### Trimmed reference
+
+IREF is a core share plus VBE over a res_high_po resistor, summed in the ratio that cancels the
+drift, then scaled by TRIM from 0.75 to 1.24 of its value at code 32 (`doc/iref.rst`). A chip
+finds its code once at 27 C and 1.8 V. From `signoff sim signoff/bias.toml iref_trim iref_loop`
+on 2026-12-23, bias_iref from its schematic and the other blocks extracted.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| IREF after trim at 27 C, 1.8 V (own) | within 1% of 20 uA | -0.30% | tt | schematic |
+| IREF from -20 C to 85 C and 1.62 to 1.98 V at that code (own; locked as iref_trimmed) | within 3% (stretch 1.5%) | -0.65% | ss | schematic |
+| code step at 27 C, every code (own) | 0.5 to 1.5 of 0.13 uA, rising | 1.19 to 1.20 | tt | schematic |
+| trim range, spare steps beyond the corner and three sigma of 30 mismatch samples (own) | at least 1 | 5.1 | sf | schematic |
+| phase margin of the reference amplifier's loop | at least 45 degrees | 57.9 | ff, 85 C | schematic |
+| IREF from the zero-current state | at least 90% | 99.9997% | tt, 85 C, 1.62 V | schematic |
+| IREF with ENA low (own) | 10 nA | 0.024 nA | fs, 85 C | schematic |
+
+IREF is read with the outputs in every start-up, dip, wake-up and ENA bench, with the same
+limits, and its overshoot on a start stays under 0.4%. Untrimmed, IREF spans 17.3 to 23.6 uA over
+the corners at code 32. IDAC1 to IDAC4 carry IREF / 16 each to the threshold DACs, which are not
+built yet, so they stay inside the macro.
 
 ### Power-down
 
@@ -310,4 +333,6 @@ repeated on the drawn mirror). It has no noise, no start-up and no supply curren
 - Substrate coupling from the channels, and output compliance beyond the channel pair's own range.
 - Reliability: ageing, electromigration and ESD.
 - The resistor-set mirror's noise, start-up and mismatch.
-- Later work brings a trimmed absolute current and a threshold DAC for each channel's trigger unit.
+- Later work brings a threshold DAC for each channel's trigger unit, fed by IDAC1 to IDAC4, and the
+  register that sets TRIM and the codes.
+- IREF's noise and supply rejection.
