@@ -28,7 +28,8 @@ OFF_N = ("nfet_01v8", 1.0, 0.5)
 OFF_P = ("pfet_01v8", 1.0, 0.5)
 RES_W = 1.41
 RES_L = 57.0
-CAP = 48.0
+CAP = 56.0           # XCC
+GATE_CAP = 70.0      # XCG
 
 # ROW GEOMETRY
 DIFF_GAP = 0.62
@@ -48,12 +49,11 @@ CHANNEL_GAP = 2.0
 LINK = 0.6           # m4 links from the resistors, PNP and MIM into the channel
 
 # TRIM ARRAY
-TRIM_ROWS = 49
+TRIM_ROWS = 43
 TRIM_COLUMNS = 7
-TRIM_PAIRS = {"nd": 78, "nb": 61, "nt5": 16, "nt4": 8, "nt3": 4, "nt2": 2, "nt1": 1}
-# nd and nb have one unit over their pairs, and take one reflected pair between them; nt0 sits
-# at the centre. 7 x 49 slots hold the 343 units exactly
-MIXED = ("nd", "nb")
+# pairs of slots reflected through the centre, where nt0 sits. 7 x 43 slots hold the 289 units and
+# six pairs of dummies, spread through the array with the rest
+TRIM_PAIRS = {"nd": 65, "nb": 48, "nt5": 16, "nt4": 8, "nt3": 4, "nt2": 2, "nt1": 1, None: 6}
 
 # OUTPUT MIRROR ARRAY
 # D diode, R IREF, 1 to 4 the IDAC units, x a dummy. Each slot is paired with the slot opposite it
@@ -63,7 +63,7 @@ OUTPUT_DRAINS = {"D": "nd1", "R": "nr", "1": "ni1", "2": "ni2", "3": "ni3", "4":
 
 # RESISTOR STRIPS
 RC_SEGMENTS = 40
-RZ_SEGMENTS = 20
+RZ_SEGMENTS = 12
 STRIP_GAP = 0.5
 PNP_PITCH = 7.0
 
@@ -184,7 +184,7 @@ def spread_trim():
         for column in order:
             if (row, column) < centre:
                 slots.append((row, column))
-    counts = dict(TRIM_PAIRS, mixed=1)
+    counts = TRIM_PAIRS
     total = sum(counts.values())
     if total != len(slots):
         raise ValueError(f"{total} pairs for {len(slots)} slot pairs")
@@ -192,9 +192,7 @@ def spread_trim():
     for index, (row, column) in enumerate(slots):
         name = max(counts, key=lambda key: Fraction(counts[key] * (index + 1), total) - placed[key])
         placed[name] += 1
-        low, high = (MIXED if name == "mixed" else (name, name))
-        grid[row][column] = low
-        grid[rows - 1 - row][columns - 1 - column] = high
+        grid[row][column] = grid[rows - 1 - row][columns - 1 - column] = name
     return grid
 
 
@@ -218,12 +216,15 @@ def switch_row():
         device(GATE_SWITCH, "ENI", "nsw", "nb"),    # XNBS
     ]
     specs += [device(BIT_SWITCH, f"TRIM{bit}", "nsw", f"nt{bit}") for bit in range(6)]
+    specs += [device(GATE_SWITCH, "ENI", "VSS", "nrc"),     # XSRC
+              device(OFF_N, "ENAB", "VSS", "nr")]           # XSR
+    specs += [device(OFF_N, "ENAB", "VSS", f"ni{n}") for n in range(1, 5)]  # XSI1 to XSI4
     return Row("n", specs)
 
 
 def amplifier_row():
     tail_dummy, pair_dummy = dummy(TAIL, "VSS"), dummy(PAIR, "VSS")
-    specs = [tail_dummy, device(TAIL, "VBN", "VSS", "nt"), device(TAIL, "VBN", "VSS", "nt"), pair_dummy]
+    specs = [tail_dummy, device(TAIL, "VBN", "VSS", "nt"), tail_dummy, pair_dummy]
     specs += [device(PAIR, "VFB", "nt", "na"), device(PAIR, "VE", "nt", "VG"),
               device(PAIR, "VE", "nt", "VG"), device(PAIR, "VFB", "nt", "na"), pair_dummy]
     return Row("n", specs)
@@ -233,7 +234,7 @@ def share_rows():
     unit_dummy = dummy(UNIT_P, "VDD")
     share = [unit_dummy, device(BIAS_P, "VBP", "VDD", "VNB"), device(UNIT_P, "VBP", "VDD", "VE0"),
              device(UNIT_P, "VBP", "VDD", "ns"), device(UNIT_P, "VBP", "VDD", "ns"), unit_dummy,
-             device(OFF_P, "ENI", "VDD", "VG"), device(OFF_P, "ENI", "VDD", "GP")]
+             device(OFF_P, "ENI", "VDD", "VG"), device(OFF_P, "ENI", "VDD", "GP"), device(OFF_P, "ENI", "VDD", "VX")]
     ctat = [unit_dummy, device(CTAT, "VG", "VDD", "npc"), device(CTAT, "VG", "VDD", "npd"),
             device(CTAT, "VG", "VDD", "npd"), device(CTAT, "VG", "VDD", "npc"), unit_dummy]
     loads = [unit_dummy, device(LOAD, "na", "VDD", "na"), device(LOAD, "na", "VDD", "VG"),
@@ -345,7 +346,7 @@ def resistors(cell, x0, y0):
     ring = (x0, y0, right + margin + TAP, y + RES_L + 2.3 + margin + TAP)
     guard_ring(cell, "p", *ring)
 
-    # RC: VX at the foot of the first strip, VSS at the foot of the last
+    # RC: VX at the foot of the first strip, nrc at the foot of the last
     joins = [(index, 1 if index % 2 else 0) for index in range(1, RC_SEGMENTS)]
     # RZ: VG at the head of its first strip, ncc at the head of its last
     first = RC_SEGMENTS + 1
@@ -354,16 +355,17 @@ def resistors(cell, x0, y0):
         a, b = heads[index][end], heads[index + 1][end]
         rect(cell, "m1", a[0], a[1], b[2], b[3])
 
-    # dummies and the foot of RC to the ring
+    # dummies to the ring
     low, high = y0 + TAP / 2, ring[3] - TAP / 2
-    for index, end in ((0, 0), (0, 1), (count - 1, 0), (count - 1, 1), (RC_SEGMENTS, 0)):
+    for index, end in ((0, 0), (0, 1), (count - 1, 0), (count - 1, 1)):
         head = heads[index][end]
         centre = middle(head)[0]
         if end:
             rect(cell, "m1", centre - 0.2, head[1], centre + 0.2, high)
         else:
             rect(cell, "m1", centre - 0.2, low, centre + 0.2, head[3])
-    return ring, {"VX": heads[1][0], "VG": heads[first][1], "ncc": heads[first + RZ_SEGMENTS - 1][1]}
+    return ring, {"VX": heads[1][0], "nrc": heads[RC_SEGMENTS][0], "VG": heads[first][1],
+                  "ncc": heads[first + RZ_SEGMENTS - 1][1]}
 
 
 def link(cell, point, line_x, bottom="m1"):
@@ -395,7 +397,7 @@ def build():
     for row in rows:
         for net in row.nets:
             places[net] = places.get(net, 0) + 1
-    for net in ("VX", "VG", "VE", "VSS"):
+    for net in ("VX", "nrc", "VG", "VE", "GP", "VSS"):
         places[net] = places.get(net, 0) + 1
     nets = PORTS + ["VSS"] + sorted(net for net, count in places.items() if count > 1 and net not in PORTS + ["VSS"])
     channel = n_box[2] + CHANNEL_GAP
@@ -424,8 +426,15 @@ def build():
     jog_y = r_box[3] + 1.0
     wire(cell, "m4", [ncc, (ncc[0], jog_y), (corner[0] + 3.0, jog_y), (corner[0] + 3.0, top_plate[1] + 1.0)], 1.0)
 
+    # XCG above XCC, its bottom plate joined to the PMOS area's ring just above
+    gate_corner = (right + 6.0, plate[3] + 3.0)
+    gate_top, gate_plate = mim(cell, GATE_CAP, GATE_CAP, *gate_corner)
+
     # PMOS AREA
-    p_box = area(cell, pmos, right, plate[3] + AREA_GAP)
+    p_box = area(cell, pmos, right, gate_plate[3] + AREA_GAP)
+    x = gate_plate[0] + 10.0
+    rect(cell, "m3", x, gate_plate[3] - 1.0, x + 4.0, p_box[1] + 0.5)
+    stack(cell, x, p_box[1] - 0.2, x + 4.0, p_box[1] + 0.5, "m1", "m3")
     top = max(n_box[3], p_box[3])
 
     # links into the channel, each on m4 at its own height
@@ -434,6 +443,9 @@ def build():
     link(cell, (plate[0] - 2.0, tab_y), lines["VX"], "m3")
     link(cell, middle(heads["VX"]), lines["VX"])
     link(cell, middle(heads["VG"]), lines["VG"])
+    link(cell, middle(heads["nrc"]), lines["nrc"])
+    gate_y = (gate_top[1] + gate_top[3]) / 2
+    link(cell, (gate_top[0] + 1.0, gate_y), lines["GP"], "m4")
     vss_y = r_box[1] + 10.0
     link(cell, (r_box[0] + 0.2, vss_y), lines["VSS"])
     rise = q_box[3] + 1.5
@@ -441,7 +453,7 @@ def build():
     rect(cell, "m2", emitter[0] - 0.3, emitter[1] - 0.3, emitter[0] + 0.3, rise)
     link(cell, (emitter[0], rise), lines["VE"], "m2")
     for net, y in (("VX", tab_y), ("VX", middle(heads["VX"])[1]), ("VG", middle(heads["VG"])[1]),
-                   ("VSS", vss_y), ("VE", rise)):
+                   ("nrc", middle(heads["nrc"])[1]), ("GP", gate_y), ("VSS", vss_y), ("VE", rise)):
         reach[net].append(y)
 
     # substrate ring of the NMOS area to the VSS line
