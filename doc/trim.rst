@@ -142,7 +142,9 @@ codes 0 and 63 is at 27 C and 1.8 V.
 The code steps at tt lie between 0.978 and 0.989 of the nominal step, and every step rises. The
 same bench in signoff/bias_iref.toml, run with ``--schematic`` before bias_iref is drawn (every
 block from its schematic), finds the same codes at tt, ss and ff, and its row iref_trimmed reads
-+0.48%, +0.72% and -0.64% there.
++0.48%, +0.72% and -0.64% there. With bias_iref drawn at its current sizes and extracted, and
+the other blocks from their schematics (``signoff run signoff/bias_iref.toml -j 2``), it finds
+codes 32, 50 and 13, and the row reads -0.62%, -0.65% and -0.44% against its 3% limit.
 
 .. list-table::
    :header-rows: 1

@@ -502,7 +502,7 @@ def build():
         if net in ("VBN", "VCP", "VBP", "ENI", "ENAB"):
             low = n_box[1] + 0.3
         if net.startswith("TRIM") or net in ("ENI", "ENAB"):
-            # TRIM, ENI and ENAB reach only small switch gates here (1 um2 at most), so each line is
+            # TRIM, ENI and ENAB reach only small switch gates here (3.5 um2 at most), so each line is
             # broken by an m4 bridge beside the track in the switch row, to keep the rest of its m3
             # off the gates while m3 is etched. TRIM lines run up from that track, ENI and ENAB down
             y = max(reach[net])

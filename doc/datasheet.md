@@ -254,11 +254,11 @@ to hold gm R.
 | bias_startup | 8,162 | 163.5 x 49.9 |
 | bias_filter | 11,785 | 39.3 x 300.3 |
 | bias_mirror | 18,448 | 150.0 x 123.0 |
-| bias_iref | 92,283 | 291.90 x 316.14 |
-| drawn blocks in all | 153,112 | |
-| bias_top, the macro | 214,542 | 330.25 x 649.635 |
+| bias_iref | 104,143 | 292.71 x 355.80 |
+| drawn blocks in all | 164,972 | |
+| bias_top, the macro | 227,638 | 330.25 x 689.29 |
 
-The five blocks placed and wired as the macro bias_top take 330.25 x 649.635 um (214,542 um2,
+The five blocks placed and wired as the macro bias_top take 330.25 x 689.29 um (227,638 um2,
 `doc/macro.rst`), with the reference across the top. The generator draws 34.8 uA
 from VDD at typical besides the 80 uA that it delivers, 207 uW in all at 1.8 V (run W).
 
