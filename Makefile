@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/bias.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup main gmid model layout lef antenna plots test pytest signoff corners crossings mismatch-wide temp-sweep \
+.PHONY: all setup main gmid model layout lef antenna antenna-fault plots test pytest signoff corners crossings mismatch-wide temp-sweep \
 	model-runs model-mc fault-model budget comparison datasheet-runs datasheet-plots supply-rejection \
 	startup-plots ready-trip iref-plot clean
 
@@ -68,6 +68,13 @@ $(LEF): build/gds/bias_top.gds layout/lef.tcl
 antenna: build/gds/bias_top.gds layout/antenna.tcl
 	$(PYTHON) tools/antenna.py build/gds/bias_top.gds build/antenna
 
+# the same check on a copy of the macro with a planted fault, which it must report. It takes as
+# long as the check itself, so it runs beside the configurations and not with the other tests
+ANTENNA_FAULT := test_dropped_bridge_is_found
+
+antenna-fault: layout
+	$(PYTHON) -m pytest -q tests/test_antenna.py -k $(ANTENNA_FAULT)
+
 plots: layout
 	$(PYTHON) layout/plot.py $(DRAWN)
 
@@ -75,28 +82,32 @@ plots: layout
 test: pytest signoff
 
 pytest: setup
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests -k "not $(ANTENNA_FAULT)"
 
 # every configuration in signoff/, the limits files aside
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# The configurations and the antenna check run side by side, each with its log in build/logs/,
-# because most of a drawn block's run is single-threaded DRC and extraction. The logs are printed
-# in order once all have ended, the antenna check's first, so the last verdict is the last line,
-# and anything that failed fails the target
+# The configurations, the antenna check and its planted fault run side by side, each with its log
+# in build/logs/, because most of a drawn block's run is single-threaded DRC and extraction. The
+# logs are printed in order once all have ended, the antenna logs first, so the last verdict is the
+# last line, and anything that failed fails the target
 LOGS := build/logs
-RUNS := $(LOGS)/antenna.status $(patsubst signoff/%.toml,$(LOGS)/%.status,$(CONFIGS))
+RUNS := $(LOGS)/antenna.status $(LOGS)/antenna_fault.status $(patsubst signoff/%.toml,$(LOGS)/%.status,$(CONFIGS))
 
 signoff: setup
 	rm -rf $(LOGS) && mkdir -p $(LOGS)
 	-$(MAKE) --no-print-directory -k -j $(words $(RUNS)) $(RUNS)
 	@echo "==== make antenna"; cat $(LOGS)/antenna.log
+	@echo "==== make antenna-fault"; cat $(LOGS)/antenna_fault.log
 	@set -e; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
 		echo "==== signoff run $$config"; cat $(LOGS)/$$name.log; done
 	@set -e; for run in $(RUNS); do test "$$(cat $$run)" = 0 || { echo "failed: $$run" >&2; exit 1; }; done
 
 $(LOGS)/antenna.status: build/gds/bias_top.gds layout/antenna.tcl
 	$(MAKE) --no-print-directory antenna > $(LOGS)/antenna.log 2>&1; echo $$? > $@
+
+$(LOGS)/antenna_fault.status: build/gds/bias_top.gds layout/antenna.tcl tests/faults/antenna_bridge_dropped.patch
+	$(MAKE) --no-print-directory antenna-fault > $(LOGS)/antenna_fault.log 2>&1; echo $$? > $@
 
 $(LOGS)/%.status: signoff/%.toml
 	$(SIGNOFF) run $< -j $(JOBS) > $(LOGS)/$*.log 2>&1; echo $$? > $@

@@ -822,3 +822,15 @@ Reference bias lines over the mirror's plate
 - **Fix:** the runs rise beside the VGM column and cross over in the gap under the reference, and
   the script checks them against every leaf's m4 too.
 
+Antenna check too slow for CI
+-----------------------------
+
+- **Seen:** ``make antenna`` took 49 min 42 s on the macro with the reference, against about
+  5 minutes before it, under a time-out of one hour and a CI aim of 30 minutes in all.
+- **Cause:** the script ran every extraction step before ``antennacheck``, and the parasitic ones
+  (capacitance, coupling, adjust, resistance) took most of the time on the larger macro. The check
+  uses none of them, since it reads only devices and nets from the ``.ext`` files and measures
+  its areas on the layout.
+- **Fix:** connectivity extraction alone (``extract no all``), with debug mode on as before. The
+  planted fault of ``tests/faults/antenna_bridge_dropped.patch`` still gives BYP's gate at 458.1
+  against 400, as the full extraction did, and the clean macro runs in 7 min 43 s.

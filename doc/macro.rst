@@ -14,7 +14,7 @@ whole rings.
 Placement
 ---------
 
-The macro is 330.25 x 649.635 um (214,542 um2). The leaves are placed 15 um inside the edge:
+The macro is 330.25 x 689.29 um (227,638 um2). The leaves are placed 15 um inside the edge:
 
 - bias_filter lies along the bottom edge, turned by 90 degrees, with its pins at the right-hand
   end.
@@ -23,14 +23,14 @@ The macro is 330.25 x 649.635 um (214,542 um2). The leaves are placed 15 um insi
   output tracks run straight out of that edge.
 - bias_core stands at the left, above the filter, with a channel of about 55 um between it and
   the mirror.
-- bias_iref (291.90 x 316.14 um) lies across the top, 14 um above the core and the mirror, against
+- bias_iref (292.71 x 355.80 um) lies across the top, 14 um above the core and the mirror, against
   the left-hand margin. Its trim mirror fills its left-hand side, and its port lines run in its
   own channel, about 160 um from its left edge, over the top of the mirror. All but ENI and ENAB
   reach its top edge, so its pins leave the macro straight through the top.
 
-The reference made the macro 330.1 um taller. It did not fit the 150 x 55 um strip that the
-second release left free above the mirror, because its trim mirror alone holds 459 unit
-transistors of L = 16 um with their dummies.
+The reference made the macro 369.8 um taller. It did not fit the 150 x 55 um strip that the
+second release left free above the mirror, because its trim mirror alone holds 405 unit
+transistors of L = 16 um with their dummies, and its two MIM capacitors take 56 and 70 um a side.
 
 Wiring
 ------
@@ -94,7 +94,7 @@ lines in the gap above the mirror, because the mirror's VDD plate covers it on m
 
 Each TRIM line of the reference reaches one switch gate of 0.15 um2, so the reference breaks it
 with an m4 bridge just above its track. The rest of the line and the pin then join the gate only
-when m4 is etched. ENI's and ENAB's lines, which reach 1 um2 of gates at most in the reference and
+when m4 is etched. ENI's and ENAB's lines, which reach 3.5 um2 of gates at most in the reference and
 join the rest of their nets only on m4, are broken the same way just below their tracks.
 
 Shield
@@ -169,18 +169,28 @@ Antenna check
 -------------
 
 signoff's drawn checks run no antenna rules. ``make antenna``, which ``make test`` runs, has Magic
-extract the whole macro with every extraction step switched on (local, capacitance, coupling,
-adjust, resistance) and then run ``antennacheck``. Magic prints the violations only in the
-check's debug mode, on standard error, and otherwise leaves them as feedback areas alone, so the
-script turns debug mode on and also prints how many feedback areas the check left.
-``tools/antenna.py`` prints each violation and fails on any. It also fails when the log does not
-show the check starting and finishing, holds a violation line it cannot read, or shows no
-violation while Magic left feedback. On the macro with the reference it takes about 50 minutes
-on one core (49 min 42 s here, against about 5 minutes before), most of it in the resistance
-extraction, which leaves little room under the script's one-hour time-out. A trial with local
-extraction alone (``extract no all``) and debug mode found the same violation on the old layout in
-3 min 9 s against 4 min 53 s. The full extraction stays, because the cheaper one has been tried on
-that one layout only.
+extract the connectivity of the whole macro (``extract do local``, ``extract no all``, then
+``extract all``) and run ``antennacheck``. Magic prints the violations only in the check's debug
+mode, on standard error, and otherwise leaves them as feedback areas alone, so the script turns
+debug mode on and also prints how many feedback areas the check left. ``tools/antenna.py`` prints
+each violation and fails on any. It also fails when the log does not show the check starting and
+finishing, holds a violation line it cannot read, or shows no violation while Magic left feedback.
+
+The parasitic steps (capacitance, coupling, adjust, resistance) are left out. ``antennacheck`` reads
+only the devices and nets of the ``.ext`` files, with its capacitance and resistance thresholds set
+to infinity, and measures gate and metal areas on the layout itself, so they cannot change a ratio.
+With them the check took 49 min 42 s on the macro with the reference, against about 5 minutes before
+it, which left little room under the script's one-hour time-out. Without them the ``.ext`` files are
+written in seconds and the run takes 7 min 43 s on the macro as now drawn (``make antenna``, one
+core, beside other runs).
+
+``tests/test_antenna.py`` draws the macro from a copy of the layout scripts with
+``tests/faults/antenna_bridge_dropped.patch`` applied, which leaves out the m5 bridges of the BYP
+and BYPB jogs, and runs the same check on it. It must report BYP's gate in the filter on metal4. On
+the macro as now drawn it reports that gate at a ratio of 458.1 against 400, the figure that the
+full extraction gave on the layout before the bridges, and nothing else (8 min 40 s with the
+drawing). Because it takes as long as the check itself, ``make test`` runs it as
+``make antenna-fault`` beside the configurations, and ``make pytest`` leaves it out.
 
 With the reference placed, the check found one violation: ENAB's two gates in the reference (1 um2)
 at a metal3 ratio of 401.9 against 400, from ENAB's line of the reference's full height, which
@@ -244,12 +254,12 @@ inside the core and has no pin, so the bench reads an identical res_high_po pair
 L = 9.15 um, two in series) fed with half of output 1's current, which is the core's branch
 current.
 
-``signoff run signoff/bias_top.toml -j 2`` on 2026-12-23, with the reference placed, ended
-SIGNOFF PASS: Magic and KLayout DRC and netgen LVS of both cells, extraction, the LEF check, the
-locked row top_gmr_spread and the rows top_chip_wire and top_crosstalk, with the whole macro
-extracted and ENA held high by a kit inverter on the bench's supply. The gm times R figures
-agree with those of the macro without the reference in every printed digit but one (ss, -20 C,
-1.98 V: +1.35% against +1.36%).
+``signoff run signoff/bias_top.toml -j 2`` on 2026-12-23, with the reference redrawn to its current
+schematic, ended SIGNOFF PASS: Magic and KLayout DRC and netgen LVS of both cells, extraction, the
+LEF check, the locked row top_gmr_spread and the rows top_chip_wire and top_crosstalk, with the
+whole macro extracted and ENA held high by a kit inverter on the bench's supply. The gm times R
+figures agree with those of the macro without the reference in every printed digit but one
+(ss, -20 C, 1.98 V: +1.35% against +1.36%).
 
 ======  ============  ============  ============  ============
 Corner  -20 C 1.62 V  -20 C 1.98 V  85 C 1.62 V   85 C 1.98 V
@@ -266,15 +276,15 @@ at code 32, untrimmed, for the record:
 ======  ============  ============  ============  ============
 Corner  -20 C 1.62 V  -20 C 1.98 V  85 C 1.62 V   85 C 1.98 V
 ======  ============  ============  ============  ============
-tt      19.94 uA      20.07 uA      19.96 uA      20.05 uA
-ss      17.51 uA      17.64 uA      17.52 uA      17.60 uA
-ff      23.43 uA      23.56 uA      23.49 uA      23.59 uA
-sf      17.34 uA      17.47 uA      17.34 uA      17.43 uA
+tt      19.88 uA      20.01 uA      19.90 uA      19.99 uA
+ss      17.45 uA      17.58 uA      17.46 uA      17.55 uA
+ff      23.35 uA      23.49 uA      23.42 uA      23.52 uA
+sf      17.28 uA      17.42 uA      17.29 uA      17.37 uA
 ======  ============  ============  ============  ============
 
 top_crosstalk reads 5.82 nA at tt, 14.17 nA at ss, 3.29 nA at ff and 16.21 nA at sf (limit
-20 nA), each on IOUT3. IREF moves by 1.40 to 1.55 nA at most for any pulse, at every corner.
+20 nA), each on IOUT3. IREF moves by 1.52 to 1.65 nA at most for any pulse, at every corner.
 
-On this machine, shared with other work, the configuration spent 104 s on Magic and KLayout DRC,
-130 s on LVS and extraction of both cells and 596 s on the benches at ``-j 2``, most of it in the
+On this machine, shared with other work, the configuration spent 125 s on Magic and KLayout DRC,
+71 s on LVS and extraction of both cells and 484 s on the benches at ``-j 2``, most of it in the
 crosstalk runs at four corners. The macro with the reference has twice the area it had.

@@ -4,13 +4,12 @@ gds read $::env(ANTENNA_GDS)
 load $::env(ANTENNA_CELL)
 select top cell
 
-# FULL EXTRACTION
-# antennacheck finds nothing after a bare extract all, so every extraction step is switched on
+# CONNECTIVITY EXTRACTION
+# antennacheck needs only the devices and nets of the .ext file and takes its areas from the
+# layout, so the parasitic steps are switched off. Resistance and coupling took most of an hour
+# on the macro with the reference and change no antenna ratio.
 extract do local
-extract do capacitance
-extract do coupling
-extract do adjust
-extract do resistance
+extract no all
 extract all
 
 # CHECK

@@ -1,3 +1,5 @@
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -81,3 +83,26 @@ def test_violations_without_feedback_fail():
     text = (CASES / "antenna_violation.txt").read_text().replace("antenna feedback 1", "antenna feedback 0")
     with pytest.raises(antenna.AntennaError, match="shows 1 violations where Magic left 0"):
         antenna.violations(text)
+
+
+# PLANTED FAULT
+LEAVES = ["bias_core", "bias_startup", "bias_filter", "bias_mirror", "bias_iref"]
+
+
+def test_dropped_bridge_is_found(tmp_path):
+    """The macro drawn from a copy of the layout scripts with the m5 bridges left out must fail on
+    BYP's gate in the filter (XSN, 2 um by 0.15 um)."""
+    shutil.copytree(ROOT / "layout", tmp_path / "layout", ignore=shutil.ignore_patterns("__pycache__"))
+    patch = ROOT / "tests/faults/antenna_bridge_dropped.patch"
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True, capture_output=True)
+    gds = tmp_path / "build/gds"
+    gds.mkdir(parents=True)
+    for leaf in LEAVES:
+        shutil.copy(ROOT / "build/gds" / f"{leaf}.gds", gds)
+    subprocess.run([sys.executable, "layout/draw.py", "bias_top"], cwd=tmp_path, check=True, capture_output=True)
+
+    found = antenna.violations(antenna.run(gds / "bias_top.gds", "bias_top", tmp_path / "antenna"))
+    byp = [v for v in found if v["cell"] == "bias_filter_0" and v["plane"] == "metal4"]
+    assert len(byp) == 1 and byp[0]["ratio"] > byp[0]["limit"] == 400
+    x0, y0, x1, y1 = byp[0]["gate"]
+    assert (x1 - x0, y1 - y0) == (pytest.approx(2.0), pytest.approx(0.15))

@@ -11,7 +11,7 @@ START = "Running antenna checks."
 DONE = "antennacheck finished."
 FEEDBACK = re.compile(r"^antenna feedback (\d+)$")
 FINISH = "antenna check finished"
-TIMEOUT = 3600      # s; the whole macro takes about five minutes
+TIMEOUT = 3600      # s; the whole macro takes about eight minutes
 PATTERNS = [
     ("cell", re.compile(r"^Cell: (\S+)$")),
     ("plane", re.compile(r"^Antenna violation detected at plane (\S+)$")),

@@ -26,9 +26,10 @@ edges).
 The third release adds a trimmed absolute reference (bias_iref), a 6-bit threshold DAC for each
 channel (bias_dac), RDY, and a serial register (bias_ctrl, SystemVerilog through the kit's stock
 OpenROAD flow). Their locked limits are in `signoff/` (`bias_iref.limits.toml`,
-`bias_dac.limits.toml`, and `bias_modes.limits.toml`, which `signoff/bias.toml` includes). None of
-these blocks is built yet, so their rows, cells and the register's planted fault stand in
-`signoff/pending` as not built, and the project has no logic, flow or logic bench yet.
+`bias_dac.limits.toml`, and `bias_modes.limits.toml`, which `signoff/bias.toml` includes).
+bias_iref is drawn and signed off on its extracted layout. The DAC and the register are not built
+yet, so their rows, cells and the register's planted fault stand in `signoff/pending` as not
+built, and the project has no logic, flow or logic bench yet.
 
 ## Block diagram
 
@@ -153,6 +154,13 @@ the whole macro extracted, with rows of its own for a chip wire round it and for
 `make antenna`, which `make test` runs beside the configurations, found no antenna violation in
 the macro in the same run.
 
+bias_iref, redrawn to its current schematic, was run on its own afterwards: `signoff run
+signoff/bias_iref.toml -j 2` ended SIGNOFF PASS (DRC, LVS, extraction), and its locked row
+iref_trimmed read -0.62%, -0.65% and -0.44% at tt, ss and ff against 3%, with bias_iref extracted
+and the other blocks from their schematics. It is 292.71 x 355.80 um (104,143 um2). The macro
+with it, 330.25 x 689.29 um, ended SIGNOFF PASS in `signoff/bias_top.toml` with the figures in
+the table above, and `make antenna` found no violation in 7 min 43 s.
+
 Longer records, outside CI:
 - `make mismatch-wide`: 300 fixed-seed samples, `doc/mismatch.rst`.
 - `make crossings`: each block's shortest bench at ten crossed corners, on the extracted blocks,
@@ -183,8 +191,8 @@ redraws the pictures below from those files (`layout/plot.py`, with KLayout's Py
 | bias_startup | ![bias_startup](doc/layout_bias_startup.png) |
 | bias_filter: RF strip with dummies beside the eight MIM units of CF, bypass gate at the end | ![bias_filter](doc/layout_bias_filter.png) |
 | bias_mirror: master and four outputs in one common-centroid array of single fingers with end dummies, cascodes above, VDD plate on m4, ripple return caps below, substrate ring on VSS | ![bias_mirror](doc/layout_bias_mirror.png) |
-| bias_iref: trim mirror of 343 units in one point-symmetric array with dummy rows and columns, with the switches and the interdigitated amplifier pair above it (left), a channel of m3 port lines, RC and RZ in one strip array with end dummies beside the PNP among eight dummies, the compensation MIM over them, and the PMOS rows in an n-well at the top right | ![bias_iref](doc/layout_bias_iref.png) |
-| bias_top: the macro, 330.25 x 649.635 um, filter along the bottom under a VDD shield on m5, core at the left, start-up and mirror at the right, the reference across the top, VDD and VSS rings, outputs on the right-hand edge, IREF and TRIM on the top edge | ![bias_top](doc/layout_bias_top.png) |
+| bias_iref: trim mirror of 289 units and six dummy pairs in one point-symmetric array with dummy rows and columns, with the switches and the interdigitated amplifier pair above it (left), a channel of m3 port lines, RC and RZ in one strip array with end dummies beside the PNP among eight dummies, the compensation MIM and the GP capacitor over them, and the PMOS rows in an n-well at the top right | ![bias_iref](doc/layout_bias_iref.png) |
+| bias_top: the macro, 330.25 x 689.29 um, filter along the bottom under a VDD shield on m5, core at the left, start-up and mirror at the right, the reference across the top, VDD and VSS rings, outputs on the right-hand edge, IREF and TRIM on the top edge | ![bias_top](doc/layout_bias_top.png) |
 
 bias_mirror holds its PMOS in one n-well inside its VDD ring, and that inside a substrate ring on
 VSS. The VSS pin carries the four ripple return caps and the shields of the output tracks
@@ -224,6 +232,11 @@ Planted faults, each a patch that signoff applies to a copy:
 | the start-up's injector reaches VBP only, in its schematic and layout | bias | zero_state |
 | one unit of four left out of every output of the mirror, in its schematic and layout, which moves the model's fitted ratio from 2 to 1.5 | bias | output_typical |
 | the via joining the master cascodes' drains to the master gates dropped in its layout | bias_mirror | LVS |
+
+The antenna check has a planted fault of its own, which `tests/test_antenna.py` applies to a copy
+of the layout scripts (`make antenna-fault`, run by `make test` beside the configurations): the m5
+bridges of the BYP and BYPB jogs left out of the macro, which Magic's check must report as BYP's
+gate in the filter over the metal4 limit.
 
 On 2026-12-23 a fresh clone with an empty HOME, and a copy of the shared lock beside it, ran
 `.ci/run` to its end in 15 min 6 s on 8 cores, with the six configurations and the antenna check
