@@ -92,10 +92,10 @@ from the core cross the inner columns just above their tops, so its connections 
 (Design failures, Reference bias lines through the core's runs). They cross to the reference's
 lines in the gap above the mirror, because the mirror's VDD plate covers it on m4.
 
-Each TRIM line of the reference reaches one switch gate of 0.15 um2, so the reference breaks it
-with an m4 bridge just above its track. The rest of the line and the pin then join the gate only
-when m4 is etched. ENI's and ENAB's lines, which reach 3.5 um2 of gates at most in the reference and
-join the rest of their nets only on m4, are broken the same way just below their tracks.
+Each TRIM line of the reference reaches one switch gate of 0.15 um2, so the reference breaks it with
+an m4 bridge just above its track. The rest of the line and the pin then join the gate only when m4
+is etched. ENI's and ENAB's lines, which reach 3.5 um2 of gates at most in the reference and join
+the rest of their nets only on m4, are broken the same way just below their tracks.
 
 Shield
 ------
