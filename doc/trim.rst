@@ -144,7 +144,10 @@ same bench in signoff/bias_iref.toml, run with ``--schematic`` before bias_iref 
 block from its schematic), finds the same codes at tt, ss and ff, and its row iref_trimmed reads
 +0.48%, +0.72% and -0.64% there. With bias_iref drawn at its current sizes and extracted, and
 the other blocks from their schematics (``signoff run signoff/bias_iref.toml -j 2``), it finds
-codes 32, 50 and 13, and the row reads -0.62%, -0.65% and -0.44% against its 3% limit.
+codes 32, 50 and 13, and the row reads -0.62%, -0.65% and -0.44% against its 3% limit. At tt,
+``signoff sim signoff/bias.toml iref_trim --corner tt -j 2`` with every block extracted, bias_iref
+at its current sizes included, finds code 32, -0.30% after trim, -0.62% worst drift, steps of 1.19
+to 1.20 of the nominal step and 31.1 spare steps.
 
 .. list-table::
    :header-rows: 1
