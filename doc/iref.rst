@@ -130,9 +130,9 @@ found and takes sigma, the relative sigma of IREF. The margins, in nominal steps
 Results
 -------
 
-``signoff sim signoff/bias.toml iref_trim -j 5`` on 2026-12-23, bias_iref from its schematic and
-the other four blocks extracted. IREF at codes 0 and 63 is at 27 C and 1.8 V, the drift is the
-worst of the sweep from 20 uA at the code found, and sigma is over the 30 mismatch samples.
+``make iref-plot`` (``signoff sim signoff/bias.toml iref_trim``) on 2026-12-23, every block
+extracted. IREF at codes 0 and 63 is at 27 C and 1.8 V, the drift is the worst of the sweep from
+20 uA at the code found, and sigma is over the 30 mismatch samples at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -151,43 +151,45 @@ worst of the sweep from 20 uA at the code found, and sigma is over the 30 mismat
      - -0.62%
      - 14.97
      - 24.75
-     - 1.22%
-     - 29.6
+     - 0.95%
+     - 31.1
    * - ss
      - 50
      - -0.21%
      - -0.65%
      - 13.15
      - 21.73
-     - 1.29%
-     - 6.8
+     - 1.01%
+     - 8.2
    * - ff
      - 13
      - -0.13%
      - -0.44%
      - 17.60
      - 29.11
-     - 1.12%
-     - 13.9
+     - 0.91%
+     - 14.8
    * - fs
      - 51
      - +0.04%
      - +0.55%
      - 13.07
-     - 21.65
-     - 1.16%
-     - 6.9
+     - 21.64
+     - 0.91%
+     - 8.1
    * - sf
      - 52
      - +0.15%
      - +0.64%
      - 13.02
      - 21.51
-     - 1.32%
-     - 5.1
+     - 1.04%
+     - 6.4
 
 Every code step at tt rises, by 1.19 to 1.20 of the nominal step. The drift stays inside the
-1.5% stretch at every corner.
+1.5% stretch at every corner. With bias_iref from its schematic and the rest extracted, the same
+bench read within 0.01% of these currents and 1.12 to 1.32% sigma. The plot below is from the
+same run, at 1.8 V.
 
 .. image:: iref_temperature.png
 

@@ -145,8 +145,7 @@ configuration, with that block alone extracted, in run W:
 
 IREF is a core share plus VBE over a res_high_po resistor, summed in the ratio that cancels the
 drift, then scaled by TRIM from 0.75 to 1.24 of its value at code 32 (`doc/iref.rst`). A chip
-finds its code once at 27 C and 1.8 V. From `signoff sim signoff/bias.toml iref_trim iref_loop`
-on 2026-12-23, bias_iref from its schematic and the other blocks extracted.
+finds its code once at 27 C and 1.8 V. From the CI run of 2026-12-23, every block extracted.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
