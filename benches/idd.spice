@@ -16,6 +16,7 @@ RSUP vsrc VDD 10
 * under uic ngspice would start from the nodesets, so every node with one starts at 0 V
 .ic v(vsrc)=0 v(VDD)=0 v(xdut.vbn)=0 v(xdut.xcore.vnc)=0 v(vbp)=0 v(xdut.vcp)=0
 + v(xdut.vgm)=0 v(xdut.vgf)=0 v(xdut.byp)=0 v(xdut.bypb)=0
++ v(xdut.xiref.sum)=0 v(xdut.xiref.vnb)=0 v(xdut.xiref.ve)=0 v(vx)=0
 
 .save i(vsup) i(vr1) i(vr2) i(vr3) i(vr4) i(viref) i(vid1) i(vid2) i(vid3) i(vid4) v(xdut.vgf)
 + v(xdut.vgm)

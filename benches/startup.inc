@@ -35,6 +35,7 @@ XENA ena_in 0 0 VDRV_SUP VDRV_SUP ENA sky130_fd_sc_hd__inv_1
 * node with a nodeset, and the supply, gets an explicit 0 V
 .ic v(vsrc)=0 v(VDD)=0 v(xdut.vbn)=0 v(xdut.xcore.vnc)=0 v(vbp)=0 v(xdut.vcp)=0
 + v(xdut.vgm)=0 v(xdut.vgf)=0 v(xdut.byp)=0 v(xdut.bypb)=0 v(ENA)=0 v(xdut.enab)=0 v(xdut.eni)=0
++ v(xdut.xiref.sum)=0 v(xdut.xiref.vnb)=0 v(xdut.xiref.ve)=0 v(vx)=0
 
 * FILTER TEST CURRENT
 * no dc value, so it acts only in the ac run that measures RF and the RF times C time constant
