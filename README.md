@@ -132,6 +132,13 @@ C), each at the row's own temperatures and supplies. Every start-up figure is fr
 | the same, from the input stage switching (own rows) | 20 us | 0.44 us and 0.53 us | sf, -20 C | extracted |
 | highest output on any of the four RC edges (own rows) | 110% of running | 100.08% | ff, 85 C | extracted |
 | change of another output for a 20 uA pulse into one channel's input node (own row, tt, ss, ff, sf) | 20 nA | 16.4 nA | sf | extracted |
+| IREF after trim at 27 C, 1.8 V (own row) | within 1% of 20 uA | -0.30% | tt | extracted |
+| IREF from -20 to 85 C and 1.62 to 1.98 V at that code (own row, locked as iref_trimmed) | within 3% (stretch 1.5%) | -0.65% | ss | extracted |
+| trim step, every code (own row) | 0.5 to 1.5 of 0.13 uA, rising | 1.19 to 1.20 | tt | extracted |
+| trim range, spare steps beyond the corner and 3 sigma of 30 samples (own row) | at least 1 | 6.4 | sf | extracted |
+| phase margin of the reference amplifier's loop | at least 45 degrees | 57.9 | ff, 85 C | extracted |
+| IREF from the zero-current state | at least 90% | 99.9997% | tt, 85 C, 1.62 V | extracted |
+| IREF with ENA low, standby and in the ENA dip (own rows) | 10 nA | 0.78 nA | ff, 85 C | extracted |
 
 Two rows of the project's own and two stretch rows are missed and stand in `signoff/pending`: the
 falling slow-ENA rows counted from mid-supply (above), supply rejection against its 1 uA/V stretch
@@ -150,7 +157,8 @@ the whole macro extracted, with rows of its own for a chip wire round it and for
 | bias_startup | startup_zero_state | at least 90% | 99.99% at every corner | 8,162 | 163.5 x 49.9 |
 | bias_filter | filter_noise | 20 nA | 7.49 nA at ff, 85 C | 11,785 | 39.3 x 300.3 |
 | bias_mirror | mirror_supply | 1.5% | 0.75% at ss, -20 C | 18,448 | 150.0 x 123.0 |
-| bias_top (the macro, with its LEF) | top_gmr_spread | within 12% | +2.34% at sf, 85 C, 1.98 V | 105,513 | 330.25 x 319.50 |
+| bias_iref | iref_trimmed, trimmed at 27 C and 1.8 V, then -20 to 85 C and 1.62 to 1.98 V | within 3% | -0.65% at ss | 104,146 | 292.71 x 355.80 |
+| bias_top (the macro, with its LEF) | top_gmr_spread | within 12% | +2.34% at sf, 85 C, 1.98 V | 227,638 | 330.25 x 689.29 |
 | bias_top, own row | top_chip_wire, a 1.8 V edge on a chip wire round the macro, output change 20 us later | 0.1% | 0.0000% at tt and ss | | |
 | bias_top, own row | top_crosstalk, as the crosstalk row on the whole macro | 20 nA | 16.2 nA at sf | | |
 
