@@ -16,27 +16,19 @@ def test_log_gives_both_sweeps_at_1v8_and_the_code():
     assert trimmed == {-20.0: 20.1, 27.0: 20.0, 85.0: 19.8}
 
 
-def test_garbled_point_fails(tmp_path):
-    text = (CASES / "iref_command.txt").read_text().replace("  27 C: 19.8500 uA", "  27 C: nan uA")
+def cut_sweep(text):
+    return text.split("IREF at the reset code")[0]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("  27 C: 19.8500 uA", "  27 C: nan uA"), "bad line"),
+    (cut_sweep, "before and after"),
+    (lambda text: text.replace("  85 C: 19.6000 uA", "  55 C: 19.6000 uA"), "different temperatures"),
+])
+def test_bad_log_fails(tmp_path, edit, message):
     path = tmp_path / "command.log"
-    path.write_text(text)
-    with pytest.raises(iref_plot.PlotDataError, match="bad line"):
-        iref_plot.read_log(path)
-
-
-def test_log_without_the_untrimmed_sweep_fails(tmp_path):
-    text = (CASES / "iref_command.txt").read_text().split("IREF at the reset code")[0]
-    path = tmp_path / "command.log"
-    path.write_text(text)
-    with pytest.raises(iref_plot.PlotDataError, match="before and after"):
-        iref_plot.read_log(path)
-
-
-def test_sweeps_at_different_temperatures_fail(tmp_path):
-    text = (CASES / "iref_command.txt").read_text().replace("  85 C: 19.6000 uA", "  55 C: 19.6000 uA")
-    path = tmp_path / "command.log"
-    path.write_text(text)
-    with pytest.raises(iref_plot.PlotDataError, match="different temperatures"):
+    path.write_text(edit((CASES / "iref_command.txt").read_text()))
+    with pytest.raises(iref_plot.PlotDataError, match=message):
         iref_plot.read_log(path)
 
 
