@@ -838,3 +838,17 @@ Antenna check too slow for CI
 - **Fix:** connectivity extraction alone (``extract no all``), with debug mode on as before. The
   planted fault of ``tests/faults/antenna_bridge_dropped.patch`` still gives BYP's gate at 458.1
   against 400, as the full extraction did, and the clean macro runs in 7 min 43 s.
+
+Zero-state start with the reference extracted
+---------------------------------------------
+
+- **Seen:** in the CI run of 2026-12-23 (fresh clone), every zero-state run stopped on ``.ic syntax
+  error`` once bias_iref was simulated from its extraction. With the missing nodes taken out of
+  the initial conditions, the deck runs but stops at its own start check: VG starts 54 mV from
+  VDD against the 50 mV allowed (``signoff sim signoff/bias.toml zero_state --corner tt,ss``).
+- **Cause:** RZ's and RC's inner nodes have no names in the extracted netlist. A braced value on a
+  missing node does not parse in ngspice, and left out they start at 0 V, which pulls VG and XCC's
+  plate down in the first step.
+- **Fix:** not made. The strings' inner nodes need labels in ``layout/bias_iref.py``, so that the
+  zero state can start them at their rails. The zero_state, iref_zero_state and three ready-trip
+  rows stand in ``signoff/pending``.

@@ -132,13 +132,14 @@ C), each at the row's own temperatures and supplies. Every start-up figure is fr
 | the same, from the input stage switching (own rows) | 20 us | 0.44 us and 0.53 us | sf, -20 C | extracted |
 | highest output on any of the four RC edges (own rows) | 110% of running | 100.08% | ff, 85 C | extracted |
 | change of another output for a 20 uA pulse into one channel's input node (own row, tt, ss, ff, sf) | 20 nA | 16.4 nA | sf | extracted |
+| IREF rows below: the trim rows from `make iref-plot` (every block extracted), the others from `signoff run signoff/bias.toml --only spec` with bias_iref from its schematic, both on 2026-12-23; the rows above are from the CI run of the second release and were not rerun with bias_iref | | | | |
 | IREF after trim at 27 C, 1.8 V (own row) | within 1% of 20 uA | -0.30% | tt | extracted |
 | IREF from -20 to 85 C and 1.62 to 1.98 V at that code (own row, locked as iref_trimmed) | within 3% (stretch 1.5%) | -0.65% | ss | extracted |
 | trim step, every code (own row) | 0.5 to 1.5 of 0.13 uA, rising | 1.19 to 1.20 | tt | extracted |
 | trim range, spare steps beyond the corner and 3 sigma of 30 samples (own row) | at least 1 | 6.4 | sf | extracted |
-| phase margin of the reference amplifier's loop | at least 45 degrees | 57.9 | ff, 85 C | extracted |
-| IREF from the zero-current state | at least 90% | 99.9997% | tt, 85 C, 1.62 V | extracted |
-| IREF with ENA low, standby and in the ENA dip (own rows) | 10 nA | 0.78 nA | ff, 85 C | extracted |
+| phase margin of the reference amplifier's loop | at least 45 degrees | 57.9 | ff, 85 C | bias_iref schematic, others extracted |
+| IREF from the zero-current state | at least 90% | 99.9997%, not measured extracted | tt, 85 C, 1.62 V | bias_iref schematic, others extracted |
+| IREF with ENA low, standby and in the ENA dip (own rows) | 10 nA | 0.78 nA | ff, 85 C | bias_iref schematic, others extracted |
 
 Two rows of the project's own and two stretch rows are missed and stand in `signoff/pending`: the
 falling slow-ENA rows counted from mid-supply (above), supply rejection against its 1 uA/V stretch
