@@ -145,14 +145,17 @@ configuration, with that block alone extracted, in run W:
 
 IREF is a core share plus VBE over a res_high_po resistor, summed in the ratio that cancels the
 drift, then scaled by TRIM from 0.75 to 1.24 of its value at code 32 (`doc/iref.rst`). A chip
-finds its code once at 27 C and 1.8 V. From the CI run of 2026-12-23, every block extracted.
+finds its code once at 27 C and 1.8 V. The trim rows are from `make iref-plot` on 2026-12-23,
+every block extracted. The other rows are from `signoff run signoff/bias.toml --only spec` that day,
+with bias_iref from its schematic and the other blocks extracted. The zero-state row has not been
+measured with bias_iref extracted (`signoff/pending`).
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| IREF after trim at 27 C, 1.8 V (own) | within 1% of 20 uA | -0.30% | tt | schematic |
-| IREF from -20 C to 85 C and 1.62 to 1.98 V at that code (own; locked as iref_trimmed) | within 3% (stretch 1.5%) | -0.65% | ss | schematic |
-| code step at 27 C, every code (own) | 0.5 to 1.5 of 0.13 uA, rising | 1.19 to 1.20 | tt | schematic |
-| trim range, spare steps beyond the corner and three sigma of 30 mismatch samples (own) | at least 1 | 5.1 | sf | schematic |
+| IREF after trim at 27 C, 1.8 V (own) | within 1% of 20 uA | -0.30% | tt | extracted |
+| IREF from -20 C to 85 C and 1.62 to 1.98 V at that code (own; locked as iref_trimmed) | within 3% (stretch 1.5%) | -0.65% | ss | extracted |
+| code step at 27 C, every code (own) | 0.5 to 1.5 of 0.13 uA, rising | 1.19 to 1.20 | tt | extracted |
+| trim range, spare steps beyond the corner and three sigma of 30 mismatch samples (own) | at least 1 | 6.4 | sf | extracted |
 | phase margin of the reference amplifier's loop | at least 45 degrees | 57.9 | ff, 85 C | schematic |
 | IREF from the zero-current state | at least 90% | 99.9997% | tt, 85 C, 1.62 V | schematic |
 | IREF with ENA low (own) | 10 nA | 0.024 nA | fs, 85 C | schematic |
