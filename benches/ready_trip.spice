@@ -10,6 +10,9 @@ RSUP vsrc VDD 10
 * GENERATOR AND REPLICA LOADS
 .include loaded_generator.inc
 .include op_start.inc
+* bias_iref's PMOS gates too, between their typical and slow-cold values: with only its NMOS side
+* set, one ss mismatch sample ended in ngspice's transient fallback with the bypass still closed
+.nodeset v(xdut.xiref.vg)={vdd-0.75} v(xdut.xiref.gp)={vdd-0.75}
 
 * TEST CURRENTS
 * IM feeds part of the master sink's current into VGM, so the master carries less. IF lifts VGF
@@ -24,6 +27,11 @@ IL xdut.vgf 0 dc 0 pwl(0 0 10u 0 210u {if_top*il_on})
 
 .control
 * OPERATING POINT
+* Where Newton's method and its steppings fail, ngspice's fallback is a transient from power-up.
+* Its default 10 us ends with the bypass still closed, so it runs 300 us, past the filter's
+* settling (its time constant is 95 to 145 us); the checks below still refuse a point where the
+* filter has not settled or the bypass is closed
+optran 1 1 1 100n 300u 0
 op
 let filter_gap = abs(v(xdut.vgf) - v(xdut.vgm))
 if filter_gap > 1e-3

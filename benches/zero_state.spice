@@ -25,19 +25,27 @@ Start-up from the zero-current state, by .op and by a transient at full supply
 .ic v(xdut.eni)={vdd} v(xdut.enab)=0
 
 * bias_iref at its off rails: PMOS gates, and every node above an off PMOS, at VDD, the rest at
-* VSS. The Miller cap's top plate goes to VDD with VG, because a plate left at 0 V would pull VG
-* down through RZ in the first step and start the amplifier by itself. RZ's and RC's inner nodes
-* have no names in the extracted netlist, and a braced value on a missing node does not parse, so
-* they are left out: they hold femtofarads and settle within nanoseconds
-.ic v(xdut.xiref.vg)={vdd} v(xdut.xiref.ncc)={vdd}
-+ v(xdut.xiref.na)={vdd}
+* VSS. The Miller cap's top plate and RZ go to VDD with VG, because a plate left at 0 V would pull
+* VG down through RZ in the first step and start the amplifier by itself
+.ic v(xdut.xiref.vg)={vdd} v(xdut.xiref.ncc)={vdd} v(xdut.xiref.z1)={vdd} v(xdut.xiref.z2)={vdd}
++ v(xdut.xiref.z3)={vdd} v(xdut.xiref.z4)={vdd} v(xdut.xiref.z5)={vdd} v(xdut.xiref.z6)={vdd}
++ v(xdut.xiref.z7)={vdd} v(xdut.xiref.z8)={vdd} v(xdut.xiref.z9)={vdd} v(xdut.xiref.z10)={vdd}
++ v(xdut.xiref.z11)={vdd} v(xdut.xiref.na)={vdd}
 + v(xdut.xiref.gp)={vdd} v(xdut.xiref.ns)={vdd} v(xdut.xiref.ve0)={vdd} v(xdut.xiref.npc)={vdd}
 + v(xdut.xiref.npd)={vdd} v(xdut.xiref.nd1)={vdd} v(xdut.xiref.nr)={vdd} v(xdut.xiref.ni1)={vdd}
 + v(xdut.xiref.ni2)={vdd} v(xdut.xiref.ni3)={vdd} v(xdut.xiref.ni4)={vdd}
 .ic v(xdut.xiref.sum)=0 v(xdut.xiref.vnb)=0 v(xdut.xiref.nt)=0 v(xdut.xiref.ve)=0 v(xdut.xiref.nd)=0
 + v(xdut.xiref.nb)=0 v(xdut.xiref.nsw)=0 v(xdut.xiref.nt0)=0 v(xdut.xiref.nt1)=0 v(xdut.xiref.nt2)=0
-+ v(xdut.xiref.nt3)=0 v(xdut.xiref.nt4)=0 v(xdut.xiref.nt5)=0
-+ v(xdut.xiref.nrc)=0 v(vx)=0 v(iref)=0 v(idac1)=0
++ v(xdut.xiref.nt3)=0 v(xdut.xiref.nt4)=0 v(xdut.xiref.nt5)=0 v(xdut.xiref.r1)=0 v(xdut.xiref.r2)=0
++ v(xdut.xiref.r3)=0 v(xdut.xiref.r4)=0 v(xdut.xiref.r5)=0 v(xdut.xiref.r6)=0 v(xdut.xiref.r7)=0
++ v(xdut.xiref.r8)=0 v(xdut.xiref.r9)=0 v(xdut.xiref.r10)=0 v(xdut.xiref.r11)=0 v(xdut.xiref.r12)=0
++ v(xdut.xiref.r13)=0 v(xdut.xiref.r14)=0 v(xdut.xiref.r15)=0 v(xdut.xiref.r16)=0
++ v(xdut.xiref.r17)=0 v(xdut.xiref.r18)=0 v(xdut.xiref.r19)=0 v(xdut.xiref.r20)=0
++ v(xdut.xiref.r21)=0 v(xdut.xiref.r22)=0 v(xdut.xiref.r23)=0 v(xdut.xiref.r24)=0
++ v(xdut.xiref.r25)=0 v(xdut.xiref.r26)=0 v(xdut.xiref.r27)=0 v(xdut.xiref.r28)=0
++ v(xdut.xiref.r29)=0 v(xdut.xiref.r30)=0 v(xdut.xiref.r31)=0 v(xdut.xiref.r32)=0
++ v(xdut.xiref.r33)=0 v(xdut.xiref.r34)=0 v(xdut.xiref.r35)=0 v(xdut.xiref.r36)=0
++ v(xdut.xiref.r37)=0 v(xdut.xiref.r38)=0 v(xdut.xiref.r39)=0 v(xdut.xiref.nrc)=0 v(vx)=0 v(iref)=0 v(idac1)=0
 + v(idac2)=0 v(idac3)=0 v(idac4)=0
 
 * SUPPLY

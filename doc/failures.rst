@@ -849,6 +849,16 @@ Zero-state start with the reference extracted
 - **Cause:** RZ's and RC's inner nodes have no names in the extracted netlist. A braced value on a
   missing node does not parse in ngspice, and left out they start at 0 V, which pulls VG and XCC's
   plate down in the first step.
-- **Fix:** not made. The strings' inner nodes need labels in ``layout/bias_iref.py``, so that the
-  zero state can start them at their rails. The zero_state, iref_zero_state and three ready-trip
-  rows stand in ``signoff/pending``.
+- **Fix:** ``layout/bias_iref.py`` labels every inner node of RC and RZ on its m1 join (r1 to r39,
+  z1 to z11), so Magic names them as the schematic does, and the zero state starts them at their
+  rails again (``signoff sim signoff/bias.toml zero_state --corner tt``: 99.995% for the outputs and
+  99.9997% for IREF, bias_iref extracted). In the same CI run one ready_trip mismatch sample at ss
+  (sample 8) ended in ngspice's transient fallback with the bypass closed. Nodesets on bias_iref's
+  PMOS gates in ``benches/op_start.inc`` moved the failure to another sample (sample 4, with VG and
+  GP set 0.69 V below VDD, where ss at -20 C has them 0.81 to 0.83 V below), so they went into
+  ``benches/ready_trip.spice`` alone at 0.75 V below VDD, and that bench's fallback now runs 300 us
+  from power-up, past the filter's settling, instead of ngspice's default 10 us, which ended with
+  the bypass closed. Sample 8 read 72.47% through the 300 us fallback and 72.78% through the
+  nodesets, and 7.62 mV and 7.27 to 7.29 mV for the filter detector either way, and ``signoff sim
+  signoff/bias.toml ready_trip --corner ss`` measured all 30 samples with no fallback (66.1 to
+  77.3%, 5.65 to 12.88 mV, 4.87 to 11.77 mV).

@@ -351,9 +351,14 @@ def resistors(cell, x0, y0):
     # RZ: VG at the head of its first strip, ncc at the head of its last
     first = RC_SEGMENTS + 1
     joins += [(first + k, 0 if k % 2 == 0 else 1) for k in range(RZ_SEGMENTS - 1)]
-    for index, end in joins:
+    # each inner node is labelled, so the extracted netlist names it as the schematic does and a
+    # bench can set it (the zero-state bench starts every node of the reference at a rail)
+    names = [f"r{index}" for index in range(1, RC_SEGMENTS)]
+    names += [f"z{k + 1}" for k in range(RZ_SEGMENTS - 1)]
+    for (index, end), name in zip(joins, names):
         a, b = heads[index][end], heads[index + 1][end]
         rect(cell, "m1", a[0], a[1], b[2], b[3])
+        label(cell, "m1", name, (a[0] + b[2]) / 2, (a[1] + b[3]) / 2)
 
     # dummies to the ring
     low, high = y0 + TAP / 2, ring[3] - TAP / 2
