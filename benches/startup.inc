@@ -55,13 +55,14 @@ set wr_vecnames
 * ngspice drops the temperature coefficient of the res_xhigh_po body, whose value is an
 * expression. With silicon_rf=1 the deck defines rf_scale, and the body's sheet resistance is
 * scaled by the kit's own coefficients (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom = 25 C), so
-* the extracted filter cell runs as in silicon. The ac runs print RF before and after
-op
-ac dec 50 1 100meg
-let temp_c = @rtemp[temp]
-let rf_sim_mohm = real(v(xdut.vgf)[0]) / 1e6
-echo "rf_sim_mohm = $&rf_sim_mohm"
+* the extracted filter cell runs as in silicon. The ac runs print RF before and after. With
+* silicon_rf=0 nothing of the first op and ac run is used, so they run only with silicon_rf=1
 if silicon_rf > 0
+  op
+  ac dec 50 1 100meg
+  let temp_c = @rtemp[temp]
+  let rf_sim_mohm = real(v(xdut.vgf)[0]) / 1e6
+  echo "rf_sim_mohm = $&rf_sim_mohm"
   let tc1 = -1.47e-3 - 5e-7 * rs_kit
   let rise = temp_c - 25
   let rf_scale = 1 + tc1 * rise + 2.7e-6 * rise * rise
