@@ -340,8 +340,9 @@ ss, ff, fs and sf, each at -20 C and 85 C.
      - wake-up refills VGF from VDD, about 57 pC at about 20 uA, after the core's start, so a 5 us
        wake-up is marginal
      - moderate
-     - 20 us is the limit and 5 us a stretch row. Worst 7.63 us at sf, -20 C; the stretch row is missed and
-       stands in ``signoff/pending``
+     - 20 us is the limit and 5 us a stretch row. Worst 8.91 us at fs, 85 C in the CI run of
+       2026-12-23, where IREF binds (the outputs about 7.5 us at sf, -20 C); the stretch row is
+       missed and stands in ``signoff/pending``
      - rows ``wake_up``, ``wake_up_stretch`` and ``wake_cycles``
    * - P5
      - the drop between the master's and an output's source taps keeps a smaller form of E4 while
@@ -450,7 +451,7 @@ the bench named, on the same day, with every block extracted unless a row says o
      - serious
      - fixed. The range is 0.75 to 1.24 of the reset code's value in steps of 0.78%, and longer
        trim units, a larger amplifier pair and longer CTAT devices cut the sigma. The row keeps
-       5.1 steps at sf (``doc/iref.rst``)
+       6.4 steps at sf in the CI run of 2026-12-23, every block extracted (``doc/iref.rst``)
      - row iref_trim_range, at every corner: the bench adds three sigma of its own 30-sample
        fixed-seed mismatch run at that corner to IREF at codes 0 and 63, and needs one step to
        spare at each end

@@ -862,3 +862,23 @@ Zero-state start with the reference extracted
   nodesets, and 7.62 mV and 7.27 to 7.29 mV for the filter detector either way, and ``signoff sim
   signoff/bias.toml ready_trip --corner ss`` measured all 30 samples with no fallback (66.1 to
   77.3%, 5.65 to 12.88 mV, 4.87 to 11.77 mV).
+
+CI time with the reference
+--------------------------
+
+- **Seen:** ``.ci/run`` on a fresh clone took 41 min 50 s on 8 cores once bias_iref was in the
+  generator, against 30 minutes set for CI and 15 min 6 s in the second release. ``signoff run
+  signoff/bias.toml`` was the whole of the excess: its ngspice runs took about 17,000 CPU seconds
+  and kept all eight cores busy, and the other configurations ended long before it.
+- **Cause:** every bench simulates the whole generator, and extracted bias_iref adds 496 MOS
+  devices (289 trim and sum units, 133 matching dummies) to the 431 of the other blocks, so each
+  run of a bench costs about twice what it did.
+- **Attempts:** (1) the trim bench, the longest command bench, ran last and alone for four
+  minutes; it now stands ahead of the project's other rows and overlaps them. (2) The start-up
+  benches ran an op and an ac analysis whose results only RF at its silicon value uses; they now
+  run only then (same figures at tt, ``signoff sim signoff/bias.toml startup_fast --corner tt``).
+  With both, CI took 40 min 24 s. The ngspice KLU solver read one ready-trip sample 9% faster
+  (32.4 s against 35.7 s) but took another path to its operating point, and was not adopted.
+- **Fix:** not made. Meeting 30 minutes needs about a fifth less simulation, which fewer rows,
+  corners or samples, or looser tolerances, must not give. What is left is fewer, larger trim
+  units in bias_iref, which means a new trim array and layout.

@@ -203,7 +203,8 @@ therefore injects a voltage (VFBL) and a current (IFBL) at the same break and co
 T = (Tv Ti - 1) / (Tv + Ti + 2). XCC (6.3 pF) with RZ (12 RC segments, 0.16 Mohm) compensates
 the loop.
 
-``signoff sim signoff/bias.toml iref_loop -j 5``, same set-up:
+``signoff sim signoff/bias.toml iref_loop -j 5`` on 2026-12-23, with bias_iref from its schematic
+and the other blocks extracted:
 
 .. list-table::
    :header-rows: 1
@@ -232,6 +233,9 @@ the loop.
      - 91.2 / 76.9
      - 146 / 111
      - 61.0 / 59.0
+
+In the fresh-clone CI run of 2026-12-23, with bias_iref extracted too, the locked row
+iref_amplifier_margin read 57.1 degrees at worst, at ff, 85 C, and at most 90.1 degrees.
 
 Mismatch
 --------

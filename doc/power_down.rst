@@ -548,9 +548,10 @@ over the window of its iout_off_na. The rows standby_iref and supply_dip_ena_ire
 under 10 nA at every corner and both temperatures. The wake-up, wake-cycle, ENA and RC edge
 benches judge IREF as a fifth output (Start-up, section IREF in the start-up benches).
 
-We ran each of these benches with ``signoff sim signoff/bias.toml BENCH -j 2`` on 2026-12-23, with
-bias_iref from its schematic and the other four blocks extracted, at every corner and both
-temperatures (wake_cycles at tt and ss). The last column says what sets the worst value.
+The fresh-clone CI run of 2026-12-23 (``.ci/run``) ran each of these benches with every block
+extracted, bias_iref included, at every corner and both temperatures (wake_cycles at tt and ss).
+The last column says what sets the worst value, read from each run's waveforms at its worst
+corner; "not split" where that was not read.
 
 .. list-table::
    :header-rows: 1
@@ -562,87 +563,86 @@ temperatures (wake_cycles at tt and ss). The last column says what sets the wors
      - Set by
    * - standby_current
      - 1 uA (stretch 100 nA)
-     - 62.7 nA
+     - 64.5 nA
      - fs, 85 C
      - IREF's leakage into its load is part of it (17.3 nA before bias_iref)
    * - standby_outputs
      - 10 nA
-     - 0.23 nA
+     - 0.26 nA
      - ss, 85 C
      - the outputs
    * - standby_iref
      - 10 nA
-     - 28.6 nA, missed (8.4 nA at ff, 85 C, 1.4 nA at most elsewhere)
-     - fs, 85 C
+     - 0.35 nA
+     - tt, -20 C
      - IREF
    * - wake_up
      - 20 us (stretch 5 us)
-     - 7.53 us
-     - sf, -20 C
-     - the outputs (IREF 5.02 us)
+     - 8.91 us, stretch missed
+     - fs, 85 C
+     - IREF (the outputs 5.79 us there, 7.51 us at sf, -20 C)
    * - wake_cycles
      - at least 90%
-     - 99.80%
-     - tt, -20 C
-     - the outputs (IREF 99.93% at worst)
+     - 99.91%
+     - ss, -20 C
+     - not split
    * - startup_ena_during
      - 20 us
-     - 7.17 us
-     - sf, -20 C
-     - the outputs
+     - 8.79 us
+     - fs, 85 C
+     - IREF (the outputs 5.39 us)
    * - startup_ena_after
      - 20 us
-     - 7.53 us
-     - sf, -20 C
-     - the outputs
+     - 8.77 us
+     - fs, 85 C
+     - IREF (the outputs 5.76 us)
    * - supply_dip_ena
      - at least 90%
      - 99.90%
-     - fs, -20 C
-     - the outputs (IREF 99.99%)
+     - ff, -20 C
+     - not split
    * - supply_dip_ena_off
      - 10 nA
-     - 3.42 nA
+     - 3.49 nA
      - sf, 85 C
      - the outputs
    * - supply_dip_ena_iref_off
      - 10 nA
-     - 28.6 nA, missed
-     - fs, 85 C
+     - 1.08 nA
+     - ff, 85 C
      - IREF
    * - ena_rc_rise_100us and _1ms, from mid-supply
      - 20 us
-     - 0.92 us and 0 us
+     - 4.03 us and 0 us
      - fs, 85 C
-     - the outputs
+     - IREF (the outputs 0.94 us)
    * - ena_rc_rise_100us and _1ms, from the stage switching
      - 20 us
-     - 7.52 us
-     - sf, -20 C
-     - the outputs (IREF 5.01 us)
+     - 8.89 us and 8.85 us
+     - fs, 85 C
+     - not split
    * - ena_rc_rise_100us_peak and _1ms_peak
      - 110%
-     - 125.9%, missed (121.7% at best)
-     - sf, 85 C
-     - IREF (the outputs 100.03%)
+     - 100.62%
+     - ff, 85 C
+     - IREF (the outputs 99.99%)
    * - ena_rc_fall_100us and _1ms, from mid-supply
      - 20 us
-     - 44.1 us and 411.8 us, missed as before
+     - 44.2 us and 412.0 us, missed as before
      - sf, -20 C
      - the outputs
    * - ena_rc_fall_100us and _1ms, from the stage switching
      - 20 us
-     - 0.44 us and 0.54 us
+     - 0.45 us and 0.56 us
      - sf, -20 C
-     - the outputs (IREF 0.20 us)
+     - not split
    * - ena_rc_fall_100us_peak and _1ms_peak
      - 110%
-     - 101.02% and 100.93%
-     - ff, -20 C and fs, 85 C
-     - IREF
+     - 100.57% and 100.47%
+     - ff, -20 C
+     - IREF on the 100 us edge (the outputs 100.05%)
 
-IREF needs a change to bias_iref in two places, and both stand in ``signoff/pending`` with their
-notes in Design failures. With ENA low the sixteen lvt output units leak 28.6 nA at fs, 85 C, and
-the cascodes pass it to IREF. On every wake-up IREF peaks at 122 to 126% of its running value
-about 3 us after ENA rises, because the Miller cap starts charged to the supply and its charge
-flows through the CTAT branch that XPC2 copies into the sum.
+An earlier cut of bias_iref, run from its schematic, missed standby_iref and
+supply_dip_ena_iref_off (28.6 nA at fs, 85 C, leakage of the lvt output units) and the rising
+peak rows (122 to 126%, the Miller cap's charge through the CTAT branch). Design failures
+records both and their fixes; the rows above are met.

@@ -273,10 +273,10 @@ itself. The bench refuses a run in which VG, ncc, na, GP, the sum, VNB, VE or VX
 from its rail at the first stored sample (2 ns), and ``tests/test_decks.py`` checks that the
 ``.ic`` names every internal node of bias_iref.
 
-We ran each changed bench with ``signoff sim signoff/bias.toml BENCH -j 2`` on 2026-12-23, with
-bias_iref from its schematic and bias_core, bias_startup, bias_filter and bias_mirror extracted,
-at every corner and both temperatures unless the row says otherwise. The last column says what
-sets the worst value.
+The fresh-clone CI run of 2026-12-23 (``.ci/run``) ran these benches with every block extracted,
+bias_iref included, at every corner and both temperatures unless the row says otherwise. The
+last column says what sets the worst value, read from the waveforms of the worst corner's run;
+"not split" where that was not read.
 
 .. list-table::
    :header-rows: 1
@@ -298,19 +298,19 @@ sets the worst value.
      - the outputs
    * - startup_fast_ramp
      - 20 us
-     - 7.17 us
-     - sf, -20 C
-     - the outputs (IREF 2.25 us at most)
+     - 8.79 us
+     - fs, 85 C
+     - IREF (the outputs 5.39 us there, 7.13 us at sf, -20 C)
    * - ringing
      - 5%
-     - 5.19%, missed
-     - sf, 85 C
-     - IREF (the outputs 0.03%)
+     - 0.50%
+     - ff, 85 C
+     - IREF (the outputs under 0.02%)
    * - startup_ramp_10us
      - 20 us
-     - 5.78 us
-     - sf, -20 C
-     - the outputs (IREF 0.53 us at most)
+     - 6.63 us
+     - fs, 85 C
+     - IREF (the outputs 3.31 us)
    * - startup_ramp_100us, startup_ramp_300us, startup_slow_ramp
      - 20 us
      - 0 us
@@ -323,35 +323,34 @@ sets the worst value.
      - within 10% at t0, IREF included
    * - supply_dip_0v9
      - at least 90%
-     - 99.90%
+     - 99.89%
      - ff, -20 C
-     - the outputs (IREF 100.00%)
+     - not split
    * - supply_dip_1v2
      - at least 90%
      - 99.08%
      - fs, -20 C
-     - the outputs (IREF 100.00%)
+     - not split
    * - crosstalk (tt, ss, ff, sf)
      - 20 nA
-     - 16.46 nA
+     - 16.48 nA
      - sf
-     - the outputs (IREF 1.14 nA at most)
+     - not split
 
-IREF settles within 2.3 us of t0 in every start-up run, well before the outputs, because it
-takes the core's lines directly and does not wait for CF. On the 1 us ramp from a true zero it
-overshoots by 0.06 to 1.13%, except at ss and sf, 85 C (4.07% and 5.19%). The charge that VX and the Miller cap take as the
-amplifier starts flows through XPC, which XPC2 copies into the sum (Design failures, IREF
-overshoots when bias_iref starts from power-down). The ringing row stands in ``signoff/pending``.
-On the slower ramps IREF also peaks before t0, while the supply is still under 1.62 V: 111.8% on
-the 100 us ramp (ss, -20 C), 115.4% on the 300 us ramp (ff, 85 C) and 125.2% on the 1 ms ramp
-(tt, 85 C). No row judges this, because the overshoot counts from t0.
+IREF now settles after the outputs at the fast corners: the 10 pF on GP that keeps its start
+free of overshoot slows it to 8.8 us at fs, 85 C, against 5.4 us for the outputs. An earlier cut
+without it, run from its schematic, settled within 2.3 us but overshot by up to 5.19% on the 1 us
+ramp (Design failures, IREF overshoots when bias_iref starts from power-down); the ringing row now
+reads 0.50% at worst. On that earlier cut IREF also peaked before t0 on the slower ramps, while
+the supply was still under 1.62 V (up to 125.2% on the 1 ms ramp); no row judges this, since the
+overshoot counts from t0, and it was not read again on the cell as built.
 
 The command benches and the supply current carry bias_iref too. saturation.py judges every MOS
 of bias_iref but its power-down and trim switches, which it tells by their gates on ENI, ENAB and
 TRIM0 to TRIM5, and the units of every trim group whose switch is off at the bench's code, which
 carry no current. The idd bench leaves IREF out of the supply current like the outputs, and keeps
 the 5 uA of the IDAC stand-in diodes in, since the DACs' reference diodes will draw it from the
-macro's supply. The same runs gave:
+macro's supply. The same CI run gave:
 
 .. list-table::
    :header-rows: 1
@@ -362,12 +361,12 @@ macro's supply. The same runs gave:
      - Where
    * - supply_current
      - 70 uA (budget 35 uA)
-     - 51.35 uA, budget missed: 34.84 uA for the generator (the same bench on the commit before
-       bias_iref), 11.48 uA for bias_iref, 5.03 uA for the IDAC diodes
+     - 50.69 uA, budget missed: 34.8 uA for the generator without bias_iref, so about 10.9 uA for
+       bias_iref, 5.01 uA for the IDAC diodes
      - tt
    * - saturation
      - at least 0 mV
-     - 34.9 mV at the core's M2 (bias_iref at least 45.1 mV, its sum diode units)
+     - 34.9 mV at the core's M2 (bias_iref at least 55.1 mV, its output mirror's diode)
      - ss
    * - model_agreement
      - 2%

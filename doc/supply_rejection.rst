@@ -223,3 +223,8 @@ XCR, the fourth, met both rows with schematic slaves. With the drawn mirror, XCR
 the 2 uA/V row but not the stretch row at sf and ss, -20 C (figures above). The whole
 generator with the drawn mirror met every row of ``signoff run signoff/bias.toml --only spec -j 5``
 on 2026-12-22.
+
+With bias_iref in the generator, extracted with the other blocks, the fresh-clone CI run of
+2026-12-23 read 1.34 uA/V at sf, -20 C at worst (0.69 uA/V at best), against 1.18 uA/V at fs,
+85 C before bias_iref. The 2 uA/V row is met and the stretch row stays missed. The share that
+bias_iref adds, through the core lines VBP and VCP that it loads, was not split out.

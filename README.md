@@ -84,12 +84,14 @@ fs, 85 C (`doc/design_review.rst`, D1).
 ## Results
 
 From the CI run on a fresh clone on 2026-12-23 (`.ci/run`, which ran `signoff run
-signoff/bias.toml -j 8` among the rest), with bias_core, bias_startup, bias_filter and bias_mirror
-extracted from their layouts, the filter shield's 0.53 pF on VGF as a wire load, and ENA held high
-by a kit inverter wherever a row is not about power-down. Worst value over the corners tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C), ff
-(1.98 V, 85 C, low R and C), fs (1.62 V, -20 C, high R and C) and sf (1.62 V, -20 C, high R and
-C), each at the row's own temperatures and supplies. Every start-up figure is from a true zero
-(`doc/startup.rst`).
+signoff/bias.toml -j 8` among the rest), with every drawn block, bias_iref included, extracted
+from its layout, the filter shield's 0.53 pF on VGF as a wire load, TRIM held at code 32 by kit
+inverters, and ENA held high by a kit inverter wherever a row is not about power-down. Worst
+value over the corners tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C), ff (1.98 V, 85 C, low
+R and C), fs (1.62 V, -20 C, high R and C) and sf (1.62 V, -20 C, high R and C), each at the
+row's own temperatures and supplies. Every start-up figure is from a true zero
+(`doc/startup.rst`). IREF is read as a fifth output in every start-up, dip, wake-up and ENA row
+below, with the same limits.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -98,53 +100,55 @@ C), each at the row's own temperatures and supplies. Every start-up figure is fr
 | gm times R, mean plus and minus 3 sigma, 30 mismatch samples (own row) | within 6% | -3.96 to +2.63% | tt | extracted |
 | output error from 20 uA at typical | 5% | 0.22% | tt | extracted |
 | output noise, 1 kHz to 10 MHz (estimate from .noise) | 20 nA rms (stretch 10) | 7.47 nA | ff, 85 C | extracted |
-| settling, 1 us ramp | 20 us | 7.26 us | sf, -20 C | extracted |
+| settling, 1 us ramp | 20 us | 8.79 us | fs, 85 C | extracted |
 | settling, 1 ms ramp | 20 us | 0 us (within 10% when the supply reaches 1.62 V) | all | extracted |
-| settling, 10 us ramp (own row) | 20 us | 5.85 us | sf, -20 C | extracted |
+| settling, 10 us ramp (own row) | 20 us | 6.63 us | fs, 85 C | extracted |
 | settling, 100 us and 300 us ramps (own rows) | 20 us | 0 us | all | extracted |
 | settling, 1 ms ramp with RF at its silicon value (own row) | 20 us | 0 us | ss and fs, -20 C | extracted |
-| outputs 20 us after a 20 us dip to 0.9 V (own row) | at least 90% of final | 99.90% | ff, -20 C | extracted |
-| outputs 20 us after a 20 us dip to 1.2 V (own row) | at least 90% of final | 99.09% | fs, -20 C | extracted |
-| master detector trip, mean plus and minus 3 sigma, 30 samples (own row) | 60 to 90% | 66.1 to 82.0% | tt, ss, ff | extracted |
+| outputs 20 us after a 20 us dip to 0.9 V (own row) | at least 90% of final | 99.89% | ff, -20 C | extracted |
+| outputs 20 us after a 20 us dip to 1.2 V (own row) | at least 90% of final | 99.08% | fs, -20 C | extracted |
+| master detector trip, mean plus and minus 3 sigma, 30 samples (own row) | 60 to 90% | 66.1 to 82.1% | tt, ss, ff | extracted |
 | filter detector trip, VGF above VGM, 3 sigma, 30 samples (own row) | 3 to 16 mV | 5.3 to 13.4 mV | tt, ss, ff | extracted |
 | filter detector trip, VGF below VGM, 3 sigma, 30 samples (own row) | 3 to 16 mV | 4.8 to 12.3 mV | tt, ss, ff | extracted |
 | bypass under 10 MHz ripple and a 1 us supply step, highest BYP (own row) | 10% of VDD | 0.0080% | fs, 85 C | extracted |
 | output from the zero-current state | at least 90% | 99.99% | fs, -20 C, 1.98 V | extracted |
-| overshoot after start-up | 5% | 0.074% | ff, -20 C | extracted |
+| overshoot after start-up | 5% | 0.50% | ff, 85 C | extracted |
 | loop gain, peak of the return ratio from 10 Hz to 1 GHz | below 1 | 0.468 | ff, 85 C | extracted |
 | output change over 1.62 to 1.98 V | 1.5% | 0.81% | sf, -20 C | extracted |
-| supply rejection, 1 kHz to 10 MHz (own row) | 2 uA/V (stretch 1) | 1.18 uA/V, stretch missed | fs, 85 C | extracted |
-| supply current less the outputs (settled transient) | 70 uA (budget 35) | 34.8 uA | tt | extracted |
+| supply rejection, 1 kHz to 10 MHz (own row) | 2 uA/V (stretch 1) | 1.34 uA/V, stretch missed | sf, -20 C | extracted |
+| supply current less the outputs and IREF (settled transient), with the four IDAC stand-in diodes | 70 uA (budget 35) | 50.7 uA, budget missed | tt | extracted |
 | saturation margin, VDS less the larger of VDSAT and 4 kT/q | at least 0 | 34.9 mV (core M2) | ss | extracted |
 | output-to-output mismatch sigma | 0.5% | 0.287% | tt, 30 samples | extracted |
-| Verilog-A model against transistors, output current, -20 to 85 C | 2% | 0.143% | tt | model against extracted |
-| supply current with ENA low, settled (own row) | 1 uA (stretch 100 nA) | 17.3 nA | fs, 85 C | extracted |
-| each output with ENA low (own row) | 10 nA | 0.23 nA | ss, 85 C | extracted |
-| from ENA rising until every output stays within 10% (own row) | 20 us (stretch 5 us) | 7.63 us, stretch missed | sf, -20 C | extracted |
-| ENA low 1 us then high, ten times, outputs 20 us after each rise (own row, tt and ss) | at least 90% of final | 99.89% | tt, -20 C | extracted |
-| ENA rising half-way up a 1 us ramp, settling (own row) | 20 us | 7.26 us | sf, -20 C | extracted |
-| ENA rising 5 us after a 1 us ramp, settling (own row) | 20 us | 7.63 us | sf, -20 C | extracted |
+| Verilog-A model against transistors, output current, -20 to 85 C | 2% | 0.144% | tt | model against extracted |
+| supply current with ENA low, settled (own row) | 1 uA (stretch 100 nA) | 64.5 nA | fs, 85 C | extracted |
+| each output with ENA low (own row) | 10 nA | 0.26 nA | ss, 85 C | extracted |
+| from ENA rising until every output and IREF stays within 10% (own row) | 20 us (stretch 5 us) | 8.91 us, stretch missed | fs, 85 C | extracted |
+| ENA low 1 us then high, ten times, outputs 20 us after each rise (own row, tt and ss) | at least 90% of final | 99.91% | ss, -20 C | extracted |
+| ENA rising half-way up a 1 us ramp, settling (own row) | 20 us | 8.79 us | fs, 85 C | extracted |
+| ENA rising 5 us after a 1 us ramp, settling (own row) | 20 us | 8.77 us | fs, 85 C | extracted |
 | ENA falling during a 0.9 V dip, outputs 20 us after it rises again (own row) | at least 90% of final | 99.90% | ff, -20 C | extracted |
-| outputs while ENA is low in that dip (own row) | 10 nA | 3.42 nA | sf, 85 C | extracted |
-| ENA rising through RC edges of 100 us and 1 ms from standby, settling from mid-supply (own rows) | 20 us | 1.01 us (100 us), 0 us (1 ms) | fs, 85 C | extracted |
-| the same, settling from the input stage switching (own rows) | 20 us | 7.62 us | sf, -20 C | extracted |
-| ENA falling through RC edges of 100 us and 1 ms from running, outputs below 10%, from mid-supply (own rows) | 20 us | 44.1 us and 411.5 us, missed | sf, -20 C | extracted |
-| the same, from the input stage switching (own rows) | 20 us | 0.44 us and 0.53 us | sf, -20 C | extracted |
-| highest output on any of the four RC edges (own rows) | 110% of running | 100.08% | ff, 85 C | extracted |
-| change of another output for a 20 uA pulse into one channel's input node (own row, tt, ss, ff, sf) | 20 nA | 16.4 nA | sf | extracted |
-| IREF rows below: the trim rows from `make iref-plot` (every block extracted), the others from `signoff run signoff/bias.toml --only spec` with bias_iref from its schematic, both on 2026-12-23; the rows above are from the CI run of the second release and were not rerun with bias_iref | | | | |
+| outputs while ENA is low in that dip (own row) | 10 nA | 3.49 nA | sf, 85 C | extracted |
+| ENA rising through RC edges of 100 us and 1 ms from standby, settling from mid-supply (own rows) | 20 us | 4.03 us (100 us), 0 us (1 ms) | fs, 85 C | extracted |
+| the same, settling from the input stage switching (own rows) | 20 us | 8.89 us | fs, 85 C | extracted |
+| ENA falling through RC edges of 100 us and 1 ms from running, outputs below 10%, from mid-supply (own rows) | 20 us | 44.2 us and 412.0 us, missed | sf, -20 C | extracted |
+| the same, from the input stage switching (own rows) | 20 us | 0.45 us and 0.56 us | sf, -20 C | extracted |
+| highest output on any of the four RC edges (own rows) | 110% of running | 100.62% | ff, 85 C | extracted |
+| change of another output for a 20 uA pulse into one channel's input node (own row, tt, ss, ff, sf) | 20 nA | 16.5 nA | sf | extracted |
 | IREF after trim at 27 C, 1.8 V (own row) | within 1% of 20 uA | -0.30% | tt | extracted |
 | IREF from -20 to 85 C and 1.62 to 1.98 V at that code (own row, locked as iref_trimmed) | within 3% (stretch 1.5%) | -0.65% | ss | extracted |
 | trim step, every code (own row) | 0.5 to 1.5 of 0.13 uA, rising | 1.19 to 1.20 | tt | extracted |
 | trim range, spare steps beyond the corner and 3 sigma of 30 samples (own row) | at least 1 | 6.4 | sf | extracted |
-| phase margin of the reference amplifier's loop | at least 45 degrees | 57.9 | ff, 85 C | bias_iref schematic, others extracted |
-| IREF from the zero-current state | at least 90% | 99.9997%, not measured extracted | tt, 85 C, 1.62 V | bias_iref schematic, others extracted |
-| IREF with ENA low, standby and in the ENA dip (own rows) | 10 nA | 0.78 nA | ff, 85 C | bias_iref schematic, others extracted |
+| phase margin of the reference amplifier's loop | at least 45 degrees | 57.1 | ff, 85 C | extracted |
+| IREF from the zero-current state | at least 90% | 99.9997% | tt, 85 C, 1.62 V | extracted |
+| IREF with ENA low, standby (own row) | 10 nA | 0.35 nA | tt, -20 C | extracted |
+| IREF with ENA low in the ENA dip (own row) | 10 nA | 1.08 nA | ff, 85 C | extracted |
 
-Two rows of the project's own and two stretch rows are missed and stand in `signoff/pending`: the
-falling slow-ENA rows counted from mid-supply (above), supply rejection against its 1 uA/V stretch
-(1.18 uA/V at fs, 85 C, `doc/supply_rejection.rst`), and the 5 us wake-up stretch at seven of the
-ten corner points, 7.63 us at worst (`doc/power_down.rst`).
+Two rows of the project's own and three stretch rows are missed and stand in `signoff/pending`:
+the falling slow-ENA rows counted from mid-supply (above), supply rejection against its 1 uA/V
+stretch (1.34 uA/V at sf, -20 C, `doc/supply_rejection.rst`), the 5 us wake-up stretch, 8.91 us at
+worst, where IREF binds (`doc/power_down.rst`, `doc/iref.rst`), and the second release's 35 uA
+supply-current budget, which the reference and the four IDAC stand-in diodes take to 50.7 uA,
+inside the 70 uA row.
 
 Each drawn block also has a configuration of its own, which passes Magic and KLayout DRC, netgen
 LVS and extraction, and meets its one row with that block alone extracted. The macro bias_top
@@ -158,20 +162,13 @@ the whole macro extracted, with rows of its own for a chip wire round it and for
 | bias_startup | startup_zero_state | at least 90% | 99.99% at every corner | 8,162 | 163.5 x 49.9 |
 | bias_filter | filter_noise | 20 nA | 7.49 nA at ff, 85 C | 11,785 | 39.3 x 300.3 |
 | bias_mirror | mirror_supply | 1.5% | 0.75% at ss, -20 C | 18,448 | 150.0 x 123.0 |
-| bias_iref | iref_trimmed, trimmed at 27 C and 1.8 V, then -20 to 85 C and 1.62 to 1.98 V | within 3% | -0.65% at ss | 104,146 | 292.71 x 355.80 |
+| bias_iref | iref_trimmed, trimmed at 27 C and 1.8 V, then -20 to 85 C and 1.62 to 1.98 V | within 3% | -0.65% at ss | 104,143 | 292.71 x 355.80 |
 | bias_top (the macro, with its LEF) | top_gmr_spread | within 12% | +2.34% at sf, 85 C, 1.98 V | 227,638 | 330.25 x 689.29 |
 | bias_top, own row | top_chip_wire, a 1.8 V edge on a chip wire round the macro, output change 20 us later | 0.1% | 0.0000% at tt and ss | | |
 | bias_top, own row | top_crosstalk, as the crosstalk row on the whole macro | 20 nA | 16.2 nA at sf | | |
 
 `make antenna`, which `make test` runs beside the configurations, found no antenna violation in
 the macro in the same run.
-
-bias_iref, redrawn to its current schematic, was run on its own afterwards: `signoff run
-signoff/bias_iref.toml -j 2` ended SIGNOFF PASS (DRC, LVS, extraction), and its locked row
-iref_trimmed read -0.62%, -0.65% and -0.44% at tt, ss and ff against 3%, with bias_iref extracted
-and the other blocks from their schematics. It is 292.71 x 355.80 um (104,143 um2). The macro
-with it, 330.25 x 689.29 um, ended SIGNOFF PASS in `signoff/bias_top.toml` with the figures in
-the table above, and `make antenna` found no violation in 7 min 43 s.
 
 Longer records, outside CI:
 - `make mismatch-wide`: 300 fixed-seed samples, `doc/mismatch.rst`.
@@ -251,13 +248,22 @@ bridges of the BYP and BYPB jogs left out of the macro, which Magic's check must
 gate in the filter over the metal4 limit.
 
 On 2026-12-23 a fresh clone with an empty HOME, and a copy of the shared lock beside it, ran
-`.ci/run` to its end in 15 min 6 s on 8 cores, with the six configurations and the antenna check
-side by side. 343 tests passed. `signoff/bias.toml` ended SIGNOFF OPEN, with every failing item
-in `signoff/pending` (the two falling slow-ENA rows and the rows of the blocks not built yet).
-Every other configuration, the macro's included, ended SIGNOFF PASS, the lock check passed in
-each, the antenna check found no violation, and the planted faults were caught. `make` on another
-fresh clone of the same commit with an empty HOME built the set-up and printed the main bench in
-42 s.
+`.ci/run` to its end in 40 min 24 s on 8 cores, with the seven configurations and the antenna
+check side by side. 423 tests passed, and the antenna check's planted fault was caught beside
+them. `signoff/bias.toml` ended SIGNOFF OPEN, with every failing item in `signoff/pending` (the
+two falling slow-ENA rows and the rows of the blocks not built yet). Every other configuration,
+the macro's included, ended SIGNOFF PASS, the lock check passed in each, the antenna check found
+no violation, and the planted faults were caught.
+
+That misses the 30 minutes set for CI. `signoff/bias.toml` alone ran for 35 min 47 s of it,
+with its ngspice runs taking about 17,000 CPU seconds and all eight cores busy throughout; the
+other configurations and the antenna check had ended 25 minutes before it. With bias_iref
+extracted the generator holds 927 MOS devices, against 431 without it (496 of them in bias_iref,
+133 of those its matching dummies), and every bench of the generator simulates it. The second
+release's CI took 15 min 6 s. Two changes made for the time are in this run: the trim bench
+starts ahead of the project's other rows instead of last, and the start-up benches run their
+first op and ac only when they need them (RF at its silicon value); the run before them took
+41 min 50 s (`doc/failures.rst`, CI time with the reference).
 
 `signoff/bias_top.toml` signs off the macro: Magic and KLayout DRC, LVS, extraction and the
 LEF, and the locked row top_gmr_spread on `benches/main_top.spice`, which instantiates the

@@ -91,13 +91,14 @@ The output node range is that of this pair over the corners, from 0.65 V (fs, 85
 ## Electrical characteristics
 
 Worst values come from the fresh-clone CI run of 2026-12-23 (`.ci/run`, which ran `signoff run
-signoff/bias.toml -j 8`, run W), with the ENA input stage, the filter detector's low side, the
-mirror's shielded tracks and the filter shield's load on VGF in place. It judges every row at the corners tt (1.8 V, 27 C), ss (1.62 V, -20 C, R and C high), ff (1.98 V,
+signoff/bias.toml -j 8`, run X), with the ENA input stage, the filter detector's low side, the
+mirror's shielded tracks, the filter shield's load on VGF, and bias_iref with TRIM at code 32 and
+the four IDAC stand-in diodes in place. It judges every row at the corners tt (1.8 V, 27 C), ss (1.62 V, -20 C, R and C high), ff (1.98 V,
 85 C, R and C low), fs (1.62 V, -20 C, R and C high) and sf (1.62 V, -20 C, R and C high), each at
 the row's own temperatures and supplies. Typical values come from every bench at tt, 27 C, 1.8 V
 (`make datasheet-runs`, folder `every_bench`, 2026-12-22, run T), on the second release's blocks
-before those changes, and were not run again. In both runs bias_core,
-bias_startup, bias_filter and bias_mirror are extracted from their layouts, and the source
+before those changes and without bias_iref, and were not run again. In run T bias_core,
+bias_startup, bias_filter and bias_mirror are extracted from their layouts, in run X bias_iref too, and the source
 column reads "extracted" for that netlist. Rows marked "own" are the project's, beyond the
 specification. Every start-up figure is from a true zero.
 
@@ -110,29 +111,30 @@ specification. Every start-up figure is from a true zero.
 | output current error from 20 uA at typical | 5% | 0.22% | 0.22% | tt | extracted |
 | output noise, 1 kHz to 10 MHz, each output (estimate from .noise) | 20 nA rms | 6.41 nA | 7.47 nA | ff, 85 C | extracted |
 | output noise, stretch | 10 nA rms | | 7.47 nA | ff, 85 C | extracted |
-| settling to 10%, 1 us ramp | 20 us | 5.12 us | 7.26 us | sf, -20 C | extracted |
-| settling to 10%, 10 us ramp (own) | 20 us | 3.75 us | 5.85 us | sf, -20 C | extracted |
+| settling to 10%, 1 us ramp | 20 us | 5.12 us | 8.79 us | fs, 85 C | extracted |
+| settling to 10%, 10 us ramp (own) | 20 us | 3.75 us | 6.63 us | fs, 85 C | extracted |
 | settling to 10%, 100 us, 300 us and 1 ms ramps | 20 us | 0 us | 0 us | every corner | extracted |
 | settling to 10%, 1 ms ramp, RF at its silicon value at -20 C (own) | 20 us | | 0 us | ss and fs, -20 C | extracted |
-| outputs 20 us after a 20 us dip to 0.9 V (own) | at least 90% | 99.83% | 99.90% | ff, -20 C | extracted |
-| outputs 20 us after a 20 us dip to 1.2 V (own) | at least 90% | 99.33% | 99.09% | fs, -20 C | extracted |
+| outputs 20 us after a 20 us dip to 0.9 V (own) | at least 90% | 99.83% | 99.89% | ff, -20 C | extracted |
+| outputs 20 us after a 20 us dip to 1.2 V (own) | at least 90% | 99.33% | 99.08% | fs, -20 C | extracted |
 | output from the zero-current state | at least 90% | 100% | 99.99% | fs, -20 C, 1.98 V | extracted |
-| overshoot after start-up, filter in place | 5% | 0.20% | 0.074% | ff, -20 C | extracted |
+| overshoot after start-up, filter in place | 5% | 0.20% | 0.50% | ff, 85 C | extracted |
 | loop gain, peak of the return ratio, 10 Hz to 1 GHz | below 1 | 0.467 | 0.468 | ff, 85 C | extracted |
 | output change, 1.62 to 1.98 V | 1.5% | 0.51% | 0.81% | sf, -20 C | extracted |
-| supply rejection, output current per volt of ripple, 1 kHz to 10 MHz (own) | 2 uA/V | 0.67 uA/V | 1.18 uA/V | fs, 85 C | extracted |
-| supply rejection, stretch (own) | 1 uA/V | 0.67 uA/V | 1.18 uA/V, missed | fs, 85 C | extracted |
-| supply current less the four outputs | 70 uA | 34.5 uA | 34.8 uA | tt | extracted |
-| supply current, budget (stretch) | 35 uA | 34.5 uA | 34.8 uA | tt | extracted |
+| supply rejection, output current per volt of ripple, 1 kHz to 10 MHz (own) | 2 uA/V | 0.67 uA/V | 1.34 uA/V | sf, -20 C | extracted |
+| supply rejection, stretch (own) | 1 uA/V | 0.67 uA/V | 1.34 uA/V, missed | sf, -20 C | extracted |
+| supply current less the four outputs and IREF | 70 uA | 50.7 uA | 50.7 uA | tt | extracted |
+| supply current, the second release's budget (stretch) | 35 uA | 50.7 uA | 50.7 uA, missed | tt | extracted |
 | saturation margin, VDS less the larger of VDSAT and 4 kT/q | at least 0 | 42.1 mV | 34.9 mV (core M2) | ss | extracted |
 | output-to-output mismatch sigma, 30 fixed-seed samples | 0.5% | 0.265% | 0.287% | tt | extracted |
-| Verilog-A model against transistors, output current, -20 to 85 C | 2% | 0.143% | 0.143% | tt | model against extracted |
+| Verilog-A model against transistors, output current, -20 to 85 C | 2% | 0.143% | 0.144% | tt | model against extracted |
 
-The typical rows restricted to tt read the same in both runs, except the supply current (34.8 uA
-with the low side of the filter detector) and the output-to-output sigma (0.287% on the shielded
-mirror). The saturation row is judged at ss
+The typical rows restricted to tt read the same in both runs, except the supply current, whose
+typical is from run X (50.7 uA: 34.8 uA for the generator without bias_iref, about 10.9 uA in bias_iref
+and 5.0 uA in the four IDAC stand-in diodes; run T read 34.5 uA before the filter detector's low
+side), the output-to-output sigma (0.287% on the shielded mirror) and the model row (0.144%). The saturation row is judged at ss
 only, and its typical figure is the least margin at tt. Each drawn block also passes its own
-configuration, with that block alone extracted, in run W:
+configuration, with that block alone extracted, in run X:
 
 | Block | Row | Limit | Worst |
 |---|---|---|---|
@@ -145,10 +147,7 @@ configuration, with that block alone extracted, in run W:
 
 IREF is a core share plus VBE over a res_high_po resistor, summed in the ratio that cancels the
 drift, then scaled by TRIM from 0.75 to 1.24 of its value at code 32 (`doc/iref.rst`). A chip
-finds its code once at 27 C and 1.8 V. The trim rows are from `make iref-plot` on 2026-12-23,
-every block extracted. The other rows are from `signoff run signoff/bias.toml --only spec` that day,
-with bias_iref from its schematic and the other blocks extracted. The zero-state row has not been
-measured with bias_iref extracted (`signoff/pending`).
+finds its code once at 27 C and 1.8 V. Every row is from run X, every block extracted.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -156,9 +155,10 @@ measured with bias_iref extracted (`signoff/pending`).
 | IREF from -20 C to 85 C and 1.62 to 1.98 V at that code (own; locked as iref_trimmed) | within 3% (stretch 1.5%) | -0.65% | ss | extracted |
 | code step at 27 C, every code (own) | 0.5 to 1.5 of 0.13 uA, rising | 1.19 to 1.20 | tt | extracted |
 | trim range, spare steps beyond the corner and three sigma of 30 mismatch samples (own) | at least 1 | 6.4 | sf | extracted |
-| phase margin of the reference amplifier's loop | at least 45 degrees | 57.9 | ff, 85 C | schematic |
-| IREF from the zero-current state | at least 90% | 99.9997% | tt, 85 C, 1.62 V | schematic |
-| IREF with ENA low (own) | 10 nA | 0.024 nA | fs, 85 C | schematic |
+| phase margin of the reference amplifier's loop | at least 45 degrees | 57.1 | ff, 85 C | extracted |
+| IREF from the zero-current state | at least 90% | 99.9997% | tt, 85 C, 1.62 V | extracted |
+| IREF with ENA low, settled standby (own) | 10 nA | 0.35 nA | tt, -20 C | extracted |
+| IREF with ENA low in a 0.9 V dip (own) | 10 nA | 1.08 nA | ff, 85 C | extracted |
 
 IREF is read with the outputs in every start-up, dip, wake-up and ENA bench, with the same
 limits, and its overshoot on a start stays under 0.4%. Untrimmed, IREF spans 17.3 to 23.6 uA over
@@ -167,21 +167,21 @@ built yet, so they stay inside the macro.
 
 ### Power-down
 
-From run W, every block extracted, ENA driven by a kit inverter (`sky130_fd_sc_hd__inv_1`) on
+From run X, every block extracted, ENA driven by a kit inverter (`sky130_fd_sc_hd__inv_1`) on
 the same supply through the input stage with hysteresis. Rows marked "own" are the project's.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| supply current with ENA low, settled, from a wrong-rail start (own) | 1 uA (stretch 100 nA) | 17.3 nA | fs, 85 C | extracted |
-| each output with ENA low (own) | 10 nA | 0.23 nA | ss, 85 C | extracted |
-| ENA rising until every output stays within 10% of final (own) | 20 us (stretch 5 us) | 7.63 us, stretch missed | sf, -20 C | extracted |
-| ENA low 1 us then high, ten times, outputs 20 us after each rise (own, tt and ss) | at least 90% of final | 99.89% | tt, -20 C | extracted |
-| ENA rising half-way up, or 5 us after, a 1 us supply ramp (own) | 20 us | 7.26 us, 7.63 us | sf, -20 C | extracted |
+| supply current with ENA low, settled, from a wrong-rail start (own) | 1 uA (stretch 100 nA) | 64.5 nA | fs, 85 C | extracted |
+| each output with ENA low (own) | 10 nA | 0.26 nA | ss, 85 C | extracted |
+| ENA rising until every output and IREF stays within 10% of final (own) | 20 us (stretch 5 us) | 8.91 us, stretch missed | fs, 85 C | extracted |
+| ENA low 1 us then high, ten times, outputs 20 us after each rise (own, tt and ss) | at least 90% of final | 99.91% | ss, -20 C | extracted |
+| ENA rising half-way up, or 5 us after, a 1 us supply ramp (own) | 20 us | 8.79 us, 8.77 us | fs, 85 C | extracted |
 | ENA falling during a 0.9 V dip, outputs 20 us after it rises (own) | at least 90% of final | 99.90% | ff, -20 C | extracted |
-| ENA through RC edges of 100 us and 1 ms, rising from standby, settling from mid-supply (own) | 20 us | 1.01 us | fs, 85 C | extracted |
-| the same, falling from running, outputs below 10%, from mid-supply (own) | 20 us | 44.1 us and 411.5 us, missed | sf, -20 C | extracted |
-| the same, from the input stage switching, rising and falling (own) | 20 us | 7.62 us and 0.53 us | sf, -20 C | extracted |
-| highest output on any of those edges (own) | 110% of running | 100.08% | ff, 85 C | extracted |
+| ENA through RC edges of 100 us and 1 ms, rising from standby, settling from mid-supply (own) | 20 us | 4.03 us | fs, 85 C | extracted |
+| the same, falling from running, outputs below 10%, from mid-supply (own) | 20 us | 44.2 us and 412.0 us, missed | sf, -20 C | extracted |
+| the same, from the input stage switching, rising and falling (own) | 20 us | 8.89 us (fs, 85 C) and 0.56 us (sf, -20 C) | | extracted |
+| highest output on any of those edges (own) | 110% of running | 100.62% | ff, 85 C | extracted |
 
 ### Channel crosstalk
 
@@ -189,7 +189,7 @@ A 20 uA pulse (5 ns linear rise, 50 ns linear fall) into and out of each channel
 turn, with the largest change of any other output from its value before the pulse (`signoff sim
 signoff/bias.toml crosstalk -j 2`, 2026-12-23, every block extracted, the mirror with its
 shielded track plan, `doc/mirror.rst`). The row is the project's own and is judged at tt, ss,
-ff and sf. In run W it reads 16.4 nA at sf on the leaves and 16.2 nA on the macro extracted
+ff and sf. In run X it reads 16.5 nA at sf on the leaves and 16.2 nA on the macro extracted
 whole (top_crosstalk).
 
 | Row | Limit | Typical | Worst | Where | Source |
@@ -284,8 +284,9 @@ to hold gm R.
 | bias_top, the macro | 227,638 | 330.25 x 689.29 |
 
 The five blocks placed and wired as the macro bias_top take 330.25 x 689.29 um (227,638 um2,
-`doc/macro.rst`), with the reference across the top. The generator draws 34.8 uA
-from VDD at typical besides the 80 uA that it delivers, 207 uW in all at 1.8 V (run W).
+`doc/macro.rst`), with the reference across the top. The generator draws 50.7 uA
+from VDD at typical besides the 80 uA of the outputs and the 20 uA of IREF, 5.0 uA of it in the
+four IDAC stand-in diodes, 271 uW in all at 1.8 V (run X).
 
 | Layout | |
 |---|---|
@@ -320,15 +321,16 @@ upper cutoff.
 `model/bias_gen.va` gives each output as the core current, quadratic in temperature and linear in
 supply, times its mirror ratio, plus an output conductance. Its parameters are fitted at each
 corner from runs of the core and of the mirror and filter, not of the whole generator. It agrees
-with the whole transistor generator within 0.143% at tt in run W, and within 0.196% at every
+with the whole transistor generator within 0.144% at tt in run X, and within 0.196% at every
 corner from -20 to 85 C and 1.62 to 1.98 V in the first release's record (`doc/model.rst`, not
 repeated on the drawn mirror). It has no noise, no start-up and no supply current.
 
 ## Not measured
 
 - No silicon. Every figure is a simulation in ngspice on the kit's models.
-- The datasheet's figures come from the four blocks extracted one by one. The drawn macro meets
-  gm times R on its own extraction (`doc/macro.rst`), and the other rows were not rerun on it.
+- The datasheet's figures come from the five blocks extracted one by one. The drawn macro meets
+  gm times R, a chip wire and crosstalk on its own extraction (`doc/macro.rst`), and the other
+  rows were not rerun on it.
   Each output line carries an estimated 200 fF wire load to its channel.
 - Noise below 1 kHz and above 10 MHz. The noise and start-up curves are drawn at tt, 27 C only,
   though the rows hold at every corner.
