@@ -873,12 +873,13 @@ CI time with the reference
 - **Cause:** every bench simulates the whole generator, and extracted bias_iref adds 496 MOS
   devices (289 trim and sum units, 133 matching dummies) to the 431 of the other blocks, so each
   run of a bench costs about twice what it did.
-- **Attempts:** (1) the trim bench, the longest command bench, ran last and alone for four
-  minutes; it now stands ahead of the project's other rows and overlaps them. (2) The start-up
-  benches ran an op and an ac analysis whose results only RF at its silicon value uses; they now
-  run only then (same figures at tt, ``signoff sim signoff/bias.toml startup_fast --corner tt``).
-  With both, CI took 40 min 24 s. The ngspice KLU solver read one ready-trip sample 9% faster
-  (32.4 s against 35.7 s) but took another path to its operating point, and was not adopted.
+- **Attempts:** (1) the trim bench, the longest command bench, ran last and alone for four minutes;
+  it now stands ahead of the project's other rows and overlaps them. (2) The start-up benches ran an
+  op and an ac analysis whose results only RF at its silicon value uses; they now run only then
+  (same figures at tt, ``signoff sim signoff/bias.toml startup_fast --corner tt``). With both, CI
+  took 40 min 24 s, and 46 min 14 s on the next fresh clone, with the same figures. The ngspice KLU
+  solver read one ready-trip sample 9% faster (32.4 s against 35.7 s) but took another path to its
+  operating point, and was not adopted.
 - **Fix:** not made. Meeting 30 minutes needs about a fifth less simulation, which fewer rows,
   corners or samples, or looser tolerances, must not give. What is left is fewer, larger trim
   units in bias_iref, which means a new trim array and layout.

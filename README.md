@@ -248,14 +248,15 @@ bridges of the BYP and BYPB jogs left out of the macro, which Magic's check must
 gate in the filter over the metal4 limit.
 
 On 2026-12-23 a fresh clone with an empty HOME, and a copy of the shared lock beside it, ran
-`.ci/run` to its end in 40 min 24 s on 8 cores, with the seven configurations and the antenna
-check side by side. 423 tests passed, and the antenna check's planted fault was caught beside
-them. `signoff/bias.toml` ended SIGNOFF OPEN, with every failing item in `signoff/pending` (the
-two falling slow-ENA rows and the rows of the blocks not built yet). Every other configuration,
-the macro's included, ended SIGNOFF PASS, the lock check passed in each, the antenna check found
-no violation, and the planted faults were caught.
+`.ci/run` to its end in 40 min 24 s on 8 cores, with the seven configurations and the antenna check
+side by side; another fresh clone of the next commit, which changed only documents and the reasons
+in `signoff/pending`, took 46 min 14 s with the same verdicts and figures. 423 tests passed, and the
+antenna check's planted fault was caught beside them. `signoff/bias.toml` ended SIGNOFF OPEN, with
+every failing item in `signoff/pending` (the two falling slow-ENA rows and the rows of the blocks
+not built yet). Every other configuration, the macro's included, ended SIGNOFF PASS, the lock check
+passed in each, the antenna check found no violation, and the planted faults were caught.
 
-That misses the 30 minutes set for CI. `signoff/bias.toml` alone ran for 35 min 47 s of it,
+Both miss the 30 minutes set for CI. `signoff/bias.toml` alone ran for 35 min 47 s of the first,
 with its ngspice runs taking about 17,000 CPU seconds and all eight cores busy throughout; the
 other configurations and the antenna check had ended 25 minutes before it. With bias_iref
 extracted the generator holds 927 MOS devices, against 431 without it (496 of them in bias_iref,
